@@ -1,0 +1,148 @@
+"""Plain objects for a Liberty library, in SI units.
+
+Times are in s, capacitances in F, voltages in V, power in W, temperatures in degrees C (as
+Liberty states them), area in the Liberty/LEF unit (um^2, Liberty has no unit for it).
+The reader (read.py) fills them from a file, the characterisation fills them from ngspice runs,
+and the writer (write.py) turns them back into Liberty in the header's units.
+"""
+from __future__ import annotations
+
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+TABLE_NAMES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+
+
+@dataclass
+class Table:
+    """A lookup table: values[i, j] at index_1[i], index_2[j] (a 1-D table has index_2 None)."""
+    variable_1: str
+    index_1: np.ndarray
+    values: np.ndarray
+    variable_2: str | None = None
+    index_2: np.ndarray | None = None
+    template: str | None = None
+
+
+@dataclass
+class Template:
+    name: str
+    variable_1: str
+    index_1: np.ndarray | None = None
+    variable_2: str | None = None
+    index_2: np.ndarray | None = None
+    kind: str = "lu_table_template"
+
+
+@dataclass
+class Arc:
+    """One timing() group of an output pin."""
+    related_pin: str
+    timing_sense: str | None = None
+    timing_type: str = "combinational"
+    when: str | None = None
+    sdf_cond: str | None = None
+    tables: dict[str, Table] = field(default_factory=dict)
+
+
+@dataclass
+class Pin:
+    name: str
+    direction: str
+    function: str | None = None
+    three_state: str | None = None
+    capacitance: float | None = None
+    rise_capacitance: float | None = None
+    fall_capacitance: float | None = None
+    rise_capacitance_range: tuple[float, float] | None = None
+    fall_capacitance_range: tuple[float, float] | None = None
+    max_transition: float | None = None
+    max_capacitance: float | None = None
+    min_capacitance: float | None = None
+    arcs: list[Arc] = field(default_factory=list)
+
+
+@dataclass
+class Leakage:
+    value: float
+    when: str | None = None
+
+
+@dataclass
+class Cell:
+    name: str
+    area: float | None = None
+    cell_footprint: str | None = None
+    cell_leakage_power: float | None = None
+    leakage_power: list[Leakage] = field(default_factory=list)
+    pins: dict[str, Pin] = field(default_factory=dict)
+
+    def inputs(self) -> list[Pin]:
+        return [p for p in self.pins.values() if p.direction == "input"]
+
+    def outputs(self) -> list[Pin]:
+        return [p for p in self.pins.values() if p.direction in ("output", "inout")]
+
+
+@dataclass
+class OperatingConditions:
+    name: str
+    process: float
+    voltage: float
+    temperature: float
+
+
+@dataclass
+class Units:
+    """The header's unit strings as written, and their SI factors."""
+    time_unit: str
+    capacitive_load_unit: str
+    voltage_unit: str
+    leakage_power_unit: str
+    current_unit: str | None
+    pulling_resistance_unit: str | None
+    time: float
+    capacitance: float
+    voltage: float
+    leakage_power: float
+    current: float | None = None
+    pulling_resistance: float | None = None
+
+
+@dataclass
+class Thresholds:
+    """Liberty's threshold attributes, in percent of the swing as written."""
+    input_threshold_pct_rise: float
+    input_threshold_pct_fall: float
+    output_threshold_pct_rise: float
+    output_threshold_pct_fall: float
+    slew_lower_threshold_pct_rise: float
+    slew_lower_threshold_pct_fall: float
+    slew_upper_threshold_pct_rise: float
+    slew_upper_threshold_pct_fall: float
+    slew_derate_from_library: float = 1.0
+
+
+@dataclass
+class Library:
+    name: str
+    path: Path | None
+    units: Units
+    thresholds: Thresholds
+    nom_process: float
+    nom_voltage: float
+    nom_temperature: float
+    operating_conditions: dict[str, OperatingConditions] = field(default_factory=dict)
+    default_operating_conditions: str | None = None
+    templates: dict[str, Template] = field(default_factory=dict)
+    cells: dict[str, Cell] = field(default_factory=dict)
+    attributes: dict[str, object] = field(default_factory=dict)
+
+    def cell(self, name: str) -> Cell:
+        try:
+            return self.cells[name]
+        except KeyError:
+            raise KeyError(f"{self.path}: no cell {name!r}; expected one of "
+                           f"{', '.join(sorted(self.cells)) or '(none)'}") from None

@@ -1,0 +1,132 @@
+"""The kit's cell netlists, copied unchanged.
+
+signoff simulates the kit's own SPICE, so the characterisation simulates the very same text: each
+cell's `.subckt ... .ends` is copied byte for byte (line endings and whitespace included) from the
+kit's sg13g2_stdcell.spice.
+"""
+from __future__ import annotations
+
+import os
+import re
+import tempfile
+from pathlib import Path
+
+KIT = "ihp-sg13g2"
+SPICE_IN_KIT = Path("libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
+
+_ENDS = re.compile(rb"\.ends\b", re.IGNORECASE)
+_SUBCKT = re.compile(rb"\.subckt\s", re.IGNORECASE)
+
+
+class NetlistError(Exception):
+    pass
+
+
+def kit_root(pdk_root: str | os.PathLike | None = None) -> Path:
+    """$PDK_ROOT/ihp-sg13g2, which must exist."""
+    if pdk_root is None:
+        pdk_root = os.environ.get("PDK_ROOT")
+        if not pdk_root:
+            raise NetlistError(f"PDK_ROOT is not set; expected the folder that holds {KIT}")
+    root = Path(pdk_root) / KIT
+    if not root.is_dir():
+        raise NetlistError(f"{root}: no such folder; expected the {KIT} kit under PDK_ROOT")
+    return root
+
+
+def kit_spice_path(pdk_root: str | os.PathLike | None = None) -> Path:
+    """The kit's sg13g2_stdcell.spice."""
+    path = kit_root(pdk_root) / SPICE_IN_KIT
+    if not path.is_file():
+        raise NetlistError(f"{path}: no such file; expected the kit's standard-cell SPICE netlist")
+    return path
+
+
+def _lines(data: bytes) -> list[tuple[int, bytes]]:
+    """(offset, line with its own line ending) for each line of data."""
+    out = []
+    pos = 0
+    for line in data.splitlines(keepends=True):
+        out.append((pos, line))
+        pos += len(line)
+    return out
+
+
+def _subckt_name(line: bytes) -> bytes | None:
+    if not _SUBCKT.match(line):
+        return None
+    words = line.split()
+    return words[1] if len(words) > 1 else None
+
+
+def cell_subckt(cell: str, spice_path: str | os.PathLike | None = None) -> str:
+    """The cell's `.subckt CELL ...` line through its `.ends` line (with that line's newline),
+    exactly as in the kit's file."""
+    path = Path(spice_path) if spice_path is not None else kit_spice_path()
+    try:
+        data = path.read_bytes()
+    except OSError as e:
+        raise NetlistError(f"{path}: cannot read ({e.strerror}); expected a SPICE netlist") from None
+    want = cell.encode()
+    lines = _lines(data)
+    starts = [i for i, (_, line) in enumerate(lines) if _subckt_name(line) == want]
+    if not starts:
+        raise NetlistError(f"{path}: no `.subckt {cell}` line; expected the cell's subcircuit")
+    if len(starts) > 1:
+        where = ", ".join(str(i + 1) for i in starts)
+        raise NetlistError(f"{path}: `.subckt {cell}` is defined {len(starts)} times (lines {where}); "
+                           "expected one definition")
+    first = starts[0]
+    for i in range(first + 1, len(lines)):
+        line = lines[i][1]
+        if _SUBCKT.match(line):
+            raise NetlistError(f"{path}: line {i + 1}: a `.subckt` inside `.subckt {cell}` "
+                               f"(line {first + 1}); expected its `.ends` first")
+        if _ENDS.match(line):
+            begin = lines[first][0]
+            end = lines[i][0] + len(line)
+            try:
+                return data[begin:end].decode("utf-8")
+            except UnicodeDecodeError as e:
+                raise NetlistError(f"{path}: `.subckt {cell}` is not UTF-8 text ({e.reason}); "
+                                   "expected a SPICE netlist") from None
+    raise NetlistError(f"{path}: `.subckt {cell}` (line {first + 1}) has no `.ends` line")
+
+
+def subckt_ports(text: str) -> list[str]:
+    """The ports of the first `.subckt` line in text, in its order (`+` continuation lines
+    included; parameters, `params:` and after, are not ports)."""
+    lines = text.splitlines()
+    for i, line in enumerate(lines):
+        if _SUBCKT.match(line.encode()):
+            words = line.split()[1:]
+            for more in lines[i + 1:]:
+                if not more.startswith("+"):
+                    break
+                words += more[1:].split()
+            if not words:
+                raise NetlistError(f"`.subckt` line without a name: {line!r}")
+            ports = []
+            for w in words[1:]:
+                if "=" in w or w.lower() == "params:":
+                    break
+                ports.append(w)
+            return ports
+    raise NetlistError("no `.subckt` line in the text; expected a subcircuit")
+
+
+def write_cell_netlist(cell: str, out_dir: str | os.PathLike, spice_path: str | os.PathLike | None = None) -> Path:
+    """Write the cell's subckt, unchanged, to out_dir/CELL.sp (out_dir is build/netlists)."""
+    text = cell_subckt(cell, spice_path)
+    out_dir = Path(out_dir)
+    out_dir.mkdir(parents=True, exist_ok=True)
+    target = out_dir / f"{cell}.sp"
+    fd, tmp = tempfile.mkstemp(dir=out_dir, prefix=f".{cell}.", suffix=".tmp")
+    try:
+        with os.fdopen(fd, "wb") as f:
+            f.write(text.encode("utf-8"))
+        os.replace(tmp, target)
+    except BaseException:
+        Path(tmp).unlink(missing_ok=True)
+        raise
+    return target

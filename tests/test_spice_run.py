@@ -1,0 +1,258 @@
+import os
+import shutil
+import time
+
+import pytest
+
+from jorocheck.netlist import cell_subckt, kit_root
+from jorocheck.spice import run as run_module
+from jorocheck.spice.run import CacheError, Deck, Runner, SpiceRunError, safe_name
+
+
+def nor3_deck(loads, *, threads=True, title="nor3_1 A fall", window=1e-9, netlist_extra="",
+              measure_node="y", end=True, declared=None):
+    """A delay deck of the kit's nor3_1: input A rises, one transient per load (by `alter`)."""
+    control = ["set num_threads=1"] if threads else []
+    for i, c in enumerate(loads):
+        control += [f"alter cl {c:.6g}",
+                    f"tran {window / 1000:.6g} {window:.6g}",
+                    f"meas tran d trig v(a) val=0.6 rise=1 targ v({measure_node}) val=0.6 fall=1",
+                    f'echo "JC p{i} d=$&d"',
+                    "destroy all"]
+    if end:
+        control.append(f'echo "JC_END {len(loads) if declared is None else declared}"')
+    return "\n".join([
+        f"* {title}",
+        ".lib cornerMOSlv.lib mos_tt",
+        cell_subckt("sg13g2_nor3_1").rstrip("\n"),
+        ".temp 25",
+        "vdd vdd 0 1.2",
+        "vb b 0 0",
+        "vc c 0 0",
+        "va a 0 pwl(0 0 1e-10 0 1.31e-10 1.2)",
+        "x1 y a b c vdd 0 sg13g2_nor3_1",
+        "cl y 0 1e-15",
+        netlist_extra,
+        ".control",
+        *control,
+        ".endc",
+        ".end",
+        "",
+    ])
+
+
+LOADS_20 = [1e-15 * (1 + 2 * i) for i in range(20)]
+
+
+def cache_entries(cache_dir):
+    return sorted(cache_dir.rglob("*.json")) if cache_dir.exists() else []
+
+
+def forbid_subprocess(monkeypatch):
+    def popen(*args, **kwargs):
+        raise AssertionError("a cached deck started a subprocess")
+    monkeypatch.setattr(run_module.subprocess, "Popen", popen)
+
+
+@pytest.mark.spice
+def test_dr5_two_runs_at_once_each_use_one_core(tmp_path):
+    decks = [Deck(f"delay/sg13g2_nor3_1/A/s{i}", nor3_deck(LOADS_20, title=f"nor3_1 A fall {i}"))
+             for i in range(2)]
+    runner = Runner(tmp_path / "build", jobs=2, cache_dir=tmp_path / "cache")
+    t0 = time.monotonic()
+    results = runner.run(decks)
+    elapsed = time.monotonic() - t0
+    assert [r.deck for r in results] == [d.name for d in decks]
+    for r in results:
+        assert not r.cached
+        assert r.wall_seconds > 0.5
+        assert abs(r.cpu_seconds - r.wall_seconds) <= 0.25 * r.wall_seconds, (r.cpu_seconds, r.wall_seconds)
+        assert r.cpu_seconds <= 1.3 * r.wall_seconds
+        delays = [rec.require("d") for rec in r.records]
+        assert len(delays) == 20
+        assert delays == sorted(delays)
+    # the two ran at the same time, each in its own worker folder
+    assert elapsed < 0.75 * sum(r.wall_seconds for r in results)
+    assert {r.log_path.parent.name for r in results} == {"w0", "w1"}
+    assert runner.stats.fresh == 2
+    assert runner.stats.cpu_seconds == pytest.approx(sum(r.cpu_seconds for r in results))
+
+
+@pytest.mark.spice
+def test_dr5_without_num_threads_ngspice_uses_two_threads(tmp_path, monkeypatch):
+    # The reason for `set num_threads=1` in every deck: ngspice starts two OpenMP threads by
+    # default and does not read OMP_NUM_THREADS.
+    monkeypatch.setenv("OMP_NUM_THREADS", "1")
+    deck = Deck("delay/sg13g2_nor3_1/A/default_threads", nor3_deck(LOADS_20, threads=False))
+    (r,) = Runner(tmp_path / "build", jobs=1, cache_dir=tmp_path / "cache").run([deck])
+    assert r.cpu_seconds > 1.3 * r.wall_seconds, (r.cpu_seconds, r.wall_seconds)
+
+
+@pytest.mark.spice
+def test_fresh_run_folder_and_environment(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK", "sky130A")   # the machine's default; the runner must set ihp-sg13g2
+    deck = Deck("delay/sg13g2_nor3_1/A/env", nor3_deck([1e-15, 1e-14]))
+    (r,) = Runner(tmp_path / "build", jobs=1, cache_dir=tmp_path / "cache").run([deck])
+    folder = tmp_path / "build" / "runs" / "w0"
+    assert r.log_path == folder / "deck.log"
+    assert (folder / "deck.sp").read_text() == deck.text
+    spiceinit = kit_root() / "libs.tech" / "ngspice" / ".spiceinit"
+    assert (folder / ".spiceinit").read_bytes() == spiceinit.read_bytes()
+    assert "JC_END 2" in r.log_path.read_text()
+    assert r.records[0].require("d") < r.records[1].require("d")
+
+
+@pytest.mark.spice
+def test_cache_hits_without_subprocess_in_any_build_dir(tmp_path, monkeypatch):
+    cache = tmp_path / "cache"
+    deck = Deck("delay/sg13g2_nor3_1/A/cache", nor3_deck([1e-15, 3e-15]))
+    (first,) = Runner(tmp_path / "build", jobs=1, cache_dir=cache).run([deck])
+    assert not first.cached
+    assert cache_entries(cache) == [cache / first.key[:2] / f"{first.key}.json"]
+
+    forbid_subprocess(monkeypatch)
+    again = Runner(tmp_path / "build", jobs=1, cache_dir=cache)
+    (second,) = again.run([deck])
+    assert second.cached and second.key == first.key
+    assert second.records == first.records
+    assert second.log_path is None and second.cpu_seconds == 0.0
+    assert (again.stats.fresh, again.stats.cached, again.stats.failed) == (0, 1, 0)
+
+    elsewhere = Runner(tmp_path / "other" / "build", jobs=1, cache_dir=cache)
+    (third,) = elsewhere.run([deck])
+    assert third.cached and third.key == first.key and third.records == first.records
+    assert not (tmp_path / "other" / "build" / "runs").exists()
+
+
+@pytest.mark.spice
+def test_dr11_one_key_from_two_project_paths(tmp_path, monkeypatch):
+    deck = Deck("delay/sg13g2_nor3_1/A/dr11", nor3_deck([2e-15]))
+    # each copy with its own cache: both run, one key
+    a = Runner(tmp_path / "project" / "build", jobs=1, cache_dir=tmp_path / "project" / "build" / "cache").run([deck])
+    b = Runner(tmp_path / "copy" / "x" / "build", jobs=1,
+               cache_dir=tmp_path / "copy" / "x" / "build" / "cache").run([deck])
+    assert not a[0].cached and not b[0].cached
+    assert a[0].key == b[0].key
+    assert a[0].records == b[0].records
+    # one cache for both copies, as $JOROCHECK_CACHE gives: the copy hits
+    monkeypatch.setenv("JOROCHECK_CACHE", str(tmp_path / "project" / "build" / "cache"))
+    forbid_subprocess(monkeypatch)
+    c = Runner(tmp_path / "third" / "build", jobs=1).run([deck])
+    assert c[0].cached and c[0].key == a[0].key
+
+
+BAD_DECKS = {
+    "syntax": (nor3_deck([1e-15], netlist_extra="c2 y 0 1e-15 bogus"), "exited with 1"),
+    "ignored_line": (nor3_deck([1e-15], netlist_extra="r1 y"), "ngspice ignored a line"),
+    "floating_node": (nor3_deck([1e-15], netlist_extra="c2 y q 1e-15\nc3 q 0 1e-15"), "singular matrix"),
+    "missing_vector": (nor3_deck([1e-15], measure_node="zz"), "vector the deck needs"),
+    "no_jc_end": (nor3_deck([1e-15], end=False), "without 'JC_END"),
+    "count_mismatch": (nor3_deck([1e-15], declared=2), "JC_END declares 2 records"),
+}
+
+
+@pytest.mark.spice
+@pytest.mark.parametrize("case", sorted(BAD_DECKS))
+def test_failing_deck_raises_and_writes_no_cache_entry(case, tmp_path):
+    text, reason = BAD_DECKS[case]
+    build, cache = tmp_path / "build", tmp_path / "cache"
+    runner = Runner(build, jobs=1, cache_dir=cache)
+    name = f"bad/sg13g2_nor3_1/{case}"
+    with pytest.raises(SpiceRunError) as e:
+        runner.run([Deck(name, text)])
+    msg = str(e.value)
+    folder = build / "runs" / "w0"
+    assert name in msg and reason in msg
+    assert str(folder) in msg and str(folder / "deck.log") in msg
+    saved = build / "failed" / safe_name(name)
+    assert e.value.saved == saved
+    assert (saved / "deck.sp").read_text() == text
+    assert (saved / "deck.log").exists() and (saved / "deck.err").exists()
+    assert cache_entries(cache) == []
+    assert (runner.stats.fresh, runner.stats.failed) == (0, 1)
+
+
+@pytest.mark.spice
+def test_good_deck_beside_a_failing_one_is_kept(tmp_path):
+    cache = tmp_path / "cache"
+    good = Deck("good", nor3_deck([1e-15]))
+    bad = Deck("bad", nor3_deck([1e-15], end=False))
+    runner = Runner(tmp_path / "build", jobs=2, cache_dir=cache)
+    with pytest.raises(SpiceRunError, match="bad: .*without 'JC_END") as e:
+        runner.run([bad, good])
+    assert e.value.deck == "bad"
+    assert len(cache_entries(cache)) == 1
+    assert (runner.stats.fresh, runner.stats.failed) == (1, 1)
+
+
+@pytest.mark.spice
+def test_two_failures_are_both_named(tmp_path):
+    decks = [Deck("bad1", nor3_deck([1e-15], end=False)), Deck("bad2", nor3_deck([2e-15], end=False))]
+    with pytest.raises(SpiceRunError, match=r"2 of 2 decks failed:\n  bad1: .*\n  bad2: ") as e:
+        Runner(tmp_path / "build", jobs=2, cache_dir=tmp_path / "cache").run(decks)
+    assert e.value.deck == "bad1" and len(e.value.others) == 1
+
+
+@pytest.mark.spice
+def test_failed_measure_is_none_not_a_failure(tmp_path):
+    text = nor3_deck([1e-15]).replace('echo "JC p0 d=$&d"', 'meas tran m when v(y)=5\necho "JC p0 d=$&d m=$&m"')
+    (r,) = Runner(tmp_path / "build", jobs=1, cache_dir=tmp_path / "cache").run([Deck("miss", text)])
+    assert r.records[0].fields["m"] is None
+    assert r.records[0].require("d") > 0
+
+
+@pytest.mark.spice
+def test_corrupt_cache_entry_fails_naming_it(tmp_path):
+    runner = Runner(tmp_path / "build", jobs=1, cache_dir=tmp_path / "cache")
+    deck = Deck("corrupt", nor3_deck([1e-15]))
+    path = runner.cache_path(runner.key(deck.text))
+    path.parent.mkdir(parents=True)
+    path.write_text('{"records": [{"id": "p0", "fields": {"d": "fast"}}]}')
+    with pytest.raises(CacheError, match=f"{path}.*field d"):
+        runner.run([deck])
+
+
+@pytest.mark.spice
+def test_deck_with_a_project_path_fails(tmp_path):
+    build = tmp_path / "build"
+    build.mkdir()
+    text = nor3_deck([1e-15]).replace("* nor3_1 A fall", f".include {build.resolve()}/netlists/x.sp")
+    with pytest.raises(SpiceRunError, match="names the build folder"):
+        Runner(build, jobs=1, cache_dir=tmp_path / "cache").run([Deck("path", text)])
+
+
+def test_cache_dir_default_and_environment(tmp_path, monkeypatch):
+    monkeypatch.delenv("JOROCHECK_CACHE", raising=False)
+    assert Runner(tmp_path / "b").cache_dir == tmp_path / "b" / "cache"
+    assert Runner(tmp_path / "b").jobs == os.cpu_count()
+    monkeypatch.setenv("JOROCHECK_CACHE", str(tmp_path / "shared"))
+    assert Runner(tmp_path / "b").cache_dir == tmp_path / "shared"
+    assert Runner(tmp_path / "b", cache_dir=tmp_path / "c").cache_dir == tmp_path / "c"
+
+
+def test_zero_jobs_fails(tmp_path):
+    with pytest.raises(ValueError, match="jobs=0"):
+        Runner(tmp_path, jobs=0)
+
+
+def test_missing_ngspice_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(SpiceRunError, match="ngspice not found on PATH"):
+        Runner(tmp_path / "build", jobs=1).run([Deck("x", "* x\n.end\n")])
+
+
+def test_wrong_pdk_root_fails(tmp_path, monkeypatch):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH")
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
+    with pytest.raises(SpiceRunError, match="nokit.*ihp-sg13g2"):
+        Runner(tmp_path / "build", jobs=1).run([Deck("x", "* x\n.end\n")])
+
+
+def test_no_decks_no_work(tmp_path):
+    assert Runner(tmp_path / "build", jobs=1).run([]) == []
+
+
+def test_safe_name():
+    assert safe_name("delay/sg13g2_nor3_1/A/s0") == "delay_sg13g2_nor3_1_A_s0"
+    assert safe_name("../..") == "deck"
