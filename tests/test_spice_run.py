@@ -256,3 +256,44 @@ def test_no_decks_no_work(tmp_path):
 def test_safe_name():
     assert safe_name("delay/sg13g2_nor3_1/A/s0") == "delay_sg13g2_nor3_1_A_s0"
     assert safe_name("../..") == "deck"
+
+
+def a21oi_all_high_op(options: str) -> str:
+    """sg13g2_a21oi_1 with A1 and A2 high, then B1 raised too (the leakage deck's last two states): at
+    abstol=gmin=1e-18 the second operating point fails gmin and source stepping, and ngspice prints the
+    last iterate (about 59 nW of 'leakage')."""
+    return "\n".join([
+        "* a21oi_1 leakage, all inputs high",
+        ".lib cornerMOSlv.lib mos_tt",
+        cell_subckt("sg13g2_a21oi_1").rstrip("\n"),
+        ".temp 25",
+        f".option {options}",
+        "vdd vdd 0 1.2",
+        "va1 a1 0 1.2",
+        "va2 a2 0 1.2",
+        "vb1 b1 0 0",
+        "x1 y a1 a2 b1 vdd 0 sg13g2_a21oi_1",
+        ".control",
+        "set num_threads=1",
+        "op",
+        "destroy all",
+        "alter @vb1[dc] = 1.2",
+        "op",
+        "let p = -1.2*i(vdd) - 1.2*i(va1) - 1.2*i(va2) - 1.2*i(vb1)",
+        'echo "JC s7 p=$&p"',
+        'echo "JC_END 1"',
+        ".endc",
+        ".end",
+        "",
+    ])
+
+
+@pytest.mark.spice
+def test_unconverged_operating_point_fails(tmp_path):
+    runner = Runner(tmp_path / "build", jobs=1, cache_dir=tmp_path / "cache")
+    with pytest.raises(SpiceRunError, match="did not converge"):
+        runner.run([Deck("op/unconverged", a21oi_all_high_op("abstol=1e-18 gmin=1e-18 reltol=1e-6"))])
+    assert cache_entries(tmp_path / "cache") == []
+    # the leakage deck's own settings converge, to tens of pW
+    (r,) = runner.run([Deck("op/converged", a21oi_all_high_op("abstol=1e-16 gmin=1e-15 reltol=1e-6"))])
+    assert 10e-12 < r.records[0].require("p") < 1e-9

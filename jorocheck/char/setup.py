@@ -10,9 +10,10 @@ from jorocheck.netlist import subckt_ports
 # the measurement error well under the 5% that G2 allows, at about 1.3 times the run time.
 TRAN_OPTIONS = "reltol=1e-4"
 # The kit's leakage is tens to hundreds of pW; ngspice's default abstol (1 pA) would be 1.2 pW at 1.2 V,
-# so the leakage deck resolves currents to 1e-18 A and takes gmin far below them.
-LEAKAGE_OPTIONS = "abstol=1e-18 gmin=1e-18 reltol=1e-6"
-
+# so the leakage deck resolves currents to 1e-16 A (1e-6 of a 100 pA leak) with gmin at 1e-15 S. Tighter
+# settings (abstol 1e-17 or 1e-18) leave the all-inputs-high state of sg13g2_a21oi_1 unconverged after gmin
+# and source stepping, and ngspice then prints the last iterate (59 nW there); the runner fails such a run.
+LEAKAGE_OPTIONS = "abstol=1e-16 gmin=1e-15 reltol=1e-6"
 
 @dataclass(frozen=True)
 class CharSetup:

@@ -42,6 +42,7 @@ FATAL = [
     (re.compile(r"no such vector"), "a vector the deck needs does not exist"),
     (re.compile(r"is not available or has zero length"), "a vector the deck needs does not exist"),
     (re.compile(r"is not a valid .*ignored"), "ngspice ignored a line of the deck"),
+    (re.compile(r"source stepping failed"), "the DC operating point did not converge (gmin and source stepping failed)"),
     (re.compile(r"singular matrix"), "the circuit has a singular matrix (a node without a DC path)"),
 ]
 # Error lines that only mean a `meas` failed; its field is then printed empty (a None record value).
