@@ -36,8 +36,13 @@ def allowed(reference: float, limits: Limits) -> float:
     return max(limits.arc_error_pct / 100.0 * abs(reference), limits.arc_error_ps * 1e-12)
 
 
+# An error exactly at the bar passes; the difference of two binary floats near 1e-10 s carries rounding
+# of about 1e-15 relative, so the comparison allows 1e-9 of the bar for it (0.00000005% of 5%).
+ROUNDING = 1e-9
+
+
 def within(ours: float, reference: float, limits: Limits) -> bool:
-    return abs(ours - reference) <= allowed(reference, limits)
+    return abs(ours - reference) <= allowed(reference, limits) * (1 + ROUNDING)
 
 
 def miss_ratio(ours: float, reference: float, limits: Limits) -> float:

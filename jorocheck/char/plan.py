@@ -12,6 +12,7 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
+from jorocheck.char.gate import ROUNDING
 from jorocheck.liberty import function
 from jorocheck.liberty.model import Arc, Cell
 
@@ -162,9 +163,9 @@ def attribute_misses(ratios: list[tuple[int, tuple, float]]) -> tuple[dict[int, 
 
 
 def refine(index: np.ndarray, worst_by_interval: dict[int, float]) -> np.ndarray:
-    """Add the midpoint of each interval whose centre missed (ratio > 1), worst first, up to 9 points."""
+    """Add the midpoint of each interval whose centre missed G2's bar (ratio > 1), worst first, up to 9 points."""
     room = MAX_POINTS_PER_AXIS - len(index)
-    missed = sorted((r, k) for k, r in worst_by_interval.items() if r > 1.0)
+    missed = sorted((r, k) for k, r in worst_by_interval.items() if r > 1.0 + ROUNDING)
     chosen = [k for r, k in sorted(missed, reverse=True)[:max(room, 0)]]
     mids = [0.5 * (index[k] + index[k + 1]) for k in chosen]
     return np.array(sorted(list(index) + mids))
