@@ -1,6 +1,6 @@
 """Findings: each shipped delay and transition table against our own runs at the kit's grid points.
 
-Definition (architecture, section 5; docs/method.md, "Findings"): at each kit grid point,
+Definition (jorocheck architecture, section 5; Method, "Findings"): at each kit grid point,
 error = (shipped - ours) / ours, and shipped - ours in ps. Shipped below ours is optimistic (the
 kit promises a faster cell than ngspice gives), above is pessimistic. Per table: the median signed
 error, the median |error| and the worst point; per corner: the median |error| over every delay and

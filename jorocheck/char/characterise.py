@@ -29,7 +29,6 @@ CELLS = ("sg13g2_nor3_1", "sg13g2_a21oi_1")
 @dataclass
 class Stage:
     name: str
-    jobs: int
     fresh: int
     cached: int
     cpu_seconds: float
@@ -46,7 +45,7 @@ def _run_stage(name, runner, stages, fn):
     t0 = time.monotonic()
     out = fn()
     f1, c1, cpu1 = _stats(runner)
-    stages.append(Stage(name, 0, f1 - f0, c1 - c0, cpu1 - cpu0, time.monotonic() - t0))
+    stages.append(Stage(name, f1 - f0, c1 - c0, cpu1 - cpu0, time.monotonic() - t0))
     return out
 
 
@@ -140,7 +139,7 @@ def characterise(corner_name: str, cells=CELLS, build: Path = Path("build"), job
     out_dir = build / "char" / corner_name
     out_dir.mkdir(parents=True, exist_ok=True)
     g2_rows = []
-    summary = {"corner": corner_name, "run": run_id, "cells": list(cells), "stages": [], "points": {}}
+    summary = {"corner": corner_name, "run": run_id, "cells": list(cells), "stages": [], "side_states": {}}
     for c in cells:
         cell_doc = {"cell": c, "corner": corner_name, "run": run_id, "groups": [], "capacitance": {},
                     "leakage": [{"when": s.when, "power": s.power} for s in leaks[c]]}
@@ -176,7 +175,7 @@ def characterise(corner_name: str, cells=CELLS, build: Path = Path("build"), job
         for pin, pc in caps[c].items():
             cell_doc["capacitance"][pin] = {"states": pc.states, "rise": pc.rise, "fall": pc.fall}
         _write_json(out_dir / f"{c}.json", cell_doc)
-        summary["points"][c] = sum(len(pp.states) for pp in plans[c])
+        summary["side_states"][c] = sum(len(pp.states) for pp in plans[c])
     _write_g2(out_dir / "g2.csv", g2_rows, run_id)
     summary["stages"] = [s.__dict__ for s in stages]
     summary["simulated_points"] = len(results) + len(unseen_results)

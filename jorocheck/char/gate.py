@@ -1,4 +1,4 @@
-"""Gate G2 (architecture, section 1): a table of our Liberty, interpolated at a point never used to
+"""Gate G2 (jorocheck architecture, section 1): a table of our Liberty, interpolated at a point never used to
 build it, lies within arc_error_pct or arc_error_ps of a fresh ngspice run, whichever is looser.
 The bars are the specification's, read from the locked limits file."""
 from __future__ import annotations

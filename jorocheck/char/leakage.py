@@ -1,4 +1,4 @@
-"""Leakage per input state: a DC operating point, power drawn from every source (docs/method.md,
+"""Leakage per input state: a DC operating point, power drawn from every source (Method,
 "Leakage"); cell_leakage_power is the mean over the states."""
 from __future__ import annotations
 

@@ -1,7 +1,7 @@
 """Input pin capacitance: charge from the pin's source over one edge, divided by the swing.
 
-docs/method.md, "Pin capacitance": the pin is driven by a straight ramp of CAP_SLEW_INDEX's
-input_net_transition, every output carries the template's first total_output_net_capacitance, and
+Method, "Pin capacitance": the pin is driven by a straight ramp of the kit grid's first
+input_net_transition, every output carries the kit grid's first total_output_net_capacitance, and
 each state of the other inputs is simulated for both edges over a window that lets the output settle.
 rise_capacitance is the mean over those states of the rising edge's charge over vdd (fall alike),
 the ranges their least and greatest, and capacitance the mean of rise and fall.

@@ -3,7 +3,7 @@
 States follow the kit's arc structure: for each output pin and related pin, every timing() group
 keeps its `when`; its side states are the assignments of the other inputs that sensitise the arc
 and that its `when` allows (all sensitising states where it has none). The grid starts from the
-kit's own index values so that findings compare at the kit's points (architecture, section 4.4).
+kit's own index values so that findings compare at the kit's points (jorocheck architecture, section 4.4).
 """
 from __future__ import annotations
 

@@ -1,6 +1,6 @@
 """Delay and transition runs of one related pin, and the Liberty tables built from them.
 
-Measurement definitions (docs/method.md, "Delay and transition"): a straight input ramp, rail to
+Measurement definitions (Method, "Delay and transition"): a straight input ramp, rail to
 rail, whose time between the input edge's slew thresholds is index_1 x slew_derate_from_library;
 delay from the input crossing input_threshold_pct to the output crossing output_threshold_pct;
 transition = output time between slew_lower and slew_upper threshold_pct, divided by the derate.

@@ -8,7 +8,7 @@ in `signoff/pending`. Tests are named by file and function; "run" means `make te
 
 | id | finding | shown here by | state |
 |---|---|---|---|
-| DR1 | our kit median was required to agree with signoff's | G1 is signoff's `reference` figure alone (SIGNOFF in `.ci/run`); our findings keep their own definition (docs/method.md, "Findings"), checked against a hand calculation in `tests/test_findings_handcalc.py`; `findings.md` prints both | fixed |
+| DR1 | our kit median was required to agree with signoff's | G1 is signoff's `reference` figure alone (SIGNOFF in `.ci/run`); our findings keep their own definition (Method, "Findings"), checked against a hand calculation in `tests/test_findings_handcalc.py`; `findings.md` prints both | fixed |
 | DR2 | write_path_spice leaves out the wire loads | not built: the open-chain deck and its test that every net's load is in it | `flow:pathsim:open_chain` |
 | DR3 | Yosys cannot map the counter to the six cells | not built: the counter is mapped to the kit's whole library | `flow:synth:counter` |
 | DR4 | ebufn_2's load axis includes Z's own capacitance | not built: ebufn_2 is characterised at external load = index - Z's capacitance, with a 'tool:' row if signoff's arcs deck disagrees | `jorocheck:liberty:sg13g2_ebufn_2/typ_1p20V_25C/present` |
@@ -26,5 +26,5 @@ Two cases were found by reading the plan; each was run at one corner and held.
 
 | case | what was run | finding | state |
 |---|---|---|---|
-| G4's bound grows with our own error | our leakage at typ_1p20V_25C (run named in the README): sg13g2_nor3_1's states span 65.3 to 125.0 pW, mean 90.1 pW, kit 95.1 pW | a bound from our own spread (59.7 pW) passes our leakage doubled (mean 180 pW, spread 119 pW, 85 pW from the kit): a factor-2 scale error would pass G4 | not built: G4 will also hold each cell's written leakage within a fixed factor under 2 of a separate simulation or hand calculation (docs/method.md); today `tests/test_handcalc_leakage.py` checks the power, its unit and the average over states through the writer against resistors; `flow:leakage:classes` |
-| shipped three_state_disable tables judged against a pull we choose | sg13g2_ebufn_2 at typ, A high, TE_B rising in 31 ps, 0.1 pF on Z, pulled to ground: time to half the starting level 81 ps through 1 kOhm (Z only reaches 0.21 V before release) and 750 ps through 10 kOhm | the disable figure follows our resistor by a factor of 9, so an error against the kit's table would have no meaning | not built: disable tables are to be listed apart as not comparable, out of every median, histogram and worst-arc list (docs/method.md); `flow:report:three_state_disable` |
+| G4's bound grows with our own error | our leakage at typ_1p20V_25C (run named in the README): sg13g2_nor3_1's states span 65.3 to 125.0 pW, mean 90.1 pW, kit 95.1 pW | a bound from our own spread (59.7 pW) passes our leakage doubled (mean 180 pW, spread 119 pW, 85 pW from the kit): a factor-2 scale error would pass G4 | not built: G4 will also hold each cell's written leakage within a fixed factor under 2 of a separate simulation or hand calculation (Method, "Not built yet"); today `tests/test_handcalc_leakage.py` checks the power, its unit and the average over states through the writer against resistors; `flow:leakage:classes` |
+| shipped three_state_disable tables judged against a pull we choose | sg13g2_ebufn_2 at typ, A high, TE_B rising in 31 ps, 0.1 pF on Z, pulled to ground: time to half the starting level 81 ps through 1 kOhm (Z only reaches 0.21 V before release) and 750 ps through 10 kOhm | the disable figure follows our resistor by a factor of 9, so an error against the kit's table would have no meaning | not built: disable tables are to be listed apart as not comparable, out of every median, histogram and worst-arc list (Method, "Not built yet"); `flow:report:three_state_disable` |
