@@ -83,7 +83,7 @@ def cmd_findings(a) -> None:
         findings.write_csv(out / "findings.csv", fs, kit.units.time, kit.units.capacitance, rid)
         signoff = report.signoff_median(SIGNOFF_REPORT, corner) if a.signoff else None
         report.write_findings_md(out / "findings.md", corner, fs, rid, signoff,
-                                 json.loads((BUILD / "char" / corner / "summary.json").read_text()))
+                                 json.loads((BUILD / "char" / corner / "summary.json").read_text()), kit.units)
         print(f"{out}: median |error| {100 * findings.corner_median_abs(fs):.1f}% over "
               f"{sum(len(f.points) for f in fs)} points")
 

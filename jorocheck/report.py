@@ -18,6 +18,8 @@ def signoff_median(report_json: Path, corner: str) -> float:
         doc = json.loads(Path(report_json).read_text())
     except FileNotFoundError:
         raise ReportError(f"{report_json}: no signoff report; run `signoff run signoff/jorocheck.toml` first") from None
+    except json.JSONDecodeError as e:
+        raise ReportError(f"{report_json}: not signoff's report.json ({e})") from None
     key = f"kit_median_error_{corner}_plain_pct"
     try:
         return float(doc["figures"][key])
@@ -30,7 +32,8 @@ def _pct(x: float) -> str:
 
 
 def write_findings_md(path: Path, corner: str, findings: list[TableFinding], run_id: str,
-                      signoff_pct: float | None, summary: dict) -> None:
+                      signoff_pct: float | None, summary: dict, units) -> None:
+    """units: the kit header's `Units` (index_1 in its time_unit, index_2 in its capacitive_load_unit)."""
     ours = corner_median_abs(findings)
     n = sum(len(f.points) for f in findings)
     lines = [
@@ -55,13 +58,15 @@ def write_findings_md(path: Path, corner: str, findings: list[TableFinding], run
         "",
         "## Tables, worst first",
         "",
-        "| arc | table | median | median \\|error\\| | worst | at index_1 (ns), index_2 (pF) | sense |",
+        f"| arc | table | median | median \\|error\\| | worst | at index_1 [{units.time_unit}], "
+        f"index_2 [({units.capacitive_load_unit})] | sense |",
         "|---|---|---|---|---|---|---|",
     ]
     for tf in sorted(findings, key=lambda f: -abs(f.worst.error)):
         w = tf.worst
         lines.append(f"| {tf.arc} | {tf.table} | {_pct(tf.median)} | {100 * tf.median_abs:.1f}% | "
-                     f"{_pct(w.error)} ({w.error_s * 1e12:+.1f} ps) | {w.index_1 * 1e9:.4g}, {w.index_2 * 1e12:.4g} | "
+                     f"{_pct(w.error)} ({w.error_s * 1e12:+.1f} ps) | {w.index_1 / units.time:.4g}, "
+                     f"{w.index_2 / units.capacitance:.4g} | "
                      f"{w.sense} |")
     lines += ["", "Every point is in findings.csv beside this file (build/report/CORNER/).", ""]
     tmp = path.with_suffix(".md.tmp")

@@ -10,22 +10,13 @@ from jorocheck.char.setup import CellNetlist, CharSetup
 from jorocheck.corners import check_corner_header, load_corners
 from jorocheck.liberty.read import kit_liberty_path, read_library
 from jorocheck.netlist import write_cell_netlist
-from jorocheck.spice.run import Runner
+
+from counting_runner import CountingRunner
 
 CELL = "sg13g2_nor3_1"
 CORNER = "typ_1p20V_25C"
 
 pytestmark = pytest.mark.spice
-
-
-class CountingRunner(Runner):
-    def __init__(self, *args, **kwargs):
-        super().__init__(*args, **kwargs)
-        self.labels: list[str] = []
-
-    def run(self, decks):
-        self.labels += [d.name for d in decks]
-        return super().run(decks)
 
 
 @pytest.fixture(scope="module")

@@ -17,7 +17,8 @@ from jorocheck.char import timing
 from jorocheck.char.plan import GroupPlan, PinPlan
 from jorocheck.char.setup import CellNetlist, CharSetup
 from jorocheck.liberty.model import Arc, Table, Thresholds
-from jorocheck.spice.run import Runner
+
+from counting_runner import CountingRunner
 
 VDD = 1.2
 SETUP = CharSetup("typ_1p20V_25C", "mos_tt", VDD, 25.0, Thresholds(50, 50, 50, 50, 20, 20, 80, 80, 1.0))
@@ -62,16 +63,6 @@ def pin_plan(cell: str, function: str, sense: str, r_rise: float, r_fall: float)
     arc = Arc("A", sense, tables=tables)
     return PinPlan(cell, "Y", "A", function, ["A"], [GroupPlan(0, arc, [""])], INDEX_1.copy(), INDEX_2.copy(),
                    [""])
-
-
-class CountingRunner(Runner):
-    def __init__(self, *args, **kwargs):
-        super().__init__(*args, **kwargs)
-        self.labels: list[str] = []
-
-    def run(self, decks):
-        self.labels += [d.name for d in decks]
-        return super().run(decks)
 
 
 def run(tmp_path, pp: PinPlan, netlist: CellNetlist, points) -> tuple[dict, CountingRunner]:

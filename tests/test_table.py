@@ -1,6 +1,6 @@
 """lookup(): bilinear inside, linear extrapolation from the end interval outside.
 
-Expected values are written out by hand: with d1 = (x1 - x1_lo) / (x1_hi - x1_lo) and
+Expected values come from the bilinear formula, written out in each test: with d1 = (x1 - x1_lo) / (x1_hi - x1_lo) and
 d2 likewise, v = (1-d1)(1-d2) v00 + d1 (1-d2) v10 + d1 d2 v11 + (1-d1) d2 v01.
 """
 import math

@@ -90,5 +90,5 @@ value and samples our tables; it is printed beside ours and need not agree (desi
 - Leakage classes (G4): the class bound from our state-to-state spread does not catch a scale error
   of our own leakage, so G4 will also hold each cell's written `cell_leakage_power` within a fixed
   factor under 2 of a separately written simulation or hand calculation. Today the leakage path is
-  checked against resistors by hand calculation through the writer (`tests/test_handcalc_leakage.py`),
+  checked through the writer against resistors, whose power the test computes as V squared over R (`tests/test_handcalc_leakage.py`),
   and signoff compares three states and the mean within a factor of 1.35.
