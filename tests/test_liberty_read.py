@@ -470,3 +470,11 @@ def test_kit_typ_1p20V_25C_structure():
                 assert np.all((table.index_2 > 1e-17) & (table.index_2 < 1e-11))
         for pin in cell.inputs():
             assert 1e-16 < pin.capacitance < 1e-13
+
+
+@pytest.mark.parametrize("corner", sorted(load_corners()))
+def test_every_kit_corner_header_agrees_with_corners_toml(corner):
+    c = load_corners()[corner]
+    lib = read_library(kit_liberty_path("ihp-sg13g2", corner), cells=["sg13g2_nor3_1"])
+    check_corner_header(c, lib)
+    assert (lib.nom_voltage, lib.nom_temperature) == (c.vdd, c.temp)
