@@ -30,26 +30,28 @@ pending list.
 ## A sample finding
 At typ_1p20V_25C the kit's `fall_transition` of `sg13g2_nor3_1` C->Y is pessimistic: +23.7%
 (+20.8 ps) at input_net_transition 0.174 ns, total_output_net_capacitance 0.0234 pF, with a
-median of +5.7% over its 49 points (run A below; the committed findings report at typ_1p20V_25C).
+median of +5.7% over its 49 points (run B below; the committed findings report at typ_1p20V_25C).
 
 ## Figures
 Each from the run it names; the definitions behind them are in "Method: the measurements as built".
 
-Run A is `.ci/run` on a clean clone of commit 17b55756cd with an empty HOME, on this machine
-(8 cores), 2026-12-19T20:31Z; its ids are in `build/run.json` and at the head of each file it wrote.
+Run B is `.ci/run` on a clean clone of commit 3d7cc9da1c with an empty HOME, on this machine
+(8 cores), 2026-12-19T20:37Z; its id is in `build/run.json` and at the head of each file it wrote.
+The committed Liberty and findings report are run B's. Run A, the same decks on commit 17b55756cd
+at 20:31Z, took 608 core-s: two runs here differ by about 10% in core-seconds, not in results.
 
 | figure | value | run |
 |---|---|---|
-| core-seconds, both cells at typ_1p20V_25C, every deck fresh | 608 core-s (94 s wall on 8 cores) | A |
-| transients simulated (point x input edge x side state): kit grid, centre checks, refinement, G2 points, pin capacitance and leakage apart | 4144 | A |
-| cost per transient | 0.15 core-s (0.29 core-s a point, both edges) | A |
-| `jorocheck characterise` again, every deck from the cache | 3.9 s inside, 7.6 s for the whole command | A, rerun in its clone |
-| our median \|error\| of the shipped tables, 1764 points | 3.4% | A |
-| signoff's G1 figure `kit_median_error_typ_1p20V_25C_plain_pct` (defined otherwise, DR1) | 3.6% | A |
-| `.ci/run` wall time | 4 min 2 s (3 min 27 s after the install) | A |
+| core-seconds, both cells at typ_1p20V_25C, every deck fresh | 671 core-s (99 s wall on 8 cores) | B |
+| transients simulated (point x input edge x side state): kit grid, centre checks, refinement, G2 points, pin capacitance and leakage apart | 4144 | B |
+| cost per transient | 0.16 core-s (0.32 core-s a point, both edges) | B |
+| `jorocheck characterise` again, every deck from the cache | 3.4 s inside, 6.5 s for the whole command | B, rerun in its clone |
+| our median \|error\| of the shipped tables, 1764 points | 3.4% | B |
+| signoff's G1 figure `kit_median_error_typ_1p20V_25C_plain_pct` (defined otherwise, DR1) | 3.6% | B |
+| `.ci/run` wall time | 4 min 23 s (3 min 48 s after the install) | B |
 
 G2, the worst unseen point of each arc of our Liberty (bar: 5% or 2 ps, whichever is looser; the
-ratio is |error| over the bar), run A:
+ratio is |error| over the bar), run B (run A gave the same figures):
 
 | arc | table | error | at input_net_transition, total_output_net_capacitance | ratio |
 |---|---|---|---|---|
@@ -64,7 +66,7 @@ ratio is |error| over the bar), run A:
 | sg13g2_a21oi_1 B1->Y | cell_fall | -3.34% (-2.46 ps) | 0.1483 ns, 0.004632 pF | 0.67 |
 
 Budget, an estimate from counts and not a run: the six cells have about 22 side states against these
-two cells' 8, so at run A's cost a corner of six cells is near 28 core-minutes; corners join CI one
+two cells' 8, so at run B's cost a corner of six cells is near 31 core-minutes; corners join CI one
 at a time with their measured count.
 
 ## Layout
