@@ -26,5 +26,5 @@ Two cases were found by reading the plan; each was run at one corner and held.
 
 | case | what was run | finding | state |
 |---|---|---|---|
-| G4's bound grows with our own error | our leakage at typ_1p20V_25C (run named in the README): sg13g2_nor3_1's states span 65.3 to 125.0 pW, mean 90.1 pW, kit 95.1 pW | a bound from our own spread (59.7 pW) passes our leakage doubled (mean 180 pW, spread 119 pW, 85 pW from the kit): a factor-2 scale error would pass G4 | not built: G4 will also hold each cell's written leakage within a fixed factor under 2 of a separate simulation or hand calculation (Method, "Not built yet"); today `tests/test_handcalc_leakage.py` checks the power, its unit and the average over states through the writer against resistors; `flow:leakage:classes` |
+| G4's bound grows with our own error | our leakage at typ_1p20V_25C (runs A and B of the README): sg13g2_nor3_1's states span 65.3 to 125.0 pW, mean 90.1 pW, kit 95.1 pW | a bound from our own spread (59.7 pW) passes our leakage doubled (mean 180 pW, spread 119 pW, 85 pW from the kit): a factor-2 scale error would pass G4 | not built: G4 will also hold each cell's written leakage within a fixed factor under 2 of a separate simulation or hand calculation (Method, "Not built yet"); today `tests/test_handcalc_leakage.py` checks the power, its unit and the average over states through the writer against resistors; `flow:leakage:classes` |
 | shipped three_state_disable tables judged against a pull we choose | sg13g2_ebufn_2 at typ, A high, TE_B rising in 31 ps, 0.1 pF on Z, pulled to ground: time to half the starting level 81 ps through 1 kOhm (Z only reaches 0.21 V before release) and 750 ps through 10 kOhm | the disable figure follows our resistor by a factor of 9, so an error against the kit's table would have no meaning | not built: disable tables are to be listed apart as not comparable, out of every median, histogram and worst-arc list (Method, "Not built yet"); `flow:report:three_state_disable` |
