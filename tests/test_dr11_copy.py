@@ -10,16 +10,9 @@ from pathlib import Path
 
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
+from project_copy import ROOT, copy_tracked
+
 CORNER = "typ_1p20V_25C"
-
-
-def tracked_files() -> list[str]:
-    p = subprocess.run(["git", "ls-files", "-z"], cwd=ROOT, capture_output=True, text=True)
-    assert p.returncode == 0, p.stderr
-    files = [f for f in p.stdout.split("\0") if f]
-    assert "jorocheck/cli.py" in files and "decks/delay.sp.j2" in files
-    return files
 
 
 @pytest.mark.built
@@ -28,9 +21,7 @@ def test_copy_at_another_path_runs_no_deck(tmp_path):
     entries = list(cache.rglob("*.json")) if cache.is_dir() else []
     assert entries, f"{cache}: no cache entries; expected the results of `jorocheck characterise`"
     copy = tmp_path / "elsewhere" / "jorocheck"
-    for f in tracked_files():
-        (copy / f).parent.mkdir(parents=True, exist_ok=True)
-        shutil.copy2(ROOT / f, copy / f)
+    copy_tracked(copy)
     shutil.copytree(cache, copy / "build" / "cache")
     assert not (copy / "build" / "char").exists()
 

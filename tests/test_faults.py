@@ -8,6 +8,8 @@ from pathlib import Path
 
 import pytest
 
+from project_copy import copy_tracked
+
 FAULTS = tomllib.loads(Path("signoff/jorocheck.toml").read_text())["fault"]
 
 
@@ -23,22 +25,14 @@ def test_patch_applies_to_a_copy_and_leaves_the_tree_alone(fault, tmp_path):
     if shutil.which("patch") is None:
         pytest.fail("patch is not on PATH; .ci/run installs it")
     copy = tmp_path / "copy"
-    copy_tracked(copy)
-    files = subprocess.run(["git", "ls-files", "-z"], capture_output=True, check=True).stdout.decode().split("\0")
-    before = {f: Path(f).read_bytes() for f in filter(None, files) if Path(f).is_file()}
+    files = copy_tracked(copy)
+    before = {f: Path(f).read_bytes() for f in files if Path(f).is_file()}
     r = subprocess.run(["patch", "-p1", "--forward", "-i", str(Path(fault["patch"]).resolve())], cwd=copy,
                        capture_output=True, text=True)
     assert r.returncode == 0, r.stdout + r.stderr
     changed = [f for f in before if (copy / f).read_bytes() != before[f]]
     assert changed and all(f.startswith("jorocheck/") for f in changed)
     assert all(Path(f).read_bytes() == b for f, b in before.items())
-
-
-def copy_tracked(dest: Path) -> None:
-    files = subprocess.run(["git", "ls-files", "-z"], capture_output=True, check=True).stdout.decode().split("\0")
-    for f in filter(None, files):
-        (dest / f).parent.mkdir(parents=True, exist_ok=True)
-        shutil.copy2(f, dest / f)
 
 
 def test_f4_doubles_only_the_nor3_pmos_length(tmp_path):

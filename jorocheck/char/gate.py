@@ -37,7 +37,7 @@ def allowed(reference: float, limits: Limits) -> float:
 
 
 # An error exactly at the bar passes; the difference of two binary floats near 1e-10 s carries rounding
-# of about 1e-15 relative, so the comparison allows 1e-9 of the bar for it (0.00000005% of 5%).
+# of about 1e-15 relative, so the comparison allows 1e-9 of the bar for it.
 ROUNDING = 1e-9
 
 

@@ -15,6 +15,7 @@ TRAN_OPTIONS = "reltol=1e-4"
 # and source stepping, and ngspice then prints the last iterate (59 nW there); the runner fails such a run.
 LEAKAGE_OPTIONS = "abstol=1e-16 gmin=1e-15 reltol=1e-6"
 
+
 @dataclass(frozen=True)
 class CharSetup:
     corner: str
