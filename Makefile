@@ -1,22 +1,32 @@
 # Each target is one command; the README says which to run.
-PY ?= .venv/bin/python
+PYTHON ?= python3
+VENV = .venv
+PY = $(VENV)/bin/python
 JOROCHECK = $(PY) -m jorocheck.cli
 
 .PHONY: test run lib report signoff
 
+# The venv is made, or the project installed again, when it is missing or pyproject.toml has changed.
+# The stamp holds a copy of pyproject.toml and is compared by content, because signoff's fault runs
+# work in a copy of the project whose file times may differ.
+$(VENV)/installed: pyproject.toml
+	@if [ -x $(PY) ] && cmp -s pyproject.toml $@; then touch $@; else \
+	  echo "$(PYTHON) -m venv $(VENV) && $(PY) -m pip install -q -e '.[test]'"; \
+	  $(PYTHON) -m venv $(VENV) && $(PY) -m pip install -q -e '.[test]' && cp pyproject.toml $@; fi
+
 # pytest, then the whole flow for the built corners, then the tests that read its results
-test:
+test: $(VENV)/installed
 	$(PY) -m pytest -q -m "not built" tests && $(JOROCHECK) run && $(PY) -m pytest -q -m built tests
 
-run:
+run: $(VENV)/installed
 	$(JOROCHECK) run
 
 # our Liberty from the characterisation (re-runs only decks the cache does not hold)
-lib:
+lib: $(VENV)/installed
 	$(JOROCHECK) characterise && $(JOROCHECK) lib
 
 # findings.md with signoff's G1 figure beside ours (after `make signoff`)
-report:
+report: $(VENV)/installed
 	$(JOROCHECK) findings --signoff
 
 signoff:

@@ -1,124 +1,255 @@
-"""`jorocheck characterise|lib|findings|report|run`: each step reads the previous step's files in build/."""
 from __future__ import annotations
 
 import argparse
 import csv
 import datetime
+import fcntl
+import io
 import json
 import os
 import subprocess
 import sys
+import traceback
 from pathlib import Path
+
+from jorocheck.errors import JorocheckError
 
 BUILD = Path("build")
 BUILT_CORNERS = ("typ_1p20V_25C",)
 SIGNOFF_REPORT = BUILD / "signoff" / "jorocheck" / "report.json"
+LOCK_FILE = "jorocheck.lock"
 
+
+class CommandError(JorocheckError):
+    pass
+
+
+# RUN RECORD
 
 def run_id(build: Path = BUILD) -> str:
     path = build / "run.json"
     try:
         return json.loads(path.read_text())["id"]
     except FileNotFoundError:
-        raise SystemExit(f"{path}: no run record; run `jorocheck characterise` first") from None
+        raise CommandError(f"{path}: no run record; run `jorocheck characterise` first") from None
+    except (json.JSONDecodeError, KeyError, TypeError) as e:
+        raise CommandError(f"{path}: not a run record ({e}); run `jorocheck characterise` again") from None
 
 
-def new_run_id(build: Path = BUILD) -> str:
+def new_run_id() -> str:
     def git(*args):
-        r = subprocess.run(["git", *args], capture_output=True, text=True)
-        return r.stdout.strip() if r.returncode == 0 else ""
+        result = subprocess.run(["git", *args], capture_output=True, text=True)
+        return result.stdout.strip() if result.returncode == 0 else ""
     commit = git("rev-parse", "--short=10", "HEAD") or "no-commit"
     dirty = "+changes" if git("status", "--porcelain", "--untracked-files=no") else ""
     stamp = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%dT%H:%MZ")
-    rid = f"{stamp} {commit}{dirty}"
-    build.mkdir(parents=True, exist_ok=True)
-    (build / "run.json").write_text(json.dumps({"id": rid, "host": os.uname().nodename,
-                                                "cores": os.cpu_count()}) + "\n")
-    return rid
+    return f"{stamp} {commit}{dirty}"
 
 
-def cmd_characterise(a) -> None:
+def write_run_record(build: Path, rid: str) -> None:
+    from jorocheck.files import replace_file
+    replace_file(build / "run.json", json.dumps({"id": rid, "host": os.uname().nodename,
+                                                 "cores": os.cpu_count()}) + "\n")
+
+
+# BUILD FOLDER LOCK
+
+class BuildLock:
+    """One jorocheck command at a time in a build folder; a second one refuses, naming the first."""
+
+    def __init__(self, build: Path):
+        self.path = build / LOCK_FILE
+        self.file = None
+
+    def __enter__(self):
+        self.path.parent.mkdir(parents=True, exist_ok=True)
+        self.file = open(self.path, "a+")
+        try:
+            fcntl.flock(self.file, fcntl.LOCK_EX | fcntl.LOCK_NB)
+        except BlockingIOError:
+            self.file.seek(0)
+            holder = self.file.read().strip() or "a process that has not yet written its name"
+            self.file.close()
+            raise CommandError(f"{self.path}: another jorocheck command is running in this build folder "
+                               f"({holder}); wait for it to end") from None
+        self.file.seek(0)
+        self.file.truncate()
+        started = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%dT%H:%M:%SZ")
+        self.file.write(f"pid {os.getpid()}, `jorocheck {' '.join(sys.argv[1:])}`, since {started}")
+        self.file.flush()
+        return self
+
+    def __exit__(self, *exc):
+        self.file.close()
+        return False
+
+
+# PROGRESS
+
+class Progress:
+    """Decks done of a stage and core-seconds so far, on stderr: the first deck, then each tenth."""
+
+    def __init__(self, quiet: bool, stream=sys.stderr):
+        self.quiet = quiet
+        self.stream = stream
+        self.corner = ""
+        self.last = None
+
+    def say(self, text: str) -> None:
+        if not self.quiet:
+            print(f"jorocheck: {text}", file=self.stream, flush=True)
+
+    def __call__(self, stage: str, done: int, total: int, cpu_seconds: float) -> None:
+        tenth = (stage, 10 * done // total)
+        if tenth == self.last and done != total:
+            return
+        self.last = tenth
+        self.say(f"{self.corner} {stage}: {done} of {total} decks, {cpu_seconds:.0f} core-s")
+
+
+# COMMANDS
+
+def cmd_characterise(a, progress: Progress) -> None:
     from jorocheck.char.characterise import characterise
     rid = new_run_id()
     for corner in a.corner:
-        s = characterise(corner, a.cells, BUILD, a.jobs, rid)
-        print(f"{corner}: {s['simulated_points']} point-edges, {s['fresh_runs']} decks run, "
-              f"{s['cached_runs']} from the cache, {s['cpu_seconds']:.1f} core-s, {s['wall_seconds']:.1f} s")
+        progress.corner = corner
+        summary = characterise(corner, a.cells, BUILD, a.jobs, rid, progress)
+        print(f"{corner}: {summary['simulated_points']} point-edges, {summary['fresh_runs']} decks run, "
+              f"{summary['cached_runs']} from the cache, {summary['cpu_seconds']:.1f} core-s, "
+              f"{summary['wall_seconds']:.1f} s")
+    write_run_record(BUILD, rid)
 
 
-def cmd_lib(a) -> None:
+def cmd_lib(a, progress: Progress) -> None:
     from jorocheck.char.library import our_library
+    from jorocheck.corners import load_kit
+    from jorocheck.files import replace_file
     from jorocheck.liberty.read import kit_liberty_path, read_library
-    from jorocheck.liberty.readers import opensta_read, yosys_read
+    from jorocheck.liberty.readback import opensta_read, yosys_read
     from jorocheck.liberty.write import write_library
     rid = run_id()
     for corner in a.corner:
-        kit = read_library(kit_liberty_path("ihp-sg13g2", corner), cells=list(a.cells))
+        kit = read_library(kit_liberty_path(load_kit(), corner), cells=list(a.cells))
         lib, left_out = our_library(kit, corner, list(a.cells), BUILD)
         out = BUILD / "lib" / corner / f"jorocheck_{corner}.lib"
-        out.parent.mkdir(parents=True, exist_ok=True)
-        write_library(lib, out, f"jorocheck lib (jorocheck/liberty/write.py), run {rid}")
-        complaints = opensta_read(out) + yosys_read(out)
-        if complaints:
-            raise SystemExit(f"{out}: " + "\n".join(complaints))
-        with (out.parent / "left_out.csv").open("w", newline="") as f:
-            w = csv.writer(f)
-            w.writerow(["cell", "arc", "table", "error_pct", "error_ps", "allowed_ps"])
-            for lo in left_out:
-                w.writerow([lo.cell, lo.name, lo.table, f"{lo.error_pct:.2f}", f"{lo.error * 1e12:.2f}",
-                            f"{lo.allowed * 1e12:.2f}"])
+
+        # in place only once OpenSTA and Yosys have read it
+        unread = out.with_name(f".{out.name}.unread")
+        try:
+            write_library(lib, unread, f"jorocheck lib (jorocheck/liberty/write.py), run {rid}")
+            progress.say(f"{corner} lib: OpenSTA and Yosys read {out}")
+            complaints = opensta_read(unread) + yosys_read(unread)
+            if complaints:
+                raise CommandError(f"{out}: {len(complaints)} complaints from OpenSTA or Yosys, first: "
+                                   f"{complaints[0]}")
+            rows = io.StringIO()
+            writer = csv.writer(rows)
+            writer.writerow(["cell", "arc", "table", "error_pct", "error_ps", "allowed_ps"])
+            for arc in left_out:
+                writer.writerow([arc.cell, arc.name, arc.table, f"{arc.error_pct:.2f}",
+                                 f"{arc.error * 1e12:.2f}", f"{arc.allowed * 1e12:.2f}"])
+            os.replace(unread, out)
+            replace_file(out.parent / "left_out.csv", rows.getvalue())
+        finally:
+            unread.unlink(missing_ok=True)
         print(f"{out}: {len(lib.cells)} cells; {len(left_out)} arcs left out (G2)")
 
 
-def cmd_findings(a) -> None:
+def cmd_findings(a, progress: Progress) -> None:
     from jorocheck import findings, report
-    from jorocheck.char.library import read_cell_doc
+    from jorocheck.char.record import read_cell_record
+    from jorocheck.corners import load_kit
     from jorocheck.liberty.read import kit_liberty_path, read_library
     rid = run_id()
     for corner in a.corner:
-        kit = read_library(kit_liberty_path("ihp-sg13g2", corner), cells=list(a.cells))
-        docs = {c: read_cell_doc(BUILD, corner, c) for c in a.cells}
-        fs = findings.compare(kit, docs, corner)
+        kit = read_library(kit_liberty_path(load_kit(), corner), cells=list(a.cells))
+        records = {c: read_cell_record(BUILD, corner, c) for c in a.cells}
+        table_findings = findings.compare(kit, records, corner)
         out = BUILD / "report" / corner
-        findings.write_csv(out / "findings.csv", fs, kit.units.time, kit.units.capacitance, rid)
         signoff = report.signoff_median(SIGNOFF_REPORT, corner) if a.signoff else None
-        report.write_findings_md(out / "findings.md", corner, fs, rid, signoff,
-                                 json.loads((BUILD / "char" / corner / "summary.json").read_text()), kit.units)
-        print(f"{out}: median |error| {100 * findings.corner_median_abs(fs):.1f}% over "
-              f"{sum(len(f.points) for f in fs)} points")
+        summary_path = BUILD / "char" / corner / "summary.json"
+        try:
+            summary = json.loads(summary_path.read_text())
+        except (FileNotFoundError, json.JSONDecodeError) as e:
+            raise CommandError(f"{summary_path}: no readable run summary ({e}); run `jorocheck characterise` "
+                               f"first") from None
+        progress.say(f"{corner} findings: {sum(len(f.points) for f in table_findings)} points")
+        findings.write_csv(out / "findings.csv", table_findings, kit.units.time, kit.units.capacitance, rid)
+        report.write_findings_md(out / "findings.md", corner, table_findings, rid, signoff, summary, kit.units)
+        print(f"{out}: median |error| {100 * findings.corner_median_abs(table_findings):.1f}% over "
+              f"{sum(len(f.points) for f in table_findings)} points")
+
+
+def cmd_run(a, progress: Progress) -> None:
+    cmd_characterise(a, progress)
+    cmd_lib(a, progress)
+    cmd_findings(a, progress)
+
+
+# COMMAND LINE
+
+def _check_names(a) -> None:
+    from jorocheck.char.characterise import CELLS
+    from jorocheck.corners import kit_root, load_corner
+    for corner in a.corner:
+        load_corner(corner)
+    kit_root()
+    unknown = [c for c in a.cells if c not in CELLS]
+    if unknown:
+        raise CommandError(f"--cells: unknown cell {', '.join(unknown)}; expected one of {', '.join(CELLS)}")
+
+
+def _parser() -> argparse.ArgumentParser:
+    from jorocheck.char.characterise import CELLS
+    common = argparse.ArgumentParser(add_help=False)
+    common.add_argument("--corner", nargs="+", default=list(BUILT_CORNERS))
+    common.add_argument("--cells", nargs="+", default=list(CELLS))
+    common.add_argument("-q", "--quiet", action="store_true", help="no progress on stderr")
+    common.add_argument("--debug", action="store_true", help="print the traceback of an error")
+    jobs = argparse.ArgumentParser(add_help=False)
+    jobs.add_argument("--jobs", type=int, default=None, help="ngspice runs at once (default: the core count)")
+
+    parser = argparse.ArgumentParser(prog="jorocheck")
+    sub = parser.add_subparsers(dest="cmd", required=True)
+    sub.add_parser("characterise", parents=[common, jobs], help="ngspice runs -> build/char/CORNER/"
+                   ).set_defaults(fn=cmd_characterise)
+    sub.add_parser("lib", parents=[common], help="our Liberty -> build/lib/CORNER/").set_defaults(fn=cmd_lib)
+    findings = sub.add_parser("findings", parents=[common], help="shipped tables against ours -> build/report/CORNER/")
+    findings.add_argument("--signoff", action="store_true",
+                          help=f"print signoff's G1 figure beside ours, from {SIGNOFF_REPORT}")
+    findings.set_defaults(fn=cmd_findings)
+    sub.add_parser("run", parents=[common, jobs], help="characterise, lib, findings"
+                   ).set_defaults(fn=cmd_run, signoff=False)
+    return parser
+
+
+def _one_line(error: BaseException) -> str:
+    return "; ".join(line.strip() for line in str(error).splitlines() if line.strip()) or type(error).__name__
 
 
 def main(argv=None) -> int:
-    p = argparse.ArgumentParser(prog="jorocheck")
-    sub = p.add_subparsers(dest="cmd", required=True)
-    from jorocheck.char.characterise import CELLS
-
-    def common(sp):
-        sp.add_argument("--corner", nargs="+", default=list(BUILT_CORNERS))
-        sp.add_argument("--cells", nargs="+", default=list(CELLS))
-    sp = sub.add_parser("characterise", help="ngspice runs -> build/char/CORNER/")
-    common(sp)
-    sp.add_argument("--jobs", type=int, default=None)
-    sp.set_defaults(fn=cmd_characterise)
-    sp = sub.add_parser("lib", help="our Liberty -> build/lib/CORNER/")
-    common(sp)
-    sp.set_defaults(fn=cmd_lib)
-    sp = sub.add_parser("findings", help="shipped tables against ours -> build/report/CORNER/")
-    common(sp)
-    sp.add_argument("--signoff", action="store_true",
-                    help=f"print signoff's G1 figure beside ours, from {SIGNOFF_REPORT}")
-    sp.set_defaults(fn=cmd_findings)
-    sp = sub.add_parser("run", help="characterise, lib, findings")
-    common(sp)
-    sp.add_argument("--jobs", type=int, default=None)
-    sp.set_defaults(fn=None, signoff=False)
-    a = p.parse_args(argv)
-    if a.cmd == "run":
-        cmd_characterise(a)
-        cmd_lib(a)
-        cmd_findings(a)
-    else:
-        a.fn(a)
+    from jorocheck.spice.run import raise_on_sigterm
+    a = _parser().parse_args(argv)
+    raise_on_sigterm()
+    try:
+        _check_names(a)
+        with BuildLock(BUILD):
+            a.fn(a, Progress(a.quiet))
+    except JorocheckError as e:
+        if a.debug:
+            traceback.print_exc()
+        print(f"jorocheck: {_one_line(e)}", file=sys.stderr)
+        return 1
+    except KeyboardInterrupt:
+        print("jorocheck: interrupted; ngspice runs ended", file=sys.stderr)
+        return 130
+    except Exception as e:
+        if a.debug:
+            traceback.print_exc()
+        print(f"jorocheck: internal error, {type(e).__name__}: {_one_line(e)} (--debug prints the traceback)",
+              file=sys.stderr)
+        return 1
     return 0
 
 

@@ -1,19 +1,25 @@
-"""corners.toml: each corner's kit Liberty file, model section, vdd and temperature."""
 from __future__ import annotations
 
+import functools
 import math
+import os
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
+from jorocheck.errors import JorocheckError
 from jorocheck.liberty.model import Library
 
 CORNERS_TOML = Path(__file__).resolve().parent.parent / "corners.toml"
 REL_TOL = 1e-9
 
 
-class CornerError(ValueError):
+class CornerError(JorocheckError, ValueError):
     """corners.toml is unreadable, or a corner disagrees with its Liberty header."""
+
+
+class KitError(JorocheckError):
+    """The kit named by corners.toml is not where PDK_ROOT says."""
 
 
 @dataclass(frozen=True)
@@ -38,11 +44,28 @@ def _read(path: Path) -> dict:
 
 def load_kit(path: Path | str | None = None) -> str:
     """The kit named by corners.toml (`kit = "..."`)."""
-    path = Path(path) if path is not None else CORNERS_TOML
+    return _load_kit(Path(path) if path is not None else CORNERS_TOML)
+
+
+@functools.lru_cache(maxsize=None)
+def _load_kit(path: Path) -> str:
     kit = _read(path).get("kit")
     if not isinstance(kit, str) or not kit:
         raise CornerError(f"{path}: expected a top-level kit = \"NAME\"")
     return kit
+
+
+def kit_root(pdk_root: str | os.PathLike | None = None, path: Path | str | None = None) -> Path:
+    """$PDK_ROOT/KIT for the kit of corners.toml; the folder must exist."""
+    kit = load_kit(path)
+    if pdk_root is None:
+        pdk_root = os.environ.get("PDK_ROOT")
+        if not pdk_root:
+            raise KitError(f"PDK_ROOT is not set; expected the folder that holds {kit}")
+    root = Path(pdk_root) / kit
+    if not root.is_dir():
+        raise KitError(f"{root}: no such folder; expected the {kit} kit under PDK_ROOT")
+    return root
 
 
 def load_corners(path: Path | str | None = None) -> dict[str, Corner]:
@@ -74,6 +97,15 @@ def load_corners(path: Path | str | None = None) -> dict[str, Corner]:
         corners[name] = Corner(name, entry["liberty"], entry["section"],
                                numbers["vdd"], numbers["temp"])
     return corners
+
+
+def load_corner(name: str, path: Path | str | None = None) -> Corner:
+    path = Path(path) if path is not None else CORNERS_TOML
+    corners = load_corners(path)
+    if name not in corners:
+        raise CornerError(f"{path}: unknown corner {name!r}; expected one of "
+                          f"{', '.join(corners)}")
+    return corners[name]
 
 
 def _agrees(a: float, b: float) -> bool:

@@ -1,25 +1,19 @@
-"""Findings: each shipped delay and transition table against our own runs at the kit's grid points.
-
-Definition (jorocheck architecture, section 5; Method, "Findings"): at each kit grid point,
-error = (shipped - ours) / ours, and shipped - ours in ps. Shipped below ours is optimistic (the
-kit promises a faster cell than ngspice gives), above is pessimistic. Per table: the median signed
-error, the median |error| and the worst point; per corner: the median |error| over every delay and
-transition point. signoff's G1 figure divides by the kit's value and samples our tables instead; the
-two medians are defined differently and need not agree (design review, DR1).
-"""
 from __future__ import annotations
 
 import csv
-import os
+import io
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
+from jorocheck.char.record import CellRecord
+from jorocheck.errors import JorocheckError
+from jorocheck.files import replace_file
 from jorocheck.liberty.model import TABLE_NAMES, Library
 
 
-class FindingsError(RuntimeError):
+class FindingsError(JorocheckError, RuntimeError):
     pass
 
 
@@ -38,6 +32,8 @@ class Point:
 
     @property
     def error(self) -> float:
+        """(shipped - ours) / ours. signoff's G1 figure divides by the kit's value instead, and samples
+        our tables, so the two medians need not agree (design review, DR1)."""
         return (self.shipped - self.ours) / self.ours
 
     @property
@@ -45,7 +41,8 @@ class Point:
         return self.shipped - self.ours
 
     @property
-    def sense(self) -> str:
+    def direction(self) -> str:
+        """A shipped value below ours promises a faster cell than ngspice gives."""
         if self.shipped < self.ours:
             return "optimistic"
         if self.shipped > self.ours:
@@ -54,8 +51,8 @@ class Point:
 
     @property
     def arc(self) -> str:
-        w = f" when {self.when}" if self.when else ""
-        return f"{self.cell} {self.related_pin}->{self.output}{w}"
+        condition = f" when {self.when}" if self.when else ""
+        return f"{self.cell} {self.related_pin}->{self.output}{condition}"
 
 
 @dataclass
@@ -74,8 +71,7 @@ class TableFinding:
 
     @property
     def worst(self) -> Point:
-        # the first of equal |error| keeps a stable order
-        return max(self.points, key=lambda p: abs(p.error))
+        return max(self.points, key=lambda p: abs(p.error))   # the first of equal |error|
 
 
 def _at(index: list[float], x: float, what: str) -> int:
@@ -85,31 +81,33 @@ def _at(index: list[float], x: float, what: str) -> int:
     raise FindingsError(f"{what}: kit grid value {x:.6g} is not in our grid; our tables must hold every kit point")
 
 
-def compare(kit: Library, docs: dict[str, dict], corner: str) -> list[TableFinding]:
-    """docs: cell -> its characterisation record (build/char/CORNER/CELL.json)."""
+def compare(kit: Library, records: dict[str, CellRecord], corner: str) -> list[TableFinding]:
+    """Every shipped table of the kit's cells against our records, at the kit's grid points."""
     out = []
-    for cname, doc in docs.items():
-        kc = kit.cell(cname)
-        for ko in kc.outputs():
-            groups = {g["index"]: g for g in doc["groups"] if g["output"] == ko.name}
-            for gi, ka in enumerate(ko.arcs):
-                g = groups.get(gi)
-                if g is None or g["related_pin"] != ka.related_pin or g["when"] != ka.when:
-                    raise FindingsError(f"{cname}.{ko.name} group {gi} ({ka.related_pin} when {ka.when}): "
-                                        f"no matching characterised group")
-                for tname in TABLE_NAMES:
-                    kt = ka.tables.get(tname)
-                    if kt is None:
-                        raise FindingsError(f"{cname} {ka.related_pin}->{ko.name}: the kit has no {tname}")
-                    ours = np.array(g["tables"][tname])
-                    pts = []
-                    for i, s in enumerate(kt.index_1):
-                        oi = _at(g["index_1"], s, f"{cname} {tname} index_1")
-                        for j, c in enumerate(kt.index_2):
-                            oj = _at(g["index_2"], c, f"{cname} {tname} index_2")
-                            pts.append(Point(corner, cname, ko.name, ka.related_pin, ka.when or "", tname,
-                                             float(s), float(c), float(kt.values[i, j]), float(ours[oi, oj])))
-                    out.append(TableFinding(pts[0].arc, tname, pts))
+    for cell_name, record in records.items():
+        kit_cell = kit.cell(cell_name)
+        for kit_output in kit_cell.outputs():
+            groups = {g.index: g for g in record.groups if g.output == kit_output.name}
+            for index, kit_arc in enumerate(kit_output.arcs):
+                group = groups.get(index)
+                if group is None or group.related_pin != kit_arc.related_pin or group.when != kit_arc.when:
+                    raise FindingsError(f"{cell_name}.{kit_output.name} group {index} ({kit_arc.related_pin} "
+                                        f"when {kit_arc.when}): no matching characterised group")
+                for table_name in TABLE_NAMES:
+                    kit_table = kit_arc.tables.get(table_name)
+                    if kit_table is None:
+                        raise FindingsError(f"{cell_name} {kit_arc.related_pin}->{kit_output.name}: the kit "
+                                            f"has no {table_name}")
+                    ours = np.array(group.tables[table_name])
+                    points = []
+                    for i, slew in enumerate(kit_table.index_1):
+                        our_i = _at(group.index_1, slew, f"{cell_name} {table_name} index_1")
+                        for j, load in enumerate(kit_table.index_2):
+                            our_j = _at(group.index_2, load, f"{cell_name} {table_name} index_2")
+                            points.append(Point(corner, cell_name, kit_output.name, kit_arc.related_pin,
+                                                kit_arc.when or "", table_name, float(slew), float(load),
+                                                float(kit_table.values[i, j]), float(ours[our_i, our_j])))
+                    out.append(TableFinding(points[0].arc, table_name, points))
     return out
 
 
@@ -122,17 +120,15 @@ def corner_median_abs(findings: list[TableFinding]) -> float:
 
 def write_csv(path: Path, findings: list[TableFinding], time_unit: float, cap_unit: float, run_id: str) -> None:
     """Every point, in the Liberty header's units (index_1 and delays in time_unit, index_2 in cap_unit)."""
-    path.parent.mkdir(parents=True, exist_ok=True)
-    tmp = path.with_suffix(".csv.tmp")
-    with tmp.open("w", newline="") as f:
-        f.write(f"# findings, run {run_id}; error = (shipped - ours) / ours\n")
-        w = csv.writer(f)
-        w.writerow(["corner", "cell", "output", "related_pin", "when", "table", "index_1", "index_2",
-                    "shipped", "ours", "error_pct", "error_ps", "sense"])
-        for tf in findings:
-            for p in tf.points:
-                w.writerow([p.corner, p.cell, p.output, p.related_pin, p.when, p.table,
-                            f"{p.index_1 / time_unit:.6g}", f"{p.index_2 / cap_unit:.6g}",
-                            f"{p.shipped / time_unit:.6g}", f"{p.ours / time_unit:.6g}",
-                            f"{100 * p.error:.3f}", f"{p.error_s * 1e12:.3f}", p.sense])
-    os.replace(tmp, path)
+    text = io.StringIO()
+    text.write(f"# findings, run {run_id}; error = (shipped - ours) / ours\n")
+    writer = csv.writer(text)
+    writer.writerow(["corner", "cell", "output", "related_pin", "when", "table", "index_1", "index_2",
+                     "shipped", "ours", "error_pct", "error_ps", "direction"])
+    for finding in findings:
+        for p in finding.points:
+            writer.writerow([p.corner, p.cell, p.output, p.related_pin, p.when, p.table,
+                             f"{p.index_1 / time_unit:.6g}", f"{p.index_2 / cap_unit:.6g}",
+                             f"{p.shipped / time_unit:.6g}", f"{p.ours / time_unit:.6g}",
+                             f"{100 * p.error:.3f}", f"{p.error_s * 1e12:.3f}", p.direction])
+    replace_file(path, text.getvalue())

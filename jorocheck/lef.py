@@ -1,28 +1,24 @@
-"""Cell sizes from a LEF file: each MACRO's SIZE W BY H, in um.
-
-Liberty's `area` has no unit of its own; the kit's areas are the LEF outline W x H in um^2,
-so our Liberty takes each cell's area from the kit's LEF.
-"""
 from __future__ import annotations
 
-import os
 import re
 from pathlib import Path
+
+from jorocheck.corners import kit_root
+from jorocheck.errors import JorocheckError
 
 _NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 _SIZE = re.compile(rf"^SIZE\s+({_NUMBER})\s+BY\s+({_NUMBER})\s*;$")
 
 
-class LefError(ValueError):
+class LefError(JorocheckError, ValueError):
     """A LEF file that does not hold what was expected, with the file and line."""
 
 
+LEF_IN_KIT = Path("libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef")
+
+
 def kit_lef() -> Path:
-    """The kit's standard-cell LEF under $PDK_ROOT."""
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise LefError("PDK_ROOT is not set; expected it to name the folder holding ihp-sg13g2")
-    return Path(root) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "lef" / "sg13g2_stdcell.lef"
+    return kit_root() / LEF_IN_KIT
 
 
 def macro_sizes(lef_path: str | Path) -> dict[str, tuple[float, float]]:
@@ -33,9 +29,10 @@ def macro_sizes(lef_path: str | Path) -> dict[str, tuple[float, float]]:
     path = Path(lef_path)
     try:
         text = path.read_text()
-    except OSError as exc:
-        raise LefError(f"{path}: cannot read the LEF file ({exc.strerror})") from None
+    except OSError as error:
+        raise LefError(f"{path}: cannot read the LEF file ({error.strerror})") from None
 
+    # MACRO blocks, one line at a time
     sizes: dict[str, tuple[float, float]] = {}
     macro: str | None = None
     macro_line = 0
@@ -79,6 +76,8 @@ def macro_sizes(lef_path: str | Path) -> dict[str, tuple[float, float]]:
                                f"expected 'SIZE W BY H ;' before 'END {macro}'")
             sizes[macro] = size
             macro = None
+
+    # Blocks left open
     if macro is not None:
         raise LefError(f"{path}:{macro_line}: MACRO {macro} has no 'END {macro}' before the "
                        f"end of the file")
@@ -88,7 +87,11 @@ def macro_sizes(lef_path: str | Path) -> dict[str, tuple[float, float]]:
 
 
 def cell_area(cell: str, lef_path: str | Path | None = None) -> float:
-    """W x H of the cell's MACRO in um^2, rounded to 1e-6 (the kit's LEF by default)."""
+    """W x H of the cell's MACRO in um^2, rounded to 1e-6 (the kit's LEF by default).
+
+    Liberty's area has no unit of its own, and the kit's Liberty areas are this LEF outline, so
+    our Liberty takes each cell's area from here.
+    """
     path = Path(lef_path) if lef_path is not None else kit_lef()
     sizes = macro_sizes(path)
     if cell not in sizes:

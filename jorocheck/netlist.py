@@ -1,37 +1,21 @@
-"""The kit's cell netlists, copied unchanged.
-
-signoff simulates the kit's own SPICE, so the characterisation simulates the very same text: each
-cell's `.subckt ... .ends` is copied byte for byte (line endings and whitespace included) from the
-kit's sg13g2_stdcell.spice.
-"""
 from __future__ import annotations
 
 import os
 import re
-import tempfile
 from pathlib import Path
 
-KIT = "ihp-sg13g2"
+from jorocheck.corners import kit_root
+from jorocheck.errors import JorocheckError
+from jorocheck.files import replace_file
+
 SPICE_IN_KIT = Path("libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
 
 _ENDS = re.compile(rb"\.ends\b", re.IGNORECASE)
 _SUBCKT = re.compile(rb"\.subckt\s", re.IGNORECASE)
 
 
-class NetlistError(Exception):
+class NetlistError(JorocheckError):
     pass
-
-
-def kit_root(pdk_root: str | os.PathLike | None = None) -> Path:
-    """$PDK_ROOT/ihp-sg13g2, which must exist."""
-    if pdk_root is None:
-        pdk_root = os.environ.get("PDK_ROOT")
-        if not pdk_root:
-            raise NetlistError(f"PDK_ROOT is not set; expected the folder that holds {KIT}")
-    root = Path(pdk_root) / KIT
-    if not root.is_dir():
-        raise NetlistError(f"{root}: no such folder; expected the {KIT} kit under PDK_ROOT")
-    return root
 
 
 def kit_spice_path(pdk_root: str | os.PathLike | None = None) -> Path:
@@ -44,12 +28,12 @@ def kit_spice_path(pdk_root: str | os.PathLike | None = None) -> Path:
 
 def _lines(data: bytes) -> list[tuple[int, bytes]]:
     """(offset, line with its own line ending) for each line of data."""
-    out = []
+    lines = []
     pos = 0
     for line in data.splitlines(keepends=True):
-        out.append((pos, line))
+        lines.append((pos, line))
         pos += len(line)
-    return out
+    return lines
 
 
 def _subckt_name(line: bytes) -> bytes | None:
@@ -62,20 +46,27 @@ def _subckt_name(line: bytes) -> bytes | None:
 def cell_subckt(cell: str, spice_path: str | os.PathLike | None = None) -> str:
     """The cell's `.subckt CELL ...` line through its `.ends` line (with that line's newline),
     exactly as in the kit's file."""
+    # Copied byte for byte, line endings and whitespace included, so the characterisation
+    # simulates the very text that signoff simulates.
     path = Path(spice_path) if spice_path is not None else kit_spice_path()
     try:
         data = path.read_bytes()
-    except OSError as e:
-        raise NetlistError(f"{path}: cannot read ({e.strerror}); expected a SPICE netlist") from None
-    want = cell.encode()
+    except OSError as error:
+        message = f"cannot read ({error.strerror}); expected a SPICE netlist"
+        raise NetlistError(f"{path}: {message}") from None
+
+    # The one .subckt line of the cell
+    wanted = cell.encode()
     lines = _lines(data)
-    starts = [i for i, (_, line) in enumerate(lines) if _subckt_name(line) == want]
+    starts = [i for i, (_, line) in enumerate(lines) if _subckt_name(line) == wanted]
     if not starts:
         raise NetlistError(f"{path}: no `.subckt {cell}` line; expected the cell's subcircuit")
     if len(starts) > 1:
         where = ", ".join(str(i + 1) for i in starts)
-        raise NetlistError(f"{path}: `.subckt {cell}` is defined {len(starts)} times (lines {where}); "
-                           "expected one definition")
+        raise NetlistError(f"{path}: `.subckt {cell}` is defined {len(starts)} times "
+                           f"(lines {where}); expected one definition")
+
+    # Through its .ends line
     first = starts[0]
     for i in range(first + 1, len(lines)):
         line = lines[i][1]
@@ -87,9 +78,9 @@ def cell_subckt(cell: str, spice_path: str | os.PathLike | None = None) -> str:
             end = lines[i][0] + len(line)
             try:
                 return data[begin:end].decode("utf-8")
-            except UnicodeDecodeError as e:
-                raise NetlistError(f"{path}: `.subckt {cell}` is not UTF-8 text ({e.reason}); "
-                                   "expected a SPICE netlist") from None
+            except UnicodeDecodeError as error:
+                raise NetlistError(f"{path}: `.subckt {cell}` is not UTF-8 text "
+                                   f"({error.reason}); expected a SPICE netlist") from None
     raise NetlistError(f"{path}: `.subckt {cell}` (line {first + 1}) has no `.ends` line")
 
 
@@ -107,10 +98,10 @@ def subckt_ports(text: str) -> list[str]:
             if not words:
                 raise NetlistError(f"`.subckt` line without a name: {line!r}")
             ports = []
-            for w in words[1:]:
-                if "=" in w or w.lower() == "params:":
+            for word in words[1:]:
+                if "=" in word or word.lower() == "params:":
                     break
-                ports.append(w)
+                ports.append(word)
             return ports
     raise NetlistError("no `.subckt` line in the text; expected a subcircuit")
 
@@ -118,15 +109,6 @@ def subckt_ports(text: str) -> list[str]:
 def write_cell_netlist(cell: str, out_dir: str | os.PathLike, spice_path: str | os.PathLike | None = None) -> Path:
     """Write the cell's subckt, unchanged, to out_dir/CELL.sp (out_dir is build/netlists)."""
     text = cell_subckt(cell, spice_path)
-    out_dir = Path(out_dir)
-    out_dir.mkdir(parents=True, exist_ok=True)
-    target = out_dir / f"{cell}.sp"
-    fd, tmp = tempfile.mkstemp(dir=out_dir, prefix=f".{cell}.", suffix=".tmp")
-    try:
-        with os.fdopen(fd, "wb") as f:
-            f.write(text.encode("utf-8"))
-        os.replace(tmp, target)
-    except BaseException:
-        Path(tmp).unlink(missing_ok=True)
-        raise
+    target = Path(out_dir) / f"{cell}.sp"
+    replace_file(target, text)
     return target

@@ -1,14 +1,14 @@
-"""Short Markdown reports that name the run behind each figure."""
 from __future__ import annotations
 
 import json
-import os
 from pathlib import Path
 
+from jorocheck.errors import JorocheckError
+from jorocheck.files import replace_file
 from jorocheck.findings import TableFinding, corner_median_abs
 
 
-class ReportError(RuntimeError):
+class ReportError(JorocheckError, RuntimeError):
     pass
 
 
@@ -59,16 +59,14 @@ def write_findings_md(path: Path, corner: str, findings: list[TableFinding], run
         "## Tables, worst first",
         "",
         f"| arc | table | median | median \\|error\\| | worst | at index_1 [{units.time_unit}], "
-        f"index_2 [({units.capacitive_load_unit})] | sense |",
+        f"index_2 [({units.capacitive_load_unit})] | direction |",
         "|---|---|---|---|---|---|---|",
     ]
-    for tf in sorted(findings, key=lambda f: -abs(f.worst.error)):
-        w = tf.worst
-        lines.append(f"| {tf.arc} | {tf.table} | {_pct(tf.median)} | {100 * tf.median_abs:.1f}% | "
-                     f"{_pct(w.error)} ({w.error_s * 1e12:+.1f} ps) | {w.index_1 / units.time:.4g}, "
-                     f"{w.index_2 / units.capacitance:.4g} | "
-                     f"{w.sense} |")
+    for finding in sorted(findings, key=lambda f: -abs(f.worst.error)):
+        worst = finding.worst
+        lines.append(f"| {finding.arc} | {finding.table} | {_pct(finding.median)} | "
+                     f"{100 * finding.median_abs:.1f}% | {_pct(worst.error)} ({worst.error_s * 1e12:+.1f} ps) | "
+                     f"{worst.index_1 / units.time:.4g}, {worst.index_2 / units.capacitance:.4g} | "
+                     f"{worst.direction} |")
     lines += ["", "Every point is in findings.csv beside this file (build/report/CORNER/).", ""]
-    tmp = path.with_suffix(".md.tmp")
-    tmp.write_text("\n".join(lines))
-    os.replace(tmp, path)
+    replace_file(path, "\n".join(lines))

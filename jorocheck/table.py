@@ -1,10 +1,3 @@
-"""Table lookup as a static timer does it: bilinear inside, linear extrapolation outside.
-
-Outside the grid each axis is extrapolated independently from its end interval, as OpenSTA
-does (OpenSTA source, TableAxis::findAxisIndex: index 0 below the first point and size-2
-above the last; Table2::findValue: bilinear weights dx = (x - x_lower) / (x_upper - x_lower)
-used unclipped, so dx < 0 or dx > 1 outside). An axis with one point is constant along it.
-"""
 from __future__ import annotations
 
 import math
@@ -34,6 +27,9 @@ def _point(name: str, x) -> float:
 
 def _interval(axis: np.ndarray, x: float) -> tuple[int, float]:
     """Lower index of the interval used for x and the weight of its upper point."""
+    # Outside the grid the end interval is used and its weight is not clipped, so each axis is
+    # extrapolated linearly on its own, as OpenSTA does (OpenSTA source, TableAxis::findAxisIndex
+    # and Table2::findValue). An axis with one point is constant along it.
     if axis.size == 1:
         return 0, 0.0
     i = int(np.searchsorted(axis, x, side="right")) - 1
@@ -42,7 +38,9 @@ def _interval(axis: np.ndarray, x: float) -> tuple[int, float]:
 
 
 def lookup(table: Table, x1: float, x2: float | None = None) -> float:
-    """The table's value at (x1, x2), or at x1 for a table with one axis."""
+    """The table's value at (x1, x2), or at x1 for a table with one axis, as a static timer
+    finds it: bilinear inside the grid, linear extrapolation outside."""
+    # First axis
     axis_1 = _axis("index_1", table.index_1)
     values = np.asarray(table.values, dtype=float)
     if not np.all(np.isfinite(values)):
@@ -50,6 +48,7 @@ def lookup(table: Table, x1: float, x2: float | None = None) -> float:
     x1 = _point(table.variable_1 or "x1", x1)
     i, d1 = _interval(axis_1, x1)
 
+    # One-axis table
     if table.index_2 is None:
         if values.shape != (axis_1.size,):
             raise ValueError(f"1-D table: values have shape {values.shape}, expected "
@@ -60,6 +59,7 @@ def lookup(table: Table, x1: float, x2: float | None = None) -> float:
             return float(values[0])
         return float((1 - d1) * values[i] + d1 * values[i + 1])
 
+    # Second axis and bilinear weights
     axis_2 = _axis("index_2", table.index_2)
     if values.shape != (axis_1.size, axis_2.size):
         raise ValueError(f"2-D table: values have shape {values.shape}, expected "

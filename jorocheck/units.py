@@ -1,18 +1,14 @@
-"""Liberty unit strings -> SI factors.
-
-A unit is a positive multiplier followed by a prefixed unit, as the Liberty header writes it:
-time_unit "1ns" or "10ps", voltage_unit "1V", current_unit "1uA", leakage_power_unit "1pW",
-pulling_resistance_unit "1kohm"; capacitive_load_unit is a pair (1, pf). Units are read
-case-insensitively, so "m" is always milli (no unit here takes mega).
-"""
 from __future__ import annotations
 
 import re
 from decimal import Decimal, InvalidOperation
 
+from jorocheck.errors import JorocheckError
+
 PREFIX_EXPONENTS = {"f": -15, "p": -12, "n": -9, "u": -6, "m": -3, "": 0, "k": 3}
 
-# quantity -> (base unit, allowed prefixes); matched lower-case
+# Quantity -> base unit and allowed prefixes. Units are matched in lower case, so "m" is
+# always milli, and no quantity here takes mega.
 QUANTITIES = {
     "time": ("s", ("f", "p", "n", "u", "m", "")),
     "capacitance": ("f", ("f", "p", "n", "u", "")),
@@ -26,7 +22,7 @@ _NUMBER = r"(?:\d+(?:\.\d*)?|\.\d+)(?:[eE][-+]?\d+)?"
 _UNIT_RE = re.compile(rf"^\s*({_NUMBER})\s*([A-Za-z]+)\s*$")
 
 
-class UnitError(ValueError):
+class UnitError(JorocheckError, ValueError):
     """A Liberty unit string that is missing, garbled or of the wrong kind."""
 
 

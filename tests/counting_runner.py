@@ -1,4 +1,3 @@
-"""A Runner that remembers the labels of the decks it was given (which windows were run)."""
 from jorocheck.spice.run import Runner
 
 

@@ -1,4 +1,3 @@
-"""A copy of the project's tracked files at another path, as signoff's fault runs make one."""
 import shutil
 import subprocess
 from pathlib import Path

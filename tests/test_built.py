@@ -1,4 +1,3 @@
-"""Gate G2 and the built files, read from the results of `jorocheck run` under build/."""
 import csv
 import json
 from pathlib import Path
@@ -6,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from jorocheck.char import gate
+from jorocheck.char import g2
 from jorocheck.char.characterise import CELLS
 from jorocheck.cli import BUILT_CORNERS
 from jorocheck.liberty.model import TABLE_NAMES
@@ -30,7 +29,7 @@ def arc_id(cell, related_pin, when):
 def test_g2_every_arc_of_our_liberty_lies_within_the_bar_at_unseen_points(corner):
     """G2: fails CI when missed. An arc that misses is left out of our Liberty (and listed, see
     test_pending.py); every arc that is in it passes at every unseen point, each table."""
-    limits = gate.load_limits()
+    limits = g2.load_limits()
     ours = read_library(BUILD / "lib" / corner / f"jorocheck_{corner}.lib")
     rows = g2_rows(corner)
     by_arc = {}
@@ -45,7 +44,7 @@ def test_g2_every_arc_of_our_liberty_lies_within_the_bar_at_unseen_points(corner
                 assert {r["table"] for r in got} == set(TABLE_NAMES)
                 for r in got:
                     # recompute from the figures, not the stored verdict
-                    ok = gate.within(float(r["ours"]), float(r["ngspice"]), limits)
+                    ok = g2.within(float(r["ours"]), float(r["ngspice"]), limits)
                     assert ok, (f"G2 missed: {cell.name} {arc.related_pin} when {arc.when} {r['table']} at "
                                 f"{r['input_net_transition']} s, {r['total_output_net_capacitance']} F: ours "
                                 f"{r['ours']} s, ngspice {r['ngspice']} s")
@@ -91,4 +90,4 @@ def test_findings_cover_every_shipped_table_point(corner):
     with (BUILD / "report" / corner / "findings.csv").open() as f:
         rows = [r for r in csv.DictReader(line for line in f if not line.startswith("#"))]
     assert len(rows) == want
-    assert {r["sense"] for r in rows} <= {"optimistic", "pessimistic", "equal"}
+    assert {r["direction"] for r in rows} <= {"optimistic", "pessimistic", "equal"}

@@ -1,6 +1,3 @@
-"""DR11: the deck cache is keyed on the deck text, the kit's models and ngspice, never on the project's
-path, so a copy of the project at another path finds every deck of a characterisation in its copied
-build/cache and runs none."""
 import json
 import os
 import shutil

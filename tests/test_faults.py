@@ -1,4 +1,3 @@
-"""The planted faults: patches under tests/faults/ that signoff applies to a copy of the project."""
 import os
 import shutil
 import subprocess

@@ -1,8 +1,8 @@
-"""findings.compare against hand-computed errors: error = (shipped - ours) / ours at each kit point."""
 import numpy as np
 import pytest
 
 from jorocheck import findings
+from jorocheck.char.record import CellRecord, GroupRecord, WorstPoint
 from jorocheck.findings import FindingsError
 from jorocheck.liberty.model import Arc, Cell, Library, Pin, Table, Thresholds, Units
 
@@ -39,7 +39,7 @@ def kit_library(errors=ERRORS) -> Library:
                    cells={"hand_inv": cell})
 
 
-def our_doc(index_1=OUR_1, index_2=OUR_2, related_pin="A") -> dict:
+def our_record(index_1=OUR_1, index_2=OUR_2, related_pin="A") -> CellRecord:
     tables = {}
     for t, v in OURS.items():
         # the extra row and column hold values far from every kit point, so a wrong index shows
@@ -48,9 +48,11 @@ def our_doc(index_1=OUR_1, index_2=OUR_2, related_pin="A") -> dict:
             for j, oj in enumerate((0, 2)):
                 full[oi, oj] = v[i][j] * NS
         tables[t] = full.tolist()
-    return {"cell": "hand_inv", "corner": "typ_1p20V_25C", "groups": [
-        {"index": 0, "output": "Y", "related_pin": related_pin, "when": None,
-         "index_1": list(index_1), "index_2": list(index_2), "tables": tables}]}
+    group = GroupRecord(output="Y", related_pin=related_pin, index=0, when=None, sdf_cond=None,
+                        timing_type="combinational", states=[""], index_1=list(index_1), index_2=list(index_2),
+                        kit_index_1=KIT_1, kit_index_2=KIT_2, tables=tables, g2_passed=True,
+                        g2_worst=WorstPoint("cell_rise", 0.0, 0.0, 0.0, 0.0, 0.0, 1.0))
+    return CellRecord("hand_inv", "typ_1p20V_25C", "hand", [group], {}, [])
 
 
 def by_table(fs):
@@ -58,7 +60,7 @@ def by_table(fs):
 
 
 def test_one_point_by_hand_pessimistic_and_optimistic():
-    fs = by_table(findings.compare(kit_library(), {"hand_inv": our_doc()}, "typ_1p20V_25C"))
+    fs = by_table(findings.compare(kit_library(), {"hand_inv": our_record()}, "typ_1p20V_25C"))
     assert set(fs) == set(OURS)
     # cell_rise at (200 ps, 1 fF): shipped 0.110 ns against ours 0.100 ns
     p = fs["cell_rise"].points[2]
@@ -66,18 +68,18 @@ def test_one_point_by_hand_pessimistic_and_optimistic():
     assert p.shipped == pytest.approx(0.110 * NS, rel=1e-12) and p.ours == pytest.approx(0.100 * NS, rel=1e-12)
     assert 100 * p.error == pytest.approx(+10.0, abs=1e-9)
     assert p.error_s / PS == pytest.approx(+10.0, abs=1e-9)
-    assert p.sense == "pessimistic"
+    assert p.direction == "pessimistic"
     # cell_fall there: shipped 0.090 ns against ours 0.100 ns
     q = fs["cell_fall"].points[2]
     assert q.shipped == pytest.approx(0.090 * NS, rel=1e-12) and q.ours == pytest.approx(0.100 * NS, rel=1e-12)
     assert 100 * q.error == pytest.approx(-10.0, abs=1e-9)
     assert q.error_s / PS == pytest.approx(-10.0, abs=1e-9)
-    assert q.sense == "optimistic"
+    assert q.direction == "optimistic"
     assert p.arc == "hand_inv A->Y"
 
 
 def test_every_point_carries_its_own_error():
-    fs = by_table(findings.compare(kit_library(), {"hand_inv": our_doc()}, "typ_1p20V_25C"))
+    fs = by_table(findings.compare(kit_library(), {"hand_inv": our_record()}, "typ_1p20V_25C"))
     for t, f in fs.items():
         assert [(p.index_1, p.index_2) for p in f.points] == [(s, c) for s in KIT_1 for c in KIT_2]
         assert [p.error for p in f.points] == pytest.approx(np.ravel(ERRORS[t]).tolist(), abs=1e-12)
@@ -85,14 +87,14 @@ def test_every_point_carries_its_own_error():
 
 
 def test_worst_point_largest_last_and_largest_first():
-    fs = by_table(findings.compare(kit_library(), {"hand_inv": our_doc()}, "typ_1p20V_25C"))
+    fs = by_table(findings.compare(kit_library(), {"hand_inv": our_record()}, "typ_1p20V_25C"))
     w = fs["cell_rise"].worst
     assert w.error == pytest.approx(-0.20, abs=1e-12) and (w.index_1, w.index_2) == (200 * PS, 10 * FF)
     w = fs["rise_transition"].worst
     assert w.error == pytest.approx(+0.40, abs=1e-12) and (w.index_1, w.index_2) == (20 * PS, 1 * FF)
     # the same errors in the reverse order: the worst moves with its value
     swapped = {t: np.ravel(e)[::-1].reshape(2, 2).tolist() for t, e in ERRORS.items()}
-    fs = by_table(findings.compare(kit_library(swapped), {"hand_inv": our_doc()}, "typ_1p20V_25C"))
+    fs = by_table(findings.compare(kit_library(swapped), {"hand_inv": our_record()}, "typ_1p20V_25C"))
     w = fs["cell_rise"].worst
     assert w.error == pytest.approx(-0.20, abs=1e-12) and (w.index_1, w.index_2) == (20 * PS, 1 * FF)
     w = fs["rise_transition"].worst
@@ -101,7 +103,7 @@ def test_worst_point_largest_last_and_largest_first():
 
 def test_table_medians_by_hand_in_both_orders():
     for errors in (ERRORS, {t: np.ravel(e)[::-1].reshape(2, 2).tolist() for t, e in ERRORS.items()}):
-        fs = by_table(findings.compare(kit_library(errors), {"hand_inv": our_doc()}, "typ_1p20V_25C"))
+        fs = by_table(findings.compare(kit_library(errors), {"hand_inv": our_record()}, "typ_1p20V_25C"))
         # cell_rise: -0.20, 0.05, 0.10, 0.10 -> signed median 0.075; |error| 0.05, 0.10, 0.10, 0.20 -> 0.10
         assert fs["cell_rise"].median == pytest.approx(0.075, abs=1e-12)
         assert fs["cell_rise"].median_abs == pytest.approx(0.10, abs=1e-12)
@@ -121,14 +123,14 @@ def test_table_medians_by_hand_in_both_orders():
     ([100 * PS, 200 * PS, 300 * PS], OUR_2, "index_1"),
 ])
 def test_kit_point_missing_from_our_grid_raises(index_1, index_2, axis):
-    doc = our_doc(index_1, index_2)
+    record = our_record(index_1, index_2)
     with pytest.raises(FindingsError, match=rf"hand_inv \w+ {axis}: kit grid value .* is not in our grid"):
-        findings.compare(kit_library(), {"hand_inv": doc}, "typ_1p20V_25C")
+        findings.compare(kit_library(), {"hand_inv": record}, "typ_1p20V_25C")
 
 
 def test_group_of_another_pin_raises():
     with pytest.raises(FindingsError, match="no matching characterised group"):
-        findings.compare(kit_library(), {"hand_inv": our_doc(related_pin="B")}, "typ_1p20V_25C")
+        findings.compare(kit_library(), {"hand_inv": our_record(related_pin="B")}, "typ_1p20V_25C")
 
 
 def test_corner_median_of_nothing_raises():

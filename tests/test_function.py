@@ -1,19 +1,20 @@
 import pytest
 
+from jorocheck.errors import JorocheckError
 from jorocheck.liberty import function as fn
 
 
 def test_operators_and_precedence():
-    f = fn.parse("!((A1*A2)+B1)")
-    assert f.eval({"A1": 1, "A2": 1, "B1": 0}) is False
-    assert f.eval({"A1": 1, "A2": 0, "B1": 0}) is True
+    a21oi = fn.parse("!((A1*A2)+B1)")
+    assert a21oi.eval({"A1": 1, "A2": 1, "B1": 0}) is False
+    assert a21oi.eval({"A1": 1, "A2": 0, "B1": 0}) is True
     # AND binds tighter than XOR, XOR tighter than OR
-    g = fn.parse("A | B ^ C & D")
+    mixed = fn.parse("A | B ^ C & D")
     for a in (0, 1):
         for b in (0, 1):
             for c in (0, 1):
                 for d in (0, 1):
-                    assert g.eval(dict(A=a, B=b, C=c, D=d)) == bool(a or (b ^ (c and d)))
+                    assert mixed.eval(dict(A=a, B=b, C=c, D=d)) == bool(a or (b ^ (c and d)))
     assert fn.parse("A' B").eval({"A": 0, "B": 1}) is True      # postfix NOT, juxtaposed AND
     assert fn.parse("!(A+B+C)").variables() == {"A", "B", "C"}
 
@@ -25,11 +26,12 @@ def test_garbled_function_fails(bad):
 
 
 def test_sensitising_states_respect_when():
-    f, inputs = "!((A1*A2)+B1)", ["A1", "A2", "B1"]
-    assert fn.sensitising_states(f, "A1", inputs) == [{"A2": True, "B1": False}]
-    all_b1 = fn.sensitising_states(f, "B1", inputs)
-    assert [fn.state_string(s) for s in all_b1] == ["!A1&!A2", "!A1&A2", "A1&!A2"]
-    assert [fn.state_string(s) for s in fn.sensitising_states(f, "B1", inputs, "(A1 * !A2)")] == ["A1&!A2"]
+    function, inputs = "!((A1*A2)+B1)", ["A1", "A2", "B1"]
+    assert fn.sensitising_states(function, "A1", inputs) == [{"A2": True, "B1": False}]
+    all_b1 = fn.sensitising_states(function, "B1", inputs)
+    assert [fn.state_string(state) for state in all_b1] == ["!A1&!A2", "!A1&A2", "A1&!A2"]
+    when_b1 = fn.sensitising_states(function, "B1", inputs, "(A1 * !A2)")
+    assert [fn.state_string(state) for state in when_b1] == ["A1&!A2"]
 
 
 def test_unateness():
@@ -42,3 +44,8 @@ def test_unateness():
 def test_unknown_pin_fails():
     with pytest.raises(fn.FunctionError):
         fn.sensitising_states("!(A+D)", "A", ["A", "B"])
+
+
+def test_function_error_is_a_jorocheck_error():
+    assert issubclass(fn.FunctionError, JorocheckError)
+    assert issubclass(fn.FunctionError, ValueError)

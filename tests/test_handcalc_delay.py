@@ -1,27 +1,17 @@
-"""Delay and transition against hand calculations, through the delay deck and timing.run_points.
-
-1. A switch inverter: the input at its 50% point throws ideal switches, and the output is an RC
-   exponential from that instant, so with a ramp of a few ps
-   cell_rise = R_up C ln 2, rise_transition (20%-80%) = R_up C ln 4, and alike for the fall with R_dn.
-   R_up = 2 R_dn, so a swapped edge shows as a factor of 2.
-2. A linear buffer (a copy of the input through R onto the load) under a slow ramp: the output of an
-   RC driven by a ramp of duration T is v(t) = (V/T)(t - RC (1 - exp(-t/RC))) during the ramp and an
-   exponential settling after it; the crossings are solved from that formula here.
-"""
 import math
 
 import numpy as np
 import pytest
 
-from jorocheck.char import timing
+from jorocheck.char import delay, tables
 from jorocheck.char.plan import GroupPlan, PinPlan
-from jorocheck.char.setup import CellNetlist, CharSetup
+from jorocheck.char.conditions import CellNetlist, CornerConditions
 from jorocheck.liberty.model import Arc, Table, Thresholds
 
 from counting_runner import CountingRunner
 
 VDD = 1.2
-SETUP = CharSetup("typ_1p20V_25C", "mos_tt", VDD, 25.0, Thresholds(50, 50, 50, 50, 20, 20, 80, 80, 1.0))
+CONDITIONS = CornerConditions("typ_1p20V_25C", "mos_tt", VDD, 25.0, Thresholds(50, 50, 50, 50, 20, 20, 80, 80, 1.0))
 R_UP, R_DN = 20e3, 10e3
 R_BUF = 10e3
 INDEX_1 = np.array([2e-12, 400e-12])        # s, input_net_transition
@@ -65,17 +55,17 @@ def pin_plan(cell: str, function: str, sense: str, r_rise: float, r_fall: float)
                    [""])
 
 
-def run(tmp_path, pp: PinPlan, netlist: CellNetlist, points) -> tuple[dict, CountingRunner]:
+def run(tmp_path, plan: PinPlan, netlist: CellNetlist, points) -> tuple[dict, CountingRunner]:
     runner = CountingRunner(tmp_path / "build", jobs=2, cache_dir=tmp_path / "cache")
-    results = timing.run_points(SETUP, {pp.cell: netlist}, runner, timing.jobs_for(pp, points), "hand")
+    results = delay.run_points(CONDITIONS, {plan.cell: netlist}, runner, delay.jobs_for(plan, points), "hand")
     return results, runner
 
 
 @pytest.fixture(scope="module")
 def swinv_results(tmp_path_factory):
-    pp = pin_plan("swinv", "!A", "negative_unate", R_UP, R_DN)
-    results, runner = run(tmp_path_factory.mktemp("swinv"), pp, SWINV, [(3e-12, c) for c in LOADS])
-    return pp, results, runner
+    plan = pin_plan("swinv", "!A", "negative_unate", R_UP, R_DN)
+    results, runner = run(tmp_path_factory.mktemp("swinv"), plan, SWINV, [(3e-12, c) for c in LOADS])
+    return plan, results, runner
 
 
 @pytest.mark.spice
@@ -88,15 +78,15 @@ def test_switch_inverter_settles_in_its_first_window(swinv_results):
 @pytest.mark.spice
 @pytest.mark.parametrize("load", LOADS)
 def test_switch_inverter_is_rc_from_the_switch_instant(swinv_results, load):
-    pp, results, _ = swinv_results
+    plan, results, _ = swinv_results
     ln2, ln4 = math.log(2), math.log(4)
     hand = {"cell_rise": R_UP * load * ln2, "cell_fall": R_DN * load * ln2,
             "rise_transition": R_UP * load * ln4, "fall_transition": R_DN * load * ln4}
-    got = {t: timing.group_value(results, pp, [""], t, 3e-12, load) for t in hand}
+    got = {t: tables.group_value(results, plan, [""], t, 3e-12, load) for t in hand}
     for t in hand:
         assert got[t] == pytest.approx(hand[t], rel=0.02), t
     # a rising input makes the falling output (negative unate), through R_dn
-    key = (pp.key, "", *timing.point_key(3e-12, load))
+    key = (plan.key, "", *delay.point_key(3e-12, load))
     assert results[key + ("rise",)].out_edge == "fall"
     assert results[key + ("fall",)].out_edge == "rise"
     assert got["cell_rise"] / got["cell_fall"] == pytest.approx(2.0, rel=0.02)
@@ -105,11 +95,11 @@ def test_switch_inverter_is_rc_from_the_switch_instant(swinv_results, load):
 
 @pytest.mark.spice
 def test_switch_inverter_table_rows_follow_the_load(swinv_results):
-    pp, results, _ = swinv_results
-    tab = timing.build_table(results, pp, [""], "cell_fall", np.array([3e-12]), np.array(LOADS), "t")
+    plan, results, _ = swinv_results
+    tab = tables.build_table(results, plan, [""], "cell_fall", np.array([3e-12]), np.array(LOADS), "t")
     assert tab.values.shape == (1, 2)
     assert tab.values[0] == pytest.approx([R_DN * c * math.log(2) for c in LOADS], rel=0.02)
-    tab = timing.build_table(results, pp, [""], "rise_transition", np.array([3e-12]), np.array(LOADS), "t")
+    tab = tables.build_table(results, plan, [""], "rise_transition", np.array([3e-12]), np.array(LOADS), "t")
     assert tab.values[0] == pytest.approx([R_UP * c * math.log(4) for c in LOADS], rel=0.02)
 
 
@@ -144,15 +134,15 @@ def test_rc_ramp_formula_limits():
 @pytest.mark.parametrize("load", (5e-15, 20e-15))
 def test_linear_buffer_under_a_slow_ramp_follows_the_rc_ramp_response(tmp_path, load):
     slew = 200e-12
-    pp = pin_plan("linbuf", "A", "positive_unate", R_BUF, R_BUF)
-    results, runner = run(tmp_path, pp, LINBUF, [(slew, load)])
+    plan = pin_plan("linbuf", "A", "positive_unate", R_BUF, R_BUF)
+    results, runner = run(tmp_path, plan, LINBUF, [(slew, load)])
     assert all("/x1/" in label for label in runner.labels), runner.labels
-    ramp = timing.ramp_time(SETUP, slew, "rise")
+    ramp = delay.ramp_time(CONDITIONS, slew, "rise")
     assert ramp == pytest.approx(slew / 0.6, rel=1e-12)
     t20, t50, t80 = rc_ramp_crossings(ramp, R_BUF * load, [0.2, 0.5, 0.8])
     hand_delay, hand_transition = t50 - ramp / 2, t80 - t20
     for edge, (d, t) in (("rise", ("cell_rise", "rise_transition")), ("fall", ("cell_fall", "fall_transition"))):
-        r = results[(pp.key, "", *timing.point_key(slew, load), edge)]
+        r = results[(plan.key, "", *delay.point_key(slew, load), edge)]
         assert r.out_edge == edge
-        assert timing.group_value(results, pp, [""], d, slew, load) == pytest.approx(hand_delay, rel=0.01)
-        assert timing.group_value(results, pp, [""], t, slew, load) == pytest.approx(hand_transition, rel=0.01)
+        assert tables.group_value(results, plan, [""], d, slew, load) == pytest.approx(hand_delay, rel=0.01)
+        assert tables.group_value(results, plan, [""], t, slew, load) == pytest.approx(hand_transition, rel=0.01)

@@ -1,5 +1,3 @@
-"""Leakage against a hand calculation: a cell of resistors draws V^2/R from the sources, state by
-state, and the written Liberty states the mean over the states in its leakage_power_unit."""
 import json
 import re
 
@@ -9,7 +7,7 @@ import pytest
 from jorocheck.char import leakage
 from jorocheck.char import library as our_lib
 from jorocheck.char.leakage import LeakageError, StateLeakage, cell_leakage_power, leakage_deck, measure_leakage
-from jorocheck.char.setup import CellNetlist, CharSetup
+from jorocheck.char.conditions import CellNetlist, CornerConditions
 from jorocheck.liberty.model import Cell, Pin, Thresholds
 from jorocheck.liberty.read import kit_liberty_path, read_library
 from jorocheck.liberty.write import write_library
@@ -17,7 +15,7 @@ from jorocheck.spice.run import Runner
 
 CORNER = "typ_1p20V_25C"
 VDD = 1.2
-SETUP = CharSetup(CORNER, "mos_tt", VDD, 25.0, Thresholds(50, 50, 50, 50, 20, 20, 80, 80, 1.0))
+CONDITIONS = CornerConditions(CORNER, "mos_tt", VDD, 25.0, Thresholds(50, 50, 50, 50, 20, 20, 80, 80, 1.0))
 R1, R2, R3 = 1e9, 2e9, 4e9
 
 
@@ -50,7 +48,7 @@ def runner(tmp_path) -> Runner:
 
 
 def test_states_are_every_input_assignment():
-    _, whens = leakage_deck(SETUP, resistor_netlist(), leak_cell())
+    _, whens = leakage_deck(CONDITIONS, resistor_netlist(), leak_cell())
     assert whens == ["!A&!B", "!A&B", "A&!B", "A&B"]
     # the four hand values all differ, so a state swapped with another shows
     assert len({round(p * 1e21) for p in HAND.values()}) == 4
@@ -58,7 +56,7 @@ def test_states_are_every_input_assignment():
 
 @pytest.fixture(scope="module")
 def measured(tmp_path_factory):
-    return measure_leakage(SETUP, resistor_netlist(), leak_cell(), runner(tmp_path_factory.mktemp("leak")))
+    return measure_leakage(CONDITIONS, resistor_netlist(), leak_cell(), runner(tmp_path_factory.mktemp("leak")))
 
 
 @pytest.mark.spice
@@ -113,7 +111,7 @@ def test_a_state_that_delivers_power_raises(tmp_path):
     # With A=1 the cell pushes 12 nA into VDD: the supply takes in more than r1 draws.
     netlist = resistor_netlist("g1 VSS VDD A VSS 1e-8")
     with pytest.raises(LeakageError, match=r"A&!B"):
-        measure_leakage(SETUP, netlist, leak_cell(), runner(tmp_path))
+        measure_leakage(CONDITIONS, netlist, leak_cell(), runner(tmp_path))
 
 
 def test_measure_leakage_refuses_negative_power_from_records(monkeypatch):
@@ -129,10 +127,10 @@ def test_measure_leakage_refuses_negative_power_from_records(monkeypatch):
                               True, 0.0, 0.0, None)]
 
     with pytest.raises(LeakageError, match=r"!A&B"):
-        leakage.measure_leakage(SETUP, resistor_netlist(), leak_cell(), FakeRunner())
+        leakage.measure_leakage(CONDITIONS, resistor_netlist(), leak_cell(), FakeRunner())
     powers[1] = 0.0
     with pytest.raises(LeakageError, match=r"!A&B"):
-        leakage.measure_leakage(SETUP, resistor_netlist(), leak_cell(), FakeRunner())
+        leakage.measure_leakage(CONDITIONS, resistor_netlist(), leak_cell(), FakeRunner())
     powers[1] = 1e-12
-    assert np.isclose(cell_leakage_power(leakage.measure_leakage(SETUP, resistor_netlist(), leak_cell(),
+    assert np.isclose(cell_leakage_power(leakage.measure_leakage(CONDITIONS, resistor_netlist(), leak_cell(),
                                                                  FakeRunner())), sum(powers) / 4)

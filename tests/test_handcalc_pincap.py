@@ -1,14 +1,12 @@
-"""Pin capacitance against a hand calculation: a cell that is a linear capacitor from its input to
-VSS draws C x vdd from the pin's source on each edge, in every side state."""
 import pytest
 
 from jorocheck.char.pins import PinCapError, charge_to_capacitance, pincap_deck
-from jorocheck.char.setup import CellNetlist, CharSetup
+from jorocheck.char.conditions import CellNetlist, CornerConditions
 from jorocheck.liberty.model import Cell, Pin, Thresholds
 from jorocheck.spice.run import Runner
 
 VDD = 1.2
-SETUP = CharSetup("typ_1p20V_25C", "mos_tt", VDD, 25.0, Thresholds(50, 50, 50, 50, 20, 20, 80, 80, 1.0))
+CONDITIONS = CornerConditions("typ_1p20V_25C", "mos_tt", VDD, 25.0, Thresholds(50, 50, 50, 50, 20, 20, 80, 80, 1.0))
 
 
 def cap_netlist(c_text: str) -> CellNetlist:
@@ -28,7 +26,7 @@ def cap_cell() -> Cell:
 
 
 def measure(tmp_path, c_text: str) -> dict[tuple[str, str], float]:
-    deck, index = pincap_deck(SETUP, cap_netlist(c_text), cap_cell(), "A", slew=20e-12, load=1e-15,
+    deck, index = pincap_deck(CONDITIONS, cap_netlist(c_text), cap_cell(), "A", slew=20e-12, load=1e-15,
                               window=200e-12)
     runner = Runner(tmp_path / "build", jobs=1, cache_dir=tmp_path / "cache")
     (rr,) = runner.run([deck])

@@ -2,6 +2,8 @@ import re
 
 import pytest
 
+from jorocheck.corners import KitError
+from jorocheck.errors import JorocheckError
 from jorocheck.lef import LefError, cell_area, kit_lef, macro_sizes
 
 TINY = """\
@@ -86,5 +88,10 @@ def test_missing_file_fails(tmp_path):
 
 def test_unset_pdk_root_fails(monkeypatch):
     monkeypatch.delenv("PDK_ROOT", raising=False)
-    with pytest.raises(LefError, match="PDK_ROOT is not set"):
+    with pytest.raises(KitError, match="PDK_ROOT is not set"):
         cell_area("sg13g2_nor3_1")
+
+
+def test_lef_error_is_a_jorocheck_error():
+    assert issubclass(LefError, JorocheckError)
+    assert issubclass(LefError, ValueError)

@@ -5,7 +5,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from jorocheck.corners import Corner, CornerError, check_corner_header, load_corners, load_kit
+from jorocheck.corners import (CORNERS_TOML, Corner, CornerError, KitError, check_corner_header,
+                               load_corner, load_corners, load_kit)
+from jorocheck.errors import JorocheckError
 from jorocheck.liberty.model import TABLE_NAMES
 from jorocheck.liberty.read import LibertyError, kit_liberty_path, read_library
 
@@ -32,24 +34,26 @@ def lib():
     return read_library(GOOD)
 
 
-# --- the good library ---------------------------------------------------------------------
+# GOOD LIBRARY
 
 def test_units(lib):
-    u = lib.units
-    assert (u.time_unit, u.capacitive_load_unit, u.voltage_unit, u.leakage_power_unit,
-            u.current_unit, u.pulling_resistance_unit) == ("1ps", "1,ff", "1mV", "1nW", "1mA",
-                                                           "1ohm")
-    assert (u.time, u.capacitance, u.voltage, u.leakage_power, u.current,
-            u.pulling_resistance) == (1e-12, 1e-15, 1e-3, 1e-9, 1e-3, 1.0)
+    units = lib.units
+    assert (units.time_unit, units.capacitive_load_unit, units.voltage_unit,
+            units.leakage_power_unit, units.current_unit,
+            units.pulling_resistance_unit) == ("1ps", "1,ff", "1mV", "1nW", "1mA", "1ohm")
+    assert (units.time, units.capacitance, units.voltage, units.leakage_power, units.current,
+            units.pulling_resistance) == (1e-12, 1e-15, 1e-3, 1e-9, 1e-3, 1.0)
 
 
 def test_thresholds_and_nominal(lib):
-    t = lib.thresholds
-    assert (t.input_threshold_pct_rise, t.input_threshold_pct_fall,
-            t.output_threshold_pct_rise, t.output_threshold_pct_fall) == (45, 55, 40, 60)
-    assert (t.slew_lower_threshold_pct_rise, t.slew_lower_threshold_pct_fall,
-            t.slew_upper_threshold_pct_rise, t.slew_upper_threshold_pct_fall) == (10, 20, 90, 80)
-    assert t.slew_derate_from_library == 0.5
+    thresholds = lib.thresholds
+    assert (thresholds.input_threshold_pct_rise, thresholds.input_threshold_pct_fall,
+            thresholds.output_threshold_pct_rise,
+            thresholds.output_threshold_pct_fall) == (45, 55, 40, 60)
+    assert (thresholds.slew_lower_threshold_pct_rise, thresholds.slew_lower_threshold_pct_fall,
+            thresholds.slew_upper_threshold_pct_rise,
+            thresholds.slew_upper_threshold_pct_fall) == (10, 20, 90, 80)
+    assert thresholds.slew_derate_from_library == 0.5
     assert (lib.name, lib.path) == ("reader_two_cells", GOOD)
     assert (lib.nom_process, lib.nom_voltage, lib.nom_temperature) == (1.0, 1.1, 25.0)
 
@@ -62,35 +66,35 @@ def test_operating_conditions(lib):
 
 
 def test_templates_in_si(lib):
-    d = lib.templates["delay_2x3"]
-    assert (d.variable_1, d.variable_2, d.kind) == ("input_net_transition",
-                                                    "total_output_net_capacitance",
-                                                    "lu_table_template")
-    assert d.index_1.tolist() == [10e-12, 100e-12]
-    assert d.index_2.tolist() == [1e-15, 5e-15, 20e-15]
+    delay = lib.templates["delay_2x3"]
+    assert (delay.variable_1, delay.variable_2, delay.kind) == ("input_net_transition",
+                                                                "total_output_net_capacitance",
+                                                                "lu_table_template")
+    assert delay.index_1.tolist() == [10e-12, 100e-12]
+    assert delay.index_2.tolist() == [1e-15, 5e-15, 20e-15]
     assert lib.templates["noindex_2x2"].index_1 is None
     assert lib.templates["slew_3"].variable_2 is None
     assert lib.templates["setup_2x2"].index_2.tolist() == [20e-12, 200e-12]
-    p = lib.templates["energy_2x2"]
-    assert (p.kind, p.index_1.tolist(), p.index_2.tolist()) == ("power_lut_template",
-                                                                [10e-12, 100e-12],
-                                                                [1e-15, 20e-15])
+    power = lib.templates["energy_2x2"]
+    assert (power.kind, power.index_1.tolist(), power.index_2.tolist()) == ("power_lut_template",
+                                                                            [10e-12, 100e-12],
+                                                                            [1e-15, 20e-15])
 
 
 def test_cells_and_leakage(lib):
     assert list(lib.cells) == ["t_nand2", "t_ebuf"]
-    c = lib.cells["t_nand2"]
-    assert (c.area, c.cell_footprint, c.cell_leakage_power) == (7.5, "nand2", 12.5e-9)
-    assert [(lk.value, lk.when) for lk in c.leakage_power] == [
+    nand2 = lib.cells["t_nand2"]
+    assert (nand2.area, nand2.cell_footprint, nand2.cell_leakage_power) == (7.5, "nand2", 12.5e-9)
+    assert [(leakage.value, leakage.when) for leakage in nand2.leakage_power] == [
         (10e-9, "!A&!B"), (15e-9, "A&B"), (11e-9, None)]
     assert lib.cells["t_ebuf"].leakage_power == []
 
 
 def test_pins(lib):
-    c = lib.cells["t_nand2"]
-    assert list(c.pins) == ["Y", "A", "B"]
-    assert [p.name for p in c.inputs()] == ["A", "B"]
-    y, a = c.pins["Y"], c.pins["A"]
+    nand2 = lib.cells["t_nand2"]
+    assert list(nand2.pins) == ["Y", "A", "B"]
+    assert [pin.name for pin in nand2.inputs()] == ["A", "B"]
+    y, a = nand2.pins["Y"], nand2.pins["A"]
     assert (y.direction, y.function, y.three_state, y.capacitance) == ("output", "!(A&B)",
                                                                        None, None)
     assert (y.max_capacitance, y.min_capacitance) == (80e-15, 0.5e-15)
@@ -99,7 +103,7 @@ def test_pins(lib):
     assert a.rise_capacitance_range == (2.2e-15, 2.45e-15)
     assert a.fall_capacitance_range == (2.5e-15, 2.7e-15)
     assert a.max_transition == 400e-12
-    assert c.pins["B"].rise_capacitance_range is None
+    assert nand2.pins["B"].rise_capacitance_range is None
     z = lib.cells["t_ebuf"].pins["Z"]
     assert (z.function, z.three_state, z.capacitance) == ("A", "EN_B", 1.5e-15)
 
@@ -117,12 +121,12 @@ def test_arcs(lib):
 
 
 def test_table_from_template(lib):
-    t = lib.cells["t_nand2"].pins["Y"].arcs[0].tables["cell_fall"]
-    assert (t.template, t.variable_1, t.variable_2) == ("delay_2x3", "input_net_transition",
-                                                        "total_output_net_capacitance")
-    assert t.index_1.tolist() == [10e-12, 100e-12]
-    assert t.index_2.tolist() == [1e-15, 5e-15, 20e-15]
-    assert t.values.tolist() == [[31e-12, 32e-12, 33e-12], [34e-12, 35e-12, 36e-12]]
+    table = lib.cells["t_nand2"].pins["Y"].arcs[0].tables["cell_fall"]
+    assert (table.template, table.variable_1, table.variable_2) == (
+        "delay_2x3", "input_net_transition", "total_output_net_capacitance")
+    assert table.index_1.tolist() == [10e-12, 100e-12]
+    assert table.index_2.tolist() == [1e-15, 5e-15, 20e-15]
+    assert table.values.tolist() == [[31e-12, 32e-12, 33e-12], [34e-12, 35e-12, 36e-12]]
 
 
 def test_table_own_index_overrides_template(lib):
@@ -149,8 +153,8 @@ def test_one_axis_tables_and_default_timing_type(lib):
 
 def test_input_pin_timing_and_power_tables_not_read(lib):
     assert lib.cells["t_ebuf"].pins["A"].arcs == []
-    assert all(set(a.tables) <= set(TABLE_NAMES)
-               for c in lib.cells.values() for p in c.pins.values() for a in p.arcs)
+    assert all(set(arc.tables) <= set(TABLE_NAMES)
+               for cell in lib.cells.values() for pin in cell.pins.values() for arc in pin.arcs)
 
 
 def test_raw_header_attributes(lib):
@@ -167,9 +171,9 @@ def test_named_cells_only():
 
 
 def test_reads_are_independent_copies():
-    a, b = read_library(GOOD), read_library(GOOD)
-    a.cells["t_nand2"].pins["Y"].arcs[0].tables["cell_rise"].values[0, 0] = -1.0
-    assert b.cells["t_nand2"].pins["Y"].arcs[0].tables["cell_rise"].values[0, 0] == 11e-12
+    first, second = read_library(GOOD), read_library(GOOD)
+    first.cells["t_nand2"].pins["Y"].arcs[0].tables["cell_rise"].values[0, 0] = -1.0
+    assert second.cells["t_nand2"].pins["Y"].arcs[0].tables["cell_rise"].values[0, 0] == 11e-12
 
 
 def test_changed_file_is_read_again(tmp_path):
@@ -200,36 +204,36 @@ def test_optional_units_absent(tmp_path):
     assert (lib.units.current_unit, lib.units.current) == (None, None)
 
 
-# --- errors ---------------------------------------------------------------------------------
+# ERRORS
 
 def test_missing_cell_names_file_and_cells():
-    with pytest.raises(LibertyError) as e:
+    with pytest.raises(LibertyError) as error:
         read_library(GOOD, cells=["t_nand2", "t_nor9"])
-    assert str(GOOD) in str(e.value)
-    assert "t_nor9" in str(e.value) and "t_nand2, t_ebuf" in str(e.value)
+    assert str(GOOD) in str(error.value)
+    assert "t_nor9" in str(error.value) and "t_nand2, t_ebuf" in str(error.value)
 
 
 def test_missing_file(tmp_path):
-    with pytest.raises(LibertyError, match="cannot read") as e:
+    with pytest.raises(LibertyError, match="cannot read") as error:
         read_library(tmp_path / "absent.lib")
-    assert str(tmp_path / "absent.lib") in str(e.value)
+    assert str(tmp_path / "absent.lib") in str(error.value)
 
 
 def test_garbled_file_names_file_and_line(tmp_path):
     path = variant(tmp_path, "    area : 7.5;", "    area  7.5;")
-    with pytest.raises(LibertyError, match="syntax error") as e:
+    with pytest.raises(LibertyError, match="syntax error") as error:
         read_library(path)
-    assert e.value.line == line_of("    area : 7.5;")
-    assert f"{path}:{e.value.line}:" in str(e.value)
-    assert "expected" in str(e.value)
+    assert error.value.line == line_of("    area : 7.5;")
+    assert f"{path}:{error.value.line}:" in str(error.value)
+    assert "expected" in str(error.value)
 
 
 def test_garbled_file_unclosed_group(tmp_path):
     path = tmp_path / "cut.lib"
     path.write_text(TEXT[:TEXT.index("  cell (t_ebuf)")])
-    with pytest.raises(LibertyError, match="syntax error") as e:
+    with pytest.raises(LibertyError, match="syntax error") as error:
         read_library(path)
-    assert str(path) in str(e.value) and e.value.line is not None
+    assert str(path) in str(error.value) and error.value.line is not None
 
 
 def test_not_a_library(tmp_path):
@@ -241,17 +245,17 @@ def test_not_a_library(tmp_path):
 
 def test_garbled_number_in_table(tmp_path):
     path = variant(tmp_path, '"14, 15, 16"', '"14, 1x5, 16"')
-    with pytest.raises(LibertyError, match="'1x5'") as e:
+    with pytest.raises(LibertyError, match="'1x5'") as error:
         read_library(path)
-    assert e.value.line == line_of('values ("11, 12, 13", "14, 15, 16");')
+    assert error.value.line == line_of('values ("11, 12, 13", "14, 15, 16");')
 
 
 def test_garbled_attribute_number(tmp_path):
     path = variant(tmp_path, "capacitance : 3.5;", "capacitance : 3..5;")
-    with pytest.raises(LibertyError, match="expected a number") as e:
+    with pytest.raises(LibertyError, match="expected a number") as error:
         read_library(path)
-    assert e.value.line == line_of("capacitance : 3.5;")
-    assert "pin (B)" in str(e.value)
+    assert error.value.line == line_of("capacitance : 3.5;")
+    assert "pin (B)" in str(error.value)
 
 
 @pytest.mark.parametrize("line", [
@@ -260,9 +264,9 @@ def test_garbled_attribute_number(tmp_path):
 ])
 def test_missing_required_unit(tmp_path, line):
     name = line.split()[0]
-    with pytest.raises(LibertyError, match=f"no {name}; expected") as e:
+    with pytest.raises(LibertyError, match=f"no {name}; expected") as error:
         read_library(variant(tmp_path, line, ""))
-    assert str(tmp_path / "variant.lib") in str(e.value)
+    assert str(tmp_path / "variant.lib") in str(error.value)
 
 
 @pytest.mark.parametrize("old, new, expected", [
@@ -277,10 +281,10 @@ def test_missing_required_unit(tmp_path, line):
     ("capacitive_load_unit (1, ff);", "capacitive_load_unit (1);", "expected (NUMBER, ff|pf)"),
 ])
 def test_unknown_unit(tmp_path, old, new, expected):
-    with pytest.raises(LibertyError) as e:
+    with pytest.raises(LibertyError) as error:
         read_library(variant(tmp_path, old, new))
-    assert expected in str(e.value) and "expected" in str(e.value)
-    assert e.value.line == line_of(old)
+    assert expected in str(error.value) and "expected" in str(error.value)
+    assert error.value.line == line_of(old)
 
 
 def test_missing_threshold(tmp_path):
@@ -296,13 +300,13 @@ def test_missing_nom_voltage(tmp_path):
 def test_value_count_does_not_match_indices(tmp_path):
     path = variant(tmp_path, 'values ("11, 12, 13", "14, 15, 16");',
                    'values ("11, 12, 13", "14, 15");')
-    with pytest.raises(LibertyError) as e:
+    with pytest.raises(LibertyError) as error:
         read_library(path)
-    message = str(e.value)
+    message = str(error.value)
     assert "5 values in 2 rows of [3, 2]" in message
     assert "expected 2 rows of 3 = 6 values (index_1 has 2 points, index_2 has 3)" in message
     assert "cell (t_nand2), pin (Y), timing, cell_rise" in message
-    assert e.value.line == line_of('values ("11, 12, 13", "14, 15");', path.read_text())
+    assert error.value.line == line_of('values ("11, 12, 13", "14, 15");', path.read_text())
 
 
 def test_value_count_one_axis(tmp_path):
@@ -313,17 +317,17 @@ def test_value_count_one_axis(tmp_path):
 
 def test_value_count_in_a_when_arc_names_it(tmp_path):
     path = variant(tmp_path, '"53, 54"', '"53, 54, 55"')
-    with pytest.raises(LibertyError, match="timing #2, cell_rise") as e:
+    with pytest.raises(LibertyError, match="timing #2, cell_rise") as error:
         read_library(path)
-    assert e.value.line == line_of('values ("51, 52", \\')
+    assert error.value.line == line_of('values ("51, 52", \\')
 
 
 def test_table_without_index_anywhere(tmp_path):
     path = variant(tmp_path, '          index_1 ("20, 200");\n', "")
     with pytest.raises(LibertyError,
-                       match="no index_1 here and none in template noindex_2x2") as e:
+                       match="no index_1 here and none in template noindex_2x2") as error:
         read_library(path)
-    assert e.value.line == line_of("cell_rise (noindex_2x2)")
+    assert error.value.line == line_of("cell_rise (noindex_2x2)")
 
 
 def test_table_with_unknown_template(tmp_path):
@@ -352,7 +356,7 @@ def test_pin_without_direction(tmp_path):
         read_library(path)
 
 
-# --- corners.toml and the kit ---------------------------------------------------------------
+# CORNERS.TOML AND THE KIT
 
 def test_load_corners():
     corners = load_corners()
@@ -367,9 +371,9 @@ def test_load_corners():
 def test_garbled_corners_toml(tmp_path):
     path = tmp_path / "corners.toml"
     path.write_text('kit = "nokit"\n[corner.a]\nliberty = "a.lib"\nsection = \n')
-    with pytest.raises(CornerError, match="not valid TOML") as e:
+    with pytest.raises(CornerError, match="not valid TOML") as error:
         load_corners(path)
-    assert str(path) in str(e.value)
+    assert str(path) in str(error.value)
     path.write_text('kit = "nokit"\n[corner.a]\nliberty = "a.lib"\nsection = "s"\nvdd = 1.2\n')
     with pytest.raises(CornerError, match=r"\[corner.a\]: expected temp = a number"):
         load_corners(path)
@@ -400,9 +404,9 @@ def test_check_corner_header_tolerance(lib, vdd, temp, wrong):
 ])
 def test_check_corner_header_default_operating_conditions(tmp_path, old, new, wrong):
     lib = read_library(variant(tmp_path, old, new))
-    with pytest.raises(CornerError, match=rf"{re.escape(wrong)} = .* but corners.toml") as e:
+    with pytest.raises(CornerError, match=rf"{re.escape(wrong)} = .* but corners.toml") as error:
         check_corner_header(Corner("tt", "variant.lib", "mos_tt", 1.1, 25.0), lib)
-    assert "nom_" not in str(e.value)
+    assert "nom_" not in str(error.value)
 
 
 def test_kit_liberty_path_unknown_kit():
@@ -411,19 +415,44 @@ def test_kit_liberty_path_unknown_kit():
 
 
 def test_kit_liberty_path_unknown_corner():
-    with pytest.raises(LibertyError, match="unknown corner 'typ_9V_25C'; expected one of "
-                                           "typ_1p20V_25C, slow_1p08V_125C"):
+    with pytest.raises(CornerError, match="corners.toml: unknown corner 'typ_9V_25C'; expected "
+                                          "one of typ_1p20V_25C, slow_1p08V_125C"):
         kit_liberty_path(KIT, "typ_9V_25C")
+
+
+def test_load_corner():
+    assert load_corner("slow_1p08V_125C") == load_corners()["slow_1p08V_125C"]
+
+
+def test_load_corner_unknown_name_lists_the_corners():
+    with pytest.raises(CornerError) as error:
+        load_corner("typ_9V_25C")
+    assert str(error.value) == (f"{CORNERS_TOML}: unknown corner 'typ_9V_25C'; expected one of "
+                                f"{', '.join(load_corners())}")
+
+
+def test_kit_liberty_path_without_pdk_root_names_the_variable(monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(KitError) as error:
+        kit_liberty_path(KIT, "typ_1p20V_25C")
+    assert str(error.value) == f"PDK_ROOT is not set; expected the folder that holds {KIT}"
+    assert "corners.toml" not in str(error.value)
 
 
 def test_kit_liberty_path_kit_not_under_pdk_root(tmp_path):
     corners = tmp_path / "corners.toml"
     corners.write_text('kit = "nokit"\n[corner.typ]\nliberty = "x.lib"\nsection = "mos_tt"\n'
                        'vdd = 1.2\ntemp = 25\n')
-    with pytest.raises(LibertyError, match="no such folder; expected kit nokit under"):
+    with pytest.raises(KitError, match="nokit: no such folder; expected the nokit kit under "
+                                       "PDK_ROOT"):
         kit_liberty_path("nokit", "typ", pdk_root=tmp_path, corners_path=corners)
-    with pytest.raises(LibertyError, match=f"no such folder; expected kit {KIT} under"):
+    with pytest.raises(KitError, match=f"no such folder; expected the {KIT} kit under PDK_ROOT"):
         kit_liberty_path(KIT, "typ_1p20V_25C", pdk_root=tmp_path)
+
+
+@pytest.mark.parametrize("error_class", [LibertyError, CornerError, KitError])
+def test_errors_are_jorocheck_errors(error_class):
+    assert issubclass(error_class, JorocheckError)
 
 
 def test_kit_typ_1p20V_25C_structure():
@@ -432,17 +461,20 @@ def test_kit_typ_1p20V_25C_structure():
                     / "sg13g2_stdcell_typ_1p20V_25C.lib")
     lib = read_library(path, cells=["sg13g2_nor3_1", "sg13g2_a21oi_1"])
     check_corner_header(load_corners()["typ_1p20V_25C"], lib)
-    u = lib.units
-    assert (u.time_unit, u.capacitive_load_unit, u.voltage_unit, u.leakage_power_unit,
-            u.current_unit, u.pulling_resistance_unit) == ("1ns", "1,pf", "1V", "1pW", "1uA",
-                                                           "1kohm")
-    assert (u.time, u.capacitance, u.voltage, u.leakage_power) == (1e-9, 1e-12, 1.0, 1e-12)
-    t = lib.thresholds
-    assert (t.input_threshold_pct_rise, t.input_threshold_pct_fall,
-            t.output_threshold_pct_rise, t.output_threshold_pct_fall) == (50, 50, 50, 50)
-    assert (t.slew_lower_threshold_pct_rise, t.slew_lower_threshold_pct_fall,
-            t.slew_upper_threshold_pct_rise, t.slew_upper_threshold_pct_fall) == (20, 20, 80, 80)
-    assert t.slew_derate_from_library == 1.0
+    units = lib.units
+    assert (units.time_unit, units.capacitive_load_unit, units.voltage_unit,
+            units.leakage_power_unit, units.current_unit,
+            units.pulling_resistance_unit) == ("1ns", "1,pf", "1V", "1pW", "1uA", "1kohm")
+    assert (units.time, units.capacitance, units.voltage,
+            units.leakage_power) == (1e-9, 1e-12, 1.0, 1e-12)
+    thresholds = lib.thresholds
+    assert (thresholds.input_threshold_pct_rise, thresholds.input_threshold_pct_fall,
+            thresholds.output_threshold_pct_rise,
+            thresholds.output_threshold_pct_fall) == (50, 50, 50, 50)
+    assert (thresholds.slew_lower_threshold_pct_rise, thresholds.slew_lower_threshold_pct_fall,
+            thresholds.slew_upper_threshold_pct_rise,
+            thresholds.slew_upper_threshold_pct_fall) == (20, 20, 80, 80)
+    assert thresholds.slew_derate_from_library == 1.0
     assert (lib.nom_voltage, lib.nom_temperature) == (1.2, 25.0)
 
     nor3 = lib.cells["sg13g2_nor3_1"]
@@ -474,7 +506,7 @@ def test_kit_typ_1p20V_25C_structure():
 
 @pytest.mark.parametrize("corner", sorted(load_corners()))
 def test_every_kit_corner_header_agrees_with_corners_toml(corner):
-    c = load_corners()[corner]
-    lib = read_library(kit_liberty_path("ihp-sg13g2", corner), cells=["sg13g2_nor3_1"])
-    check_corner_header(c, lib)
-    assert (lib.nom_voltage, lib.nom_temperature) == (c.vdd, c.temp)
+    entry = load_corners()[corner]
+    lib = read_library(kit_liberty_path(KIT, corner), cells=["sg13g2_nor3_1"])
+    check_corner_header(entry, lib)
+    assert (lib.nom_voltage, lib.nom_temperature) == (entry.vdd, entry.temp)

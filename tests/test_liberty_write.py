@@ -1,4 +1,3 @@
-"""Our Liberty writer on a small hand-built library (made-up numbers, no kit tables)."""
 import copy
 import dataclasses
 import math
@@ -7,16 +6,19 @@ import numpy as np
 import pytest
 from liberty.parser import parse_liberty
 
+from jorocheck.errors import JorocheckError
 from jorocheck.liberty.model import (Arc, Cell, Leakage, Library, OperatingConditions, Pin,
                                      Table, Template, Thresholds, Units)
 from jorocheck.liberty.read import read_library
-from jorocheck.liberty.readers import ReaderToolError, opensta_read, yosys_read
+from jorocheck.liberty.readback import ReaderToolError, opensta_read, yosys_read
 from jorocheck.liberty.write import LibertyWriteError, liberty_text, write_library
 
 NS, PF, PW = 1e-9, 1e-12, 1e-12
 SLEW = "input_net_transition"
 LOAD = "total_output_net_capacitance"
 
+
+# HAND-BUILT LIBRARY WITH MADE-UP NUMBERS
 
 def table(template, index_1, index_2, base, slope_slew, slope_load):
     """A made-up table in SI whose entries all differ: base + a*slew + b*load + cross term,
@@ -146,7 +148,7 @@ def written(tmp_path):
     return lib, write_library(lib, tmp_path / "out" / "tst.lib", GENERATOR)
 
 
-# -- tools read it ------------------------------------------------------------------------
+# TOOLS READ IT
 
 def test_opensta_reads_without_complaint(written):
     assert opensta_read(written[1]) == []
@@ -216,7 +218,7 @@ def test_missing_tool_raises(written, reader, monkeypatch, tmp_path):
         reader(written[1])
 
 
-# -- contents --------------------------------------------------------------------------------
+# CONTENTS
 
 def parsed(path):
     return parse_liberty(path.read_text())
@@ -284,45 +286,49 @@ def test_every_number_round_trips(written):
             cell.cell_leakage_power, **close)
         leaks = group.get_groups("leakage_power")
         assert len(leaks) == len(cell.leakage_power)
-        for g, ours in zip(leaks, cell.leakage_power):
-            assert number(g, "value") * PW == pytest.approx(ours.value, **close)
-            assert str(g["when"]).strip('"') == ours.when
+        for leakage_group, ours in zip(leaks, cell.leakage_power):
+            assert number(leakage_group, "value") * PW == pytest.approx(ours.value, **close)
+            assert str(leakage_group["when"]).strip('"') == ours.when
         pins = group.get_groups("pin")
         names = [p.args[0] for p in pins]
         assert names == [p.name for p in cell.inputs()] + [p.name for p in cell.outputs()]
-        for g in pins:
-            pin = cell.pins[g.args[0]]
-            assert g["direction"] == pin.direction
+        for pin_group in pins:
+            pin = cell.pins[pin_group.args[0]]
+            assert pin_group["direction"] == pin.direction
             for name in ("capacitance", "rise_capacitance", "fall_capacitance",
                          "max_capacitance", "min_capacitance"):
                 if getattr(pin, name) is None:
-                    assert g.get(name) is None
+                    assert pin_group.get(name) is None
                 else:
-                    assert number(g, name) * PF == pytest.approx(getattr(pin, name), **close)
-            if pin.max_transition is not None:
-                assert number(g, "max_transition") * NS == pytest.approx(pin.max_transition,
+                    assert number(pin_group, name) * PF == pytest.approx(getattr(pin, name),
                                                                          **close)
+            if pin.max_transition is not None:
+                assert number(pin_group, "max_transition") * NS == pytest.approx(
+                    pin.max_transition, **close)
             for name in ("rise_capacitance_range", "fall_capacitance_range"):
                 if getattr(pin, name) is not None:
-                    low, high = g[name]
+                    low, high = pin_group[name]
                     assert (low * PF, high * PF) == pytest.approx(getattr(pin, name), **close)
             if pin.function is not None:
-                assert str(g["function"]).strip('"') == pin.function
-            timings = g.get_groups("timing")
+                assert str(pin_group["function"]).strip('"') == pin.function
+            timings = pin_group.get_groups("timing")
             assert len(timings) == len(pin.arcs)
-            for t, arc in zip(timings, pin.arcs):
-                assert str(t["related_pin"]).strip('"') == arc.related_pin
-                assert t["timing_sense"] == arc.timing_sense
-                assert t["timing_type"] == arc.timing_type
-                assert (str(t["when"]).strip('"') if t.get("when") else None) == arc.when
-                assert (str(t["sdf_cond"]).strip('"') if t.get("sdf_cond") else None) == \
+            for timing, arc in zip(timings, pin.arcs):
+                assert str(timing["related_pin"]).strip('"') == arc.related_pin
+                assert timing["timing_sense"] == arc.timing_sense
+                assert timing["timing_type"] == arc.timing_type
+                assert (str(timing["when"]).strip('"') if timing.get("when") else None) == arc.when
+                assert (str(timing["sdf_cond"]).strip('"') if timing.get("sdf_cond") else None) == \
                     arc.sdf_cond
                 for name, ours in arc.tables.items():
-                    (tg,) = t.get_groups(name)
-                    assert tg.args == [ours.template]
-                    assert tg.get_array("index_1")[0] * NS == pytest.approx(ours.index_1, **close)
-                    assert tg.get_array("index_2")[0] * PF == pytest.approx(ours.index_2, **close)
-                    assert tg.get_array("values") * NS == pytest.approx(ours.values, **close)
+                    (table_group,) = timing.get_groups(name)
+                    assert table_group.args == [ours.template]
+                    index_1 = table_group.get_array("index_1")[0] * NS
+                    index_2 = table_group.get_array("index_2")[0] * PF
+                    assert index_1 == pytest.approx(ours.index_1, **close)
+                    assert index_2 == pytest.approx(ours.index_2, **close)
+                    assert table_group.get_array("values") * NS == pytest.approx(ours.values,
+                                                                                 **close)
                     tables += 1
     assert tables == 4 * 7 + 4 + 2 + 4
 
@@ -330,25 +336,26 @@ def test_every_number_round_trips(written):
 def same(ours, back, where, counted):
     """Every field of ours equals back's: numbers within 1e-6 relative, strings exactly."""
     if dataclasses.is_dataclass(ours):
-        for f in dataclasses.fields(ours):
-            a, b = getattr(ours, f.name), getattr(back, f.name)
-            if f.name == "path":
+        for field in dataclasses.fields(ours):
+            mine, read = getattr(ours, field.name), getattr(back, field.name)
+            if field.name == "path":
                 continue
-            if f.name == "attributes":
-                for key in a:
-                    same(a[key], b[key], f"{where}.attributes[{key}]", counted)
-            elif f.name == "capacitive_load_unit":
-                assert a.strip("()").replace(" ", "") == b.strip("()").replace(" ", ""), where
+            if field.name == "attributes":
+                for key in mine:
+                    same(mine[key], read[key], f"{where}.attributes[{key}]", counted)
+            elif field.name == "capacitive_load_unit":
+                assert mine.strip("()").replace(" ", "") == read.strip("()").replace(" ", ""), \
+                    where
             else:
-                same(a, b, f"{where}.{f.name}", counted)
+                same(mine, read, f"{where}.{field.name}", counted)
     elif isinstance(ours, dict):
         assert set(ours) == set(back), where
         for key in ours:
             same(ours[key], back[key], f"{where}[{key}]", counted)
     elif isinstance(ours, (list, tuple)):
         assert len(ours) == len(back), where
-        for k, (a, b) in enumerate(zip(ours, back)):
-            same(a, b, f"{where}[{k}]", counted)
+        for k, (mine, read) in enumerate(zip(ours, back)):
+            same(mine, read, f"{where}[{k}]", counted)
     elif isinstance(ours, np.ndarray):
         assert np.shape(back) == ours.shape, where
         assert np.asarray(back) == pytest.approx(ours, rel=1e-6, abs=0), where
@@ -395,7 +402,7 @@ def test_write_replaces_atomically(written):
     assert path.read_text() == liberty_text(lib, GENERATOR)
 
 
-# -- refusals --------------------------------------------------------------------------------
+# REFUSALS
 
 def nor3_arc(lib, k=0):
     return lib.cells["tst_nor3_1"].pins["Y"].arcs[k]
@@ -542,3 +549,8 @@ def test_failed_write_leaves_no_file(tmp_path):
     with pytest.raises(LibertyWriteError):
         write_library(lib, tmp_path / "tst.lib", GENERATOR)
     assert list(tmp_path.iterdir()) == []
+
+
+@pytest.mark.parametrize("error_class", [LibertyWriteError, ReaderToolError])
+def test_errors_are_jorocheck_errors(error_class):
+    assert issubclass(error_class, JorocheckError)

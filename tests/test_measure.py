@@ -1,5 +1,6 @@
 import pytest
 
+from jorocheck.errors import JorocheckError
 from jorocheck.spice.measure import MeasureError, Record, echo_end, echo_record, parse_records
 
 GOOD = """\
@@ -17,19 +18,20 @@ Note: Simulation executed from .control section
 
 
 def test_good_text():
-    recs = parse_records(GOOD, "delay/x")
-    assert [r.id for r in recs] == ["p0", "p1", "p2"]
-    assert recs[0].fields == {"d": 2.51175e-11, "s": 1.9e-11, "vend": 1.2}
-    assert recs[1].fields == {"d": None, "s": -3.5e-12, "vend": 0.5}
-    assert recs[2].fields == {"q": 7.0}
-    assert recs[0].require("d") == 2.51175e-11
-    assert recs[1].line == 7
+    records = parse_records(GOOD, "delay/x")
+    assert [record.id for record in records] == ["p0", "p1", "p2"]
+    assert records[0].fields == {"d": 2.51175e-11, "s": 1.9e-11, "vend": 1.2}
+    assert records[1].fields == {"d": None, "s": -3.5e-12, "vend": 0.5}
+    assert records[2].fields == {"q": 7.0}
+    assert records[0].require("d") == 2.51175e-11
+    assert records[1].line == 7
 
 
 def test_require_of_a_failed_measure_fails():
-    rec = parse_records(GOOD, "delay/x")[1]
-    with pytest.raises(MeasureError, match=r"delay/x: line 7: record p1: measure 'd' failed"):
-        rec.require("d")
+    record = parse_records(GOOD, "delay/x")[1]
+    with pytest.raises(MeasureError, match=r"delay/x: line 7: record p1: measure 'd' failed") as e:
+        record.require("d")
+    assert isinstance(e.value, JorocheckError)
 
 
 def test_require_of_an_absent_field_fails():
@@ -62,9 +64,9 @@ def test_echo_lines():
 def test_garbled_jc_lines_fail(text, line, expected):
     with pytest.raises(MeasureError) as e:
         parse_records(text, "delay/nor3/A/s0")
-    msg = str(e.value)
-    assert msg.startswith(f"delay/nor3/A/s0: line {line}: ")
-    assert expected in msg
+    message = str(e.value)
+    assert message.startswith(f"delay/nor3/A/s0: line {line}: ")
+    assert expected in message and "\n" not in message
 
 
 @pytest.mark.parametrize("value", ["2.5E-11x", "nan", "inf", "1,5", "--1", "E-11", "1e", "0x10", "1_0", "(1"])
@@ -75,8 +77,8 @@ def test_unparsed_numbers_fail(value):
 
 @pytest.mark.parametrize("value, number", [("1", 1.0), ("-1.5e+03", -1500.0), ("+.5E-2", 0.005), ("3.", 3.0)])
 def test_numbers_ngspice_prints(value, number):
-    (rec,) = parse_records(f"JC p0 d={value}\nJC_END 1\n", "deck")
-    assert rec.fields["d"] == number
+    (record,) = parse_records(f"JC p0 d={value}\nJC_END 1\n", "deck")
+    assert record.fields["d"] == number
 
 
 def test_missing_jc_end_fails():

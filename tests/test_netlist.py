@@ -1,5 +1,7 @@
 import pytest
 
+from jorocheck.corners import KitError
+from jorocheck.errors import JorocheckError
 from jorocheck.netlist import (NetlistError, cell_subckt, kit_spice_path, subckt_ports,
                                write_cell_netlist)
 
@@ -46,51 +48,51 @@ def test_ports_without_subckt_fail():
 
 
 def test_missing_cell_fails_naming_file_and_cell():
-    with pytest.raises(NetlistError) as e:
+    with pytest.raises(NetlistError) as error:
         cell_subckt("sg13g2_nocell_1")
-    assert str(kit_spice_path()) in str(e.value)
-    assert "sg13g2_nocell_1" in str(e.value)
+    assert str(kit_spice_path()) in str(error.value)
+    assert "sg13g2_nocell_1" in str(error.value)
 
 
 def test_prefix_of_a_cell_name_is_not_that_cell(tmp_path):
-    f = tmp_path / "lib.spice"
-    f.write_bytes(b".subckt inv_10 Y A\n.ends\n")
+    spice = tmp_path / "lib.spice"
+    spice.write_bytes(b".subckt inv_10 Y A\n.ends\n")
     with pytest.raises(NetlistError, match="inv_1"):
-        cell_subckt("inv_1", f)
+        cell_subckt("inv_1", spice)
 
 
 def test_crlf_and_spacing_kept(tmp_path):
-    f = tmp_path / "lib.spice"
+    spice = tmp_path / "lib.spice"
     body = b".subckt inv_1  Y A \r\nm1 Y A  0 0 n \r\n.ends inv_1\r\n"
-    f.write_bytes(b"* head\r\n" + body + b"* tail\r\n")
-    assert cell_subckt("inv_1", f).encode() == body
+    spice.write_bytes(b"* head\r\n" + body + b"* tail\r\n")
+    assert cell_subckt("inv_1", spice).encode() == body
 
 
 def test_last_ends_without_newline(tmp_path):
-    f = tmp_path / "lib.spice"
-    f.write_bytes(b".subckt inv_1 Y A\nm1 Y A 0 0 n\n.ends")
-    assert cell_subckt("inv_1", f) == ".subckt inv_1 Y A\nm1 Y A 0 0 n\n.ends"
+    spice = tmp_path / "lib.spice"
+    spice.write_bytes(b".subckt inv_1 Y A\nm1 Y A 0 0 n\n.ends")
+    assert cell_subckt("inv_1", spice) == ".subckt inv_1 Y A\nm1 Y A 0 0 n\n.ends"
 
 
 def test_subckt_without_ends_fails(tmp_path):
-    f = tmp_path / "lib.spice"
-    f.write_bytes(b".subckt inv_1 Y A\nm1 Y A 0 0 n\n")
+    spice = tmp_path / "lib.spice"
+    spice.write_bytes(b".subckt inv_1 Y A\nm1 Y A 0 0 n\n")
     with pytest.raises(NetlistError, match=r"lib.spice.*inv_1.*no `.ends`"):
-        cell_subckt("inv_1", f)
+        cell_subckt("inv_1", spice)
 
 
 def test_nested_subckt_fails(tmp_path):
-    f = tmp_path / "lib.spice"
-    f.write_bytes(b".subckt inv_1 Y A\n.subckt inv_2 Y A\n.ends\n.ends\n")
+    spice = tmp_path / "lib.spice"
+    spice.write_bytes(b".subckt inv_1 Y A\n.subckt inv_2 Y A\n.ends\n.ends\n")
     with pytest.raises(NetlistError, match="line 2"):
-        cell_subckt("inv_1", f)
+        cell_subckt("inv_1", spice)
 
 
 def test_twice_defined_cell_fails(tmp_path):
-    f = tmp_path / "lib.spice"
-    f.write_bytes(b".subckt inv_1 Y A\n.ends\n.subckt inv_1 Y A\n.ends\n")
+    spice = tmp_path / "lib.spice"
+    spice.write_bytes(b".subckt inv_1 Y A\n.ends\n.subckt inv_1 Y A\n.ends\n")
     with pytest.raises(NetlistError, match="2 times"):
-        cell_subckt("inv_1", f)
+        cell_subckt("inv_1", spice)
 
 
 def test_missing_file_fails(tmp_path):
@@ -99,11 +101,15 @@ def test_missing_file_fails(tmp_path):
 
 
 def test_wrong_kit_root_fails(tmp_path):
-    with pytest.raises(NetlistError, match="ihp-sg13g2"):
+    with pytest.raises(KitError, match="nokit/ihp-sg13g2: no such folder"):
         kit_spice_path(tmp_path / "nokit")
 
 
 def test_unset_pdk_root_fails(monkeypatch):
     monkeypatch.delenv("PDK_ROOT", raising=False)
-    with pytest.raises(NetlistError, match="PDK_ROOT"):
+    with pytest.raises(KitError, match="PDK_ROOT"):
         kit_spice_path()
+
+
+def test_netlist_error_is_a_jorocheck_error():
+    assert issubclass(NetlistError, JorocheckError)

@@ -1,7 +1,3 @@
-"""signoff/pending (DR7): the list holds every unbuilt part of the specification and nothing else.
-
-signoff judges its own rows (jorocheck:CHECK:ITEM); these tests judge ours (flow:STEP:ITEM): a row
-whose item is built must go, and an accuracy gate never stands on the list without a 'tool:' reason."""
 import csv
 import re
 import tomllib
@@ -66,6 +62,8 @@ BUILT = {
     "flow:faults:F2": lambda: _fault_listed("F2"),
     "flow:measurements:frequencies": lambda: Path("measurements").exists(),
     "flow:runs:machines": lambda: "--scheduler" in Path("jorocheck/cli.py").read_text(),
+    "flow:runs:step_control": lambda: Path("tests/test_step_control.py").exists(),
+    "flow:grid:committed": lambda: Path("grids").exists(),
 }
 
 

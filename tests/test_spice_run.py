@@ -1,21 +1,33 @@
+import json
 import os
 import shutil
+import signal
+import subprocess
+import sys
+import threading
 import time
+from pathlib import Path
 
 import pytest
 
-from jorocheck.netlist import cell_subckt, kit_root
+from jorocheck.corners import kit_root
+from jorocheck.errors import JorocheckError
+from jorocheck.netlist import cell_subckt
 from jorocheck.spice import run as run_module
 from jorocheck.spice.run import CacheError, Deck, Runner, SpiceRunError, safe_name
+from project_copy import ROOT
 
 
-def nor3_deck(loads, *, threads=True, title="nor3_1 A fall", window=1e-9, netlist_extra="",
+def nor3_deck(loads, *, threads=True, title="nor3_1 A fall", window=1e-9, max_step=None, netlist_extra="",
               measure_node="y", end=True, declared=None):
     """A delay deck of the kit's nor3_1: input A rises, one transient per load (by `alter`)."""
     control = ["set num_threads=1"] if threads else []
-    for i, c in enumerate(loads):
-        control += [f"alter cl {c:.6g}",
-                    f"tran {window / 1000:.6g} {window:.6g}",
+    tran = f"tran {window / 1000:.6g} {window:.6g}"
+    if max_step is not None:
+        tran += f" 0 {max_step:.6g}"
+    for i, load in enumerate(loads):
+        control += [f"alter cl {load:.6g}",
+                    tran,
                     f"meas tran d trig v(a) val=0.6 rise=1 targ v({measure_node}) val=0.6 fall=1",
                     f'echo "JC p{i} d=$&d"',
                     "destroy all"]
@@ -54,28 +66,36 @@ def forbid_subprocess(monkeypatch):
     monkeypatch.setattr(run_module.subprocess, "Popen", popen)
 
 
+def worker_folders(build):
+    runs = build / "runs"
+    return sorted(p.name for p in runs.iterdir()) if runs.exists() else []
+
+
 @pytest.mark.spice
 def test_dr5_two_runs_at_once_each_use_one_core(tmp_path):
     decks = [Deck(f"delay/sg13g2_nor3_1/A/s{i}", nor3_deck(LOADS_20, title=f"nor3_1 A fall {i}"))
              for i in range(2)]
     runner = Runner(tmp_path / "build", jobs=2, cache_dir=tmp_path / "cache")
-    t0 = time.monotonic()
+    start = time.monotonic()
     results = runner.run(decks)
-    elapsed = time.monotonic() - t0
-    assert [r.deck for r in results] == [d.name for d in decks]
-    for r in results:
-        assert not r.cached
-        assert r.wall_seconds > 0.5
-        assert abs(r.cpu_seconds - r.wall_seconds) <= 0.25 * r.wall_seconds, (r.cpu_seconds, r.wall_seconds)
-        assert r.cpu_seconds <= 1.3 * r.wall_seconds
-        delays = [rec.require("d") for rec in r.records]
+    elapsed = time.monotonic() - start
+    assert [result.deck for result in results] == [deck.name for deck in decks]
+    for result in results:
+        assert not result.cached
+        assert result.wall_seconds > 0.5
+        assert abs(result.cpu_seconds - result.wall_seconds) <= 0.25 * result.wall_seconds, \
+            (result.cpu_seconds, result.wall_seconds)
+        assert result.cpu_seconds <= 1.3 * result.wall_seconds
+        delays = [record.require("d") for record in result.records]
         assert len(delays) == 20
         assert delays == sorted(delays)
+
     # the two ran at the same time, each in its own worker folder
-    assert elapsed < 0.75 * sum(r.wall_seconds for r in results)
-    assert {r.log_path.parent.name for r in results} == {"w0", "w1"}
+    assert elapsed < 0.75 * sum(result.wall_seconds for result in results)
+    pid = os.getpid()
+    assert {result.log_path.parent.name for result in results} == {f"{pid}-w0", f"{pid}-w1"}
     assert runner.stats.fresh == 2
-    assert runner.stats.cpu_seconds == pytest.approx(sum(r.cpu_seconds for r in results))
+    assert runner.stats.cpu_seconds == pytest.approx(sum(result.cpu_seconds for result in results))
 
 
 @pytest.mark.spice
@@ -84,22 +104,29 @@ def test_dr5_without_num_threads_ngspice_uses_two_threads(tmp_path, monkeypatch)
     # default and does not read OMP_NUM_THREADS.
     monkeypatch.setenv("OMP_NUM_THREADS", "1")
     deck = Deck("delay/sg13g2_nor3_1/A/default_threads", nor3_deck(LOADS_20, threads=False))
-    (r,) = Runner(tmp_path / "build", jobs=1, cache_dir=tmp_path / "cache").run([deck])
-    assert r.cpu_seconds > 1.3 * r.wall_seconds, (r.cpu_seconds, r.wall_seconds)
+    (result,) = Runner(tmp_path / "build", jobs=1, cache_dir=tmp_path / "cache").run([deck])
+    assert result.cpu_seconds > 1.3 * result.wall_seconds, (result.cpu_seconds, result.wall_seconds)
 
 
 @pytest.mark.spice
 def test_fresh_run_folder_and_environment(tmp_path, monkeypatch):
     monkeypatch.setenv("PDK", "sky130A")   # the machine's default; the runner must set ihp-sg13g2
     deck = Deck("delay/sg13g2_nor3_1/A/env", nor3_deck([1e-15, 1e-14]))
-    (r,) = Runner(tmp_path / "build", jobs=1, cache_dir=tmp_path / "cache").run([deck])
-    folder = tmp_path / "build" / "runs" / "w0"
-    assert r.log_path == folder / "deck.log"
-    assert (folder / "deck.sp").read_text() == deck.text
+    folder = tmp_path / "build" / "runs" / f"{os.getpid()}-w0"
+    seen = {}
+
+    def look(done, total, cpu_seconds):
+        # the worker folder is removed when run() ends, after the last progress call
+        seen.update({name: (folder / name).read_bytes() for name in ("deck.sp", ".spiceinit", "deck.log")})
+
+    (result,) = Runner(tmp_path / "build", jobs=1, cache_dir=tmp_path / "cache", progress=look).run([deck])
+    assert result.log_path == folder / "deck.log"
+    assert seen["deck.sp"].decode() == deck.text
     spiceinit = kit_root() / "libs.tech" / "ngspice" / ".spiceinit"
-    assert (folder / ".spiceinit").read_bytes() == spiceinit.read_bytes()
-    assert "JC_END 2" in r.log_path.read_text()
-    assert r.records[0].require("d") < r.records[1].require("d")
+    assert seen[".spiceinit"] == spiceinit.read_bytes()
+    assert "JC_END 2" in seen["deck.log"].decode()
+    assert result.records[0].require("d") < result.records[1].require("d")
+    assert worker_folders(tmp_path / "build") == []
 
 
 @pytest.mark.spice
@@ -160,12 +187,14 @@ def test_failing_deck_raises_and_writes_no_cache_entry(case, tmp_path):
     name = f"bad/sg13g2_nor3_1/{case}"
     with pytest.raises(SpiceRunError) as e:
         runner.run([Deck(name, text)])
-    msg = str(e.value)
-    folder = build / "runs" / "w0"
-    assert name in msg and reason in msg
-    assert str(folder) in msg and str(folder / "deck.log") in msg
+    message = str(e.value)
     saved = build / "failed" / safe_name(name)
+    assert name in message and reason in message and "\n" not in message
+    assert str(saved / "deck.log") in message and e.value.log == saved / "deck.log"
     assert e.value.saved == saved
+    # the failed deck's worker folder stays, as the run left it
+    folder = build / "runs" / f"{os.getpid()}-w0"
+    assert e.value.folder == folder and (folder / "deck.sp").read_text() == text
     assert (saved / "deck.sp").read_text() == text
     assert (saved / "deck.log").exists() and (saved / "deck.err").exists()
     assert cache_entries(cache) == []
@@ -186,19 +215,42 @@ def test_good_deck_beside_a_failing_one_is_kept(tmp_path):
 
 
 @pytest.mark.spice
-def test_two_failures_are_both_named(tmp_path):
+def test_two_failures_raise_one_line(tmp_path):
     decks = [Deck("bad1", nor3_deck([1e-15], end=False)), Deck("bad2", nor3_deck([2e-15], end=False))]
-    with pytest.raises(SpiceRunError, match=r"2 of 2 decks failed:\n  bad1: .*\n  bad2: ") as e:
+    with pytest.raises(SpiceRunError) as e:
         Runner(tmp_path / "build", jobs=2, cache_dir=tmp_path / "cache").run(decks)
-    assert e.value.deck == "bad1" and len(e.value.others) == 1
+    message = str(e.value)
+    assert message.startswith("2 of 2 decks failed; first: bad1: ") and "\n" not in message
+    assert isinstance(e.value, JorocheckError)
+    assert e.value.deck == "bad1" and [other.deck for other in e.value.others] == ["bad2"]
+    assert worker_folders(tmp_path / "build") != []
+    for name in ("bad1", "bad2"):
+        assert (tmp_path / "build" / "failed" / name / "deck.log").is_file()
+
+
+@pytest.mark.spice
+def test_failure_messages_cite_their_own_copy(tmp_path):
+    build = tmp_path / "build"
+    decks = [Deck("first/bad", nor3_deck([1e-15], end=False)),
+             Deck("second/bad", nor3_deck([2e-15], declared=2))]
+    with pytest.raises(SpiceRunError) as e:
+        Runner(build, jobs=1, cache_dir=tmp_path / "cache").run(decks)
+    first, (second,) = e.value, e.value.others
+    for error, deck in ((first, decks[0]), (second, decks[1])):
+        log = build / "failed" / safe_name(deck.name) / "deck.log"
+        assert error.log == log and str(log) in str(error)
+        assert str(build / "runs") not in str(error)
+        assert (log.parent / "deck.sp").read_text() == deck.text
+    assert "JC_END" not in first.log.read_text()
+    assert "JC_END 2" in second.log.read_text()
 
 
 @pytest.mark.spice
 def test_failed_measure_is_none_not_a_failure(tmp_path):
     text = nor3_deck([1e-15]).replace('echo "JC p0 d=$&d"', 'meas tran m when v(y)=5\necho "JC p0 d=$&d m=$&m"')
-    (r,) = Runner(tmp_path / "build", jobs=1, cache_dir=tmp_path / "cache").run([Deck("miss", text)])
-    assert r.records[0].fields["m"] is None
-    assert r.records[0].require("d") > 0
+    (result,) = Runner(tmp_path / "build", jobs=1, cache_dir=tmp_path / "cache").run([Deck("miss", text)])
+    assert result.records[0].fields["m"] is None
+    assert result.records[0].require("d") > 0
 
 
 @pytest.mark.spice
@@ -210,6 +262,36 @@ def test_corrupt_cache_entry_fails_naming_it(tmp_path):
     path.write_text('{"records": [{"id": "p0", "fields": {"d": "fast"}}]}')
     with pytest.raises(CacheError, match=f"{path}.*field d"):
         runner.run([deck])
+
+
+def edit_value(entry):
+    entry["records"][0]["fields"]["d"] *= 1.01
+
+
+def drop_record(entry):
+    del entry["records"][-1]
+
+
+def drop_checksum(entry):
+    del entry["sha256"]
+
+
+@pytest.mark.spice
+@pytest.mark.parametrize("damage", [edit_value, drop_record, drop_checksum])
+def test_damaged_cache_entry_is_refused_naming_it(tmp_path, monkeypatch, damage):
+    cache = tmp_path / "cache"
+    deck = Deck("damaged", nor3_deck([1e-15, 3e-15]))
+    (first,) = Runner(tmp_path / "build", jobs=1, cache_dir=cache).run([deck])
+    path = cache / first.key[:2] / f"{first.key}.json"
+    entry = json.loads(path.read_text())
+    damage(entry)
+    path.write_text(json.dumps(entry))
+
+    forbid_subprocess(monkeypatch)
+    with pytest.raises(CacheError) as e:
+        Runner(tmp_path / "build", jobs=1, cache_dir=cache).run([deck])
+    assert str(e.value).startswith(f"{path}: ") and "delete it to run the deck again" in str(e.value)
+    assert isinstance(e.value, JorocheckError)
 
 
 @pytest.mark.spice
@@ -295,5 +377,136 @@ def test_unconverged_operating_point_fails(tmp_path):
         runner.run([Deck("op/unconverged", a21oi_all_high_op("abstol=1e-18 gmin=1e-18 reltol=1e-6"))])
     assert cache_entries(tmp_path / "cache") == []
     # the leakage deck's own settings converge, to tens of pW
-    (r,) = runner.run([Deck("op/converged", a21oi_all_high_op("abstol=1e-16 gmin=1e-15 reltol=1e-6"))])
-    assert 10e-12 < r.records[0].require("p") < 1e-9
+    (result,) = runner.run([Deck("op/converged", a21oi_all_high_op("abstol=1e-16 gmin=1e-15 reltol=1e-6"))])
+    assert 10e-12 < result.records[0].require("p") < 1e-9
+
+
+@pytest.mark.spice
+def test_progress_after_each_deck(tmp_path):
+    cache = tmp_path / "cache"
+    done = Deck("progress/cached", nor3_deck([1e-15]))
+    Runner(tmp_path / "build", jobs=1, cache_dir=cache).run([done])
+    calls = []
+    busy = threading.Lock()
+
+    def progress(count, total, cpu_seconds):
+        assert busy.acquire(blocking=False), "two progress calls at once"
+        calls.append((count, total, cpu_seconds))
+        busy.release()
+
+    runner = Runner(tmp_path / "build", jobs=2, cache_dir=cache, progress=progress)
+    decks = [done, Deck("progress/fresh", nor3_deck([2e-15])), Deck("progress/bad", nor3_deck([3e-15], end=False))]
+    with pytest.raises(SpiceRunError, match="progress/bad"):
+        runner.run(decks)
+    assert [(count, total) for count, total, _ in calls] == [(1, 3), (2, 3), (3, 3)]
+    seconds = [cpu_seconds for _, _, cpu_seconds in calls]
+    assert seconds == sorted(seconds)
+    assert seconds[-1] == runner.stats.cpu_seconds > 0
+
+
+# SEVERAL PROCESSES
+
+TWO_PROCESSES = """
+import json, os, sys
+from pathlib import Path
+from jorocheck.spice.run import Deck, Runner
+build, decks, cache = Path(sys.argv[1]), json.loads(Path(sys.argv[2]).read_text()), Path(sys.argv[3])
+results = Runner(build, jobs=2, cache_dir=cache).run([Deck(*deck) for deck in decks])
+folders = sorted({result.log_path.parent.name for result in results})
+records = [[result.deck, [[record.id, record.fields] for record in result.records]] for result in results]
+print(json.dumps({"pid": os.getpid(), "folders": folders, "records": records}))
+"""
+
+
+@pytest.mark.spice
+def test_two_processes_in_one_build_folder(tmp_path):
+    build, cache = tmp_path / "build", tmp_path / "cache"
+    groups = [[(f"two/p{k}/s{i}", nor3_deck(LOADS_20[:8], title=f"nor3_1 A fall {k} {i}")) for i in range(2)]
+              for k in range(2)]
+    processes = []
+    for k, decks in enumerate(groups):
+        listing = tmp_path / f"decks{k}.json"
+        listing.write_text(json.dumps(decks))
+        processes.append(subprocess.Popen([sys.executable, "-c", TWO_PROCESSES, str(build), str(listing),
+                                           str(cache)], cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.PIPE,
+                                          text=True))
+    outputs = [process.communicate() for process in processes]
+
+    reference = Runner(tmp_path / "reference", jobs=2, cache_dir=tmp_path / "reference" / "cache")
+    for process, (stdout, stderr), decks in zip(processes, outputs, groups):
+        assert process.returncode == 0, stderr
+        report = json.loads(stdout)
+        assert report["pid"] == process.pid
+        assert report["folders"] and all(name.startswith(f"{process.pid}-w") for name in report["folders"])
+        expected = [[result.deck, [[record.id, record.fields] for record in result.records]]
+                    for result in reference.run([Deck(*deck) for deck in decks])]
+        assert report["records"] == expected
+    assert (build / "runs").is_dir() and worker_folders(build) == []
+
+
+SIGTERM_RUN = """
+import sys
+from pathlib import Path
+from jorocheck.spice.run import Deck, Runner, raise_on_sigterm
+raise_on_sigterm()
+build = Path(sys.argv[1])
+Runner(build, jobs=1, cache_dir=build / "cache").run([Deck("long", Path(sys.argv[2]).read_text())])
+"""
+
+
+def ngspice_children(pid):
+    found = []
+    for stat in Path("/proc").glob("[0-9]*/stat"):
+        try:
+            text = stat.read_text()
+        except OSError:
+            continue
+        name, fields = text[text.index("(") + 1:text.rindex(")")], text[text.rindex(")") + 2:].split()
+        if name == "ngspice" and int(fields[1]) == pid:   # fields: state, parent pid, ...
+            found.append(int(stat.parent.name))
+    return found
+
+
+def is_ngspice(pid):
+    try:
+        text = (Path("/proc") / str(pid) / "stat").read_text()
+    except OSError:
+        return False
+    return "(ngspice)" in text and text[text.rindex(")") + 2] != "Z"
+
+
+@pytest.mark.spice
+def test_sigterm_ends_the_ngspice_children_first(tmp_path):
+    build = tmp_path / "build"
+    deck = tmp_path / "long.sp"
+    deck.write_text(nor3_deck([1e-15], window=2e-7, max_step=1e-12))   # about half a minute of ngspice
+    process = subprocess.Popen([sys.executable, "-c", SIGTERM_RUN, str(build), str(deck)], cwd=ROOT,
+                               stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
+    children = []
+    try:
+        for _ in range(3000):
+            children = ngspice_children(process.pid)
+            if children or process.poll() is not None:
+                break
+            time.sleep(0.01)
+        assert children, f"no ngspice child started (exit status {process.poll()})"
+
+        process.send_signal(signal.SIGTERM)
+        for _ in range(1000):
+            if process.poll() is not None:
+                break
+            time.sleep(0.01)
+        assert process.returncode == 128 + signal.SIGTERM, process.returncode
+        for _ in range(100):
+            if not any(is_ngspice(pid) for pid in children):
+                break
+            time.sleep(0.01)
+        assert not any(is_ngspice(pid) for pid in children), f"ngspice {children} outlived its parent"
+        assert not (build / "failed").exists()
+    finally:
+        if process.poll() is None:
+            process.kill()
+            process.wait()
+        for pid in children:
+            if is_ngspice(pid):
+                os.kill(pid, signal.SIGKILL)

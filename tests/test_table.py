@@ -1,8 +1,3 @@
-"""lookup(): bilinear inside, linear extrapolation from the end interval outside.
-
-Expected values come from the bilinear formula, written out in each test: with d1 = (x1 - x1_lo) / (x1_hi - x1_lo) and
-d2 likewise, v = (1-d1)(1-d2) v00 + d1 (1-d2) v10 + d1 d2 v11 + (1-d1) d2 v01.
-"""
 import math
 
 import numpy as np
@@ -18,6 +13,11 @@ def table(index_1, values, index_2=None):
                  variable_2=None if index_2 is None else "total_output_net_capacitance",
                  index_2=None if index_2 is None else np.array(index_2, dtype=float))
 
+
+# Expected values come from the bilinear formula, written out in each test. With
+# d1 = (x1 - x1_lo) / (x1_hi - x1_lo) and d2 likewise,
+# v = (1-d1)(1-d2) v00 + d1 (1-d2) v10 + d1 d2 v11 + (1-d1) d2 v01.
+# Outside the grid the end interval is used with d1 or d2 below 0 or above 1.
 
 # 2 x 3: corners 1, 5, 4, 13 all differ; not a sum of row and column terms.
 T23 = table([1.0, 3.0], [[1.0, 2.0, 5.0],

@@ -1,5 +1,6 @@
 import pytest
 
+from jorocheck.errors import JorocheckError
 from jorocheck.units import (
     UnitError, capacitance_factor, current_factor, power_factor, resistance_factor,
     time_factor, voltage_factor,
@@ -53,13 +54,14 @@ def test_other_units(parse, text, factor):
     (resistance_factor, "1kΩ", "1kohm"),
 ])
 def test_garbled_unit_names_string_and_expectation(parse, text, expected):
-    with pytest.raises(UnitError) as e:
+    with pytest.raises(UnitError) as error:
         parse(text)
-    assert repr(text) in str(e.value)
-    assert expected in str(e.value)
+    assert repr(text) in str(error.value)
+    assert expected in str(error.value)
 
 
-def test_unit_error_is_value_error():
+def test_unit_error_is_a_jorocheck_error_and_a_value_error():
+    assert issubclass(UnitError, JorocheckError)
     assert issubclass(UnitError, ValueError)
 
 
@@ -73,6 +75,6 @@ def test_non_string_unit():
     (float("nan"), "pf"), (float("inf"), "ff"),
 ])
 def test_garbled_capacitance_unit(value, unit):
-    with pytest.raises(UnitError, match="capacitance unit") as e:
+    with pytest.raises(UnitError, match="capacitance unit") as error:
         capacitance_factor(value, unit)
-    assert "expected" in str(e.value) or "positive" in str(e.value)
+    assert "expected" in str(error.value) or "positive" in str(error.value)

@@ -1,27 +1,20 @@
-"""Input pin capacitance: charge from the pin's source over one edge, divided by the swing.
-
-Method, "Pin capacitance": the pin is driven by a straight ramp of the kit grid's first
-input_net_transition, every output carries the kit grid's first total_output_net_capacitance, and
-each state of the other inputs is simulated for both edges over a window that lets the output settle.
-rise_capacitance is the mean over those states of the rising edge's charge over vdd (fall alike),
-the ranges their least and greatest, and capacitance the mean of rise and fall.
-"""
 from __future__ import annotations
 
 from dataclasses import dataclass
 
 import numpy as np
 
+from jorocheck.char.conditions import TRAN_OPTIONS, CellNetlist, CornerConditions
+from jorocheck.char.delay import EDGES, RAMP_START, STEPS_PER_WINDOW, WINDOW_K, expected, ramp_time
 from jorocheck.char.plan import PinPlan
-from jorocheck.char.setup import TRAN_OPTIONS, CellNetlist, CharSetup
-from jorocheck.char.timing import EDGES, RAMP_START, STEPS_PER_WINDOW, WINDOW_K, expected, ramp_time
+from jorocheck.errors import JorocheckError
 from jorocheck.liberty import function
 from jorocheck.liberty.model import Cell
 from jorocheck.spice.deck import num, render
 from jorocheck.spice.run import Deck, Runner
 
 
-class PinCapError(RuntimeError):
+class PinCapError(JorocheckError, RuntimeError):
     pass
 
 
@@ -54,24 +47,24 @@ def charge_to_capacitance(q: float, in_edge: str, vdd: float) -> float:
     return c
 
 
-def pincap_deck(setup: CharSetup, netlist: CellNetlist, cell: Cell, pin: str, slew: float, load: float,
+def pincap_deck(conditions: CornerConditions, netlist: CellNetlist, cell: Cell, pin: str, slew: float, load: float,
                 window: float) -> tuple[Deck, list[tuple[str, str]]]:
     others = [p.name for p in cell.inputs() if p.name != pin]
     points, index = [], []
     for n, side in enumerate(function.assignments(others)):
         state = function.state_string(side)
         for e in EDGES:
-            ramp = ramp_time(setup, slew, e)
+            ramp = ramp_time(conditions, slew, e)
             tstop = RAMP_START + ramp + window
             points.append(dict(
-                id=f"p{n}{e[0]}", sides=[(k, num(setup.vdd if v else 0.0)) for k, v in side.items()],
-                v0=num(0.0 if e == "rise" else setup.vdd), v1=num(setup.vdd if e == "rise" else 0.0),
+                id=f"p{n}{e[0]}", sides=[(k, num(conditions.vdd if v else 0.0)) for k, v in side.items()],
+                v0=num(0.0 if e == "rise" else conditions.vdd), v1=num(conditions.vdd if e == "rise" else 0.0),
                 t0=num(RAMP_START), t1=num(RAMP_START + ramp), tstep=num(tstop / STEPS_PER_WINDOW),
                 tstop=num(tstop), tend=num(tstop * (1 - 1e-6))))
             index.append((state, e))
-    text = render("pincap.sp.j2", cell=cell.name, pin=pin, section=setup.section,
-                  subckt=netlist.text.rstrip("\n"), temp=num(setup.temp), options=TRAN_OPTIONS,
-                  vdd=num(setup.vdd), side_names=others, ports=netlist.instance_ports(),
+    text = render("pincap.sp.j2", cell=cell.name, pin=pin, section=conditions.section,
+                  subckt=netlist.text.rstrip("\n"), temp=num(conditions.temp), options=TRAN_OPTIONS,
+                  vdd=num(conditions.vdd), side_names=others, ports=netlist.instance_ports(),
                   outputs=[p.name for p in cell.outputs()], load=num(load), points=points)
     return Deck(f"pincap/{cell.name}/{pin}", text), index
 
@@ -79,30 +72,30 @@ def pincap_deck(setup: CharSetup, netlist: CellNetlist, cell: Cell, pin: str, sl
 def cap_conditions(kit_cell: Cell, plans: list[PinPlan], pin: str) -> tuple[float, float, float]:
     """(input_net_transition, load, window) for a pin: the kit grid's first slew and load, and a window
     of WINDOW_K x the slowest expected delay plus transition of the pin's arcs there."""
-    mine = [pp for pp in plans if pp.related_pin == pin]
+    mine = [plan for plan in plans if plan.related_pin == pin]
     if not mine:
         raise PinCapError(f"{kit_cell.name}.{pin}: no timing arc starts at this pin")
-    slew, load = float(mine[0].index_1[0]), float(mine[0].index_2[0])
-    worst = max(sum(expected(pp, e, slew, load)) for pp in mine for e in EDGES)
+    slew, load = float(mine[0].kit_index_1[0]), float(mine[0].kit_index_2[0])
+    worst = max(sum(expected(plan, edge, slew, load)) for plan in mine for edge in EDGES)
     return slew, load, WINDOW_K * worst
 
 
-def measure_pins(setup: CharSetup, netlist: CellNetlist, kit_cell: Cell, plans: list[PinPlan],
+def measure_pins(conditions: CornerConditions, netlist: CellNetlist, kit_cell: Cell, plans: list[PinPlan],
                  runner: Runner) -> dict[str, PinCap]:
     decks, indexes, pins = [], [], []
     for p in kit_cell.inputs():
         slew, load, window = cap_conditions(kit_cell, plans, p.name)
-        deck, index = pincap_deck(setup, netlist, kit_cell, p.name, slew, load, window)
+        deck, index = pincap_deck(conditions, netlist, kit_cell, p.name, slew, load, window)
         decks.append(deck)
         indexes.append(index)
         pins.append(p.name)
     out = {}
-    for pin, deck, index, rr in zip(pins, decks, indexes, runner.run(decks)):
+    for pin, deck, index, run in zip(pins, decks, indexes, runner.run(decks)):
         caps = {"rise": [], "fall": []}
         states = []
-        for rec, (state, e) in zip(rr.records, index):
-            caps[e].append(charge_to_capacitance(rec.require("q"), e, setup.vdd))
-            if e == "rise":
+        for record, (state, edge) in zip(run.records, index):
+            caps[edge].append(charge_to_capacitance(record.require("q"), edge, conditions.vdd))
+            if edge == "rise":
                 states.append(state)
         out[pin] = PinCap(pin, caps["rise"], caps["fall"], states)
     return out

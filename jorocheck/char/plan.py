@@ -1,18 +1,13 @@
-"""What to simulate for a cell: the side states of each timing() group, the grid, unseen points.
-
-States follow the kit's arc structure: for each output pin and related pin, every timing() group
-keeps its `when`; its side states are the assignments of the other inputs that sensitise the arc
-and that its `when` allows (all sensitising states where it has none). The grid starts from the
-kit's own index values so that findings compare at the kit's points (jorocheck architecture, section 4.4).
-"""
 from __future__ import annotations
 
 import hashlib
 from dataclasses import dataclass, field
+from typing import Callable
 
 import numpy as np
 
-from jorocheck.char.gate import ROUNDING
+from jorocheck.char.g2 import ROUNDING
+from jorocheck.errors import JorocheckError
 from jorocheck.liberty import function
 from jorocheck.liberty.model import Arc, Cell
 
@@ -22,34 +17,47 @@ UNSEEN_IN_LAST_INTERVAL = 3   # per axis, among UNSEEN_PER_PIN
 UNSEEN_SEED = 20261219
 
 
-class PlanError(ValueError):
+class PlanError(JorocheckError, ValueError):
     pass
 
 
 @dataclass
 class GroupPlan:
-    """One kit timing() group and the side states that make it."""
     index: int                  # position among the output pin's timing() groups
-    arc: Arc                    # the kit's group (structure and tables; tables serve only for windows)
+    arc: Arc                    # the kit's group; its tables serve only to size windows
     states: list[str]           # side states as `state_string`, e.g. "A1&!A2"
 
 
 @dataclass
 class PinPlan:
-    """All groups of one output pin that share one related pin, on one grid."""
+    """Every timing() group of one output pin and one related pin, on one grid. The grid starts as
+    the kit's, which stays in kit_index_1 and kit_index_2 while refinement grows index_1 and index_2."""
     cell: str
     output: str
     related_pin: str
     function: str
     inputs: list[str]
     groups: list[GroupPlan]
-    index_1: np.ndarray         # s
-    index_2: np.ndarray         # F
+    kit_index_1: np.ndarray     # s
+    kit_index_2: np.ndarray     # F
     states: list[str] = field(default_factory=list)
+    index_1: np.ndarray = None
+    index_2: np.ndarray = None
+    checked: set = field(default_factory=set)          # intervals whose centres were simulated
+    refinement: list[dict] = field(default_factory=list)   # one entry per round
+
+    def __post_init__(self):
+        if self.index_1 is None:
+            self.index_1 = np.array(self.kit_index_1, dtype=float)
+        if self.index_2 is None:
+            self.index_2 = np.array(self.kit_index_2, dtype=float)
 
     @property
     def key(self) -> str:
         return f"{self.cell}/{self.related_pin}-{self.output}"
+
+    def grid_points(self) -> list[tuple[float, float]]:
+        return [(float(slew), float(load)) for slew in self.index_1 for load in self.index_2]
 
 
 def parse_state(text: str) -> dict[str, bool]:
@@ -61,16 +69,16 @@ def parse_state(text: str) -> dict[str, bool]:
     return out
 
 
-def output_edge(pp: PinPlan, state: str, in_edge: str) -> str | None:
+def output_edge(plan: PinPlan, state: str, in_edge: str) -> str | None:
     """The output edge that an input edge makes in a side state, from the function."""
-    f = function.parse(pp.function)
+    expression = function.parse(plan.function)
     side = parse_state(state)
-    v0 = in_edge == "fall"
-    o0 = f.eval({**side, pp.related_pin: v0})
-    o1 = f.eval({**side, pp.related_pin: not v0})
-    if o0 == o1:
+    before = in_edge == "fall"
+    out_before = expression.eval({**side, plan.related_pin: before})
+    out_after = expression.eval({**side, plan.related_pin: not before})
+    if out_before == out_after:
         return None
-    return "rise" if o1 else "fall"
+    return "rise" if out_after else "fall"
 
 
 def plan_cell(cell: Cell) -> list[PinPlan]:
@@ -101,11 +109,11 @@ def plan_cell(cell: Cell) -> list[PinPlan]:
 
 def kit_grid(cell: str, groups: list[GroupPlan]) -> tuple[np.ndarray, np.ndarray]:
     grids = set()
-    for g in groups:
-        for t in g.arc.tables.values():
-            if t.index_2 is None:
-                raise PlanError(f"{cell} <- {g.arc.related_pin}: a 1-D delay table is not built yet")
-            grids.add((tuple(t.index_1), tuple(t.index_2)))
+    for group in groups:
+        for table in group.arc.tables.values():
+            if table.index_2 is None:
+                raise PlanError(f"{cell} <- {group.arc.related_pin}: a 1-D delay table is not built yet")
+            grids.add((tuple(table.index_1), tuple(table.index_2)))
     if len(grids) != 1:
         raise PlanError(f"{cell} <- {groups[0].arc.related_pin}: the kit's tables use {len(grids)} "
                         f"grids; one shared grid was expected")
@@ -126,10 +134,11 @@ def centre_points(index_1: np.ndarray, index_2: np.ndarray, checked: set | None 
     m2 = [float(0.5 * (index_2[j] + index_2[j + 1])) for j in range(n2 - 1)]
     new1 = [i for i in range(n1 - 1) if (1, float(index_1[i]), float(index_1[i + 1])) not in checked]
     new2 = [j for j in range(n2 - 1) if (2, float(index_2[j]), float(index_2[j + 1])) not in checked]
-    pts = [(1, (i, j), m1[i], float(index_2[j])) for i in new1 for j in range(n2)]
-    pts += [(2, (i, j), float(index_1[i]), m2[j]) for j in new2 for i in range(n1)]
-    pts += [(0, (i, j), m1[i], m2[j]) for i in range(n1 - 1) for j in range(n2 - 1) if i in new1 or j in new2]
-    return pts
+    centres = [(1, (i, j), m1[i], float(index_2[j])) for i in new1 for j in range(n2)]
+    centres += [(2, (i, j), float(index_1[i]), m2[j]) for j in new2 for i in range(n1)]
+    centres += [(0, (i, j), m1[i], m2[j]) for i in range(n1 - 1) for j in range(n2 - 1)
+                if i in new1 or j in new2]
+    return centres
 
 
 def intervals(index_1: np.ndarray, index_2: np.ndarray) -> set[tuple[int, float, float]]:
@@ -171,6 +180,52 @@ def refine(index: np.ndarray, worst_by_interval: dict[int, float]) -> np.ndarray
     return np.array(sorted(list(index) + mids))
 
 
+# GRID REFINEMENT
+
+Simulate = Callable[[list[tuple["PinPlan", list[tuple[float, float]]]], str], None]
+CentreRatios = Callable[["PinPlan", list[tuple[int, tuple, float, float]]], list[tuple[int, tuple, float]]]
+
+
+def refine_grids(plans: list[PinPlan], simulate: Simulate, centre_ratios: CentreRatios) -> None:
+    """Grow each plan's grid until bilinear interpolation meets G2's bar at every interval and cell
+    centre, or the axis holds MAX_POINTS_PER_AXIS points. simulate(points per plan, stage) runs the
+    points not run yet; centre_ratios(plan, centres) gives (axis, (i, j), miss ratio) per centre and
+    table, from those runs."""
+    for round_number in range(2 * MAX_POINTS_PER_AXIS):
+        simulate([(plan, plan.grid_points()) for plan in plans], f"grid, round {round_number}")
+
+        # interval and cell centres not yet checked
+        centres = {plan.key: centre_points(plan.index_1, plan.index_2, plan.checked) for plan in plans}
+        if not any(centres.values()):
+            break
+        simulate([(plan, [(slew, load) for _, _, slew, load in centres[plan.key]]) for plan in plans],
+                 f"interval centres, round {round_number}")
+
+        # midpoints where a centre missed
+        grown = False
+        for plan in plans:
+            worst_1, worst_2 = attribute_misses(centre_ratios(plan, centres[plan.key]))
+            plan.checked |= intervals(plan.index_1, plan.index_2)
+            new_1, new_2 = refine(plan.index_1, worst_1), refine(plan.index_2, worst_2)
+            plan.refinement.append({
+                "index_1_worst": {f"{plan.index_1[k]:.6g}..{plan.index_1[k + 1]:.6g}": r
+                                  for k, r in worst_1.items()},
+                "index_2_worst": {f"{plan.index_2[k]:.6g}..{plan.index_2[k + 1]:.6g}": r
+                                  for k, r in worst_2.items()},
+                "added_1": sorted(set(map(float, new_1)) - set(map(float, plan.index_1))),
+                "added_2": sorted(set(map(float, new_2)) - set(map(float, plan.index_2)))})
+            grown |= len(new_1) > len(plan.index_1) or len(new_2) > len(plan.index_2)
+            plan.index_1, plan.index_2 = new_1, new_2
+        if not grown:
+            break
+    else:
+        raise PlanError(f"grid refinement did not end within {2 * MAX_POINTS_PER_AXIS} rounds")
+
+    simulate([(plan, plan.grid_points()) for plan in plans], "grid, last fill")
+
+
+# UNSEEN POINTS
+
 def _seed(key: str) -> int:
     digest = hashlib.sha256(f"{UNSEEN_SEED}:{key}".encode()).digest()
     return int.from_bytes(digest[:8], "little")
@@ -185,12 +240,12 @@ def unseen_points(key: str, index_1: np.ndarray, index_2: np.ndarray,
         raise PlanError(f"{key}: unseen points need at least two points on each axis")
     rng = np.random.default_rng(_seed(key))
     last_1, last_2 = len(index_1) - 2, len(index_2) - 2
-    pts = []
+    points = []
     for i in range(n):
         k1 = last_1 if i < n_last else int(rng.integers(0, last_1 + 1))
         k2 = last_2 if (i == 0 or n_last <= i < 2 * n_last) else int(rng.integers(0, last_2 + 1))
         f1, f2 = rng.uniform(0.15, 0.85, size=2)
-        s = index_1[k1] + f1 * (index_1[k1 + 1] - index_1[k1])
-        c = index_2[k2] + f2 * (index_2[k2 + 1] - index_2[k2])
-        pts.append((float(s), float(c)))
-    return pts
+        slew = index_1[k1] + f1 * (index_1[k1 + 1] - index_1[k1])
+        load = index_2[k2] + f2 * (index_2[k2 + 1] - index_2[k2])
+        points.append((float(slew), float(load)))
+    return points

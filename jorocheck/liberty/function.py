@@ -1,19 +1,16 @@
-"""Liberty function and `when` strings: parsing, evaluation, unateness, sensitising states.
-
-Syntax as the Liberty Reference Manual, "function simple attribute", gives it: `!A` and `A'`
-for NOT, `&`, `*` or juxtaposition for AND, `|` or `+` for OR, `^` for XOR, parentheses, and the
-constants 0 and 1. Precedence: NOT, then AND, then XOR, then OR.
-"""
 from __future__ import annotations
 
 import itertools
 import re
 from dataclasses import dataclass
 
-_TOKEN = re.compile(r"\s*(?:(?P<name>[A-Za-z_][A-Za-z0-9_\[\]\.]*)|(?P<const>[01])|(?P<op>[!'&*|+^()]))")
+from jorocheck.errors import JorocheckError
+
+_TOKEN = re.compile(r"\s*(?:(?P<name>[A-Za-z_][A-Za-z0-9_\[\]\.]*)|(?P<const>[01])"
+                    r"|(?P<op>[!'&*|+^()]))")
 
 
-class FunctionError(ValueError):
+class FunctionError(JorocheckError, ValueError):
     pass
 
 
@@ -34,61 +31,66 @@ class Expr:
             return bool(self.value)
         if self.op == "not":
             return not self.args[0].eval(env)
-        vals = [a.eval(env) for a in self.args]
+        values = [arg.eval(env) for arg in self.args]
         if self.op == "and":
-            return all(vals)
+            return all(values)
         if self.op == "or":
-            return any(vals)
+            return any(values)
         if self.op == "xor":
-            return sum(vals) % 2 == 1
+            return sum(values) % 2 == 1
         raise FunctionError(f"unknown operator {self.op!r}")
 
     def variables(self) -> set[str]:
         if self.op == "var":
             return {self.name}
-        out: set[str] = set()
-        for a in self.args:
-            out |= a.variables()
-        return out
+        names: set[str] = set()
+        for arg in self.args:
+            names |= arg.variables()
+        return names
 
+
+# PARSING
 
 def _tokens(text: str) -> list[tuple[str, str]]:
-    out, pos = [], 0
+    tokens, pos = [], 0
     text = text.strip()
     while pos < len(text):
-        m = _TOKEN.match(text, pos)
-        if not m or m.end() == pos:
-            raise FunctionError(f"cannot read {text!r} at character {pos}: expected a pin name, 0, 1, "
-                                f"or one of ! ' & * | + ^ ( )")
-        kind = m.lastgroup
-        out.append((kind, m.group(kind)))
-        pos = m.end()
+        match = _TOKEN.match(text, pos)
+        if not match or match.end() == pos:
+            raise FunctionError(f"cannot read {text!r} at character {pos}: expected a pin name, "
+                                f"0, 1, or one of ! ' & * | + ^ ( )")
+        kind = match.lastgroup
+        tokens.append((kind, match.group(kind)))
+        pos = match.end()
         while pos < len(text) and text[pos].isspace():
             pos += 1
-    return out
+    return tokens
 
 
 class _Parser:
+    """Liberty's function syntax: `!A` or `A'` for NOT, `&`, `*` or juxtaposition for AND, `^`
+    for XOR, `|` or `+` for OR. NOT binds tightest, then AND, then XOR, then OR."""
+
     def __init__(self, text: str):
         self.text = text
-        self.toks = _tokens(text)
+        self.tokens = _tokens(text)
         self.i = 0
 
     def peek(self):
-        return self.toks[self.i] if self.i < len(self.toks) else (None, None)
+        return self.tokens[self.i] if self.i < len(self.tokens) else (None, None)
 
     def take(self):
-        tok = self.peek()
+        token = self.peek()
         self.i += 1
-        return tok
+        return token
 
     def parse(self) -> Expr:
-        if not self.toks:
+        if not self.tokens:
             raise FunctionError("an empty function string")
-        e = self.or_()
-        if self.i != len(self.toks):
+        expression = self.or_()
+        if self.i != len(self.tokens):
             raise FunctionError(f"cannot read {self.text!r}: unexpected {self.peek()[1]!r}")
-        return e
+        return expression
 
     def or_(self) -> Expr:
         args = [self.xor()]
@@ -107,43 +109,46 @@ class _Parser:
     def and_(self) -> Expr:
         args = [self.unary()]
         while True:
-            kind, tok = self.peek()
-            if tok in ("&", "*"):
+            kind, token = self.peek()
+            if token in ("&", "*"):
                 self.take()
                 args.append(self.unary())
-            elif kind in ("name", "const") or tok in ("!", "("):
+            elif kind in ("name", "const") or token in ("!", "("):
                 args.append(self.unary())     # juxtaposition is AND
             else:
                 break
         return args[0] if len(args) == 1 else Expr("and", tuple(args))
 
     def unary(self) -> Expr:
-        kind, tok = self.peek()
-        if tok == "!":
+        kind, token = self.peek()
+        if token == "!":
             self.take()
-            e = Expr("not", (self.unary(),))
-        elif tok == "(":
+            expression = Expr("not", (self.unary(),))
+        elif token == "(":
             self.take()
-            e = self.or_()
+            expression = self.or_()
             if self.take()[1] != ")":
                 raise FunctionError(f"cannot read {self.text!r}: expected ')'")
         elif kind == "name":
             self.take()
-            e = Expr("var", name=tok)
+            expression = Expr("var", name=token)
         elif kind == "const":
             self.take()
-            e = Expr("const", value=tok == "1")
+            expression = Expr("const", value=token == "1")
         else:
-            raise FunctionError(f"cannot read {self.text!r}: expected a pin name, 0, 1, '!' or '('")
+            raise FunctionError(f"cannot read {self.text!r}: expected a pin name, 0, 1, '!' "
+                                f"or '('")
         while self.peek()[1] == "'":
             self.take()
-            e = Expr("not", (e,))
-        return e
+            expression = Expr("not", (expression,))
+        return expression
 
 
 def parse(text: str) -> Expr:
     return _Parser(text).parse()
 
+
+# STATES AND UNATENESS
 
 def assignments(names: list[str]):
     """Every assignment of the names, in binary order with the first name most significant."""
@@ -151,31 +156,38 @@ def assignments(names: list[str]):
         yield dict(zip(names, bits))
 
 
-def sensitising_states(function: str, pin: str, inputs: list[str], when: str | None = None) -> list[dict]:
-    """Side states (assignments of the other inputs) in which `pin` changes the output, and `when` holds."""
-    f = parse(function)
-    w = parse(when) if when else None
-    others = [p for p in inputs if p != pin]
-    unknown = (f.variables() | (w.variables() if w else set())) - set(inputs)
+def sensitising_states(function: str, pin: str, inputs: list[str],
+                       when: str | None = None) -> list[dict]:
+    """Side states (assignments of the other inputs) in which `pin` changes the output, and
+    `when` holds."""
+    output = parse(function)
+    condition = parse(when) if when else None
+    others = [name for name in inputs if name != pin]
+    unknown = (output.variables() | (condition.variables() if condition else set())) \
+        - set(inputs)
     if unknown:
-        raise FunctionError(f"{function!r} / {when!r} name pins that are not inputs: {sorted(unknown)}")
+        raise FunctionError(f"{function!r} / {when!r} name pins that are not inputs: "
+                            f"{sorted(unknown)}")
     states = []
     for side in assignments(others):
-        if w is not None and not w.eval({**side, pin: False}) and not w.eval({**side, pin: True}):
+        if condition is not None and not condition.eval({**side, pin: False}) \
+                and not condition.eval({**side, pin: True}):
             continue
-        if f.eval({**side, pin: False}) != f.eval({**side, pin: True}):
+        if output.eval({**side, pin: False}) != output.eval({**side, pin: True}):
             states.append(side)
     return states
 
 
 def unateness(function: str, pin: str, inputs: list[str], when: str | None = None) -> str | None:
-    """positive_unate, negative_unate or non_unate over the states `when` allows; None if pin never acts."""
-    f = parse(function)
+    """positive_unate, negative_unate or non_unate over the states `when` allows; None if pin
+    never acts."""
+    output = parse(function)
     rising = falling = False
     for side in sensitising_states(function, pin, inputs, when):
-        lo, hi = f.eval({**side, pin: False}), f.eval({**side, pin: True})
-        rising |= hi and not lo
-        falling |= lo and not hi
+        low = output.eval({**side, pin: False})
+        high = output.eval({**side, pin: True})
+        rising |= high and not low
+        falling |= low and not high
     if rising and falling:
         return "non_unate"
     if rising:
@@ -187,4 +199,4 @@ def unateness(function: str, pin: str, inputs: list[str], when: str | None = Non
 
 def state_string(state: dict[str, bool]) -> str:
     """A side state as Liberty writes a `when`: A1&!A2."""
-    return "&".join(n if v else f"!{n}" for n, v in state.items())
+    return "&".join(name if value else f"!{name}" for name, value in state.items())

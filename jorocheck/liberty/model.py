@@ -1,10 +1,3 @@
-"""Plain objects for a Liberty library, in SI units.
-
-Times are in s, capacitances in F, voltages in V, power in W, temperatures in degrees C (as
-Liberty states them), area in the Liberty/LEF unit (um^2, Liberty has no unit for it).
-The reader (read.py) fills them from a file, the characterisation fills them from ngspice runs,
-and the writer (write.py) turns them back into Liberty in the header's units.
-"""
 from __future__ import annotations
 
 from dataclasses import dataclass, field
@@ -80,10 +73,10 @@ class Cell:
     pins: dict[str, Pin] = field(default_factory=dict)
 
     def inputs(self) -> list[Pin]:
-        return [p for p in self.pins.values() if p.direction == "input"]
+        return [pin for pin in self.pins.values() if pin.direction == "input"]
 
     def outputs(self) -> list[Pin]:
-        return [p for p in self.pins.values() if p.direction in ("output", "inout")]
+        return [pin for pin in self.pins.values() if pin.direction in ("output", "inout")]
 
 
 @dataclass
@@ -127,6 +120,8 @@ class Thresholds:
 
 @dataclass
 class Library:
+    """A Liberty library in SI units, except temperatures, which stay in degrees C as Liberty
+    gives them, and areas, which stay in um^2 because Liberty gives area no unit."""
     name: str
     path: Path | None
     units: Units

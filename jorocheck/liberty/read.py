@@ -1,16 +1,7 @@
-"""Liberty -> Library, on liberty-parser; SI units inside.
-
-Read: the header's units, thresholds, nom_* values, operating_conditions, lu_table_template
-and power_lut_template groups, and per cell its area, footprint, leakage and pins. The
-timing() groups of output and inout pins become Arcs with their cell_rise, cell_fall,
-rise_transition and fall_transition tables; other tables (internal_power, constraints) and
-the timing() groups of input pins are not read.
-"""
 from __future__ import annotations
 
 import functools
 import math
-import os
 import re
 from decimal import Decimal
 from pathlib import Path
@@ -20,7 +11,8 @@ from liberty.parser import parse_liberty
 from liberty.types import ArithExpression, EscapedString, Group, NameBitSelection, WithUnit
 
 from jorocheck import units as unit_strings
-from jorocheck.corners import CORNERS_TOML, CornerError, load_corners, load_kit
+from jorocheck.corners import CORNERS_TOML, kit_root, load_corner, load_kit
+from jorocheck.errors import JorocheckError
 from jorocheck.liberty.model import (
     TABLE_NAMES, Arc, Cell, Leakage, Library, OperatingConditions, Pin, Table, Template,
     Thresholds, Units,
@@ -53,7 +45,7 @@ DIRECTIONS = ("input", "output", "inout", "internal")
 KIT_LIBERTY_DIR = Path("libs.ref") / "sg13g2_stdcell" / "lib"
 
 
-class LibertyError(ValueError):
+class LibertyError(JorocheckError, ValueError):
     """A Liberty file that can't be read as expected: names the file, the line where known."""
 
     def __init__(self, path, message: str, line: int | None = None):
@@ -64,7 +56,7 @@ class LibertyError(ValueError):
         super().__init__(f"{where}: {message}")
 
 
-# --- locating a group or attribute in the text, for error messages ------------------------
+# LINE NUMBERS FOR ERROR MESSAGES
 
 class _Locator:
     """Finds the line of a group or attribute by walking the text as the parser did."""
@@ -74,9 +66,11 @@ class _Locator:
             text = path.read_text(errors="replace")
         except OSError:
             text = ""
-        # Blank comments (keeping newlines) so a commented-out group is not found.
-        self.text = re.sub(r"/\*.*?\*/", lambda m: re.sub(r"[^\n]", " ", m.group(0)), text,
-                           flags=re.S)
+        # Blank out comments but keep their newlines, so a commented-out group is not found
+        # and line numbers still count.
+        self.text = re.sub(r"/\*.*?\*/",
+                           lambda comment: re.sub(r"[^\n]", " ", comment.group(0)),
+                           text, flags=re.S)
 
     def line(self, steps) -> int | None:
         pos = 0
@@ -114,20 +108,22 @@ class _At:
         return self._then(name, rf"\b{name}\s*[:(]")
 
 
-# --- parsing, cached per file version ------------------------------------------------------
+# PARSING
 
 @functools.lru_cache(maxsize=16)
 def _parse_cached(path: str, mtime_ns: int, size: int) -> Group:
     try:
         text = Path(path).read_text()
-    except UnicodeDecodeError as e:
-        raise LibertyError(path, f"not a text file ({e}); expected Liberty") from None
+    except UnicodeDecodeError as error:
+        raise LibertyError(path, f"not a text file ({error}); expected Liberty") from None
     try:
         return parse_liberty(text)
-    except Exception as e:
-        line_num = getattr(e, "line_num", None)
-        cause = getattr(e, "e", e)
-        line = None if line_num is None else min(line_num + 1, text.count("\n") + 1)
+    except Exception as error:
+        # liberty-parser counts lines from 0, and an error at the end of the file is put on
+        # its last line.
+        line_index = getattr(error, "line_num", None)
+        cause = getattr(error, "e", error)
+        line = None if line_index is None else min(line_index + 1, text.count("\n") + 1)
         raise LibertyError(path, f"Liberty syntax error ({cause!r}); expected "
                            f"library (NAME) {{ attribute : value; group (ARGS) {{ ... }} }}",
                            line) from None
@@ -136,12 +132,13 @@ def _parse_cached(path: str, mtime_ns: int, size: int) -> Group:
 def _parse(path: Path) -> Group:
     try:
         stat = path.stat()
-    except OSError as e:
-        raise LibertyError(path, f"cannot read ({e.strerror}); expected a Liberty file") from None
+    except OSError as error:
+        message = f"cannot read ({error.strerror}); expected a Liberty file"
+        raise LibertyError(path, message) from None
     return _parse_cached(str(path.resolve()), stat.st_mtime_ns, stat.st_size)
 
 
-# --- plain values --------------------------------------------------------------------------
+# PLAIN VALUES
 
 def _plain(value):
     """A liberty-parser value as a plain Python value (strings unquoted)."""
@@ -154,7 +151,7 @@ def _plain(value):
     if isinstance(value, NameBitSelection):
         return str(value)
     if isinstance(value, list):
-        return tuple(_plain(v) for v in value)
+        return tuple(_plain(item) for item in value)
     return value
 
 
@@ -168,9 +165,11 @@ def _si(value: float, factor: float) -> float:
 
 
 def _si_array(rows, factor: float) -> np.ndarray:
-    f = Decimal(repr(factor))
-    return np.array([[float(Decimal(repr(x)) * f) for x in row] for row in rows])
+    exact_factor = Decimal(repr(factor))
+    return np.array([[float(Decimal(repr(x)) * exact_factor) for x in row] for row in rows])
 
+
+# READER
 
 class _Reader:
     def __init__(self, path: Path, root: Group):
@@ -184,7 +183,7 @@ class _Reader:
         label = f"{at.label}: " if at.label else ""
         raise LibertyError(self.path, label + message, self._locator.line(at.steps))
 
-    # -- attributes --
+    # ATTRIBUTES
 
     def one(self, group: Group, name: str, at: _At):
         values = group.get_attributes(name)
@@ -221,18 +220,18 @@ class _Reader:
         """Rows of numbers from a complex attribute: ("1, 2", "3, 4") or (1, 2)."""
         if not isinstance(value, list) or not value:
             self.fail(at, f"{what} is {_plain(value)!r}; expected {what} (\"N, N, ...\")")
-        if all(_is_number(v) for v in value):
-            rows = [[float(v) for v in value]]
-        elif all(isinstance(v, EscapedString) for v in value):
+        if all(_is_number(item) for item in value):
+            rows = [[float(item) for item in value]]
+        elif all(isinstance(item, EscapedString) for item in value):
             rows = []
-            for v in value:
-                tokens = v.value.replace("\\\n", " ").replace("\\\r\n", " ").split(",")
+            for string in value:
+                tokens = string.value.replace("\\\n", " ").replace("\\\r\n", " ").split(",")
                 row = []
                 for token in tokens:
                     try:
                         row.append(float(token.strip()))
                     except ValueError:
-                        self.fail(at, f"{what} holds {token.strip()!r} in \"{v.value}\"; "
+                        self.fail(at, f"{what} holds {token.strip()!r} in \"{string.value}\"; "
                                       f"expected comma-separated numbers")
                 rows.append(row)
         else:
@@ -263,7 +262,7 @@ class _Reader:
             self.fail(at, f"table variable {variable!r} is not read; expected one of "
                           f"{', '.join(VARIABLE_UNITS)}")
 
-    # -- header --
+    # HEADER
 
     def unit_string(self, name: str, required: bool) -> str | None:
         value = self.one(self.root, name, _At())
@@ -278,6 +277,7 @@ class _Reader:
         return str(_plain(value))
 
     def read_units(self) -> Units:
+        # Unit strings
         parsers = {
             "time_unit": (unit_strings.time_factor, True),
             "voltage_unit": (unit_strings.voltage_factor, True),
@@ -292,24 +292,28 @@ class _Reader:
             if text is not None:
                 try:
                     factors[name] = parse(text)
-                except unit_strings.UnitError as e:
-                    self.fail(_At().attr(name), str(e))
+                except unit_strings.UnitError as error:
+                    self.fail(_At().attr(name), str(error))
             else:
                 factors[name] = None
-        cap = self.one(self.root, "capacitive_load_unit", _At())
-        if cap is None:
+
+        # Capacitive load unit
+        load_unit = self.one(self.root, "capacitive_load_unit", _At())
+        if load_unit is None:
             self.fail(_At(), "no capacitive_load_unit; expected e.g. capacitive_load_unit "
                              "(1, pf);")
-        if not isinstance(cap, list) or len(cap) != 2:
+        if not isinstance(load_unit, list) or len(load_unit) != 2:
             self.fail(_At().attr("capacitive_load_unit"),
-                      f"capacitive_load_unit is {_plain(cap)!r}; expected (NUMBER, ff|pf)")
+                      f"capacitive_load_unit is {_plain(load_unit)!r}; expected (NUMBER, ff|pf)")
+        multiplier, unit = _plain(load_unit[0]), _plain(load_unit[1])
         try:
-            cap_factor = unit_strings.capacitance_factor(_plain(cap[0]), _plain(cap[1]))
-        except unit_strings.UnitError as e:
-            self.fail(_At().attr("capacitive_load_unit"), str(e))
+            cap_factor = unit_strings.capacitance_factor(multiplier, unit)
+        except unit_strings.UnitError as error:
+            self.fail(_At().attr("capacitive_load_unit"), str(error))
+
         return Units(
             time_unit=written["time_unit"],
-            capacitive_load_unit=f"{_plain(cap[0])},{_plain(cap[1])}",
+            capacitive_load_unit=f"{multiplier},{unit}",
             voltage_unit=written["voltage_unit"],
             leakage_power_unit=written["leakage_power_unit"],
             current_unit=written["current_unit"],
@@ -374,9 +378,10 @@ class _Reader:
                 )
         return result
 
-    # -- cells --
+    # CELLS
 
     def read_table(self, group: Group, at: _At) -> Table:
+        # Template
         kind = group.group_name
         if not group.args:
             self.fail(at, "expected a template name, e.g. "
@@ -391,6 +396,8 @@ class _Reader:
                               "with variable_1")
             self.fail(at, f"unknown template {name!r}; expected one of "
                           f"{', '.join(self.templates) or '(none defined)'}")
+
+        # Own index, else the template's
         index_1 = self.index(group, "index_1", template.variable_1, at)
         if index_1 is None:
             index_1 = template.index_1
@@ -408,18 +415,21 @@ class _Reader:
         elif self.one(group, "index_2", at) is not None:
             self.fail(at.attr("index_2"), f"index_2 given but template {name} has only "
                                           f"variable_1")
+
+        # Values against the index sizes
         raw = self.one(group, "values", at)
         if raw is None:
             self.fail(at, "no values; expected values (\"N, N, ...\", ...)")
         rows = self.numbers(raw, "values", at.attr("values"))
-        counts = [len(r) for r in rows]
+        counts = [len(row) for row in rows]
         if index_2 is None:
+            # A one-axis table may also give one number per string.
             n = index_1.size
             if sum(counts) != n or not (len(rows) == 1 or all(c == 1 for c in counts)):
                 self.fail(at.attr("values"),
                           f"{sum(counts)} values in {len(rows)} rows of {counts}; expected "
                           f"{n} values (index_1 has {n} points)")
-            values = _si_array([[x for r in rows for x in r]], self.units.time)[0]
+            values = _si_array([[x for row in rows for x in row]], self.units.time)[0]
         else:
             n1, n2 = index_1.size, index_2.size
             if len(rows) != n1 or any(c != n2 for c in counts):
@@ -443,6 +453,7 @@ class _Reader:
             when=self.string(group, "when", at),
             sdf_cond=self.string(group, "sdf_cond", at),
         )
+        # internal_power and constraint tables are not read
         for table_name in TABLE_NAMES:
             tables = group.get_groups(table_name)
             if len(tables) > 1:
@@ -455,7 +466,7 @@ class _Reader:
         direction = self.string(group, "direction", at)
         if direction not in DIRECTIONS:
             self.fail(at, f"direction is {direction!r}; expected one of {', '.join(DIRECTIONS)}")
-        cap, time = self.units.capacitance, self.units.time
+        cap_factor, time_factor = self.units.capacitance, self.units.time
 
         def scaled(attr, factor):
             value = self.number(group, attr, at)
@@ -466,31 +477,33 @@ class _Reader:
             if value is None:
                 return None
             if not isinstance(value, list) or len(value) != 2 \
-                    or not all(_is_number(v) and math.isfinite(v) for v in value):
+                    or not all(_is_number(bound) and math.isfinite(bound) for bound in value):
                 self.fail(at.attr(attr), f"{attr} is {_plain(value)!r}; expected "
                                          f"{attr} (LOW, HIGH);")
-            return (_si(value[0], cap), _si(value[1], cap))
+            return (_si(value[0], cap_factor), _si(value[1], cap_factor))
 
         pin = Pin(
             name=name,
             direction=direction,
             function=self.string(group, "function", at),
             three_state=self.string(group, "three_state", at),
-            capacitance=scaled("capacitance", cap),
-            rise_capacitance=scaled("rise_capacitance", cap),
-            fall_capacitance=scaled("fall_capacitance", cap),
+            capacitance=scaled("capacitance", cap_factor),
+            rise_capacitance=scaled("rise_capacitance", cap_factor),
+            fall_capacitance=scaled("fall_capacitance", cap_factor),
             rise_capacitance_range=cap_range("rise_capacitance_range"),
             fall_capacitance_range=cap_range("fall_capacitance_range"),
-            max_transition=scaled("max_transition", time),
-            max_capacitance=scaled("max_capacitance", cap),
-            min_capacitance=scaled("min_capacitance", cap),
+            max_transition=scaled("max_transition", time_factor),
+            max_capacitance=scaled("max_capacitance", cap_factor),
+            min_capacitance=scaled("min_capacitance", cap_factor),
         )
+        # The timing() groups of input pins are not read.
         if direction in ("output", "inout"):
             for k, timing in enumerate(group.get_groups("timing"), start=1):
                 pin.arcs.append(self.read_arc(timing, at.group("timing", nth=k)))
         return pin
 
     def read_cell(self, group: Group, name: str) -> Cell:
+        # Cell attributes
         at = _At().group("cell", name)
         for unread in ("bus", "bundle"):
             if group.get_groups(unread):
@@ -501,14 +514,18 @@ class _Reader:
             cell_footprint=self.string(group, "cell_footprint", at),
             cell_leakage_power=None,
         )
+
+        # Leakage
         leakage = self.number(group, "cell_leakage_power", at)
         if leakage is not None:
             cell.cell_leakage_power = _si(leakage, self.units.leakage_power)
-        for k, lp in enumerate(group.get_groups("leakage_power"), start=1):
-            lp_at = at.group("leakage_power", nth=k)
-            value = self.number(lp, "value", lp_at, required=True)
+        for k, leakage_group in enumerate(group.get_groups("leakage_power"), start=1):
+            leakage_at = at.group("leakage_power", nth=k)
+            value = self.number(leakage_group, "value", leakage_at, required=True)
             cell.leakage_power.append(Leakage(_si(value, self.units.leakage_power),
-                                              self.string(lp, "when", lp_at)))
+                                              self.string(leakage_group, "when", leakage_at)))
+
+        # Pins
         for pin_group in group.get_groups("pin"):
             if not pin_group.args:
                 self.fail(at.group("pin"), "expected a pin name")
@@ -520,9 +537,10 @@ class _Reader:
                 cell.pins[pin_name] = self.read_pin(pin_group, pin_name, pin_at)
         return cell
 
-    # -- the library --
+    # LIBRARY
 
     def library(self, cells: list[str] | None) -> Library:
+        # Header
         root = self.root
         if root.group_name != "library":
             self.fail(_At(), f"top group is {root.group_name!r}; expected library (NAME) "
@@ -543,6 +561,7 @@ class _Reader:
                       f"{', '.join(operating_conditions) or '(none)'}")
         self.templates = self.read_templates()
 
+        # Cells wanted
         groups: dict[str, Group] = {}
         for group in root.get_groups("cell"):
             if not group.args:
@@ -555,11 +574,12 @@ class _Reader:
             wanted = list(groups)
         else:
             wanted = list(dict.fromkeys(cells))
-            missing = [c for c in wanted if c not in groups]
+            missing = [cell for cell in wanted if cell not in groups]
             if missing:
                 raise LibertyError(self.path, f"no cell {', '.join(missing)}; the file has: "
                                               f"{', '.join(groups) or '(no cells)'}")
 
+        # Header attributes as plain values
         attributes = {}
         for attr in root.attributes:
             value = _plain(attr.value)
@@ -581,10 +601,12 @@ class _Reader:
             operating_conditions=operating_conditions,
             default_operating_conditions=default,
             templates=self.templates,
-            cells={c: self.read_cell(groups[c], c) for c in wanted},
+            cells={cell: self.read_cell(groups[cell], cell) for cell in wanted},
             attributes=attributes,
         )
 
+
+# ENTRY POINTS
 
 def read_library(path: Path | str, cells: list[str] | None = None) -> Library:
     """Read a Liberty file (all cells, or the named ones) into a Library in SI units.
@@ -601,25 +623,11 @@ def kit_liberty_path(kit: str, corner: str, pdk_root: Path | str | None = None,
                      corners_path: Path | str | None = None) -> Path:
     """The kit's sg13g2_stdcell Liberty for a corner named in corners.toml."""
     corners_file = Path(corners_path) if corners_path is not None else CORNERS_TOML
-    try:
-        known_kit = load_kit(corners_file)
-        corners = load_corners(corners_file)
-    except CornerError as e:
-        raise LibertyError(corners_file, str(e)) from None
+    known_kit = load_kit(corners_file)
     if kit != known_kit:
         raise LibertyError(corners_file, f"unknown kit {kit!r}; expected {known_kit!r}")
-    if corner not in corners:
-        raise LibertyError(corners_file, f"unknown corner {corner!r}; expected one of "
-                                         f"{', '.join(corners)}")
-    if pdk_root is None:
-        pdk_root = os.environ.get("PDK_ROOT")
-        if not pdk_root:
-            raise LibertyError(corners_file, "PDK_ROOT is not set; expected the folder that "
-                                             f"holds {kit}")
-    kit_dir = Path(pdk_root) / kit
-    if not kit_dir.is_dir():
-        raise LibertyError(kit_dir, f"no such folder; expected kit {kit} under {pdk_root}")
-    path = kit_dir / KIT_LIBERTY_DIR / corners[corner].liberty
+    liberty = load_corner(corner, corners_file).liberty
+    path = kit_root(pdk_root, corners_file) / KIT_LIBERTY_DIR / liberty
     if not path.is_file():
         raise LibertyError(path, f"no such file; expected the {corner} Liberty of kit {kit}")
     return path

@@ -1,27 +1,23 @@
-"""Our Liberty: a Library (SI inside) written as Liberty text in its header's units.
-
-Groups and attributes carry Liberty's own names (Liberty Reference Manual: library, cell, pin
-and timing groups). Numbers are written with 10 significant digits. Pins are written inputs
-first, then the other directions, each in the cell's dict order. Nothing is filled in: a value
-Liberty needs that is missing, or a number that cannot stand in a table, raises
-LibertyWriteError naming where it is and what was expected.
-"""
 from __future__ import annotations
 
 import math
-import os
 import re
-import tempfile
 from pathlib import Path
 
 import numpy as np
 
 from jorocheck import units as unit_strings
+from jorocheck.errors import JorocheckError
+from jorocheck.files import replace_file
 from jorocheck.liberty.model import TABLE_NAMES, Arc, Cell, Library, Pin, Table, Template
 
 
-class LibertyWriteError(ValueError):
-    """A Library that cannot be written as a complete Liberty file."""
+class LibertyWriteError(JorocheckError, ValueError):
+    """A Library that cannot be written as a complete Liberty file.
+
+    Nothing is filled in: a value Liberty needs that is missing, or a number that cannot stand
+    in a table, raises this error.
+    """
 
 
 THRESHOLDS = (
@@ -31,8 +27,8 @@ THRESHOLDS = (
     "slew_upper_threshold_pct_rise", "slew_upper_threshold_pct_fall",
 )
 
-# Library-level attributes a caller may put in Library.attributes: as the reader keeps them,
-# plain values in the header's own units (not SI), written as they are.
+# Header attributes a caller may put in Library.attributes. They are plain values in the
+# header's own units rather than SI, as the reader keeps them, and are written as they are.
 HEADER_ATTRIBUTES = {
     "default_max_transition": "number",
     "default_max_capacitance": "number",
@@ -46,7 +42,7 @@ HEADER_ATTRIBUTES = {
     "in_place_swap_mode": "word",
 }
 
-# Table axis variables and their quantity.
+# Table axis variables and their quantity
 VARIABLES = {
     "input_net_transition": "time",
     "input_transition_time": "time",
@@ -61,6 +57,8 @@ TEMPLATE_KINDS = ("lu_table_template", "power_lut_template")
 _NAME = re.compile(r"^[A-Za-z_][A-Za-z0-9_]*$")
 _CAP_UNIT = re.compile(r"^\s*\(?\s*(1|10|100)\s*,?\s*(ff|pf)\s*\)?\s*$", re.IGNORECASE)
 
+
+# CHECKED VALUES
 
 def _num(value: float) -> str:
     return format(float(value), ".10g")
@@ -92,13 +90,16 @@ def _finite(where: str, what: str, value) -> float:
     return number
 
 
+# WRITER
+
 class _Writer:
     def __init__(self, lib: Library):
         self.lib = lib
         self.lines: list[str] = []
         self.scale = self._scales()
 
-    # units -----------------------------------------------------------------------------
+    # UNITS
+
     def _scales(self) -> dict[str, float]:
         """SI factor per quantity, from the unit strings; each must agree with Units' factor."""
         units = self.lib.units
@@ -116,8 +117,8 @@ class _Writer:
                 continue
             try:
                 parsed = parse(text)
-            except unit_strings.UnitError as exc:
-                raise LibertyWriteError(f"{where}: {name}: {exc}") from None
+            except unit_strings.UnitError as error:
+                raise LibertyWriteError(f"{where}: {name}: {error}") from None
             scale[quantity] = self._agree(where, name, text, getattr(units, quantity), parsed)
         text = units.capacitive_load_unit
         match = _CAP_UNIT.match(text) if isinstance(text, str) else None
@@ -145,7 +146,8 @@ class _Writer:
             return _num(number)
         return _num(number / self.scale[quantity])
 
-    # output ------------------------------------------------------------------------------
+    # OUTPUT
+
     def put(self, depth: int, text: str) -> None:
         self.lines.append("  " * depth + text)
 
@@ -153,6 +155,7 @@ class _Writer:
         self.put(depth, f"{name} : {text};")
 
     def header(self, generator: str) -> None:
+        # Comment block
         lib = self.lib
         if "*/" in generator or "\n" in generator:
             raise LibertyWriteError(f"generator {generator!r}: expected one line without '*/'")
@@ -161,6 +164,8 @@ class _Writer:
         self.put(0, " Its delay, slew, pin capacitance and leakage figures come from jorocheck's")
         self.put(0, " own ngspice runs of the kit's SPICE netlists.")
         self.put(0, "*/")
+
+        # Units
         where = f"library {lib.name}"
         self.put(0, f"library ({_name('library', 'name', lib.name)}) {{")
         self.attr(1, "delay_model", "table_lookup")
@@ -176,6 +181,8 @@ class _Writer:
         self.attr(1, "leakage_power_unit",
                   _quoted(where, "leakage_power_unit", units.leakage_power_unit.strip()))
         self.put(1, f"capacitive_load_unit {self.cap_unit};")
+
+        # Thresholds and nominal values
         for name in THRESHOLDS:
             self.attr(1, name, self.value(where, name, getattr(lib.thresholds, name), "number"))
         self.attr(1, "slew_derate_from_library",
@@ -185,17 +192,22 @@ class _Writer:
         self.attr(1, "nom_temperature",
                   self.value(where, "nom_temperature", lib.nom_temperature, "temperature"))
         self.attr(1, "nom_voltage", self.value(where, "nom_voltage", lib.nom_voltage, "voltage"))
+
+        # Caller's header attributes
         for name in sorted(lib.attributes):
             self.attribute(where, name, lib.attributes[name])
-        for key, oc in lib.operating_conditions.items():
+
+        # Operating conditions
+        for key, conditions in lib.operating_conditions.items():
             at = f"{where}, operating_conditions {key}"
-            if oc.name != key:
-                raise LibertyWriteError(f"{at}: named {oc.name!r} inside; expected the key's name")
-            self.put(1, f"operating_conditions ({_name(at, 'name', oc.name)}) {{")
-            self.attr(2, "process", self.value(at, "process", oc.process, "number"))
-            self.attr(2, "temperature", self.value(at, "temperature", oc.temperature,
+            if conditions.name != key:
+                raise LibertyWriteError(f"{at}: named {conditions.name!r} inside; expected the "
+                                        f"key's name")
+            self.put(1, f"operating_conditions ({_name(at, 'name', conditions.name)}) {{")
+            self.attr(2, "process", self.value(at, "process", conditions.process, "number"))
+            self.attr(2, "temperature", self.value(at, "temperature", conditions.temperature,
                                                    "temperature"))
-            self.attr(2, "voltage", self.value(at, "voltage", oc.voltage, "voltage"))
+            self.attr(2, "voltage", self.value(at, "voltage", conditions.voltage, "voltage"))
             self.put(1, "}")
         default = lib.default_operating_conditions
         if default is not None:
@@ -218,7 +230,8 @@ class _Writer:
         else:
             self.attr(1, name, self.value(where, name, value, quantity))
 
-    # templates ---------------------------------------------------------------------------
+    # TEMPLATES
+
     def axis(self, where: str, what: str, index, quantity: str, positive: bool) -> str:
         if index is None:
             raise LibertyWriteError(f"{where}: {what} is missing; expected a list of numbers")
@@ -226,14 +239,14 @@ class _Writer:
         if values.ndim != 1 or values.size == 0:
             raise LibertyWriteError(f"{where}: {what} has shape {values.shape}; expected a "
                                     f"non-empty list")
-        numbers = [_finite(where, f"{what}[{k}]", v) for k, v in enumerate(values)]
+        numbers = [_finite(where, f"{what}[{k}]", value) for k, value in enumerate(values)]
         if positive and min(numbers) <= 0:
             raise LibertyWriteError(f"{where}: {what} holds {min(numbers):g}; expected every "
                                     f"entry above 0")
-        if any(b <= a for a, b in zip(numbers, numbers[1:])):
+        if any(upper <= lower for lower, upper in zip(numbers, numbers[1:])):
             raise LibertyWriteError(f"{where}: {what} is {numbers}; expected strictly "
                                     f"increasing entries")
-        return ", ".join(_num(v / self.scale[quantity]) for v in numbers)
+        return ", ".join(_num(number / self.scale[quantity]) for number in numbers)
 
     def variable(self, where: str, what: str, name: str | None) -> str:
         if name not in VARIABLES:
@@ -250,23 +263,27 @@ class _Writer:
             raise LibertyWriteError(f"{where}: kind {template.kind!r}; expected one of "
                                     f"{', '.join(TEMPLATE_KINDS)}")
         self.put(1, f"{template.kind} ({_name(where, 'name', template.name)}) {{")
-        q1 = self.variable(where, "variable_1", template.variable_1)
+        quantity_1 = self.variable(where, "variable_1", template.variable_1)
         self.attr(2, "variable_1", template.variable_1)
-        q2 = None
+        quantity_2 = None
         if template.variable_2 is not None:
-            q2 = self.variable(where, "variable_2", template.variable_2)
+            quantity_2 = self.variable(where, "variable_2", template.variable_2)
             self.attr(2, "variable_2", template.variable_2)
         elif template.index_2 is not None:
             raise LibertyWriteError(f"{where}: index_2 without variable_2; expected both or "
                                     f"neither")
         if template.index_1 is not None:
-            self.put(2, f'index_1 ("{self.axis(where, "index_1", template.index_1, q1, False)}");')
+            index_1 = self.axis(where, "index_1", template.index_1, quantity_1, False)
+            self.put(2, f'index_1 ("{index_1}");')
         if template.index_2 is not None:
-            self.put(2, f'index_2 ("{self.axis(where, "index_2", template.index_2, q2, False)}");')
+            index_2 = self.axis(where, "index_2", template.index_2, quantity_2, False)
+            self.put(2, f'index_2 ("{index_2}");')
         self.put(1, "}")
 
-    # cells -------------------------------------------------------------------------------
+    # CELLS
+
     def cell(self, key: str, cell: Cell) -> None:
+        # Cell attributes
         where = f"cell {key}"
         if cell.name != key:
             raise LibertyWriteError(f"{where}: named {cell.name!r} inside; expected the key's name")
@@ -278,6 +295,8 @@ class _Writer:
             self.attr(2, "cell_leakage_power", self.value(where, "cell_leakage_power",
                                                           cell.cell_leakage_power,
                                                           "leakage_power"))
+
+        # Leakage by state
         for k, leakage in enumerate(cell.leakage_power):
             at = f"{where}, leakage_power {k}" + (f" when {leakage.when!r}" if leakage.when else "")
             self.put(2, "leakage_power () {")
@@ -285,6 +304,8 @@ class _Writer:
             if leakage.when is not None:
                 self.attr(3, "when", _quoted(at, "when", leakage.when))
             self.put(2, "}")
+
+        # Pins, inputs first
         if not cell.pins:
             raise LibertyWriteError(f"{where}: no pins; expected at least one")
         for name, pin in cell.pins.items():
@@ -294,13 +315,14 @@ class _Writer:
             if pin.direction not in DIRECTIONS:
                 raise LibertyWriteError(f"{where}, pin {name}: direction {pin.direction!r}; "
                                         f"expected one of {', '.join(DIRECTIONS)}")
-        inputs = [p for p in cell.pins.values() if p.direction == "input"]
-        others = [p for p in cell.pins.values() if p.direction != "input"]
+        inputs = [pin for pin in cell.pins.values() if pin.direction == "input"]
+        others = [pin for pin in cell.pins.values() if pin.direction != "input"]
         for pin in inputs + others:
             self.pin(cell, pin)
         self.put(1, "}")
 
     def pin(self, cell: Cell, pin: Pin) -> None:
+        # Direction and function
         where = f"cell {cell.name}, pin {pin.name}"
         self.put(2, f"pin ({_name(where, 'name', pin.name)}) {{")
         self.attr(3, "direction", pin.direction)
@@ -308,6 +330,8 @@ class _Writer:
             self.attr(3, "function", _quoted(where, "function", pin.function))
         if pin.three_state is not None:
             self.attr(3, "three_state", _quoted(where, "three_state", pin.three_state))
+
+        # Capacitance and limits
         if pin.capacitance is None and (pin.direction == "input" or pin.three_state is not None):
             raise LibertyWriteError(f"{where}: capacitance is missing; expected one on every "
                                     f"input and three-state output")
@@ -331,6 +355,8 @@ class _Writer:
             value = getattr(pin, name)
             if value is not None:
                 self.attr(3, name, self.value(where, name, value, quantity))
+
+        # Timing arcs
         if pin.arcs and pin.direction not in ("output", "inout"):
             raise LibertyWriteError(f"{where}: a {pin.direction} pin with timing() groups; "
                                     f"expected them on outputs only")
@@ -339,6 +365,7 @@ class _Writer:
         self.put(2, "}")
 
     def arc(self, cell: Cell, pin: Pin, k: int, arc: Arc) -> None:
+        # Checks
         label = f"timing {k} (related_pin {arc.related_pin!r}"
         label += f", when {arc.when!r})" if arc.when is not None else ")"
         where = f"cell {cell.name}, pin {pin.name}, {label}"
@@ -360,6 +387,8 @@ class _Writer:
             if (delay in arc.tables) != (transition in arc.tables):
                 raise LibertyWriteError(f"{where}: {delay} and {transition} not both present; "
                                         f"expected both or neither")
+
+        # Attributes and tables
         self.put(3, "timing () {")
         self.attr(4, "related_pin", _quoted(where, "related_pin", arc.related_pin))
         if arc.timing_sense is not None:
@@ -378,6 +407,7 @@ class _Writer:
         self.put(3, "}")
 
     def table(self, where: str, name: str, table: Table) -> None:
+        # Template
         if table.template is None:
             raise LibertyWriteError(f"{where}: no template; expected one of "
                                     f"{', '.join(self.lib.templates) or '(none)'}")
@@ -391,9 +421,11 @@ class _Writer:
                 f"{where}: variables ({table.variable_1}, {table.variable_2}) differ from "
                 f"template {template.name}'s ({template.variable_1}, {template.variable_2}); "
                 f"expected the same")
-        q1 = self.variable(where, "variable_1", table.variable_1)
+
+        # Indices and the shape of the values
+        quantity_1 = self.variable(where, "variable_1", table.variable_1)
         values = np.asarray(table.values, dtype=float)
-        index_1 = self.axis(where, "index_1", table.index_1, q1, True)
+        index_1 = self.axis(where, "index_1", table.index_1, quantity_1, True)
         n1 = len(np.asarray(table.index_1))
         self.put(4, f"{name} ({table.template}) {{")
         self.put(5, f'index_1 ("{index_1}");')
@@ -406,23 +438,28 @@ class _Writer:
                                         f"({n1},) from index_1")
             rows = [values]
         else:
-            q2 = self.variable(where, "variable_2", table.variable_2)
-            index_2 = self.axis(where, "index_2", table.index_2, q2, True)
+            quantity_2 = self.variable(where, "variable_2", table.variable_2)
+            index_2 = self.axis(where, "index_2", table.index_2, quantity_2, True)
             n2 = len(np.asarray(table.index_2))
             if values.shape != (n1, n2):
                 raise LibertyWriteError(f"{where}: values have shape {values.shape}; expected "
                                         f"({n1}, {n2}) from index_1 and index_2")
             self.put(5, f'index_2 ("{index_2}");')
             rows = list(values)
+
+        # Values, one string per row
         written = []
         for i, row in enumerate(rows):
-            cells = [self.value(where, f"values[{i}][{j}]", v, "time") for j, v in enumerate(row)]
-            written.append('"' + ", ".join(cells) + '"')
+            entries = [self.value(where, f"values[{i}][{j}]", value, "time")
+                       for j, value in enumerate(row)]
+            written.append('"' + ", ".join(entries) + '"')
         self.put(5, "values (" + written[0] + (", \\" if len(written) > 1 else ");"))
         for k, row in enumerate(written[1:], start=1):
             self.put(6, row + (", \\" if k < len(written) - 1 else ");"))
         self.put(4, "}")
 
+
+# ENTRY POINTS
 
 def liberty_text(lib: Library, generator: str) -> str:
     """The Liberty text of lib, in its header's units."""
@@ -441,15 +478,5 @@ def liberty_text(lib: Library, generator: str) -> str:
 def write_library(lib: Library, path: Path, generator: str) -> Path:
     """Write lib to path (temporary name in the same folder, then rename); returns path."""
     path = Path(path)
-    text = liberty_text(lib, generator)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    handle, temporary = tempfile.mkstemp(dir=path.parent, prefix=f".{path.name}.", suffix=".tmp")
-    try:
-        with os.fdopen(handle, "w") as out:
-            out.write(text)
-        os.chmod(temporary, 0o644)
-        os.replace(temporary, path)
-    except BaseException:
-        Path(temporary).unlink(missing_ok=True)
-        raise
+    replace_file(path, liberty_text(lib, generator))
     return path

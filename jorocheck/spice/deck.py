@@ -1,4 +1,3 @@
-"""Render the SPICE deck templates under decks/ (jinja2)."""
 from __future__ import annotations
 
 from functools import lru_cache

@@ -1,29 +1,20 @@
-"""The protocol between a deck and Python.
-
-A deck's .control block prints each result record with `echo` as one line
-
-    JC <record> <field>=<value> <field>=<value> ...
-
-where each value is an ngspice variable printed as `$&name` (a number such as 2.51386E-11; a
-`meas` that failed leaves no variable, so ngspice prints nothing: `field=`), and, last,
-
-    JC_END <count>
-
-with the number of records it printed. A run whose output breaks this is not a result.
-"""
 from __future__ import annotations
 
 import math
 import re
 from dataclasses import dataclass, field
 
+from jorocheck.errors import JorocheckError
+
 _NUMBER = re.compile(r"[+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?")
 _NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_.:/\[\]-]*")
 
 
-class MeasureError(Exception):
+class MeasureError(JorocheckError):
     pass
 
+
+# RECORDS
 
 @dataclass
 class Record:
@@ -45,6 +36,8 @@ class Record:
         return value
 
 
+# DECK LINES
+
 def echo_record(record: str, names: list[str]) -> str:
     """The .control line that prints one record of the named ngspice variables."""
     return 'echo "JC ' + " ".join([record] + [f"{n}=$&{n}" for n in names]) + '"'
@@ -53,6 +46,8 @@ def echo_record(record: str, names: list[str]) -> str:
 def echo_end(count: int) -> str:
     return f'echo "JC_END {count}"'
 
+
+# PARSING
 
 def _value(text: str, deck: str, n: int, line: str, name: str) -> float | None:
     if text == "":
@@ -66,6 +61,9 @@ def _value(text: str, deck: str, n: int, line: str, name: str) -> float | None:
     return value
 
 
+# A deck's .control block echoes one line a record, `JC <record> <field>=$&name ...`, then
+# `JC_END <count>`. ngspice prints each value as a number (2.51386E-11) or, where a `meas`
+# failed, as nothing (`field=`, read as None). Output that breaks this is no result.
 def parse_records(text: str, deck_name: str) -> list[Record]:
     """The JC records of a run's output, checked against its JC_END count."""
     records: list[Record] = []
@@ -86,12 +84,12 @@ def parse_records(text: str, deck_name: str) -> list[Record]:
             continue
         if len(words) < 3:
             raise MeasureError(f"{deck_name}: line {n}: expected 'JC <record> <field>=<value> ...': {line!r}")
-        rid = words[1]
-        if not _NAME.fullmatch(rid):
-            raise MeasureError(f"{deck_name}: line {n}: record id {rid!r} is not a name; "
+        record_id = words[1]
+        if not _NAME.fullmatch(record_id):
+            raise MeasureError(f"{deck_name}: line {n}: record id {record_id!r} is not a name; "
                                f"expected 'JC <record> <field>=<value> ...': {line!r}")
-        if rid in seen:
-            raise MeasureError(f"{deck_name}: line {n}: record {rid} repeats line {seen[rid]}; "
+        if record_id in seen:
+            raise MeasureError(f"{deck_name}: line {n}: record {record_id} repeats line {seen[record_id]}; "
                                f"expected each record once")
         fields: dict[str, float | None] = {}
         for word in words[2:]:
@@ -99,10 +97,10 @@ def parse_records(text: str, deck_name: str) -> list[Record]:
             if not eq or not _NAME.fullmatch(name):
                 raise MeasureError(f"{deck_name}: line {n}: {word!r} is not <field>=<value>: {line!r}")
             if name in fields:
-                raise MeasureError(f"{deck_name}: line {n}: field {name} appears twice in record {rid}: {line!r}")
+                raise MeasureError(f"{deck_name}: line {n}: field {name} appears twice in record {record_id}: {line!r}")
             fields[name] = _value(value, deck_name, n, line, name)
-        seen[rid] = n
-        records.append(Record(rid, fields, deck_name, n))
+        seen[record_id] = n
+        records.append(Record(record_id, fields, deck_name, n))
     if end is None:
         raise MeasureError(f"{deck_name}: line {len(lines)}: output ends without 'JC_END <count>'; "
                            f"expected the deck to finish its .control block (records seen: {len(records)})")

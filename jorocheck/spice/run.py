@@ -1,36 +1,30 @@
-"""The ngspice batch runner: self-contained decks in, parsed measurement records out.
-
-Each worker thread drives one `ngspice -b` at a time in its own folder build/runs/wN/, beside
-an unchanged copy of the kit's .spiceinit (which loads the PSP models and points ngspice at
-the kit's model files), with PDK=ihp-sg13g2 and PDK_ROOT from the environment.
-
-A result is cached under a key over the deck text, the kit's ngspice model files and
-.spiceinit, and the ngspice version; the deck carries no path of the project, so a copy of
-the project at another path finds the same entries.
-"""
 from __future__ import annotations
 
 import functools
 import hashlib
 import itertools
 import json
+import math
 import os
 import re
 import shutil
+import signal
 import subprocess
-import tempfile
 import threading
 import time
-from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass
+from collections.abc import Callable
+from concurrent.futures import FIRST_COMPLETED, Future, ThreadPoolExecutor, wait
+from dataclasses import dataclass, field
 from pathlib import Path
 
-from jorocheck.netlist import KIT, NetlistError, kit_root
+from jorocheck.corners import KitError, kit_root, load_kit
+from jorocheck.errors import JorocheckError
+from jorocheck.files import replace_file
 from jorocheck.spice.measure import MeasureError, Record, parse_records
 
 NGSPICE_IN_KIT = Path("libs.tech/ngspice")
 MODEL_DIRS = ("models", "osdi")
-KEY_VERSION = b"jorocheck deck cache 1"
+KEY_VERSION = b"jorocheck deck cache 2"
 
 # Output that means the run did not give a result, though ngspice may still exit with 0.
 # A floating node is not refused: ngspice reports a singular matrix, falls back to gmin and
@@ -52,23 +46,35 @@ MEASURE_MISS = [
 ]
 _ERROR_LINE = re.compile(r"^\s*error\b", re.I)
 
+# Worker folders claimed by the runs of this process, so two runs in one process never share one
+_CLAIM_LOCK = threading.Lock()
+_CLAIMED: set[Path] = set()
 
-class SpiceRunError(Exception):
+
+# ERRORS
+
+class SpiceRunError(JorocheckError):
     """A deck that did not run to a complete result."""
 
     def __init__(self, message: str, deck: str | None = None, folder: Path | None = None,
                  log: Path | None = None, saved: Path | None = None):
         super().__init__(message)
         self.deck = deck
-        self.folder = folder
-        self.log = log
-        self.saved = saved
+        self.folder = folder    # worker folder, left as the deck's run left it
+        self.log = log          # the kept copy of the deck's stdout
+        self.saved = saved      # build/failed/NAME/
         self.others: list[BaseException] = []
 
 
-class CacheError(Exception):
+class CacheError(JorocheckError):
     pass
 
+
+class _Stopped(Exception):
+    """A deck abandoned because its run() was ended."""
+
+
+# RESULTS
 
 @dataclass(frozen=True)
 class Deck:
@@ -84,7 +90,7 @@ class RunResult:
     cached: bool
     cpu_seconds: float      # of this ngspice process; 0.0 for a cache hit (no process)
     wall_seconds: float     # likewise
-    log_path: Path | None   # stdout of a fresh run; None for a cache hit
+    log_path: Path | None   # stdout of a fresh run, removed with its worker folder; None if cached
 
 
 @dataclass
@@ -96,9 +102,19 @@ class RunStats:
     wall_seconds: float = 0.0
 
 
+def raise_on_sigterm() -> None:
+    """Make SIGTERM raise SystemExit in the main thread, as SIGINT raises KeyboardInterrupt, so a
+    run that is ended kills its ngspice children on the way out."""
+    def handler(signum, frame):
+        raise SystemExit(128 + signum)
+    signal.signal(signal.SIGTERM, handler)
+
+
 def safe_name(name: str) -> str:
     return re.sub(r"[^A-Za-z0-9._-]+", "_", name).strip("_.") or "deck"
 
+
+# SETUP
 
 @functools.lru_cache(maxsize=None)
 def _kit_digest(ngspice_dir: str) -> str:
@@ -106,26 +122,26 @@ def _kit_digest(ngspice_dir: str) -> str:
     names and contents), once per process."""
     base = Path(ngspice_dir)
     files = [base / ".spiceinit"]
-    for d in MODEL_DIRS:
-        found = sorted(p for p in (base / d).rglob("*") if p.is_file())
+    for folder in MODEL_DIRS:
+        found = sorted(p for p in (base / folder).rglob("*") if p.is_file())
         if not found:
-            raise SpiceRunError(f"{base / d}: no files; expected the kit's ngspice {d}")
+            raise SpiceRunError(f"{base / folder}: no files; expected the kit's ngspice {folder}")
         files += found
-    h = hashlib.sha256()
-    for f in files:
-        data = f.read_bytes()
-        h.update(f.relative_to(base).as_posix().encode() + b"\0" + str(len(data)).encode() + b"\0")
-        h.update(data)
-    return h.hexdigest()
+    digest = hashlib.sha256()
+    for path in files:
+        data = path.read_bytes()
+        digest.update(path.relative_to(base).as_posix().encode() + b"\0" + str(len(data)).encode() + b"\0")
+        digest.update(data)
+    return digest.hexdigest()
 
 
 @functools.lru_cache(maxsize=None)
 def _ngspice_version(exe: str) -> str:
-    p = subprocess.run([exe, "-v"], stdin=subprocess.DEVNULL, capture_output=True, text=True)
-    if p.returncode != 0 or "ngspice" not in p.stdout:
-        raise SpiceRunError(f"`{exe} -v` exited with {p.returncode} and printed {p.stdout[:200]!r}; "
-                            "expected the ngspice version banner")
-    return p.stdout
+    banner = subprocess.run([exe, "-v"], stdin=subprocess.DEVNULL, capture_output=True, text=True)
+    if banner.returncode != 0 or "ngspice" not in banner.stdout:
+        raise SpiceRunError(f"`{exe} -v` exited with {banner.returncode} and printed "
+                            f"{banner.stdout[:200]!r}; expected the ngspice version banner")
+    return banner.stdout
 
 
 @dataclass(frozen=True)
@@ -142,31 +158,33 @@ def _setup() -> _Setup:
         raise SpiceRunError("ngspice not found on PATH; expected the ngspice executable")
     try:
         kit = kit_root()
-    except NetlistError as e:
+    except KitError as e:
         raise SpiceRunError(str(e)) from None
     ngspice_dir = kit / NGSPICE_IN_KIT
     spiceinit = ngspice_dir / ".spiceinit"
     if not spiceinit.is_file():
         raise SpiceRunError(f"{spiceinit}: no such file; expected the kit's ngspice .spiceinit")
     env = dict(os.environ)
-    env["PDK"] = KIT   # the machine's default PDK is another kit
+    env["PDK"] = load_kit()   # the machine's default PDK is another kit
     prefix = b"\0".join([KEY_VERSION, _kit_digest(str(ngspice_dir)).encode(),
                          _ngspice_version(exe).encode(), b""])
     return _Setup(exe, spiceinit, env, prefix)
 
 
+# OUTPUT CHECKS
+
 def _problem(returncode: int, stdout: str, stderr: str) -> str | None:
     """Why a run gave no result, or None."""
     if returncode != 0:
         return f"ngspice exited with {returncode}" + _first_error(stderr)
-    for stream, text in (("stdout", stdout), ("stderr", stderr)):
+    for stream, text in (("deck.log", stdout), ("deck.err", stderr)):
         for n, line in enumerate(text.splitlines(), start=1):
             for pattern, reason in FATAL:
                 if pattern.search(line):
                     return f"{reason} ({stream} line {n}: {line.strip()!r})"
     for n, line in enumerate(stderr.splitlines(), start=1):
         if _ERROR_LINE.match(line) and not any(p.match(line) for p in MEASURE_MISS):
-            return f"ngspice reported an error (stderr line {n}: {line.strip()!r})"
+            return f"ngspice reported an error (deck.err line {n}: {line.strip()!r})"
     return None
 
 
@@ -177,8 +195,27 @@ def _first_error(stderr: str) -> str:
     return ""
 
 
+def _checksum(records: list) -> str:
+    canonical = json.dumps(records, sort_keys=True, separators=(",", ":"), allow_nan=False)
+    return hashlib.sha256(canonical.encode("utf-8")).hexdigest()
+
+
+# RUNNER
+
+@dataclass
+class _RunState:
+    """What the worker threads of one run() share with its main thread."""
+    lock: threading.Lock = field(default_factory=threading.Lock)
+    stopping: bool = False
+    live: set[int] = field(default_factory=set)          # pids of running ngspice children
+    folders: list[Path] = field(default_factory=list)    # worker folders claimed
+    kept: set[Path] = field(default_factory=set)         # worker folders of failed decks
+    local: threading.local = field(default_factory=threading.local)
+
+
 class Runner:
-    def __init__(self, build_dir: Path, jobs: int | None = None, cache_dir: Path | None = None):
+    def __init__(self, build_dir: Path, jobs: int | None = None, cache_dir: Path | None = None,
+                 progress: Callable[[int, int, float], None] | None = None):
         self.build_dir = Path(build_dir)
         self.jobs = jobs if jobs is not None else (os.cpu_count() or 1)
         if self.jobs < 1:
@@ -187,6 +224,7 @@ class Runner:
             env = os.environ.get("JOROCHECK_CACHE")
             cache_dir = Path(env) if env else self.build_dir / "cache"
         self.cache_dir = Path(cache_dir)
+        self.progress = progress   # progress(done, total, cpu_seconds) after each deck
         self.stats = RunStats()
         self._lock = threading.Lock()
 
@@ -198,41 +236,89 @@ class Runner:
         return self.cache_dir / key[:2] / f"{key}.json"
 
     def run(self, decks: list[Deck]) -> list[RunResult]:
-        """Run (or find in the cache) every deck; results in input order. Every deck is tried;
-        then the first failure is raised, naming the others."""
+        """Run (or find in the cache) every deck; results in input order. Every deck is tried,
+        then the failures are raised as one error."""
         if not decks:
             return []
         setup = _setup()
         build = str(self.build_dir.resolve())
-        for d in decks:
-            if build in d.text:
-                raise SpiceRunError(f"{d.name}: the deck names the build folder {build}; "
-                                    "expected a self-contained deck without project paths", deck=d.name)
-        numbers = itertools.count()
-        local = threading.local()
+        for deck in decks:
+            if build in deck.text:
+                raise SpiceRunError(f"{deck.name}: the deck names the build folder {build}; "
+                                    "expected a self-contained deck without project paths", deck=deck.name)
 
-        def start_worker():
-            local.n = next(numbers)
+        state = _RunState()
+        pool = ThreadPoolExecutor(max_workers=min(self.jobs, len(decks)))
+        try:
+            try:
+                futures = [pool.submit(self._run_one, deck, setup, state) for deck in decks]
+                self._wait(futures)
+            except BaseException:
+                # Kill the children before the pool is joined. Python joins the pool's threads
+                # at exit too, and would wait for every running ngspice to finish.
+                self._stop(state)
+                pool.shutdown(wait=True, cancel_futures=True)
+                raise
+            pool.shutdown(wait=True)
+        finally:
+            self._release(state)
 
-        def one(deck: Deck) -> RunResult:
-            return self._run_one(deck, local.n, setup)
-
-        with ThreadPoolExecutor(max_workers=min(self.jobs, len(decks)), initializer=start_worker) as pool:
-            futures = [pool.submit(one, d) for d in decks]
         errors = [f.exception() for f in futures if f.exception() is not None]
+        unexpected = [e for e in errors if not isinstance(e, SpiceRunError)]
+        if unexpected:
+            raise unexpected[0]
+        if len(errors) == 1:
+            raise errors[0]
         if errors:
             first = errors[0]
-            if len(errors) > 1 and isinstance(first, SpiceRunError):
-                lines = [str(e) for e in errors[:10]]
-                more = f"\n  ... and {len(errors) - 10} more" if len(errors) > 10 else ""
-                combined = SpiceRunError(f"{len(errors)} of {len(decks)} decks failed:\n  " + "\n  ".join(lines)
-                                         + more, first.deck, first.folder, first.log, first.saved)
-                combined.others = errors[1:]
-                raise combined from first
-            raise first
+            combined = SpiceRunError(f"{len(errors)} of {len(decks)} decks failed; first: {first}",
+                                     first.deck, first.folder, first.log, first.saved)
+            combined.others = errors[1:]
+            raise combined from first
         return [f.result() for f in futures]
 
-    def _run_one(self, deck: Deck, n: int, setup: _Setup) -> RunResult:
+    def _wait(self, futures: list[Future]) -> None:
+        pending = set(futures)
+        done = 0
+        while pending:
+            finished, pending = wait(pending, return_when=FIRST_COMPLETED)
+            for _ in finished:
+                done += 1
+                if self.progress is not None:
+                    with self._lock:
+                        cpu = self.stats.cpu_seconds
+                    self.progress(done, len(futures), cpu)
+
+    def _stop(self, state: _RunState) -> None:
+        # A pid in state.live is not reaped yet (its worker waits with WNOWAIT first), so the pid
+        # cannot belong to another process.
+        with state.lock:
+            state.stopping = True
+            for pid in state.live:
+                os.kill(pid, signal.SIGKILL)
+
+    def _claim_folder(self, state: _RunState) -> Path:
+        runs = self.build_dir / "runs"
+        with _CLAIM_LOCK:
+            for n in itertools.count():
+                folder = runs / f"{os.getpid()}-w{n}"
+                if folder.resolve() not in _CLAIMED:
+                    break
+            _CLAIMED.add(folder.resolve())
+        with state.lock:
+            state.folders.append(folder)
+        return folder
+
+    def _release(self, state: _RunState) -> None:
+        with _CLAIM_LOCK:
+            _CLAIMED.difference_update(folder.resolve() for folder in state.folders)
+        for folder in state.folders:
+            if folder not in state.kept:
+                shutil.rmtree(folder, ignore_errors=True)
+
+    def _run_one(self, deck: Deck, setup: _Setup, state: _RunState) -> RunResult:
+        if state.stopping:
+            raise _Stopped()
         key = self.key(deck.text, setup)
         records = self._cache_get(key, deck.name)
         if records is not None:
@@ -240,40 +326,60 @@ class Runner:
                 self.stats.cached += 1
             return RunResult(deck.name, key, records, True, 0.0, 0.0, None)
 
-        folder = self.build_dir / "runs" / f"w{n}"
+        # Write the deck
+        folder = getattr(state.local, "folder", None)
+        if folder is None:
+            folder = state.local.folder = self._claim_folder(state)
         folder.mkdir(parents=True, exist_ok=True)
         deck_path, log, err = folder / "deck.sp", folder / "deck.log", folder / "deck.err"
         for stale in (deck_path, log, err):
             stale.unlink(missing_ok=True)
         deck_path.write_bytes(deck.text.encode("utf-8"))
         shutil.copyfile(setup.spiceinit, folder / ".spiceinit")
+
+        # Run ngspice
         # stdout and stderr go to separate files: ngspice buffers stdout, so a shared file could
         # split a JC line around an error message.
-        with open(log, "wb") as out, open(err, "wb") as errf:
-            t0 = time.monotonic()
-            proc = subprocess.Popen([setup.exe, "-b", deck_path.name], cwd=folder, env=setup.env,
-                                    stdin=subprocess.DEVNULL, stdout=out, stderr=errf)
-            _, status, usage = os.wait4(proc.pid, 0)
-            wall = time.monotonic() - t0
-        proc.returncode = os.waitstatus_to_exitcode(status)
+        with open(log, "wb") as out, open(err, "wb") as err_file:
+            with state.lock:
+                if state.stopping:
+                    raise _Stopped()
+                start = time.monotonic()
+                process = subprocess.Popen([setup.exe, "-b", deck_path.name], cwd=folder, env=setup.env,
+                                           stdin=subprocess.DEVNULL, stdout=out, stderr=err_file)
+                state.live.add(process.pid)
+            os.waitid(os.P_PID, process.pid, os.WEXITED | os.WNOWAIT)
+            with state.lock:
+                state.live.discard(process.pid)
+            _, status, usage = os.wait4(process.pid, 0)
+            wall = time.monotonic() - start
+        process.returncode = os.waitstatus_to_exitcode(status)
+        if state.stopping:
+            raise _Stopped()
         cpu = usage.ru_utime + usage.ru_stime
+
+        # Check the output
         stdout = log.read_text(encoding="utf-8", errors="replace")
         stderr = err.read_text(encoding="utf-8", errors="replace")
-
-        problem = _problem(proc.returncode, stdout, stderr)
+        problem = _problem(process.returncode, stdout, stderr)
         if problem is None:
             try:
                 records = parse_records(stdout, deck.name)
             except MeasureError as e:
                 problem = f"{log.name} " + str(e).removeprefix(f"{deck.name}: ")
         if problem is not None:
+            # The next deck of this worker goes to a new folder, so this one keeps the failed run.
             saved = self._keep_failed(deck, folder)
+            with state.lock:
+                state.kept.add(folder)
+            state.local.folder = None
             with self._lock:
                 self.stats.failed += 1
                 self.stats.cpu_seconds += cpu
                 self.stats.wall_seconds += wall
-            raise SpiceRunError(f"{deck.name}: {problem}; worker folder {folder}, log {log} and {err.name}; "
-                                f"deck and logs kept in {saved}", deck.name, folder, log, saved)
+            raise SpiceRunError(f"{deck.name}: {problem}; log {saved / log.name}",
+                                deck.name, folder, saved / log.name, saved)
+
         self._cache_put(key, records)
         with self._lock:
             self.stats.fresh += 1
@@ -291,39 +397,42 @@ class Runner:
                 shutil.copy2(folder / name, saved / name)
         return saved
 
+    # CACHE
+
     def _cache_get(self, key: str, deck_name: str) -> list[Record] | None:
         path = self.cache_path(key)
         try:
             text = path.read_text(encoding="utf-8")
         except FileNotFoundError:
             return None
-        expected = 'expected {"records": [{"id": <name>, "fields": {<field>: <number> or null}}]}'
+        again = "delete it to run the deck again"
+        expected = ('expected {"records": [{"id": <name>, "fields": {<field>: <number> or null}}], '
+                    '"count": <records>, "sha256": <checksum>}')
         try:
-            doc = json.loads(text)
+            entry = json.loads(text)
             records = []
-            for r in doc["records"]:
+            for record in entry["records"]:
                 fields = {}
-                for k, v in r["fields"].items():
-                    if v is not None and (isinstance(v, bool) or not isinstance(v, (int, float))):
-                        raise TypeError(f"field {k} is {v!r}")
-                    fields[str(k)] = None if v is None else float(v)
-                if not isinstance(r["id"], str):
-                    raise TypeError(f"record id {r['id']!r}")
-                records.append(Record(r["id"], fields, deck_name))
+                for name, value in record["fields"].items():
+                    if value is not None and (isinstance(value, bool) or not isinstance(value, (int, float))
+                                              or not math.isfinite(value)):
+                        raise TypeError(f"field {name} is {value!r}")
+                    fields[str(name)] = None if value is None else float(value)
+                if not isinstance(record["id"], str):
+                    raise TypeError(f"record id {record['id']!r}")
+                records.append(Record(record["id"], fields, deck_name))
+            count, checksum = entry.get("count"), entry.get("sha256")
         except (ValueError, KeyError, TypeError, AttributeError) as e:
-            raise CacheError(f"{path}: unreadable cache entry ({e}); {expected}; delete it to run the deck again") \
-                from None
+            raise CacheError(f"{path}: unreadable cache entry ({e}); {expected}; {again}") from None
+        if checksum is None or count is None:
+            raise CacheError(f"{path}: no checksum or record count; {expected}; {again}")
+        if type(count) is not int or count != len(records):
+            raise CacheError(f"{path}: holds {len(records)} records but its count is {count!r}; {again}")
+        if checksum != _checksum(entry["records"]):
+            raise CacheError(f"{path}: checksum does not match its records; {again}")
         return records
 
     def _cache_put(self, key: str, records: list[Record]) -> None:
-        path = self.cache_path(key)
-        path.parent.mkdir(parents=True, exist_ok=True)
-        doc = {"records": [{"id": r.id, "fields": r.fields} for r in records]}
-        fd, tmp = tempfile.mkstemp(dir=path.parent, prefix=f".{key[:12]}.", suffix=".tmp")
-        try:
-            with os.fdopen(fd, "w", encoding="utf-8") as f:
-                json.dump(doc, f, allow_nan=False)
-            os.replace(tmp, path)
-        except BaseException:
-            Path(tmp).unlink(missing_ok=True)
-            raise
+        values = [{"id": r.id, "fields": r.fields} for r in records]
+        entry = {"records": values, "count": len(values), "sha256": _checksum(values)}
+        replace_file(self.cache_path(key), json.dumps(entry, allow_nan=False))

@@ -1,9 +1,3 @@
-"""OpenSTA and Yosys read a Liberty file; their complaints, one line each.
-
-The flow runs both on every Liberty it writes: an empty list is the only pass. Each tool reads
-a copy named liberty.lib in a folder of its own, so a file or folder name that holds "error" or
-"warning" cannot look like a complaint.
-"""
 from __future__ import annotations
 
 import re
@@ -12,10 +6,15 @@ import subprocess
 import tempfile
 from pathlib import Path
 
+from jorocheck.errors import JorocheckError
+
 _COMPLAINT = re.compile(r"warning|error", re.IGNORECASE)
+
+# Each tool reads a copy under this name in a folder of its own, so a file or folder name that
+# holds "error" or "warning" cannot look like a complaint.
 COPY_NAME = "liberty.lib"
 
-# `get_lib_cells */*` counts the cells OpenSTA took from the file; a read that stopped early
+# `get_lib_cells */*` counts the cells OpenSTA took from the file. A read that stopped early
 # leaves the marker line out.
 OPENSTA_SCRIPT = f"""\
 read_liberty {COPY_NAME}
@@ -23,7 +22,7 @@ puts "jorocheck: [llength [get_lib_cells */*]] cells read"
 """
 
 
-class ReaderToolError(RuntimeError):
+class ReaderToolError(JorocheckError, RuntimeError):
     """A reader tool that is not on PATH."""
 
 
@@ -55,13 +54,14 @@ def _complaints(tool: str, path: Path, code: int, lines: list[str]) -> list[str]
 
 
 def opensta_read(path: str | Path) -> list[str]:
-    """OpenSTA's warnings and errors on reading path, and any failure to read a cell."""
+    """OpenSTA's warnings and errors on reading path, and any failure to read a cell, one line
+    each. An empty list is the only pass."""
     path = Path(path).resolve()
     sta = _tool("sta")
     code, lines = _run([sta, "-no_init", "-no_splash", "-exit", "read.tcl"], path, OPENSTA_SCRIPT)
     found = _complaints("sta", path, code, lines)
-    counts = [int(m.group(1)) for line in lines
-              if (m := re.fullmatch(r"jorocheck: (\d+) cells read", line.strip()))]
+    counts = [int(match.group(1)) for line in lines
+              if (match := re.fullmatch(r"jorocheck: (\d+) cells read", line.strip()))]
     if len(counts) != 1:
         found.append(f"sta: {path}: no 'jorocheck: N cells read' line; the read did not finish")
     elif counts[0] == 0:
@@ -70,14 +70,15 @@ def opensta_read(path: str | Path) -> list[str]:
 
 
 def yosys_read(path: str | Path) -> list[str]:
-    """Yosys's warnings and errors on `read_liberty -lib` of path, and a read of no cells."""
+    """Yosys's warnings and errors on `read_liberty -lib` of path, and a read of no cells, one
+    line each. An empty list is the only pass."""
     path = Path(path).resolve()
     yosys = _tool("yosys")
     code, lines = _run([yosys, "-Q", "-p", f"read_liberty -lib {COPY_NAME}"], path)
     found = _complaints("yosys", path, code, lines)
-    counts = [int(m.group(1)) for line in lines
-              if (m := re.fullmatch(r"Imported (\d+) cell types from liberty file\.",
-                                    line.strip()))]
+    counts = [int(match.group(1)) for line in lines
+              if (match := re.fullmatch(r"Imported (\d+) cell types from liberty file\.",
+                                        line.strip()))]
     if len(counts) != 1:
         found.append(f"yosys: {path}: no 'Imported N cell types' line; the read did not finish")
     elif counts[0] == 0:

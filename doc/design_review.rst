@@ -1,0 +1,235 @@
+===================
+Design review table
+===================
+
+This table holds every finding of the Design review of the jorocheck plan (DR1 to DR17 and the
+amendment DR10a) and the two cases of the second review, each with its fix and the test or run
+that covers it here, where a run is ``make test`` inside ``.ci/run``. A finding whose part is not
+built yet names the step of the jorocheck architecture that will carry it and its row in the
+pending list (``signoff/pending``).
+
+Severity is judged on this scale:
+
+- high: a wrong figure, or a gate or check that cannot fail
+- medium: a run that stops, or a budget that is missed
+- low: a cost or a report gap that changes no figure and stops no run
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 30 16
+
+   * - id
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - DR1
+     - Our kit median was required to agree with signoff's. For ebufn_2 A->Z at (18.6 ps,
+       5.4993 fF) the kit gives 63.1 ps and ngspice 71.1 ps, so our (kit - ngspice) / ngspice is
+       -11.3% and signoff's \|ngspice - kit\| / kit is 12.7%. signoff also samples our table
+       entries and drops disable arcs, so the medians never agree and every run would stop.
+     - medium
+     - G1 is signoff's ``reference`` figure alone (``kit_median_error_CORNER_plain_pct``). Our
+       findings keep their own definition (Method: the measurements as built, "Findings"), and
+       ``findings.md`` prints both figures.
+     - ``tests/test_findings_handcalc.py``, and ``signoff run`` in ``.ci/run`` (G1 3.6%
+       against our 3.4% in run B of the README)
+   * - DR2
+     - ``write_path_spice`` leaves out the wire loads. With ``set_load 0.010`` on every net the
+       deck writes "Net has no parasitics" and a 0.1 mOhm resistor, and the stage delays are
+       43, 63 and 49 ps against 67, 135 and 113 ps with the 10 fF restored (measured in the review).
+     - high
+     - Not built. The wire loads will reach the path deck through a lumped SPEF or one capacitor
+       a net added by ``pathsim.py`` (jorocheck architecture, section 6.4), and a test will
+       require every net's load in the deck.
+     - None yet. Pending row ``flow:pathsim:open_chain``.
+   * - DR3
+     - Yosys cannot map the counter to the six cells and a flip-flop. ``abc -liberty`` with the
+       other cells ``dont_use`` reports "cannot detect the inverter" and ends with status B, and
+       with inv_1 added it stops on an assertion (measured in the review).
+     - medium
+     - Not built. The counter will be mapped to the kit's whole library, and every cell that
+       ``stat`` reports will be checked (jorocheck architecture, section 7).
+     - None yet. Pending row ``flow:synth:counter``.
+   * - DR4
+     - ebufn_2's load axis includes Z's own capacitance. The kit's first index_2 of 0.0054993 pF
+       is 0.001 pF plus Z's ``rise_capacitance`` of 0.0044993 pF. Read as an external load, the
+       finding flips from +14% pessimistic to -11% optimistic and a ring stage is timed 4.5 to
+       7.4 fF heavy.
+     - high
+     - Not built, because ebufn_2 is not characterised. An output with a pin capacitance will be
+       characterised at external load = index - pin capacitance, OpenSTA will get our total
+       through ``set_load -subtract_pin_load`` and ``report_dcalc -digits 6``, and a 'tool:' row
+       will name any disagreement with signoff's arcs deck (jorocheck architecture, sections 4.3
+       and 6.3). The two built cells have no output pin capacitance, so their whole index is
+       external.
+     - None yet. Pending row
+       ``jorocheck:liberty:sg13g2_ebufn_2/typ_1p20V_25C/present``.
+   * - DR5
+     - ngspice starts two OpenMP threads by default (its ``num_threads`` is 2) and ignores
+       ``OMP_NUM_THREADS=1``. Two jobs on two cores stalled past 60 s where one takes 0.51 s
+       (measured in the review).
+     - medium
+     - Every deck template sets ``set num_threads=1`` in its ``.control`` block.
+     - ``tests/test_spice_run.py::test_dr5_two_runs_at_once_each_use_one_core`` and
+       ``::test_dr5_without_num_threads_ngspice_uses_two_threads``
+   * - DR6
+     - Deck windows were scaled by the expected delay, with both edges in one transient. For
+       ebufn_2 A->Z at 0.6 pF the settled fall delay is 1.284 ns, but with the second edge 4 ns
+       after the first ``.measure`` reports 1.040 ns (-19%), and with 3 ns it reports 0.716 ns
+       (measured in the review). nor3_1 at (2.5074 ns, 1 fF) has a 4.18 ns ramp for a 0.23 ns delay.
+     - high
+     - Each point and input edge is its own transient from its own DC point. The window is the
+       whole ramp plus 4 x (delay + transition) from the kit's table, the output must end within
+       1% of vdd of its rail, and a miss doubles the window at most twice and is then an error.
+     - ``tests/test_dr6_window.py`` (both grid corners)
+   * - DR7
+     - Own pending rows keyed with the configuration's name stop signoff. A row
+       ``x:rings:heavy`` made ``signoff run`` exit with 2 ("must name one check"), and with
+       ``--only`` it passed quietly (measured in the review).
+     - medium
+     - Our own rows use ``flow:STEP:ITEM``.
+     - ``tests/test_pending.py``, which fails where a ``flow:`` row's item is built and where a
+       gate stands on the list without a 'tool:' reason
+   * - DR8
+     - A heavy-load ring outruns the slew axis. nor3_1 in the last load interval gives 3.2 to
+       3.7 ns transitions, above the last index_1 of 2.5074 ns (``default_max_transition``), and
+       OpenSTA extrapolates linearly, so G3 would judge an extrapolation (measured in the
+       review).
+     - high
+     - ``jorocheck/table.py`` extrapolates linearly from the end interval, as OpenSTA does. The
+       ring check against ``max_transition`` and ``max_capacitance`` at every built corner and
+       the report of extrapolated lookups are not built (jorocheck architecture, sections 6.1
+       and 6.3).
+     - ``tests/test_table.py`` for the extrapolation. Pending rows ``flow:ring:predict`` and
+       ``flow:rings:heavy_load`` for the rest.
+   * - DR9
+     - ``three_state_disable`` is never checked on its own. A writer that puts the 1->Z
+       measurement into ``cell_rise`` passes G2, which uses the same deck, and passes signoff,
+       which lists three_state_disable among the entry types it does not simulate.
+     - high
+     - Not built. A separately written one-point deck per disable table, a test that swaps the
+       two edges and must fail, and a report line saying that signoff did not simulate them
+       (jorocheck architecture, section 4.2).
+     - None yet. Pending rows ``jorocheck:liberty:sg13g2_ebufn_2/typ_1p20V_25C/present`` and
+       ``flow:report:three_state_disable``.
+   * - DR10
+     - Six corners do not fit 60 minutes on 2 cores. About 3,300 points a corner at 0.35 to
+       0.45 core-s each give 117 to 150 core-minutes for six corners, or 75 to 95 minutes on 2
+       cores with signoff, rings and the F4 rebuild (cost per deck measured in the review,
+       count reasoned).
+     - medium
+     - All points of one side state run in one ngspice process (``alter``, at most 40 points a
+       deck), refinement stops at 9 points per axis, the README gives core-seconds from a named
+       run, and corners join CI one at a time with their count. The first fix allowed 90
+       minutes and was amended by DR10a.
+     - The run (run B of the README, 671 core-s for both built cells at typ_1p20V_25C). The
+       five other corners stand as ``jorocheck:liberty:CORNER/present``.
+   * - DR10a
+     - The first fix of DR10 allowed CI 90 minutes on 2 cores where the specification allows
+       60. At 0.10 to 0.29 core-s a transient and 518 transients a side state with refinement
+       (3,168 of the first two cells' 4,144 transients spent on centre checks), six corners
+       need about 242 core-minutes, or 135 minutes on 2 cores (measured for the amendment).
+     - medium
+     - Not built. The refinement becomes a design step whose grid is committed, and CI
+       simulates that grid and the unseen points only, about 11 core-minutes a corner
+       (jorocheck architecture, section 4.4). Cheaper decks at equal answers (section 4.5, step
+       control) are not built either and have no pending row.
+     - None yet. Pending row ``flow:grid:committed``.
+   * - DR11
+     - Fault builds in signoff's copy redo the characterisation. Decks that ``.include`` a
+       project path get new cache keys in the copy, about 25 core-minutes a fault at one corner,
+       and an absolute path can write into the real build folder.
+     - medium
+     - Decks are self-contained (cell subckt inline, no project path), and the runner refuses a
+       deck that holds the build path. F3 rewrites only the Liberty and F4 re-runs only
+       nor3_1's decks.
+     - ``tests/test_dr11_copy.py`` (a copy at another path takes every deck from the cache) and
+       ``tests/test_spice_run.py::test_dr11_one_key_from_two_project_paths``
+   * - R2-1
+     - G4's bound grows with our own error. Our leakage of sg13g2_nor3_1 at typ_1p20V_25C (runs
+       A and B of the README) spans 65.3 to 125.0 pW over its states, mean 90.1 pW against the
+       kit's 95.1 pW. A bound from our spread (59.7 pW) passes our leakage doubled (mean 180 pW,
+       spread 119 pW, 85 pW from the kit), so a scale error of 2 would pass G4.
+     - high
+     - Not built. G4 will also hold each cell's written leakage and every state within 5% of a
+       separately written simulation or a hand calculation (jorocheck architecture, section 1,
+       G4). Today ``tests/test_handcalc_leakage.py`` checks the power, its unit and the mean
+       over states through the writer against resistors.
+     - None yet for G4. Pending row ``flow:leakage:classes``.
+   * - R2-2
+     - Shipped ``three_state_disable`` tables would be judged against a pull of our choosing.
+       ebufn_2 at typ with A high, TE_B rising in 31 ps and 0.1 pF on Z pulled to ground reaches
+       half its starting level in 81 ps through 1 kOhm (Z only reaches 0.21 V before release)
+       and in 750 ps through 10 kOhm, so the figure follows our resistor by a factor of 9 and an
+       error against the kit's table has no meaning (run in the second review).
+     - high
+     - Not built. The shipped disable tables will be listed apart as not comparable and kept
+       out of every median, histogram and worst-arc list (Method: the measurements as built,
+       "Not built yet").
+     - None yet. Pending row ``flow:report:three_state_disable``.
+   * - DR12
+     - F2 has nothing to damage. All six kit corners declare ``capacitive_load_unit (1,pf)`` and
+       the contest's net loads are in pF, so a reader that takes fF as pF changes no value. On a
+       ``.cap`` file in fF it makes a 4.2 fF net 4.2 pF, which is rejected as an error rather
+       than found.
+     - high
+     - Not built. Our Liberty will be written in ``(1,ff)`` and the findings will compare each
+       shipped pin capacitance with ours as read back from our Liberty, so F2 puts every pin
+       out of tolerance (jorocheck architecture, section 1). Our Liberty is still written in pF
+       today.
+     - None yet. Pending row ``flow:faults:F2``.
+   * - DR13
+     - ebufn_2's external load taken from our own Z capacitance goes negative or moves the
+       finding. Z with TE_B high measured 4.51 fF with A low and 5.72 / 5.31 fF rise / fall
+       with A high. The kit's first rise index of 5.499 fF then gives -0.22 fF with A high, and
+       with A low the first fall point runs at 3.89 fF against the kit's 1.00 fF, a 10%
+       optimistic error made by the convention alone (measured in the review).
+     - high
+     - Not built. We will simulate at the kit's own external load (index - kit capacitance, so
+       0.001 pF first), write our index as that load plus our capacitance per edge, compare at
+       equal external load and measure Z at both levels of A. The kit's Z
+       ``fall_capacitance`` (7.40 fF against our 4.51 fF) is a finding (jorocheck
+       architecture, section 4.3).
+     - None yet. Pending row
+       ``jorocheck:liberty:sg13g2_ebufn_2/typ_1p20V_25C/present``.
+   * - DR14
+     - A committed grid keyed by pin cannot hold ebufn_2. Its A->Z rise index runs 0.0054993,
+       0.0512993, ... and its fall index 0.00840361, 0.0542036, ..., every column 2.904 fF apart,
+       so one entry would run the 49 fall points on the rise axis.
+     - high
+     - Not built. Grid entries will be keyed by table (cell, output, related pin, timing_type,
+       when, edge), and a test will require every kit index inside ours (jorocheck
+       architecture, section 4.4). Today a related pin whose kit tables use more than one grid
+       is refused with an error.
+     - None yet. Pending row ``flow:grid:committed``.
+   * - DR15
+     - CI refines when a grid is missing. If ``jorocheck run`` refines a corner with no
+       committed grid, one new corner costs 22 x 518 x 0.2 = 2,279 core-s, or 19 minutes on 2
+       cores, and all six about 121 minutes.
+     - medium
+     - Not built. ``run`` will never refine, a missing, empty or garbled grid entry will be an
+       error naming the table and corner, and the grid file will record the hashes of the deck
+       templates and models (jorocheck architecture, section 4.4). Today ``jorocheck run``
+       still refines the grid in CI.
+     - None yet. Pending row ``flow:grid:committed``.
+   * - DR16
+     - G4's fixed factor of 1.5 cannot see two leakage states swapped. ebufn_2 at typ draws
+       320.5 pW in state !A&!TE_B and 277.2 pW in A&!TE_B. A writer that swaps their ``when``
+       labels is 1.156 times off the second simulation, inside 1.5 and inside signoff's 1.35,
+       while the mean is unchanged and the class bound (191 pW) passes (measured in the review).
+     - high
+     - Not built. Every state must lie within 5% of a separately written simulation of the
+       same netlist and models, and states closer than that to another state are listed as
+       not told apart (jorocheck architecture, section 1, G4).
+     - None yet. Pending row ``flow:leakage:classes``.
+   * - DR17
+     - A fast-corner ring stage can present a slew below the table's first index. buf_8 driving
+       about 12 fF at fast_1p65V_m40C gives about 12 ps, under index_1's 18.6 ps (from the
+       kit's tables, not simulated), so the next lookup extrapolates downward, and the plan
+       rejected only slews above the axis.
+     - high
+     - Not built. Our index_1 will reach below the smallest stage slew too, the predictor will
+       reject slews outside our axis at either end, and the ring report will name the kit's
+       extrapolated lookups (jorocheck architecture, sections 4.4 and 6.1).
+     - None yet. Pending row ``flow:ring:predict``.

@@ -1,0 +1,154 @@
+from __future__ import annotations
+
+from dataclasses import dataclass
+
+from jorocheck.char.conditions import TRAN_OPTIONS, CellNetlist, CornerConditions
+from jorocheck.char.plan import PinPlan, output_edge, parse_state
+from jorocheck.errors import JorocheckError
+from jorocheck.spice.deck import num, render
+from jorocheck.spice.run import Deck, Runner
+from jorocheck.table import lookup
+
+WINDOW_K = 4
+MAX_DOUBLINGS = 2
+SETTLE_FRACTION = 0.01
+STEPS_PER_WINDOW = 1000
+RAMP_START = 10e-12          # s, after the DC point at t = 0
+MIN_EXPECTED = 10e-12        # s, floor on the kit's expected delay and transition in a window
+POINTS_PER_DECK = 40
+EDGES = ("rise", "fall")
+
+
+class DelayRunError(JorocheckError, RuntimeError):
+    pass
+
+
+def point_key(slew: float, load: float) -> tuple[float, float]:
+    return (float(f"{slew:.9e}"), float(f"{load:.9e}"))
+
+
+@dataclass(frozen=True)
+class Result:
+    out_edge: str
+    delay: float            # s
+    transition: float       # s, after the derate (a table value)
+
+
+@dataclass
+class Job:
+    plan: PinPlan
+    state: str
+    slew: float
+    load: float
+    in_edge: str
+
+    @property
+    def key(self) -> tuple:
+        return (self.plan.key, self.state, *point_key(self.slew, self.load), self.in_edge)
+
+
+def ramp_time(conditions: CornerConditions, slew: float, in_edge: str) -> float:
+    """The whole rail-to-rail ramp whose time between the slew thresholds is slew x derate."""
+    th = conditions.thresholds
+    lower = getattr(th, f"slew_lower_threshold_pct_{in_edge}")
+    upper = getattr(th, f"slew_upper_threshold_pct_{in_edge}")
+    return slew * th.slew_derate_from_library / ((upper - lower) / 100.0)
+
+
+def expected(plan: PinPlan, out_edge: str, slew: float, load: float) -> tuple[float, float]:
+    """The kit's delay and transition at a point, the largest over the pin's groups; sizes windows only."""
+    delay = max(lookup(g.arc.tables[f"cell_{out_edge}"], slew, load) for g in plan.groups)
+    transition = max(lookup(g.arc.tables[f"{out_edge}_transition"], slew, load) for g in plan.groups)
+    return max(delay, MIN_EXPECTED), max(transition, MIN_EXPECTED)
+
+
+def jobs_for(plan: PinPlan, points: list[tuple[float, float]]) -> list[Job]:
+    return [Job(plan, state, slew, load, edge) for state in plan.states for (slew, load) in points
+            for edge in EDGES]
+
+
+# DECKS
+
+def _deck_point(conditions: CornerConditions, job: Job, point_id: str, factor: int) -> dict:
+    vdd, th = conditions.vdd, conditions.thresholds
+    in_edge = job.in_edge
+    out_edge = output_edge(job.plan, job.state, in_edge)
+    if out_edge is None:
+        raise DelayRunError(f"{job.plan.key} in state {job.state}: a {in_edge} input edge does not "
+                            f"move the output")
+    ramp = ramp_time(conditions, job.slew, in_edge)
+    delay, transition = expected(job.plan, out_edge, job.slew, job.load)
+    t1 = RAMP_START + ramp
+    tstop = t1 + factor * WINDOW_K * (delay + transition)
+    lower = getattr(th, f"slew_lower_threshold_pct_{out_edge}") / 100 * vdd
+    upper = getattr(th, f"slew_upper_threshold_pct_{out_edge}") / 100 * vdd
+    return dict(
+        id=point_id, v0=num(0.0 if in_edge == "rise" else vdd), v1=num(vdd if in_edge == "rise" else 0.0),
+        t0=num(RAMP_START), t1=num(t1), load=num(job.load),
+        tstep=num(tstop / STEPS_PER_WINDOW), tstop=num(tstop), tend=num(tstop * (1 - 1e-6)),
+        in_edge=in_edge, out_edge=out_edge,
+        vin_mid=num(getattr(th, f"input_threshold_pct_{in_edge}") / 100 * vdd),
+        vout_mid=num(getattr(th, f"output_threshold_pct_{out_edge}") / 100 * vdd),
+        vs_from=num(lower if out_edge == "rise" else upper), vs_to=num(upper if out_edge == "rise" else lower),
+    )
+
+
+def delay_deck(conditions: CornerConditions, netlist: CellNetlist, plan: PinPlan, state: str,
+               points: list[dict], label: str) -> Deck:
+    side = parse_state(state)
+    sides = [(name, num(conditions.vdd if side[name] else 0.0)) for name in plan.inputs
+             if name != plan.related_pin]
+    text = render("delay.sp.j2", cell=plan.cell, pin=plan.related_pin, output=plan.output,
+                  state=state or "-", section=conditions.section, subckt=netlist.text.rstrip("\n"),
+                  temp=num(conditions.temp), options=TRAN_OPTIONS, vdd=num(conditions.vdd), sides=sides,
+                  ports=netlist.instance_ports(), points=points)
+    return Deck(label, text)
+
+
+def _decks(conditions, netlists, jobs, stage, factor):
+    by_state: dict[tuple, list[Job]] = {}
+    for job in jobs:
+        by_state.setdefault((job.plan.key, job.state), []).append(job)
+    decks, index = [], {}
+    for (key, state), state_jobs in by_state.items():
+        for first in range(0, len(state_jobs), POINTS_PER_DECK):
+            chunk = state_jobs[first:first + POINTS_PER_DECK]
+            plan = chunk[0].plan
+            label = f"delay/{key}/{state or '-'}/{stage}/x{factor}/{first // POINTS_PER_DECK}"
+            points = []
+            for n, job in enumerate(chunk):
+                point = _deck_point(conditions, job, f"p{n}", factor)
+                points.append(point)
+                index[(label, point["id"])] = (job, point["out_edge"])
+            decks.append(delay_deck(conditions, netlists[plan.cell], plan, state, points, label))
+    return decks, index
+
+
+# RUNS
+
+def run_points(conditions: CornerConditions, netlists: dict[str, CellNetlist], runner: Runner,
+               jobs: list[Job], stage: str) -> dict[tuple, Result]:
+    """Every job, its window doubled where the output did not settle; keyed by Job.key."""
+    results: dict[tuple, Result] = {}
+    pending = list(jobs)
+    for doubling in range(MAX_DOUBLINGS + 1):
+        decks, index = _decks(conditions, netlists, pending, stage, 2 ** doubling)
+        missed = []
+        for deck, run in zip(decks, runner.run(decks)):
+            for record in run.records:
+                job, out_edge = index[(deck.name, record.id)]
+                delay, transition, end = (record.fields.get(k) for k in ("d", "s", "vend"))
+                rail = conditions.vdd if out_edge == "rise" else 0.0
+                if delay is None or transition is None or end is None \
+                        or abs(end - rail) > SETTLE_FRACTION * conditions.vdd:
+                    missed.append((job, deck.name, record.id, delay, transition, end))
+                    continue
+                results[job.key] = Result(out_edge, delay,
+                                          transition / conditions.thresholds.slew_derate_from_library)
+        if not missed:
+            return results
+        pending = [m[0] for m in missed]
+    _, deck, point_id, delay, transition, end = missed[0]
+    raise DelayRunError(f"{len(missed)} points did not settle or measure after {MAX_DOUBLINGS} doublings "
+                        f"of the window; first: {deck} {point_id} delay={delay} transition={transition} "
+                        f"end={end}")
