@@ -45,15 +45,15 @@ def test_units(lib):
             units.pulling_resistance) == (1e-12, 1e-15, 1e-3, 1e-9, 1e-3, 1.0)
 
 
+def threshold_values(lib) -> tuple:
+    th = lib.thresholds
+    return (th.input_threshold_pct_rise, th.input_threshold_pct_fall, th.output_threshold_pct_rise,
+            th.output_threshold_pct_fall, th.slew_lower_threshold_pct_rise, th.slew_lower_threshold_pct_fall,
+            th.slew_upper_threshold_pct_rise, th.slew_upper_threshold_pct_fall, th.slew_derate_from_library)
+
+
 def test_thresholds_and_nominal(lib):
-    thresholds = lib.thresholds
-    assert (thresholds.input_threshold_pct_rise, thresholds.input_threshold_pct_fall,
-            thresholds.output_threshold_pct_rise,
-            thresholds.output_threshold_pct_fall) == (45, 55, 40, 60)
-    assert (thresholds.slew_lower_threshold_pct_rise, thresholds.slew_lower_threshold_pct_fall,
-            thresholds.slew_upper_threshold_pct_rise,
-            thresholds.slew_upper_threshold_pct_fall) == (10, 20, 90, 80)
-    assert thresholds.slew_derate_from_library == 0.5
+    assert threshold_values(lib) == (45, 55, 40, 60, 10, 20, 90, 80, 0.5)
     assert (lib.name, lib.path) == ("reader_two_cells", GOOD)
     assert (lib.nom_process, lib.nom_voltage, lib.nom_temperature) == (1.0, 1.1, 25.0)
 
@@ -467,14 +467,7 @@ def test_kit_typ_1p20V_25C_structure():
             units.pulling_resistance_unit) == ("1ns", "1,pf", "1V", "1pW", "1uA", "1kohm")
     assert (units.time, units.capacitance, units.voltage,
             units.leakage_power) == (1e-9, 1e-12, 1.0, 1e-12)
-    thresholds = lib.thresholds
-    assert (thresholds.input_threshold_pct_rise, thresholds.input_threshold_pct_fall,
-            thresholds.output_threshold_pct_rise,
-            thresholds.output_threshold_pct_fall) == (50, 50, 50, 50)
-    assert (thresholds.slew_lower_threshold_pct_rise, thresholds.slew_lower_threshold_pct_fall,
-            thresholds.slew_upper_threshold_pct_rise,
-            thresholds.slew_upper_threshold_pct_fall) == (20, 20, 80, 80)
-    assert thresholds.slew_derate_from_library == 1.0
+    assert threshold_values(lib) == (50, 50, 50, 50, 20, 20, 80, 80, 1.0)
     assert (lib.nom_voltage, lib.nom_temperature) == (1.2, 25.0)
 
     nor3 = lib.cells["sg13g2_nor3_1"]
