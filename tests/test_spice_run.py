@@ -336,8 +336,13 @@ def test_no_decks_no_work(tmp_path):
 
 
 def test_safe_name():
-    assert safe_name("delay/sg13g2_nor3_1/A/s0") == "delay_sg13g2_nor3_1_A_s0"
-    assert safe_name("../..") == "deck"
+    assert safe_name("delay_sg13g2_nor3_1_A_s0") == "delay_sg13g2_nor3_1_A_s0"
+    assert safe_name("delay/sg13g2_nor3_1/A/s0").startswith("delay_sg13g2_nor3_1_A_s0-")
+    assert safe_name("../..").startswith("deck-")
+    # two side states of one arc that read alike once cleaned keep their own folders
+    first, second = (f"delay/sg13g2_a21oi_1/B1-Y/{state}/grid0/x1/0" for state in ("A1&!A2", "!A1&A2"))
+    assert safe_name(first) != safe_name(second)
+    assert "/" not in safe_name(first) and "&" not in safe_name(first)
 
 
 def a21oi_all_high_op(options: str) -> str:

@@ -111,7 +111,12 @@ def raise_on_sigterm() -> None:
 
 
 def safe_name(name: str) -> str:
-    return re.sub(r"[^A-Za-z0-9._-]+", "_", name).strip("_.") or "deck"
+    """A folder name for a deck. Side states such as A1&!A2 and !A1&A2 read alike once cleaned,
+    so a cleaned name carries a short hash of the whole name to keep two decks apart."""
+    clean = re.sub(r"[^A-Za-z0-9._-]+", "_", name).strip("_.") or "deck"
+    if clean == name:
+        return clean
+    return f"{clean}-{hashlib.sha256(name.encode()).hexdigest()[:8]}"
 
 
 # SETUP
