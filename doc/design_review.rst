@@ -134,8 +134,8 @@ Severity is judged on this scale:
      - Not built. The refinement becomes a design step whose grid is committed, and CI
        simulates that grid and the unseen points only, about 11 core-minutes a corner
        (jorocheck architecture, section 4.4). Cheaper decks at equal answers (section 4.5, step
-       control) are not built either and have no pending row.
-     - None yet. Pending row ``flow:grid:committed``.
+       control) are not built either.
+     - None yet. Pending rows ``flow:grid:committed`` and ``flow:runs:step_control``.
    * - DR11
      - Fault builds in signoff's copy redo the characterisation. Decks that ``.include`` a
        project path get new cache keys in the copy, about 25 core-minutes a fault at one corner,
