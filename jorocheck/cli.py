@@ -24,16 +24,18 @@ class CommandError(JorocheckError):
     pass
 
 
-# RUN RECORD
+# RUNS
 
-def run_id(build: Path = BUILD) -> str:
-    path = build / "run.json"
-    try:
-        return json.loads(path.read_text())["id"]
-    except FileNotFoundError:
-        raise CommandError(f"{path}: no run record; run `jorocheck characterise` first") from None
-    except (json.JSONDecodeError, KeyError, TypeError) as e:
-        raise CommandError(f"{path}: not a run record ({e}); run `jorocheck characterise` again") from None
+def records_run(corner: str, cells) -> str:
+    """The run behind the records of a corner's cells, which every file made from them names. A
+    record from another run than the rest would mix two runs' data, so it is an error."""
+    from jorocheck.char.record import read_cell_record, record_path
+    runs = {c: read_cell_record(BUILD, corner, c).run for c in cells}
+    if len(set(runs.values())) != 1:
+        detail = ", ".join(f"{record_path(BUILD, corner, c)} from run {r}" for c, r in runs.items())
+        raise CommandError(f"the records of {corner} come from more than one run ({detail}); run "
+                           f"`jorocheck characterise --corner {corner}` for every cell")
+    return next(iter(runs.values()))
 
 
 def new_run_id() -> str:
@@ -128,8 +130,8 @@ def cmd_lib(a, progress: Progress) -> None:
     from jorocheck.liberty.read import kit_liberty_path, read_library
     from jorocheck.liberty.readback import opensta_read, yosys_read
     from jorocheck.liberty.write import write_library
-    rid = run_id()
     for corner in a.corner:
+        rid = records_run(corner, a.cells)
         kit = read_library(kit_liberty_path(load_kit(), corner), cells=list(a.cells))
         lib, left_out = our_library(kit, corner, list(a.cells), BUILD)
         out = BUILD / "lib" / corner / f"jorocheck_{corner}.lib"
@@ -161,8 +163,8 @@ def cmd_findings(a, progress: Progress) -> None:
     from jorocheck.char.record import read_cell_record
     from jorocheck.corners import load_kit
     from jorocheck.liberty.read import kit_liberty_path, read_library
-    rid = run_id()
     for corner in a.corner:
+        rid = records_run(corner, a.cells)
         kit = read_library(kit_liberty_path(load_kit(), corner), cells=list(a.cells))
         records = {c: read_cell_record(BUILD, corner, c) for c in a.cells}
         table_findings = findings.compare(kit, records, corner)

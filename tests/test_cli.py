@@ -111,6 +111,27 @@ def test_lib_with_a_reader_missing_leaves_no_liberty(project, tmp_path, earlier)
                                                       if earlier else [])
 
 
+@pytest.mark.built
+def test_lib_names_the_run_of_its_records_and_refuses_records_of_two_runs(project):
+    shutil.copytree(ROOT / "build" / "char", project / "build" / "char")
+    (project / "build" / "run.json").write_text('{"id": "a run that failed later"}\n')
+    nor3 = project / "build" / "char" / CORNER / "sg13g2_nor3_1.json"
+    run = json.loads(nor3.read_text())["run"]
+    result = jorocheck(["lib", "-q"], project)
+    assert result.returncode == 0, result.stderr
+    header = (project / "build" / "lib" / CORNER / f"jorocheck_{CORNER}.lib").read_text().splitlines()[1]
+    assert f"run {run}." in header and "failed" not in header
+
+    record = json.loads(nor3.read_text())
+    record["run"] = "another run"
+    nor3.write_text(json.dumps(record))
+    for command in ("lib", "findings"):
+        result = jorocheck([command, "-q"], project)
+        assert result.returncode != 0
+        line = one_line(result.stderr)
+        assert f"the records of {CORNER} come from more than one run" in line and "another run" in line
+
+
 # SAFE RUNS
 
 def process(pid) -> tuple[str, str, int] | None:

@@ -99,6 +99,11 @@ is a state that draws no power.
 - Each cell's results at a corner are kept in its characterisation record,
   `build/char/CORNER/CELL.json`. `jorocheck/char/record.py` holds its type, reader and writer.
 - Our Liberty and the findings are built from these records.
+- Every record carries the id of its run. Our Liberty and the findings name the run of the records
+  they are made from, and records of two runs at one corner are refused. `build/run.json` is
+  written only once a characterisation has succeeded.
+- `jorocheck lib` writes our Liberty under a temporary name and moves it in place only after
+  OpenSTA and Yosys have read it, so a failed read leaves no new Liberty and no new `left_out.csv`.
 - OpenSTA and Yosys read every Liberty we write (`jorocheck/liberty/readback.py`). Any warning or
   error line from either, a non-zero exit or a read of no cells stops the run.
 
@@ -143,9 +148,9 @@ our tables. It is printed beside ours and need not agree (Design review of the j
   (the output leaving its rail through a stated pull) and its second, separately written deck
   judge only our Liberty.
 - Leakage classes (G4): the class bound from our state-to-state spread does not catch a scale error
-  of our own leakage, so G4 will also hold each cell's written `cell_leakage_power` within a fixed
-  factor under 2 of a separately written simulation or hand calculation. The plan sets that bound
-  at 5% and applies it to every state as well (jorocheck architecture, section 1, G4). Today the
+  of our own leakage, so G4 will also hold each cell's written `cell_leakage_power` and every state
+  within 5% of a separately written simulation or hand calculation (jorocheck architecture,
+  section 1, G4). Today the
   leakage path is checked through the writer against resistors, whose power the test computes as V
   squared over R (`tests/test_handcalc_leakage.py`), and signoff compares three states and the mean
   within a factor of 1.35.
