@@ -26,11 +26,11 @@ class CommandError(JorocheckError):
 
 # RUNS
 
-def records_run(corner: str, cells) -> str:
-    """The run behind the records of a corner's cells, which every file made from them names. A
-    record from another run than the rest would mix two runs' data, so it is an error."""
-    from jorocheck.char.record import read_cell_record, record_path
-    runs = {c: read_cell_record(BUILD, corner, c).run for c in cells}
+def records_run(corner: str, records: dict) -> str:
+    """The run behind a corner's records, which every file made from them names. Records of two
+    runs would mix their data, so they are an error."""
+    from jorocheck.char.record import record_path
+    runs = {cell: record.run for cell, record in records.items()}
     if len(set(runs.values())) != 1:
         detail = ", ".join(f"{record_path(BUILD, corner, c)} from run {r}" for c, r in runs.items())
         raise CommandError(f"the records of {corner} come from more than one run ({detail}); run "
@@ -125,15 +125,17 @@ def cmd_characterise(a, progress: Progress) -> None:
 
 def cmd_lib(a, progress: Progress) -> None:
     from jorocheck.char.library import our_library
+    from jorocheck.char.record import read_cell_record
     from jorocheck.corners import load_kit
     from jorocheck.files import replace_file
     from jorocheck.liberty.read import kit_liberty_path, read_library
     from jorocheck.liberty.readback import opensta_read, yosys_read
     from jorocheck.liberty.write import write_library
     for corner in a.corner:
-        rid = records_run(corner, a.cells)
+        records = {c: read_cell_record(BUILD, corner, c) for c in a.cells}
+        rid = records_run(corner, records)
         kit = read_library(kit_liberty_path(load_kit(), corner), cells=list(a.cells))
-        lib, left_out = our_library(kit, corner, list(a.cells), BUILD)
+        lib, left_out = our_library(kit, corner, records)
         out = BUILD / "lib" / corner / f"jorocheck_{corner}.lib"
 
         # in place only once OpenSTA and Yosys have read it
@@ -164,9 +166,9 @@ def cmd_findings(a, progress: Progress) -> None:
     from jorocheck.corners import load_kit
     from jorocheck.liberty.read import kit_liberty_path, read_library
     for corner in a.corner:
-        rid = records_run(corner, a.cells)
-        kit = read_library(kit_liberty_path(load_kit(), corner), cells=list(a.cells))
         records = {c: read_cell_record(BUILD, corner, c) for c in a.cells}
+        rid = records_run(corner, records)
+        kit = read_library(kit_liberty_path(load_kit(), corner), cells=list(a.cells))
         table_findings = findings.compare(kit, records, corner)
         out = BUILD / "report" / corner
         signoff = report.signoff_median(SIGNOFF_REPORT, corner) if a.signoff else None

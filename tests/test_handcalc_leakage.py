@@ -6,6 +6,7 @@ import pytest
 
 from jorocheck.char import leakage
 from jorocheck.char import library as our_lib
+from jorocheck.char.record import read_cell_record
 from jorocheck.char.leakage import LeakageError, StateLeakage, cell_leakage_power, leakage_deck, measure_leakage
 from jorocheck.char.conditions import CellNetlist, CornerConditions
 from jorocheck.liberty.model import Cell, Pin, Thresholds
@@ -94,7 +95,8 @@ def test_written_liberty_states_the_hand_mean_in_pw(measured, tmp_path, monkeypa
            "leakage": [{"when": s.when, "power": s.power} for s in measured]}
     (tmp_path / "char" / CORNER).mkdir(parents=True)
     (tmp_path / "char" / CORNER / "leakcell.json").write_text(json.dumps(doc))
-    lib, left_out = our_lib.our_library(kit, CORNER, ["leakcell"], tmp_path)
+    record = read_cell_record(tmp_path, CORNER, "leakcell")
+    lib, left_out = our_lib.our_library(kit, CORNER, {"leakcell": record})
     assert left_out == []
     out = write_library(lib, tmp_path / "lib" / "leak.lib", "jorocheck tests")
     text = out.read_text()

@@ -1,11 +1,10 @@
 from __future__ import annotations
 
 from dataclasses import dataclass
-from pathlib import Path
 
 import numpy as np
 
-from jorocheck.char.record import read_cell_record
+from jorocheck.char.record import CellRecord
 from jorocheck.errors import JorocheckError
 from jorocheck.lef import cell_area
 from jorocheck.liberty import function
@@ -54,8 +53,7 @@ def _template(lib: Library, index_1: list[float], index_2: list[float]) -> str:
     return name
 
 
-def our_library(kit: Library, corner: str, cells: list[str], build: Path = Path("build")
-                ) -> tuple[Library, list[LeftOut]]:
+def our_library(kit: Library, corner: str, records: dict[str, CellRecord]) -> tuple[Library, list[LeftOut]]:
     """Our Liberty: the kit's header conditions and arc structure, every number from our runs. A
     timing() group that missed G2 is left out and returned."""
     name = f"jorocheck_{corner}"
@@ -66,8 +64,7 @@ def our_library(kit: Library, corner: str, cells: list[str], build: Path = Path(
                                                                   conditions.temperature)},
                   default_operating_conditions=name)
     left_out: list[LeftOut] = []
-    for cell_name in cells:
-        record = read_cell_record(build, corner, cell_name)
+    for cell_name, record in records.items():
         kit_cell = kit.cell(cell_name)
         inputs = [p.name for p in kit_cell.inputs()]
         cell = Cell(cell_name, area=cell_area(cell_name), cell_footprint=kit_cell.cell_footprint)
