@@ -4,7 +4,7 @@ VENV = .venv
 PY = $(VENV)/bin/python
 JOROCHECK = $(PY) -m jorocheck.cli
 
-.PHONY: test run lib report signoff
+.PHONY: test run lib report signoff refine
 
 # The venv is made, or the project installed again, when it is missing or pyproject.toml has changed.
 # The stamp holds a copy of pyproject.toml and is compared by content, because signoff's fault runs
@@ -20,6 +20,10 @@ test: $(VENV)/installed
 
 run: $(VENV)/installed
 	$(JOROCHECK) run
+
+# the grid refinement, a design step: writes grids/CORNER.toml, which is then committed
+refine: $(VENV)/installed
+	$(JOROCHECK) refine
 
 # our Liberty from the characterisation (re-runs only decks the cache does not hold)
 lib: $(VENV)/installed

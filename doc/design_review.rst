@@ -108,11 +108,12 @@ Severity is judged on this scale:
        measurement into ``cell_rise`` passes G2, which uses the same deck, and passes signoff,
        which lists three_state_disable among the entry types it does not simulate.
      - high
-     - Not built. A separately written one-point deck per disable table, a test that swaps the
-       two edges and must fail, and a report line saying that signoff did not simulate them
-       (jorocheck architecture, section 4.2).
-     - None yet. Pending rows ``jorocheck:liberty:sg13g2_ebufn_2/typ_1p20V_25C/present`` and
-       ``flow:report:three_state_disable``.
+     - Our disable tables follow our own definition (a 10 kOhm pull, Method: the measurements
+       as built, "Three-state arcs"). Two separately written one-point decks check each disable
+       table at two grid points within G2's bar, and the same comparison with the edges swapped
+       must miss it, as the 0 to Z and 1 to Z delays differ by 13 ps at the first point (71.6
+       and 58.3 ps at typ). The findings report says signoff does not simulate disable arcs.
+     - ``tests/test_disable_second_sim.py``
    * - DR10
      - Six corners do not fit 60 minutes on 2 cores. About 3,300 points a corner at 0.35 to
        0.45 core-s each give 117 to 150 core-minutes for six corners, or 75 to 95 minutes on 2
@@ -164,10 +165,10 @@ Severity is judged on this scale:
        and in 750 ps through 10 kOhm, so the figure follows our resistor by a factor of 9 and an
        error against the kit's table has no meaning (run in the second review).
      - high
-     - Not built. The shipped disable tables will be listed apart as not comparable and kept
-       out of every median, histogram and worst-arc list (Method: the measurements as built,
-       "Not built yet").
-     - None yet. Pending row ``flow:report:three_state_disable``.
+     - The shipped disable tables are listed apart as not comparable, with no error and no
+       direction, and kept out of every median and worst-arc list. The histograms are not built
+       yet and will leave them out too.
+     - ``tests/test_findings_handcalc.py``, the three-state case, and ``tests/test_built.py``
    * - DR12
      - F2 has nothing to damage. All six kit corners declare ``capacitive_load_unit (1,pf)`` and
        the contest's net loads are in pF, so a reader that takes fF as pF changes no value. On a
@@ -186,33 +187,33 @@ Severity is judged on this scale:
        with A low the first fall point runs at 3.89 fF against the kit's 1.00 fF, a 10%
        optimistic error made by the convention alone (measured in the review).
      - high
-     - Not built. We will simulate at the kit's own external load (index - kit capacitance, so
-       0.001 pF first), write our index as that load plus our capacitance per edge, compare at
-       equal external load and measure Z at both levels of A. The kit's Z
-       ``fall_capacitance`` (7.40 fF against our 4.51 fF) is a finding (jorocheck
-       architecture, section 4.3).
-     - None yet. Pending row
-       ``jorocheck:liberty:sg13g2_ebufn_2/typ_1p20V_25C/present``.
+     - We simulate at the kit's own external load (index - kit capacitance for the edge,
+       rounded to the kit's six digits, so 0.001 pF first), write our index as that load plus
+       our capacitance for the edge, compare at equal external load, and measure Z with TE_B
+       high at both levels of A. The kit's Z ``fall_capacitance`` is a finding in the report's
+       pin capacitance table.
+     - ``tests/test_three_state.py``, ``tests/test_pincap_three_state.py`` (Z against a fixture
+       of known capacitors)
    * - DR14
      - A committed grid keyed by pin cannot hold ebufn_2. Its A->Z rise index runs 0.0054993,
        0.0512993, ... and its fall index 0.00840361, 0.0542036, ..., every column 2.904 fF apart,
        so one entry would run the 49 fall points on the rise axis.
      - high
-     - Not built. Grid entries will be keyed by table (cell, output, related pin, timing_type,
-       when, edge), and a test will require every kit index inside ours (jorocheck
-       architecture, section 4.4). Today a related pin whose kit tables use more than one grid
-       is refused with an error.
-     - None yet. Pending row ``flow:grid:committed``.
+     - Grid entries are keyed by table (cell, output, related pin, timing_type, when, edge) in
+       ``grids/CORNER.toml``. Their load axis is the external load, on which ebufn_2's rise and
+       fall tables agree, and our index_2 adds our Z capacitance for the edge.
+     - ``tests/test_grid.py``, ``tests/test_committed_grid.py`` (every kit index inside ours)
    * - DR15
      - CI refines when a grid is missing. If ``jorocheck run`` refines a corner with no
        committed grid, one new corner costs 22 x 518 x 0.2 = 2,279 core-s, or 19 minutes on 2
        cores, and all six about 121 minutes.
      - medium
-     - Not built. ``run`` will never refine, a missing, empty or garbled grid entry will be an
-       error naming the table and corner, and the grid file will record the hashes of the deck
-       templates and models (jorocheck architecture, section 4.4). Today ``jorocheck run``
-       still refines the grid in CI.
-     - None yet. Pending row ``flow:grid:committed``.
+     - ``jorocheck run`` never refines. A missing file or entry, or a garbled or non-increasing
+       index, is an error naming the table and corner, and the file records its run and the
+       hashes of the deck templates and models. ``jorocheck refine`` is the design step that
+       writes it.
+     - ``tests/test_committed_grid.py`` (a missing entry fails and runs no deck),
+       ``tests/test_grid.py``
    * - DR16
      - G4's fixed factor of 1.5 cannot see two leakage states swapped. ebufn_2 at typ draws
        320.5 pW in state !A&!TE_B and 277.2 pW in A&!TE_B. A writer that swaps their ``when``

@@ -123,6 +123,21 @@ def cmd_characterise(a, progress: Progress) -> None:
     write_run_record(BUILD, rid)
 
 
+def cmd_refine(a, progress: Progress) -> None:
+    from jorocheck.char.characterise import characterise
+    from jorocheck.char.grid import grid_path
+    rid = new_run_id()
+    for corner in a.corner:
+        progress.corner = corner
+        summary = characterise(corner, a.cells, BUILD, a.jobs, rid, progress, refine=True)
+        print(f"{grid_path(corner)}: grid of {len(a.cells)} cells; transients {summary['transients']}, "
+              f"{summary['cpu_seconds']:.1f} core-s, {summary['wall_seconds']:.1f} s")
+        for key, ratio in summary["centre_misses_left"].items():
+            print(f"{corner} {key}: 9 points on an axis with centre misses left, up to {ratio:.2f} x G2's bar; "
+                  f"G2 at the unseen points decides")
+    write_run_record(BUILD, rid)
+
+
 def cmd_lib(a, progress: Progress) -> None:
     from jorocheck.char.library import our_library
     from jorocheck.char.record import read_cell_record
@@ -180,9 +195,11 @@ def cmd_findings(a, progress: Progress) -> None:
                                f"first") from None
         progress.say(f"{corner} findings: {sum(len(f.points) for f in table_findings)} points")
         findings.write_csv(out / "findings.csv", table_findings, kit.units.time, kit.units.capacitance, rid)
-        report.write_findings_md(out / "findings.md", corner, table_findings, rid, signoff, summary, kit.units)
+        report.write_findings_md(out / "findings.md", corner, table_findings, rid, signoff, summary, kit.units,
+                                 findings.compare_pins(kit, records))
         print(f"{out}: median |error| {100 * findings.corner_median_abs(table_findings):.1f}% over "
-              f"{sum(len(f.points) for f in table_findings)} points")
+              f"{sum(len(f.points) for f in findings.comparable(table_findings))} points; "
+              f"{sum(not f.comparable for f in table_findings)} tables listed as not comparable")
 
 
 def cmd_run(a, progress: Progress) -> None:
@@ -218,6 +235,8 @@ def _parser() -> argparse.ArgumentParser:
     sub = parser.add_subparsers(dest="cmd", required=True)
     sub.add_parser("characterise", parents=[common, jobs], help="ngspice runs -> build/char/CORNER/"
                    ).set_defaults(fn=cmd_characterise)
+    sub.add_parser("refine", parents=[common, jobs], help="grid refinement at interval and cell centres -> "
+                   "grids/CORNER.toml (a design step; run and CI never refine)").set_defaults(fn=cmd_refine)
     sub.add_parser("lib", parents=[common], help="our Liberty -> build/lib/CORNER/").set_defaults(fn=cmd_lib)
     findings = sub.add_parser("findings", parents=[common], help="shipped tables against ours -> build/report/CORNER/")
     findings.add_argument("--signoff", action="store_true",

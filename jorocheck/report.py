@@ -5,7 +5,7 @@ from pathlib import Path
 
 from jorocheck.errors import JorocheckError
 from jorocheck.files import replace_file
-from jorocheck.findings import TableFinding, corner_median_abs
+from jorocheck.findings import NOT_COMPARABLE, PinFinding, TableFinding, comparable, corner_median_abs
 
 
 class ReportError(JorocheckError, RuntimeError):
@@ -32,10 +32,10 @@ def _pct(x: float) -> str:
 
 
 def write_findings_md(path: Path, corner: str, findings: list[TableFinding], run_id: str,
-                      signoff_pct: float | None, summary: dict, units) -> None:
+                      signoff_pct: float | None, summary: dict, units, pins: list[PinFinding] = ()) -> None:
     """units: the kit header's `Units` (index_1 in its time_unit, index_2 in its capacitive_load_unit)."""
     ours = corner_median_abs(findings)
-    n = sum(len(f.points) for f in findings)
+    n = sum(len(f.points) for f in comparable(findings))
     lines = [
         f"# Findings at {corner}",
         "",
@@ -62,11 +62,25 @@ def write_findings_md(path: Path, corner: str, findings: list[TableFinding], run
         f"index_2 [({units.capacitive_load_unit})] | direction |",
         "|---|---|---|---|---|---|---|",
     ]
-    for finding in sorted(findings, key=lambda f: -abs(f.worst.error)):
+    for finding in sorted(comparable(findings), key=lambda f: -abs(f.worst.error)):
         worst = finding.worst
         lines.append(f"| {finding.arc} | {finding.table} | {_pct(finding.median)} | "
                      f"{100 * finding.median_abs:.1f}% | {_pct(worst.error)} ({worst.error_s * 1e12:+.1f} ps) | "
                      f"{worst.index_1 / units.time:.4g}, {worst.index_2 / units.capacitance:.4g} | "
                      f"{worst.direction} |")
+    apart = [f for f in findings if not f.comparable]
+    if apart:
+        lines += ["", "## Not comparable", "",
+                  "These shipped tables stay out of every median and of the list above. They carry no error and "
+                  "no direction.", "", "| arc | table | reason |", "|---|---|---|"]
+        lines += [f"| {f.arc} | {f.table} | {NOT_COMPARABLE[f.timing_type]} |" for f in apart]
+    if pins:
+        lines += ["", "## Pin capacitance, worst first", "",
+                  "Ours is the charge drawn over one edge, divided by the swing, averaged over the side states "
+                  "(a three-state output with its driver off).", "",
+                  f"| pin | attribute | shipped [{units.capacitive_load_unit}] | ours | error |", "|---|---|---|---|---|"]
+        for pin in sorted(pins, key=lambda p: -abs(p.error)):
+            lines.append(f"| {pin.cell}.{pin.pin} | {pin.edge} | {pin.shipped / units.capacitance:.5g} | "
+                         f"{pin.ours / units.capacitance:.5g} | {_pct(pin.error)} |")
     lines += ["", "Every point is in findings.csv beside this file (build/report/CORNER/).", ""]
     replace_file(path, "\n".join(lines))

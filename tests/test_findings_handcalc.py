@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from jorocheck import findings
-from jorocheck.char.record import CellRecord, GroupRecord, WorstPoint
+from jorocheck.char.record import CellRecord, GridRecord, GroupRecord, WorstPoint
 from jorocheck.findings import FindingsError
 from jorocheck.liberty.model import Arc, Cell, Library, Pin, Table, Thresholds, Units
 
@@ -49,8 +49,9 @@ def our_record(index_1=OUR_1, index_2=OUR_2, related_pin="A") -> CellRecord:
                 full[oi, oj] = v[i][j] * NS
         tables[t] = full.tolist()
     group = GroupRecord(output="Y", related_pin=related_pin, index=0, when=None, sdf_cond=None,
-                        timing_type="combinational", states=[""], index_1=list(index_1), index_2=list(index_2),
-                        kit_index_1=KIT_1, kit_index_2=KIT_2, tables=tables, g2_passed=True,
+                        timing_type="combinational", states=[""],
+                        grids={edge: GridRecord(list(index_1), list(index_2), KIT_1, KIT_2) for edge in ("rise", "fall")},
+                        tables=tables, g2_passed=True,
                         g2_worst=WorstPoint("cell_rise", 0.0, 0.0, 0.0, 0.0, 0.0, 1.0))
     return CellRecord("hand_inv", "typ_1p20V_25C", "hand", [group], {}, [])
 
@@ -124,7 +125,7 @@ def test_table_medians_by_hand_in_both_orders():
 ])
 def test_kit_point_missing_from_our_grid_raises(index_1, index_2, axis):
     record = our_record(index_1, index_2)
-    with pytest.raises(FindingsError, match=rf"hand_inv \w+ {axis}: kit grid value .* is not in our grid"):
+    with pytest.raises(FindingsError, match=rf"hand_inv A->Y combinational \w+: kit {axis} value .* is not in our grid"):
         findings.compare(kit_library(), {"hand_inv": record}, "typ_1p20V_25C")
 
 
@@ -138,3 +139,44 @@ def test_corner_median_of_nothing_raises():
         findings.corner_median_abs([])
     with pytest.raises(FindingsError):
         findings.corner_median_abs([findings.TableFinding("hand_inv A->Y", "cell_rise", [])])
+
+
+# THREE-STATE OUTPUT
+
+KIT_CAP = {"rise": 4.5 * FF, "fall": 7.4 * FF}
+
+
+def ebuf_kit(disable_offset=None) -> Library:
+    """hand_inv's tables on a three-state output: the kit's index_2 holds Y's own capacitance per
+    edge, and a disable group beside them (its offset given apart to make it wrong)."""
+    lib = kit_library()
+    y = lib.cells["hand_inv"].pins["Y"]
+    y.three_state, y.rise_capacitance, y.fall_capacitance = "B", KIT_CAP["rise"], KIT_CAP["fall"]
+    disable = Arc("A", "negative_unate", "three_state_disable",
+                  tables={name: table(np.full((2, 2), 0.046 * NS), KIT_1, KIT_2) for name in OURS})
+    y.arcs.append(disable)
+    for arc in y.arcs:
+        for name, t in arc.tables.items():
+            edge = "rise" if "rise" in name else "fall"
+            offset = disable_offset if disable_offset is not None and arc is disable else KIT_CAP[edge]
+            t.index_2 = np.array(KIT_2) + offset
+    return lib
+
+
+def test_three_state_output_compares_at_equal_external_load_and_lists_disable_apart():
+    record = our_record()
+    record.groups.append(GroupRecord(**{**record.groups[0].__dict__, "index": 1,
+                                        "timing_type": "three_state_disable"}))
+    with pytest.raises(FindingsError, match="index_2"):
+        # 5 fF in the index is not the output's capacitance, so no external load of ours matches
+        findings.compare(ebuf_kit(disable_offset=5 * FF), {"hand_inv": record}, "typ_1p20V_25C")
+
+    fs = findings.compare(ebuf_kit(), {"hand_inv": record}, "typ_1p20V_25C")
+    combinational = by_table([f for f in fs if f.comparable])
+    w = combinational["rise_transition"].worst
+    assert w.error == pytest.approx(+0.40, abs=1e-12)
+    assert w.index_2 == pytest.approx(1 * FF + KIT_CAP["rise"], rel=1e-9)     # reported on the kit's own index
+    apart = [f for f in fs if not f.comparable]
+    assert sorted(f.table for f in apart) == sorted(OURS) and all("three_state_disable" in f.arc for f in apart)
+    # out of the corner median: the 16 combinational errors alone give 0.075, as on the plain output
+    assert findings.corner_median_abs(fs) == pytest.approx(0.075, abs=1e-12)

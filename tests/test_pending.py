@@ -55,7 +55,6 @@ BUILT = {
     "flow:report:histograms": lambda: "histogram" in Path("jorocheck/report.py").read_text(),
     "flow:report:nonmonotonic": lambda: "monoton" in Path("jorocheck/findings.py").read_text(),
     "flow:report:senses": lambda: "sense_disagreements" in Path("jorocheck/findings.py").read_text(),
-    "flow:report:three_state_disable": lambda: "three_state_disable" in Path("jorocheck/findings.py").read_text(),
     "flow:leakage:classes": lambda: "leakage_class" in Path("jorocheck/findings.py").read_text(),
     "flow:findings:regression_record": lambda: Path("tests/expected").exists(),
     "flow:faults:F1": lambda: _fault_listed("F1"),
@@ -63,7 +62,6 @@ BUILT = {
     "flow:measurements:frequencies": lambda: Path("measurements").exists(),
     "flow:runs:machines": lambda: "--scheduler" in Path("jorocheck/cli.py").read_text(),
     "flow:runs:step_control": lambda: Path("tests/test_step_control.py").exists(),
-    "flow:grid:committed": lambda: Path("grids").exists(),
 }
 
 

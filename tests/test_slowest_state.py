@@ -109,3 +109,17 @@ def test_missing_run_in_a_non_unate_arc_raises():
     results = results_for(plan, values)
     with pytest.raises(TableError, match=r"B fall"):
         tables.group_value(results, plan, ["!B", "B"], "cell_rise", SLEW, LOAD)
+
+
+@pytest.mark.parametrize("slow_first", [True, False])
+def test_non_unate_slew_takes_its_own_slower_edge_whatever_the_delays_say(slow_first):
+    plan = xor_plan()
+    # the rising output's slower delay comes from one input edge and its slower slew from the other
+    slow, fast = (90 * PS, 30 * PS) if slow_first else (30 * PS, 90 * PS)
+    values = {("!B", "rise"): (60 * PS, slow), ("B", "fall"): (50 * PS, fast),
+              ("!B", "fall"): (40 * PS, fast), ("B", "rise"): (45 * PS, slow)}
+    results = results_for(plan, values)
+    assert tables.group_value(results, plan, ["!B", "B"], "cell_rise", SLEW, LOAD) == 60 * PS
+    assert tables.group_value(results, plan, ["!B", "B"], "rise_transition", SLEW, LOAD) == 90 * PS
+    assert tables.group_value(results, plan, ["!B", "B"], "cell_fall", SLEW, LOAD) == 45 * PS
+    assert tables.group_value(results, plan, ["!B", "B"], "fall_transition", SLEW, LOAD) == 90 * PS

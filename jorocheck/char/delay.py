@@ -3,7 +3,7 @@ from __future__ import annotations
 from dataclasses import dataclass
 
 from jorocheck.char.conditions import TRAN_OPTIONS, CellNetlist, CornerConditions
-from jorocheck.char.plan import PinPlan, output_edge, parse_state
+from jorocheck.char.plan import COMBINATIONAL, DISABLE, ENABLE, PinPlan, output_edge, parse_state
 from jorocheck.errors import JorocheckError
 from jorocheck.spice.deck import num, render
 from jorocheck.spice.run import Deck, Runner
@@ -17,6 +17,11 @@ RAMP_START = 10e-12          # s, after the DC point at t = 0
 MIN_EXPECTED = 10e-12        # s, floor on the kit's expected delay and transition in a window
 POINTS_PER_DECK = 40
 EDGES = ("rise", "fall")
+
+# three_state_disable, our own definition: the released output leaves its driven level through a
+# 10 kOhm pull to the other rail. Delay and transition use the library's thresholds as fractions of
+# the way from the output's DC level (the driver fights the pull) to the pull's rail.
+PULL_RESISTANCE = 10e3       # Ohm
 
 
 class DelayRunError(JorocheckError, RuntimeError):
@@ -56,15 +61,27 @@ def ramp_time(conditions: CornerConditions, slew: float, in_edge: str) -> float:
 
 
 def expected(plan: PinPlan, out_edge: str, slew: float, load: float) -> tuple[float, float]:
-    """The kit's delay and transition at a point, the largest over the pin's groups; sizes windows only."""
-    delay = max(lookup(g.arc.tables[f"cell_{out_edge}"], slew, load) for g in plan.groups)
-    transition = max(lookup(g.arc.tables[f"{out_edge}_transition"], slew, load) for g in plan.groups)
+    """The kit's delay and transition at a point, the largest over the pin's groups; sizes windows
+    only. The kit's index_2 holds its own pin capacitance, so the lookup adds it to the load. A
+    disable window adds the pull's time constant, which the kit's tables do not show."""
+    total = load + plan.kit_pin_capacitance[out_edge]
+    delay = max(lookup(g.arc.tables[f"cell_{out_edge}"], slew, total) for g in plan.groups)
+    transition = max(lookup(g.arc.tables[f"{out_edge}_transition"], slew, total) for g in plan.groups)
+    if plan.timing_type == DISABLE:
+        tau = PULL_RESISTANCE * total
+        delay, transition = delay + tau, transition + 2 * tau
     return max(delay, MIN_EXPECTED), max(transition, MIN_EXPECTED)
 
 
-def jobs_for(plan: PinPlan, points: list[tuple[float, float]]) -> list[Job]:
-    return [Job(plan, state, slew, load, edge) for state in plan.states for (slew, load) in points
-            for edge in EDGES]
+def jobs_for(plan: PinPlan, points: list[tuple[float, float]], states: list[str] | None = None,
+             out_edge: str | None = None) -> list[Job]:
+    """A job per state, point and input edge that moves the output (to out_edge, where given)."""
+    jobs = []
+    for state in plan.states if states is None else states:
+        edges = [e for e in EDGES if output_edge(plan, state, e) is not None
+                 and (out_edge is None or output_edge(plan, state, e) == out_edge)]
+        jobs += [Job(plan, state, slew, load, edge) for (slew, load) in points for edge in edges]
+    return jobs
 
 
 # DECKS
@@ -84,7 +101,7 @@ def _deck_point(conditions: CornerConditions, job: Job, point_id: str, factor: i
     upper = getattr(th, f"slew_upper_threshold_pct_{out_edge}") / 100 * vdd
     return dict(
         id=point_id, v0=num(0.0 if in_edge == "rise" else vdd), v1=num(vdd if in_edge == "rise" else 0.0),
-        t0=num(RAMP_START), t1=num(t1), load=num(job.load),
+        t0=num(RAMP_START), t1=num(t1), load=num(job.load), tdc=num(0.5 * RAMP_START),
         tstep=num(tstop / STEPS_PER_WINDOW), tstop=num(tstop), tend=num(tstop * (1 - 1e-6)),
         in_edge=in_edge, out_edge=out_edge,
         vin_mid=num(getattr(th, f"input_threshold_pct_{in_edge}") / 100 * vdd),
@@ -98,11 +115,33 @@ def delay_deck(conditions: CornerConditions, netlist: CellNetlist, plan: PinPlan
     side = parse_state(state)
     sides = [(name, num(conditions.vdd if side[name] else 0.0)) for name in plan.inputs
              if name != plan.related_pin]
-    text = render("delay.sp.j2", cell=plan.cell, pin=plan.related_pin, output=plan.output,
-                  state=state or "-", section=conditions.section, subckt=netlist.text.rstrip("\n"),
-                  temp=num(conditions.temp), options=TRAN_OPTIONS, vdd=num(conditions.vdd), sides=sides,
-                  ports=netlist.instance_ports(), points=points)
-    return Deck(label, text)
+    common = dict(cell=plan.cell, pin=plan.related_pin, output=plan.output, state=state or "-",
+                  section=conditions.section, subckt=netlist.text.rstrip("\n"), temp=num(conditions.temp),
+                  options=TRAN_OPTIONS, vdd=num(conditions.vdd), sides=sides, ports=netlist.instance_ports(),
+                  points=points)
+    if plan.timing_type == COMBINATIONAL:
+        return Deck(label, render("delay.sp.j2", **common))
+
+    # one output edge per state: an enable drives the output from the other rail, a disable releases it
+    out_edges = {p["out_edge"] for p in points}
+    if len(out_edges) != 1:
+        raise DelayRunError(f"{plan.key} in state {state}: {sorted(out_edges)} output edges in one deck")
+    out_edge = out_edges.pop()
+    th = conditions.thresholds
+    start = pull_to = v_pull = None
+    if plan.timing_type == ENABLE:
+        start = num(0.0 if out_edge == "rise" else conditions.vdd)
+    elif plan.timing_type == DISABLE:
+        pull_to = "vdd" if out_edge == "rise" else "0"
+        v_pull = num(conditions.vdd if out_edge == "rise" else 0.0)
+    else:
+        raise DelayRunError(f"{plan.key}: timing_type {plan.timing_type} has no deck")
+    return Deck(label, render(
+        "three_state.sp.j2", timing_type=plan.timing_type, start=start, pull_to=pull_to,
+        pull=num(PULL_RESISTANCE), v_pull=v_pull,
+        output_fraction=num(getattr(th, f"output_threshold_pct_{out_edge}") / 100),
+        slew_lower=num(getattr(th, f"slew_lower_threshold_pct_{out_edge}") / 100),
+        slew_upper=num(getattr(th, f"slew_upper_threshold_pct_{out_edge}") / 100), **common))
 
 
 def _decks(conditions, netlists, jobs, stage, factor):

@@ -30,7 +30,7 @@ class Limits:
 class UnseenPoint:
     table: str
     input_net_transition: float       # s
-    total_output_net_capacitance: float   # F
+    load: float                       # F, on the output, without its own pin capacitance
     ours: float                       # s, our table interpolated
     ngspice: float                    # s, a fresh run at the point
     allowed: float                    # s

@@ -48,10 +48,18 @@ def charge_to_capacitance(q: float, in_edge: str, vdd: float) -> float:
 
 
 def pincap_deck(conditions: CornerConditions, netlist: CellNetlist, cell: Cell, pin: str, slew: float, load: float,
-                window: float) -> tuple[Deck, list[tuple[str, str]]]:
+                window: float, sides: list[dict[str, bool]] | None = None) -> tuple[Deck, list[tuple[str, str]]]:
+    """The pin is ramped by its own source while every other input is held at each side assignment in
+    turn (by default all of them) and every other output carries the load."""
     others = [p.name for p in cell.inputs() if p.name != pin]
+    if sides is None:
+        sides = list(function.assignments(others))
+    for side in sides:
+        if list(side) != others:
+            raise PinCapError(f"{cell.name}.{pin}: a side state holds {', '.join(side) or 'nothing'}, "
+                              f"expected {', '.join(others) or 'nothing'}")
     points, index = [], []
-    for n, side in enumerate(function.assignments(others)):
+    for n, side in enumerate(sides):
         state = function.state_string(side)
         for e in EDGES:
             ramp = ramp_time(conditions, slew, e)
@@ -65,8 +73,22 @@ def pincap_deck(conditions: CornerConditions, netlist: CellNetlist, cell: Cell, 
     text = render("pincap.sp.j2", cell=cell.name, pin=pin, section=conditions.section,
                   subckt=netlist.text.rstrip("\n"), temp=num(conditions.temp), options=TRAN_OPTIONS,
                   vdd=num(conditions.vdd), side_names=others, ports=netlist.instance_ports(),
-                  outputs=[p.name for p in cell.outputs()], load=num(load), points=points)
+                  outputs=[p.name for p in cell.outputs() if p.name != pin], load=num(load), points=points)
     return Deck(f"pincap/{cell.name}/{pin}", text), index
+
+
+def three_state_sides(cell: Cell, pin: str) -> list[dict[str, bool]]:
+    """The assignments of every input that turn the output's driver off."""
+    expression = cell.pins[pin].three_state
+    try:
+        off = function.parse(expression)
+        sides = [side for side in function.assignments([p.name for p in cell.inputs()]) if off.eval(side)]
+    except function.FunctionError as error:
+        raise PinCapError(f"{cell.name}.{pin}: three_state {expression!r}: {error}") from None
+    if not sides:
+        raise PinCapError(f"{cell.name}.{pin}: three_state {expression!r} is never true, so the driver "
+                          f"is never off")
+    return sides
 
 
 def cap_conditions(kit_cell: Cell, plans: list[PinPlan], pin: str) -> tuple[float, float, float]:
@@ -80,6 +102,17 @@ def cap_conditions(kit_cell: Cell, plans: list[PinPlan], pin: str) -> tuple[floa
     return slew, load, WINDOW_K * worst
 
 
+def output_cap_conditions(kit_cell: Cell, plans: list[PinPlan], pin: str) -> tuple[float, float, float]:
+    """(input_net_transition, load, window) for a three-state output: the kit grid's first slew and load
+    of the cell's first plan, and a window of WINDOW_K x the slowest expected delay plus transition of
+    every arc of the cell, because none starts at the output."""
+    if not plans:
+        raise PinCapError(f"{kit_cell.name}.{pin}: the cell has no timing arc to size the window")
+    slew, load = float(plans[0].kit_index_1[0]), float(plans[0].kit_index_2[0])
+    worst = max(sum(expected(plan, edge, slew, float(plan.kit_index_2[0]))) for plan in plans for edge in EDGES)
+    return slew, load, WINDOW_K * worst
+
+
 def measure_pins(conditions: CornerConditions, netlist: CellNetlist, kit_cell: Cell, plans: list[PinPlan],
                  runner: Runner) -> dict[str, PinCap]:
     decks, indexes, pins = [], [], []
@@ -89,12 +122,29 @@ def measure_pins(conditions: CornerConditions, netlist: CellNetlist, kit_cell: C
         decks.append(deck)
         indexes.append(index)
         pins.append(p.name)
+
+    # three-state outputs, driver off
+    for p in kit_cell.outputs():
+        if p.three_state is None:
+            continue
+        sides = three_state_sides(kit_cell, p.name)
+        slew, load, window = output_cap_conditions(kit_cell, plans, p.name)
+        deck, index = pincap_deck(conditions, netlist, kit_cell, p.name, slew, load, window, sides)
+        decks.append(deck)
+        indexes.append(index)
+        pins.append(p.name)
+
     out = {}
     for pin, deck, index, run in zip(pins, decks, indexes, runner.run(decks)):
+        if len(run.records) != len(index):
+            raise PinCapError(f"{deck.name}: {len(run.records)} records, expected {len(index)}")
         caps = {"rise": [], "fall": []}
         states = []
         for record, (state, edge) in zip(run.records, index):
-            caps[edge].append(charge_to_capacitance(record.require("q"), edge, conditions.vdd))
+            try:
+                caps[edge].append(charge_to_capacitance(record.require("q"), edge, conditions.vdd))
+            except PinCapError as error:
+                raise PinCapError(f"{deck.name} in state {state or '-'}: {error}") from None
             if edge == "rise":
                 states.append(state)
         out[pin] = PinCap(pin, caps["rise"], caps["fall"], states)

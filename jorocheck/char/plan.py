@@ -16,6 +16,11 @@ UNSEEN_PER_PIN = 12
 UNSEEN_IN_LAST_INTERVAL = 3   # per axis, among UNSEEN_PER_PIN
 UNSEEN_SEED = 20261219
 
+COMBINATIONAL = "combinational"
+ENABLE = "three_state_enable"
+DISABLE = "three_state_disable"
+TIMING_TYPES = (COMBINATIONAL, ENABLE, DISABLE)
+
 
 class PlanError(JorocheckError, ValueError):
     pass
@@ -26,12 +31,21 @@ class GroupPlan:
     index: int                  # position among the output pin's timing() groups
     arc: Arc                    # the kit's group; its tables serve only to size windows
     states: list[str]           # side states as `state_string`, e.g. "A1&!A2"
+    grids: dict = field(default_factory=dict)   # edge -> (index_1 s, loads F) of its tables
+
+    def grid(self, edge: str) -> tuple[np.ndarray, np.ndarray]:
+        if edge not in self.grids:
+            raise PlanError(f"{self.arc.related_pin} group {self.index}: no {edge} grid set")
+        return self.grids[edge]
 
 
 @dataclass
 class PinPlan:
-    """Every timing() group of one output pin and one related pin, on one grid. The grid starts as
-    the kit's, which stays in kit_index_1 and kit_index_2 while refinement grows index_1 and index_2."""
+    """Every timing() group of one output pin, one related pin and one timing_type, refined on one
+    grid. The grid starts as the kit's, which stays in kit_index_1 and kit_index_2 while refinement
+    grows index_1 and index_2. The load axis is the capacitance the deck places on the output: for
+    an output with a capacitance of its own the kit's index_2 less the kit's capacitance for the
+    table's edge (kit_pin_capacitance)."""
     cell: str
     output: str
     related_pin: str
@@ -39,12 +53,15 @@ class PinPlan:
     inputs: list[str]
     groups: list[GroupPlan]
     kit_index_1: np.ndarray     # s
-    kit_index_2: np.ndarray     # F
+    kit_index_2: np.ndarray     # F, external load
     states: list[str] = field(default_factory=list)
     index_1: np.ndarray = None
     index_2: np.ndarray = None
     checked: set = field(default_factory=set)          # intervals whose centres were simulated
     refinement: list[dict] = field(default_factory=list)   # one entry per round
+    timing_type: str = COMBINATIONAL
+    three_state: str | None = None                     # the output's three_state expression
+    kit_pin_capacitance: dict = field(default_factory=lambda: {"rise": 0.0, "fall": 0.0})   # F
 
     def __post_init__(self):
         if self.index_1 is None:
@@ -54,7 +71,8 @@ class PinPlan:
 
     @property
     def key(self) -> str:
-        return f"{self.cell}/{self.related_pin}-{self.output}"
+        kind = "" if self.timing_type == COMBINATIONAL else f"/{self.timing_type}"
+        return f"{self.cell}/{self.related_pin}-{self.output}{kind}"
 
     def grid_points(self) -> list[tuple[float, float]]:
         return [(float(slew), float(load)) for slew in self.index_1 for load in self.index_2]
@@ -69,56 +87,130 @@ def parse_state(text: str) -> dict[str, bool]:
     return out
 
 
+def table_edge(table: str) -> str:
+    return "rise" if table in ("cell_rise", "rise_transition") else "fall"
+
+
 def output_edge(plan: PinPlan, state: str, in_edge: str) -> str | None:
-    """The output edge that an input edge makes in a side state, from the function."""
-    expression = function.parse(plan.function)
+    """The output edge that an input edge makes in a side state. A combinational arc follows the
+    function. An enable arc drives the output from the other rail to the function's value. A
+    disable arc releases the output, which leaves its driven rail through the pull, so a driven 1
+    makes the fall tables (1 to Z) and a driven 0 the rise tables (0 to Z)."""
     side = parse_state(state)
     before = in_edge == "fall"
-    out_before = expression.eval({**side, plan.related_pin: before})
-    out_after = expression.eval({**side, plan.related_pin: not before})
-    if out_before == out_after:
-        return None
-    return "rise" if out_after else "fall"
+    at_before = {**side, plan.related_pin: before}
+    at_after = {**side, plan.related_pin: not before}
+    expression = function.parse(plan.function)
+    if plan.timing_type == COMBINATIONAL:
+        out_before, out_after = expression.eval(at_before), expression.eval(at_after)
+        if out_before == out_after:
+            return None
+        return "rise" if out_after else "fall"
+    off = function.parse(plan.three_state)
+    if plan.timing_type == ENABLE and off.eval(at_before) and not off.eval(at_after):
+        return "rise" if expression.eval(at_after) else "fall"
+    if plan.timing_type == DISABLE and not off.eval(at_before) and off.eval(at_after):
+        return "fall" if expression.eval(at_before) else "rise"
+    return None
+
+
+def _driver_states(cell: Cell, out, arc, inputs: list[str]) -> list[dict]:
+    """Side states of a group: for a combinational arc those that sensitise it with the driver on;
+    for an enable or disable arc those in which the related pin turns the driver on or off."""
+    off = function.parse(out.three_state) if out.three_state else None
+    if arc.timing_type == COMBINATIONAL:
+        states = function.sensitising_states(out.function, arc.related_pin, inputs, arc.when)
+        if off is not None:
+            states = [s for s in states if not off.eval({**s, arc.related_pin: False})
+                      and not off.eval({**s, arc.related_pin: True})]
+        return states
+    if off is None:
+        raise PlanError(f"{cell.name}.{out.name} <- {arc.related_pin}: {arc.timing_type} on an output "
+                        f"with no three_state")
+    condition = function.parse(arc.when) if arc.when else None
+    others = [name for name in inputs if name != arc.related_pin]
+    states = []
+    for side in function.assignments(others):
+        if condition is not None and not any(condition.eval({**side, arc.related_pin: v}) for v in (False, True)):
+            continue
+        if off.eval({**side, arc.related_pin: False}) != off.eval({**side, arc.related_pin: True}):
+            states.append(side)
+    return states
+
+
+def kit_pin_capacitance(cell: Cell, out) -> dict[str, float]:
+    """The kit's own capacitance of an output for each edge, which its tables' index_2 includes."""
+    if out.three_state is None:
+        return {"rise": 0.0, "fall": 0.0}
+    rise = out.rise_capacitance if out.rise_capacitance is not None else out.capacitance
+    fall = out.fall_capacitance if out.fall_capacitance is not None else out.capacitance
+    if rise is None or fall is None:
+        raise PlanError(f"{cell.name}.{out.name}: a three-state output with no capacitance in the kit")
+    return {"rise": float(rise), "fall": float(fall)}
 
 
 def plan_cell(cell: Cell) -> list[PinPlan]:
-    """One PinPlan per (output pin, related pin) of the kit cell's combinational arcs."""
+    """One PinPlan per (output pin, related pin, timing_type) of the kit cell's arcs."""
     inputs = [p.name for p in cell.inputs()]
     plans: list[PinPlan] = []
     for out in cell.outputs():
         if out.function is None:
             raise PlanError(f"{cell.name}.{out.name}: an output with no function")
-        by_pin: dict[str, list[GroupPlan]] = {}
+        by_pin: dict[tuple[str, str], list[GroupPlan]] = {}
         for i, arc in enumerate(out.arcs):
-            if arc.timing_type != "combinational":
+            if arc.timing_type not in TIMING_TYPES:
                 raise PlanError(f"{cell.name}.{out.name} <- {arc.related_pin}: timing_type "
-                                f"{arc.timing_type} is not built yet (combinational only)")
-            states = function.sensitising_states(out.function, arc.related_pin, inputs, arc.when)
+                                f"{arc.timing_type} is not built yet")
+            states = _driver_states(cell, out, arc, inputs)
             if not states:
                 raise PlanError(f"{cell.name}.{out.name} <- {arc.related_pin} when {arc.when!r}: "
                                 f"no side state sensitises the arc")
             names = [function.state_string(s) for s in states]
-            by_pin.setdefault(arc.related_pin, []).append(GroupPlan(i, arc, names))
-        for pin, groups in by_pin.items():
-            index_1, index_2 = kit_grid(cell.name, groups)
+            by_pin.setdefault((arc.related_pin, arc.timing_type), []).append(GroupPlan(i, arc, names))
+        own = kit_pin_capacitance(cell, out)
+        for (pin, timing_type), groups in by_pin.items():
+            index_1, index_2 = kit_grid(cell.name, groups, own)
             states = sorted({s for g in groups for s in g.states})
             plans.append(PinPlan(cell.name, out.name, pin, out.function, inputs, groups,
-                                 index_1, index_2, states))
+                                 index_1, index_2, states, timing_type=timing_type,
+                                 three_state=out.three_state, kit_pin_capacitance=own))
     return plans
 
 
-def kit_grid(cell: str, groups: list[GroupPlan]) -> tuple[np.ndarray, np.ndarray]:
+def external_loads(index_2, capacitance: float) -> np.ndarray:
+    """A kit load axis less the kit's own pin capacitance. The kit prints its index_2 to six
+    significant digits, so the difference is rounded to six as well (0.134099 - 0.0044993 pF is
+    0.1296 pF, as 0.137004 - 0.00740361 pF is)."""
+    if capacitance == 0.0:
+        return np.array(index_2, dtype=float)
+    return np.array([float(f"{float(x) - capacitance:.6g}") for x in index_2])
+
+
+def kit_grid(cell: str, groups: list[GroupPlan], own: dict[str, float] | None = None
+             ) -> tuple[np.ndarray, np.ndarray]:
+    own = own or {"rise": 0.0, "fall": 0.0}
     grids = set()
     for group in groups:
-        for table in group.arc.tables.values():
+        for name, table in group.arc.tables.items():
             if table.index_2 is None:
                 raise PlanError(f"{cell} <- {group.arc.related_pin}: a 1-D delay table is not built yet")
-            grids.add((tuple(table.index_1), tuple(table.index_2)))
+            loads = external_loads(table.index_2, own[table_edge(name)])
+            if loads[0] <= 0:
+                raise PlanError(f"{cell} <- {group.arc.related_pin} {name}: the kit's first index_2 "
+                                f"{table.index_2[0]:.6g} F is not above its pin capacitance "
+                                f"{own[table_edge(name)]:.6g} F")
+            grids.add((tuple(table.index_1), tuple(loads)))
     if len(grids) != 1:
         raise PlanError(f"{cell} <- {groups[0].arc.related_pin}: the kit's tables use {len(grids)} "
                         f"grids; one shared grid was expected")
     i1, i2 = grids.pop()
     return np.array(i1), np.array(i2)
+
+
+def set_plan_grids(plan: PinPlan) -> None:
+    """Every table of every group on the plan's own (refined) grid."""
+    for group in plan.groups:
+        group.grids = {edge: (np.array(plan.index_1), np.array(plan.index_2)) for edge in ("rise", "fall")}
 
 
 def centre_points(index_1: np.ndarray, index_2: np.ndarray, checked: set | None = None

@@ -9,6 +9,8 @@ from jorocheck.errors import JorocheckError
 from jorocheck.files import replace_file
 from jorocheck.liberty.model import TABLE_NAMES
 
+EDGES = ("rise", "fall")
+
 
 class RecordError(JorocheckError, ValueError):
     pass
@@ -18,11 +20,19 @@ class RecordError(JorocheckError, ValueError):
 class WorstPoint:
     table: str
     input_net_transition: float            # s
-    total_output_net_capacitance: float    # F
+    load: float                            # F, on the output, without its own pin capacitance
     ours: float                            # s
     ngspice: float                         # s
     error: float                           # s, ours - ngspice
     allowed: float                         # s
+
+
+@dataclass
+class GridRecord:
+    index_1: list[float]                   # s
+    loads: list[float]                     # F, the capacitance the deck places on the output
+    kit_index_1: list[float]               # s
+    kit_loads: list[float]                 # F, the kit's index_2 less the kit's own pin capacitance
 
 
 @dataclass
@@ -34,11 +44,8 @@ class GroupRecord:
     sdf_cond: str | None
     timing_type: str
     states: list[str]
-    index_1: list[float]                   # s
-    index_2: list[float]                   # F
-    kit_index_1: list[float]
-    kit_index_2: list[float]
-    tables: dict[str, list[list[float]]]   # cell_rise ... fall_transition, [index_1][index_2], s
+    grids: dict[str, GridRecord]           # "rise": cell_rise, rise_transition; "fall": the other two
+    tables: dict[str, list[list[float]]]   # cell_rise ... fall_transition, [index_1][loads], s
     g2_passed: bool
     g2_worst: WorstPoint
     refinement: list[dict] = field(default_factory=list)
@@ -145,8 +152,20 @@ def _number(value, where: str) -> float:
     return float(value)
 
 
+def _grids(fields: _Fields) -> dict[str, GridRecord]:
+    raw = fields.mapping("grids")
+    if sorted(raw) != sorted(EDGES):
+        raise RecordError(f"{fields.where}.grids: holds {sorted(raw)}; expected {list(EDGES)}")
+    grids = {}
+    for edge in EDGES:
+        grid = _Fields(raw[edge], f"{fields.where}.grids.{edge}")
+        grids[edge] = GridRecord(grid.numbers("index_1"), grid.numbers("loads"), grid.numbers("kit_index_1"),
+                                 grid.numbers("kit_loads"))
+    return grids
+
+
 def _group(fields: _Fields) -> GroupRecord:
-    index_1, index_2 = fields.numbers("index_1"), fields.numbers("index_2")
+    grids = _grids(fields)
     tables = {}
     raw = fields.mapping("tables")
     if sorted(raw) != sorted(TABLE_NAMES):
@@ -154,6 +173,8 @@ def _group(fields: _Fields) -> GroupRecord:
     for name in TABLE_NAMES:
         rows = raw[name]
         place = f"{fields.where}.tables.{name}"
+        grid = grids["rise" if name in ("cell_rise", "rise_transition") else "fall"]
+        index_1, index_2 = grid.index_1, grid.loads
         if not isinstance(rows, list) or len(rows) != len(index_1) \
                 or any(not isinstance(row, list) or len(row) != len(index_2) for row in rows):
             raise RecordError(f"{place}: expected {len(index_1)} rows of {len(index_2)} values")
@@ -166,12 +187,10 @@ def _group(fields: _Fields) -> GroupRecord:
     return GroupRecord(
         output=fields.text("output"), related_pin=fields.text("related_pin"), index=fields.integer("index"),
         when=fields.text("when", optional=True), sdf_cond=fields.text("sdf_cond", optional=True),
-        timing_type=fields.text("timing_type"), states=fields.texts("states"),
-        index_1=index_1, index_2=index_2,
-        kit_index_1=fields.numbers("kit_index_1"), kit_index_2=fields.numbers("kit_index_2"),
+        timing_type=fields.text("timing_type"), states=fields.texts("states"), grids=grids,
         tables=tables, g2_passed=fields.flag("g2_passed"),
         g2_worst=WorstPoint(worst.text("table"), worst.number("input_net_transition"),
-                            worst.number("total_output_net_capacitance"), worst.number("ours"),
+                            worst.number("load"), worst.number("ours"),
                             worst.number("ngspice"), worst.number("error"), worst.number("allowed")),
         refinement=refinement)
 

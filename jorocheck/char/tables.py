@@ -3,7 +3,7 @@ from __future__ import annotations
 import numpy as np
 
 from jorocheck.char.delay import EDGES, point_key
-from jorocheck.char.plan import GroupPlan, PinPlan, output_edge
+from jorocheck.char.plan import GroupPlan, PinPlan, output_edge, table_edge
 from jorocheck.errors import JorocheckError
 from jorocheck.liberty.model import TABLE_NAMES, Table
 
@@ -16,7 +16,7 @@ def group_value(results: dict, plan: PinPlan, states: list[str], table: str, sle
     """One entry of a timing() group's table: the slowest of its side states and input edges that make
     the table's output edge. A non_unate arc so takes the slower input edge, and a group without
     `when` beside conditional ones the slowest side state."""
-    out_edge = "rise" if table in ("cell_rise", "rise_transition") else "fall"
+    out_edge = table_edge(table)
     values = []
     for state in states:
         for edge in EDGES:
@@ -40,7 +40,8 @@ def build_table(results: dict, plan: PinPlan, states: list[str], table: str,
                  np.array(index_2), template)
 
 
-def group_tables(results: dict, plan: PinPlan, group: GroupPlan) -> dict[str, Table]:
-    """The four tables of a group on the plan's present grid."""
-    return {name: build_table(results, plan, group.states, name, plan.index_1, plan.index_2)
+def group_tables(results: dict, plan: PinPlan, group: GroupPlan, grids: dict | None = None) -> dict[str, Table]:
+    """The four tables of a group, each on its edge's grid (the group's own, or `grids`)."""
+    grids = grids or group.grids
+    return {name: build_table(results, plan, group.states, name, *grids[table_edge(name)])
             for name in TABLE_NAMES}

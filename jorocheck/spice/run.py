@@ -140,6 +140,10 @@ def _kit_digest(ngspice_dir: str) -> str:
     return digest.hexdigest()
 
 
+def kit_models_digest() -> str:
+    return _kit_digest(str(kit_root() / NGSPICE_IN_KIT))
+
+
 @functools.lru_cache(maxsize=None)
 def _ngspice_version(exe: str) -> str:
     banner = subprocess.run([exe, "-v"], stdin=subprocess.DEVNULL, capture_output=True, text=True)

@@ -1,0 +1,84 @@
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from jorocheck.char import characterise as characterise_module
+from jorocheck.char.characterise import CELLS, characterise, table_key
+from jorocheck.char.delay import EDGES
+from jorocheck.char.grid import GridError, TableGrid, grid_path, read_grid, write_grid
+from jorocheck.char.plan import MAX_POINTS_PER_AXIS, plan_cell
+from jorocheck.cli import BUILT_CORNERS
+from jorocheck.corners import load_kit
+from jorocheck.liberty.read import kit_liberty_path, read_library
+
+
+def kit_plans(corner: str, cells=CELLS):
+    kit = read_library(kit_liberty_path(load_kit(), corner), cells=list(cells))
+    return [plan for c in cells for plan in plan_cell(kit.cell(c))]
+
+
+def inside(values, axis) -> bool:
+    return all(np.min(np.abs(np.array(axis) - v)) <= 1e-9 * abs(v) for v in values)
+
+
+@pytest.mark.parametrize("corner", BUILT_CORNERS)
+def test_committed_grid_holds_every_kit_index_within_nine_points(corner):
+    grids = read_grid(grid_path(corner), corner)
+    wanted = set()
+    for plan in kit_plans(corner):
+        for group in plan.groups:
+            for edge in EDGES:
+                key = table_key(plan, group, edge)
+                wanted.add(key)
+                assert key in grids, f"{grid_path(corner)}: no entry for {key}"
+                grid = grids[key]
+                assert inside(plan.kit_index_1, grid.index_1), f"{key}: a kit index_1 value is not in ours"
+                assert inside(plan.kit_index_2, grid.loads), f"{key}: a kit load (index_2 less its pin " \
+                                                             f"capacitance) is not in ours"
+                assert len(grid.index_1) <= MAX_POINTS_PER_AXIS and len(grid.loads) <= MAX_POINTS_PER_AXIS
+    assert set(grids) == wanted, f"entries for no table of the kit: {sorted(map(str, set(grids) - wanted))}"
+
+
+def test_run_with_a_grid_entry_missing_fails_naming_the_table_and_does_not_refine(tmp_path, monkeypatch):
+    corner = BUILT_CORNERS[0]
+    cell = "sg13g2_nor3_1"
+    grids = {}
+    for plan in kit_plans(corner, [cell]):
+        for group in plan.groups:
+            for edge in EDGES:
+                grids[table_key(plan, group, edge)] = TableGrid(tuple(plan.kit_index_1), tuple(plan.kit_index_2))
+    missing = sorted(grids, key=str)[3]
+    del grids[missing]
+    write_grid(grid_path(corner, tmp_path), corner, "test", "test", {}, grids)
+
+    def no_simulation(*args, **kwargs):
+        raise AssertionError("a deck was run")
+    monkeypatch.setattr(characterise_module.Runner, "run", no_simulation)
+    monkeypatch.setattr(characterise_module, "refine_grids", no_simulation)
+    with pytest.raises(GridError) as e:
+        characterise(corner, [cell], tmp_path / "build", jobs=1, grids_root=tmp_path)
+    assert f"{corner}.toml: no entry for {missing}" in str(e.value)
+
+
+def test_run_without_a_grid_file_fails_naming_the_corner(tmp_path):
+    corner = BUILT_CORNERS[0]
+    with pytest.raises(GridError, match=rf"{corner}\.toml: no grid file for corner {corner}"):
+        characterise(corner, ["sg13g2_nor3_1"], tmp_path / "build", jobs=1, grids_root=tmp_path)
+
+
+def test_refining_some_cells_keeps_the_others_only_while_decks_and_models_are_unchanged(tmp_path):
+    from jorocheck.char.characterise import CharacteriseError, _check_partial_refine, grid_hashes
+    corner = BUILT_CORNERS[0]
+    path = grid_path(corner, tmp_path)
+    grids = {table_key(plan, group, edge): TableGrid(tuple(plan.kit_index_1), tuple(plan.kit_index_2))
+             for plan in kit_plans(corner, ["sg13g2_buf_8"]) for group in plan.groups for edge in EDGES}
+    write_grid(path, corner, "test", "test", grid_hashes(), grids)
+    _check_partial_refine(path, corner, ["sg13g2_nor3_1"])
+    _check_partial_refine(path, corner, list(CELLS))
+
+    stale = {**grid_hashes(), "decks/delay.sp.j2": "0" * 64}
+    write_grid(path, corner, "test", "test", stale, grids)
+    with pytest.raises(CharacteriseError, match=r"decks/delay\.sp\.j2 changed since the grid was refined"):
+        _check_partial_refine(path, corner, ["sg13g2_nor3_1"])
+    _check_partial_refine(path, corner, list(CELLS))      # every cell refined again: nothing is kept
