@@ -32,8 +32,8 @@ Severity is judged on this scale:
      - G1 is signoff's ``reference`` figure alone (``kit_median_error_CORNER_plain_pct``). Our
        findings keep their own definition (Method: the measurements as built, "Findings"), and
        ``findings.md`` prints both figures.
-     - ``tests/test_findings_handcalc.py``, and ``signoff run`` in ``.ci/run`` (G1 3.6%
-       against our 3.4% in run B of the README)
+     - ``tests/test_findings_handcalc.py``, and ``signoff run`` in ``.ci/run`` (G1 2.3%
+       against our 2.2% for six cells in run J of the README)
    * - DR2
      - ``write_path_spice`` leaves out the wire loads. With ``set_load 0.010`` on every net the
        deck writes "Net has no parasitics" and a 0.1 mOhm resistor, and the stage delays are
@@ -57,14 +57,14 @@ Severity is judged on this scale:
        finding flips from +14% pessimistic to -11% optimistic and a ring stage is timed 4.5 to
        7.4 fF heavy.
      - high
-     - Not built, because ebufn_2 is not characterised. An output with a pin capacitance will be
-       characterised at external load = index - pin capacitance, OpenSTA will get our total
-       through ``set_load -subtract_pin_load`` and ``report_dcalc -digits 6``, and a 'tool:' row
-       will name any disagreement with signoff's arcs deck (jorocheck architecture, sections 4.3
-       and 6.3). The two built cells have no output pin capacitance, so their whole index is
-       external.
-     - None yet. Pending row
-       ``jorocheck:liberty:sg13g2_ebufn_2/typ_1p20V_25C/present``.
+     - ebufn_2 is characterised at external load = kit index - kit capacitance for the edge, and
+       our index is that load plus our Z capacitance. OpenSTA adds Z's capacitance to the net
+       (in a max analysis the greatest of its range). signoff's arcs deck places the whole index
+       on Z and misses our A->Z fall tables at 28.94 fF, so a 'tool:' row names it. The ring
+       side (``set_load -subtract_pin_load``) comes with the rings (jorocheck architecture,
+       section 6.3).
+     - ``tests/test_ebufn_load_convention.py`` (OpenSTA's load, and a second simulation at both
+       loads), G2, and the 'tool:' row ``jorocheck:arcs:sg13g2_ebufn_2/typ_1p20V_25C/*/A-Z/*``
    * - DR5
      - ngspice starts two OpenMP threads by default (its ``num_threads`` is 2) and ignores
        ``OMP_NUM_THREADS=1``. Two jobs on two cores stalled past 60 s where one takes 0.51 s
@@ -124,19 +124,20 @@ Severity is judged on this scale:
        deck), refinement stops at 9 points per axis, the README gives core-seconds from a named
        run, and corners join CI one at a time with their count. The first fix allowed 90
        minutes and was amended by DR10a.
-     - The run (run B of the README, 671 core-s for both built cells at typ_1p20V_25C). The
-       five other corners stand as ``jorocheck:liberty:CORNER/present``.
+     - Run J of the README (876 core-s for the six cells at typ_1p20V_25C). The five other
+       corners stand as ``jorocheck:liberty:CORNER/present``.
    * - DR10a
      - The first fix of DR10 allowed CI 90 minutes on 2 cores where the specification allows
        60. At 0.10 to 0.29 core-s a transient and 518 transients a side state with refinement
        (3,168 of the first two cells' 4,144 transients spent on centre checks), six corners
        need about 242 core-minutes, or 135 minutes on 2 cores (measured for the amendment).
      - medium
-     - Not built. The refinement becomes a design step whose grid is committed, and CI
-       simulates that grid and the unseen points only, about 11 core-minutes a corner
-       (jorocheck architecture, section 4.4). Cheaper decks at equal answers (section 4.5, step
-       control) are not built either.
-     - None yet. Pending rows ``flow:grid:committed`` and ``flow:runs:step_control``.
+     - The refinement is a design step (``jorocheck refine``, 2,094 core-s for six cells in run
+       K of the README) whose grid is committed, and CI simulates that grid and the unseen
+       points only, 876 core-s for six cells at typ_1p20V_25C (run J). Six corners would be
+       about 44 minutes on 2 cores, an estimate from that count. Cheaper decks at equal
+       answers (section 4.5, step control) are not built.
+     - Runs J and K of the README. Pending row ``flow:runs:step_control``.
    * - DR11
      - Fault builds in signoff's copy redo the characterisation. Decks that ``.include`` a
        project path get new cache keys in the copy, about 25 core-minutes a fault at one corner,
@@ -148,9 +149,9 @@ Severity is judged on this scale:
      - ``tests/test_dr11_copy.py`` (a copy at another path takes every deck from the cache) and
        ``tests/test_spice_run.py::test_dr11_one_key_from_two_project_paths``
    * - R2-1
-     - G4's bound grows with our own error. Our leakage of sg13g2_nor3_1 at typ_1p20V_25C (runs
-       A and B of the README) spans 65.3 to 125.0 pW over its states, mean 90.1 pW against the
-       kit's 95.1 pW. A bound from our spread (59.7 pW) passes our leakage doubled (mean 180 pW,
+     - G4's bound grows with our own error. Our leakage of sg13g2_nor3_1 at typ_1p20V_25C (run J
+       of the README) spans 65.3 to 125.0 pW over its states, mean 90.1 pW against the kit's
+       95.1 pW. A bound from our spread (59.7 pW) passes our leakage doubled (mean 180 pW,
        spread 119 pW, 85 pW from the kit), so a scale error of 2 would pass G4.
      - high
      - Not built. G4 will also hold each cell's written leakage and every state within 5% of a

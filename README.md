@@ -5,9 +5,19 @@ and, where they don't, which arc is wrong, in which direction and by how much?
 
 jorocheck characterises the cells itself in ngspice on the kit's own SPICE netlists and models,
 writes its own Liberty from those runs, and compares each shipped delay and transition table with
-its runs at the kit's grid points. Built today are `sg13g2_nor3_1` and `sg13g2_a21oi_1` at
-`typ_1p20V_25C` (2 of the 6 cells, 1 of the 6 corners), with combinational unate and
-`when`-conditional arcs. Everything else of the specification stands in `signoff/pending`.
+its runs at the kit's grid points. Built today are the six cells of the specification at
+`typ_1p20V_25C` (1 of the 6 corners):
+
+| cell | arcs |
+|---|---|
+| `sg13g2_nor3_1` | A, B, C to Y, negative_unate |
+| `sg13g2_a21oi_1` | A1, A2 to Y; B1 to Y in three `when` groups and one without |
+| `sg13g2_xnor2_1` | A, B to Y, each in two `when` groups (positive_unate, negative_unate) and a non_unate group |
+| `sg13g2_mux2_1` | A0, A1 to X positive_unate; S to X in two `when` groups and a non_unate group |
+| `sg13g2_ebufn_2` | A to Z; TE_B to Z `three_state_enable` and `three_state_disable`; Z's own capacitance |
+| `sg13g2_buf_8` | A to X, loads to 2.4 pF |
+
+Everything else of the specification stands in `signoff/pending`.
 
 ## The two commands
 
@@ -16,6 +26,11 @@ its runs at the kit's grid points. Built today are `sg13g2_nor3_1` and `sg13g2_a
 
 Both set up `.venv` first, on a fresh clone too: the venv is made and the project installed with
 its test extras whenever `.venv` is missing or `pyproject.toml` has changed.
+
+`jorocheck run` simulates the committed grid, `grids/CORNER.toml`, and the unseen points of G2, and
+never refines the grid. `make refine` (`jorocheck refine`) is the design step that refines it at
+interval and cell centres and writes the file, which is then committed. A missing or garbled
+entry stops `run` with the table and corner named.
 
 `jorocheck run` writes `build/char/CORNER/` (the characterisation records and the G2 points),
 `build/lib/CORNER/jorocheck_CORNER.lib` (our Liberty) and `build/report/CORNER/findings.csv`.
@@ -35,53 +50,95 @@ HOME, then `signoff run` and `make report`, and prints the pending list.
 - `signoff`, the machine's sign-off command. `signoff run signoff/jorocheck.toml` judges our
   Liberty against fresh ngspice runs, OpenSTA and Yosys. Its last line is the verdict, and only
   `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in
-  `signoff/pending`.
+  `signoff/pending`. One of those rows starts with 'tool:'. signoff's arcs deck places ebufn_2's
+  whole index_2 on Z as an external load, while the index holds Z's own capacitance, which OpenSTA
+  adds to the net. `tests/test_ebufn_load_convention.py` shows both, and G2 stands in.
 
-## A sample finding
-At typ_1p20V_25C the kit's `fall_transition` of `sg13g2_nor3_1` C->Y is pessimistic, +23.7%
-(+20.8 ps) at input_net_transition 0.174 ns and total_output_net_capacitance 0.0234 pF, with a
-median of +5.7% over its 49 points (run E below, the committed findings report at typ_1p20V_25C).
+## Sample findings
+- At typ_1p20V_25C the kit's `fall_transition` of `sg13g2_nor3_1` C->Y is pessimistic, +23.7%
+  (+20.8 ps) at input_net_transition 0.174 ns and total_output_net_capacitance 0.0234 pF, with a
+  median of +5.7% over its 49 points.
+- The kit ships `sg13g2_ebufn_2` Z's `fall_capacitance` at 7.40 fF. We measure 5.04 fF with the
+  driver off (the mean of its two A levels), so the kit's figure is 46.8% above ours, and the
+  kit's fall tables of Z add 2.4 fF more to each external load than ours do.
+- The kit's `three_state_enable` `cell_fall` of ebufn_2 is pessimistic by a median of +52.4%
+  (+0.91 ns at 0.6 pF), while its combinational A->Z `cell_fall` has a median of +4.3%.
+
+These come from run J below and stand in the committed findings report at typ_1p20V_25C.
 
 ## Figures
 Each figure comes from the run it names. The definitions behind them are in "Method: the
 measurements as built".
 
-Run E is `.ci/run` on a clean clone of commit a5f50ef121 with an empty HOME, on this machine
-(8 cores), 2026-12-19T21:55Z. Its id is in `build/run.json` and at the head of each file it wrote,
-and the committed Liberty and findings report are run E's. Run B, the figures of the first cells,
-was the same decks on commit 3d7cc9da1c at 20:37Z. The repairs of run E changed the runner, its cache
-format and the command line, not a deck, so every simulated figure of run B came out the same in
-run E. Only the costs moved, by the spread between two runs here (about 10%), and the wall time of
-`.ci/run` grew because `make test` now makes the venv.
+Run J is `.ci/run` on a clean clone of commit c064892db9 with an empty HOME, on this machine
+(8 cores), 2026-12-19T22:56Z. Its id is in `build/run.json` and at the head of each file it wrote,
+and the committed Liberty and findings report are run J's. Run K is `jorocheck refine` in the same
+clone right after it, with an empty deck cache (`JOROCHECK_CACHE` in a new folder), at 23:00Z. Its
+grid file equals the committed `grids/typ_1p20V_25C.toml` apart from the run it names, and the
+committed file is run K's.
 
 | figure | value | run |
 |---|---|---|
-| core-seconds, both cells at typ_1p20V_25C, every deck fresh | 685 core-s (105 s wall on 8 cores); run B 671 | E |
-| transients simulated (point x input edge x side state): kit grid, centre checks, refinement, G2 points, pin capacitance and leakage apart | 4144, as in run B | E |
-| cost per transient | 0.17 core-s (0.33 core-s a point, both edges); run B 0.16 | E |
-| `jorocheck characterise` again, every deck from the cache | 3.7 s inside, 6.6 s for the whole command; run B 3.4 s and 6.5 s | E, rerun in its clone |
-| our median \|error\| of the shipped tables, 1764 points | 3.4%, as in run B | E |
-| signoff's G1 figure `kit_median_error_typ_1p20V_25C_plain_pct` (defined otherwise, DR1) | 3.6%, as in run B | E |
-| `.ci/run` wall time, venv and install included | 5 min 31 s; run B 4 min 23 s | E |
+| core-seconds of `jorocheck run` inside `make test`, six cells at typ_1p20V_25C, every deck fresh | 876 core-s (126 s wall on 8 cores): grid 708, unseen points 141, pin capacitance and leakage 27 | J |
+| transients of that run (point x input edge x side state) | 2786 on the committed grid, 528 at the unseen points | J |
+| cost per transient | 0.26 core-s | J |
+| `.ci/run` from `make test` on, venv and install included | 343 s | J |
+| tests | 479 unit tests and 22 built tests passed | J |
+| our median \|error\| of the shipped tables, 4508 points (disable tables apart) | 2.2% | J |
+| signoff's G1 figure `kit_median_error_typ_1p20V_25C_plain_pct` (defined otherwise, DR1) | 2.3% | J |
+| `jorocheck refine`, the design step, six cells, every deck fresh | 2094 core-s (299 s wall on 8 cores) | K |
+| transients of the refinement | 2156 on grids, 7632 centre checks, 528 unseen points | K |
 
-G2, the worst unseen point of each arc of our Liberty (bar: 5% or 2 ps, whichever is looser; the
-ratio is |error| over the bar). Run E gave the same figures as runs A and B.
+G2, the worst unseen point of each group of our Liberty (bar: 5% or 2 ps, whichever is looser; the
+ratio is |error| over the bar; the load is the capacitor on the output, without Z's own
+capacitance). Run J. The unseen points are now drawn per table edge, so the nor3_1 and a21oi_1
+rows differ from those of the runs before.
 
-| arc | table | error | at input_net_transition, total_output_net_capacitance | ratio |
+| arc | table | error | at input_net_transition, load | ratio |
 |---|---|---|---|---|
-| sg13g2_nor3_1 A->Y | cell_fall | -4.80% (-10.70 ps) | 0.8774 ns, 0.006146 pF | 0.96 |
-| sg13g2_nor3_1 B->Y | fall_transition | +6.19% (+1.24 ps) | 0.03449 ns, 0.002383 pF | 0.62 |
-| sg13g2_nor3_1 C->Y | cell_fall | -3.64% (-4.55 ps) | 0.4358 ns, 0.004841 pF | 0.73 |
-| sg13g2_a21oi_1 A1->Y | cell_rise | -3.43% (-4.97 ps) | 0.5147 ns, 0.002373 pF | 0.69 |
-| sg13g2_a21oi_1 A2->Y | cell_rise | -2.94% (-7.77 ps) | 1.791 ns, 0.003147 pF | 0.59 |
-| sg13g2_a21oi_1 B1->Y when (A1 * !A2) | cell_fall | -3.34% (-2.46 ps) | 0.1483 ns, 0.004632 pF | 0.67 |
-| sg13g2_a21oi_1 B1->Y when (!A1 * A2) | cell_fall | -3.58% (-7.97 ps) | 1.724 ns, 0.005405 pF | 0.72 |
-| sg13g2_a21oi_1 B1->Y when (!A1 * !A2) | cell_fall | -3.39% (-2.48 ps) | 0.1483 ns, 0.004632 pF | 0.68 |
-| sg13g2_a21oi_1 B1->Y | cell_fall | -3.34% (-2.46 ps) | 0.1483 ns, 0.004632 pF | 0.67 |
+| sg13g2_nor3_1 A->Y | cell_rise | -4.30% (-15.32 ps) | 1.705 ns, 0.007483 pF | 0.86 |
+| sg13g2_nor3_1 B->Y | cell_rise | -2.28% (-3.54 ps) | 0.2495 ns, 0.003182 pF | 0.46 |
+| sg13g2_nor3_1 C->Y | cell_fall | -2.50% (-21.51 ps) | 1.971 ns, 0.08368 pF | 0.50 |
+| sg13g2_a21oi_1 A1->Y | cell_rise | -2.19% (-9.14 ps) | 1.732 ns, 0.0145 pF | 0.44 |
+| sg13g2_a21oi_1 A2->Y | cell_rise | -2.20% (-4.21 ps) | 0.4614 ns, 0.005312 pF | 0.44 |
+| sg13g2_a21oi_1 B1->Y when (A1 * !A2) | cell_fall | -2.64% (-11.28 ps) | 1.982 ns, 0.01876 pF | 0.53 |
+| sg13g2_a21oi_1 B1->Y when (!A1 * A2) | cell_fall | -2.69% (-11.41 ps) | 1.982 ns, 0.01876 pF | 0.54 |
+| sg13g2_a21oi_1 B1->Y when (!A1 * !A2) | cell_fall | -2.60% (-11.11 ps) | 1.982 ns, 0.01876 pF | 0.52 |
+| sg13g2_a21oi_1 B1->Y | cell_fall | -2.61% (-11.13 ps) | 1.982 ns, 0.01876 pF | 0.52 |
+| sg13g2_xnor2_1 A->Y when B | fall_transition | -1.87% (-1.39 ps) | 2.153 ns, 0.00251 pF | 0.37 |
+| sg13g2_xnor2_1 A->Y | fall_transition | +2.45% (+1.03 ps) | 0.07314 ns, 0.003142 pF | 0.49 |
+| sg13g2_xnor2_1 A->Y when !B | fall_transition | +2.45% (+1.03 ps) | 0.07314 ns, 0.003142 pF | 0.49 |
+| sg13g2_xnor2_1 B->Y when A | rise_transition | -2.13% (-1.80 ps) | 2.051 ns, 0.004075 pF | 0.43 |
+| sg13g2_xnor2_1 B->Y | fall_transition | +3.34% (+4.64 ps) | 0.2483 ns, 0.02073 pF | 0.67 |
+| sg13g2_xnor2_1 B->Y when !A | cell_rise | -2.70% (-8.63 ps) | 2.051 ns, 0.004075 pF | 0.54 |
+| sg13g2_mux2_1 A0->X | cell_fall | -2.70% (-3.96 ps) | 0.03296 ns, 0.01259 pF | 0.54 |
+| sg13g2_mux2_1 A1->X | cell_rise | -4.90% (-19.66 ps) | 1.907 ns, 0.01219 pF | 0.98 |
+| sg13g2_mux2_1 S->X when (!A0 * A1) | cell_fall | -2.54% (-6.13 ps) | 0.4366 ns, 0.006863 pF | 0.51 |
+| sg13g2_mux2_1 S->X | fall_transition | -2.43% (-2.11 ps) | 2.23 ns, 0.009468 pF | 0.49 |
+| sg13g2_mux2_1 S->X when (A0 * !A1) | cell_fall | -1.82% (-4.76 ps) | 0.4366 ns, 0.006863 pF | 0.36 |
+| sg13g2_ebufn_2 A->Z | rise_transition | +3.20% (+2.68 ps) | 0.403 ns, 0.01634 pF | 0.64 |
+| sg13g2_ebufn_2 TE_B->Z three_state_disable | cell_fall | -2.71% (-2.95 ps) | 1.485 ns, 0.02919 pF | 0.54 |
+| sg13g2_ebufn_2 TE_B->Z three_state_enable | cell_rise | -1.75% (-5.79 ps) | 0.814 ns, 0.03858 pF | 0.35 |
+| sg13g2_buf_8 A->X | rise_transition | +1.66% (+0.73 ps) | 0.08353 ns, 0.0714 pF | 0.33 |
 
-The budget is an estimate from counts, not a run. The six cells have about 22 side states against
-these two cells' 8, so at run E's cost a corner of six cells is near 31 core-minutes. Corners join CI
-one at a time with their measured count.
+Run K also printed where the refinement stopped with every point of an axis used (9) and interval
+or cell centres still missing G2's bar. These centres are off the grid, so bilinear interpolation
+there is off by the ratio given. G2 at the unseen points passed for each of them. The worst is
+ebufn_2's enable `cell_rise` in the first load interval (1 to 12.45 fF) at large input slews,
+where the delay turns negative at 1 fF (-0.19 ns at 2.5 ns) because the driver starts to conduct
+before TE_B reaches its midpoint. None of the twelve unseen points of the enable's rise tables
+lies in that interval, so G2 does not see it.
+
+| plan | worst centre, over G2's bar |
+|---|---|
+| sg13g2_ebufn_2 TE_B->Z three_state_enable | 14.64 |
+| sg13g2_ebufn_2 TE_B->Z three_state_disable | 1.80 |
+| sg13g2_a21oi_1 B1->Y | 1.06 |
+| sg13g2_nor3_1 C->Y | 1.05 |
+
+The budget is an estimate from run J's count, not a run. A corner of six cells costs about 876
+core-s, so six corners near 88 core-minutes, or 44 minutes of characterisation on 2 cores against
+the 60 minutes CI has. Corners join CI one at a time with their measured count.
 
 ## Layout
 - `jorocheck/` is the package, one step of the flow a module: `char/` characterisation (plan,
@@ -90,8 +147,8 @@ one at a time with their measured count.
   `spice/` the runner and measurements.
 - `decks/` holds the SPICE deck templates and `corners.toml` maps a corner to its kit Liberty and
   model section.
-- `lib/` holds our Liberty at typ_1p20V_25C and `reports/` the short findings, both generated and
-  saying by what.
+- `lib/` holds our Liberty at typ_1p20V_25C, `reports/` the short findings and `grids/` the
+  committed grid of each corner, all generated and saying by what.
 - `signoff/` holds the sign-off configuration, the locked limits and the pending list.
 - `tests/` holds the tests, with the planted faults under `tests/faults/`.
 - `docs/method.md` holds the measurement definitions and `doc/design_review.rst` the project's

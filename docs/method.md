@@ -37,7 +37,10 @@ in files.
   for both edges). Our index_2 is that load plus our own Z capacitance for the edge, because
   OpenSTA adds the driving pin's capacitance to the net. We never subtract our capacitance from a
   kit index, which would give -0.22 fF at typ with A high (Design review of the jorocheck plan,
-  DR13).
+  DR13). Note that OpenSTA adds the greatest value of Z's capacitance range in a max
+  analysis (5.72 fF rise at typ, against our `rise_capacitance` of 5.09 fF), so its lookups sit up
+  to 0.6 fF heavier than the external load. `tests/test_ebufn_load_convention.py` reads this from
+  `report_dcalc`.
 - Side inputs are held at the rails of one side state.
 - Each point and input edge is its own transient, started from its own DC operating point.
 - Delay runs from the input crossing `input_threshold_pct` of its edge to the output's first
