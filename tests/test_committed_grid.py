@@ -82,3 +82,20 @@ def test_refining_some_cells_keeps_the_others_only_while_decks_and_models_are_un
     with pytest.raises(CharacteriseError, match=r"decks/delay\.sp\.j2 changed since the grid was refined"):
         _check_partial_refine(path, corner, ["sg13g2_nor3_1"])
     _check_partial_refine(path, corner, list(CELLS))      # every cell refined again: nothing is kept
+
+
+def test_centre_misses_left_count_every_round_and_only_intervals_still_whole():
+    import numpy as np
+    from jorocheck.char.characterise import centre_misses_left
+    from jorocheck.char.plan import PinPlan
+    plan = PinPlan("c", "Y", "A", "!A", ["A"], [], np.array([1.0, 2.0, 3.0]), np.array([1.0, 5.0]))
+    plan.index_1, plan.index_2 = np.array([1.0, 1.5, 2.0, 3.0]), np.array([1.0, 5.0])
+    plan.refinement = [
+        {"index_1_worst": {"1..2": 3.0, "2..3": 1.4}, "index_2_worst": {"1..5": 0.9}},   # 1..2 was split
+        {"index_1_worst": {"1..1.5": 1.2, "1.5..2": 0.5}, "index_2_worst": {}},
+    ]
+    assert centre_misses_left(plan) == 1.4
+    plan.refinement[1]["index_1_worst"]["1..1.5"] = 1.6          # the larger of the two, in the other order
+    assert centre_misses_left(plan) == 1.6
+    plan.refinement = [{"index_1_worst": {"2..3": 1.0}, "index_2_worst": {"1..5": 1.0}}]
+    assert centre_misses_left(plan) == 0.0                      # exactly at the bar passes

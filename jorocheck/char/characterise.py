@@ -127,10 +127,9 @@ def characterise(corner_name: str, cells=CELLS, build: Path = Path("build"), job
         refine_grids(all_plans, simulate, centre_ratios)
         for plan in all_plans:
             set_plan_grids(plan)
-            left = [r for step in plan.refinement[-1:] for worst in (step["index_1_worst"], step["index_2_worst"])
-                    for r in worst.values() if r > 1 + g2.ROUNDING]
+            left = centre_misses_left(plan)
             if left:
-                unrefined[plan.key] = max(left)
+                unrefined[plan.key] = left
     else:
         for plan in all_plans:
             for group in plan.groups:
@@ -221,6 +220,15 @@ def characterise(corner_name: str, cells=CELLS, build: Path = Path("build"), job
                "fresh_runs": stats.fresh, "cached_runs": stats.cached, "cpu_seconds": stats.cpu_seconds}
     replace_file(out_dir / "summary.json", json.dumps(summary, indent=1))
     return summary
+
+
+def centre_misses_left(plan: PinPlan) -> float:
+    """The worst centre miss ratio, over G2's bar, of any round in an interval that the final grid
+    still holds (one that refinement could not split); 0 where none is left above 1."""
+    final = {f"{a:.6g}..{b:.6g}" for index in (plan.index_1, plan.index_2) for a, b in zip(index, index[1:])}
+    left = [r for step in plan.refinement for worst in (step["index_1_worst"], step["index_2_worst"])
+            for interval, r in worst.items() if interval in final and r > 1 + g2.ROUNDING]
+    return max(left, default=0.0)
 
 
 # COMMITTED GRID
