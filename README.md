@@ -75,7 +75,8 @@ Run J is `.ci/run` on a clean clone of commit c064892db9 with an empty HOME, on 
 and the committed Liberty and findings report are run J's. Run K is `jorocheck refine` in the same
 clone right after it, with an empty deck cache (`JOROCHECK_CACHE` in a new folder), at 23:00Z. Its
 grid file equals the committed `grids/typ_1p20V_25C.toml` apart from the run it names, and the
-committed file is run K's.
+committed file is run K's. Run N is `.ci/run` on a clean clone of commit 7e4abe4 at 23:12Z, and run O
+`make test` again in that clone after removing `.venv` and `build/`, at 23:19Z.
 
 | figure | value | run |
 |---|---|---|
@@ -86,6 +87,8 @@ committed file is run K's.
 | tests | 479 unit tests and 22 built tests passed | J |
 | our median \|error\| of the shipped tables, 4508 points (disable tables apart) | 2.2% | J |
 | signoff's G1 figure `kit_median_error_typ_1p20V_25C_plain_pct` (defined otherwise, DR1) | 2.3% | J |
+| the whole `make test`, cold (no `.venv`, no `build/`): user and system time of make and its children | 803 core-s (197 s wall on 8 cores), of which `jorocheck run` 666 core-s | O |
+| `jorocheck run` of the same decks in three runs: the spread on this machine | 876, 883 and 666 core-s | J, N, O |
 | `jorocheck refine`, the design step, six cells, every deck fresh | 2094 core-s (299 s wall on 8 cores) | K |
 | transients of the refinement | 2156 on grids, 7632 centre checks, 528 unseen points | K |
 
