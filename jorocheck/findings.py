@@ -7,11 +7,11 @@ from pathlib import Path
 
 import numpy as np
 
-from jorocheck.char.plan import external_loads, kit_pin_capacitance, table_edge
+from jorocheck.char.plan import external_loads, kit_pin_capacitance
 from jorocheck.char.record import CellRecord
 from jorocheck.errors import JorocheckError
 from jorocheck.files import replace_file
-from jorocheck.liberty.model import TABLE_NAMES, Library
+from jorocheck.liberty.model import TABLE_NAMES, Library, arc_name, table_edge
 
 
 class FindingsError(JorocheckError, RuntimeError):
@@ -53,9 +53,7 @@ class Point:
 
     @property
     def arc(self) -> str:
-        condition = f" when {self.when}" if self.when else ""
-        kind = "" if self.timing_type == "combinational" else f" {self.timing_type}"
-        return f"{self.cell} {self.related_pin}->{self.output}{kind}{condition}"
+        return arc_name(self.cell, self.related_pin, self.output, self.timing_type, self.when)
 
 
 # The kit's disable tables come from a measurement we do not know (its cell_rise equals its
@@ -123,8 +121,8 @@ def compare(kit: Library, records: dict[str, CellRecord], corner: str) -> list[T
                     loads = external_loads(kit_table.index_2, own[edge])
                     ours = np.array(group.tables[table_name])
                     points = []
-                    where = f"{cell_name} {kit_arc.related_pin}->{kit_output.name} {kit_arc.timing_type}" \
-                            f"{' when ' + kit_arc.when if kit_arc.when else ''} {table_name}"
+                    where = f"{arc_name(cell_name, kit_arc.related_pin, kit_output.name, kit_arc.timing_type, kit_arc.when)} " \
+                            f"{table_name}"
                     for i, slew in enumerate(kit_table.index_1):
                         our_i = _at(grid.index_1, slew, f"{where}: kit index_1 value")
                         for j, load in enumerate(kit_table.index_2):

@@ -125,7 +125,7 @@ def test_table_medians_by_hand_in_both_orders():
 ])
 def test_kit_point_missing_from_our_grid_raises(index_1, index_2, axis):
     record = our_record(index_1, index_2)
-    with pytest.raises(FindingsError, match=rf"hand_inv A->Y combinational \w+: kit {axis} value .* is not in our grid"):
+    with pytest.raises(FindingsError, match=rf"hand_inv A->Y \w+: kit {axis} value .* is not in our grid"):
         findings.compare(kit_library(), {"hand_inv": record}, "typ_1p20V_25C")
 
 

@@ -16,12 +16,13 @@ from jorocheck.char.conditions import CellNetlist, CornerConditions
 from jorocheck.char.delay import EDGES
 from jorocheck.char.grid import (GRID_DIR, TableGrid, TableKey, file_hashes, grid_path, read_grid, require,
                                  write_grid)
-from jorocheck.char.plan import PinPlan, plan_cell, refine_grids, set_plan_grids, table_edge, unseen_points
+from jorocheck.char.plan import PinPlan, plan_cell, refine_grids, set_plan_grids, unseen_points
 from jorocheck.char.record import (CellRecord, GridRecord, GroupRecord, LeakageRecord, PinCapRecord, WorstPoint,
                                    record_path, write_cell_record)
 from jorocheck.corners import check_corner_header, load_corner, load_kit
 from jorocheck.errors import JorocheckError
 from jorocheck.files import replace_file
+from jorocheck.liberty.model import table_edge
 from jorocheck.liberty.read import kit_liberty_path, read_library
 from jorocheck.netlist import write_cell_netlist
 from jorocheck.spice.deck import DECKS

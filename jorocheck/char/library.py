@@ -4,12 +4,12 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from jorocheck.char.plan import table_edge
 from jorocheck.char.record import CellRecord
 from jorocheck.errors import JorocheckError
 from jorocheck.lef import cell_area
 from jorocheck.liberty import function
-from jorocheck.liberty.model import Arc, Cell, Leakage, Library, OperatingConditions, Pin, Table, Template
+from jorocheck.liberty.model import (Arc, Cell, Leakage, Library, OperatingConditions, Pin, Table, Template, arc_name,
+                                     table_edge)
 
 
 class OurLibraryError(JorocheckError, RuntimeError):
@@ -30,9 +30,7 @@ class LeftOut:
 
     @property
     def name(self) -> str:
-        condition = f" when {self.when}" if self.when else ""
-        kind = "" if self.timing_type == "combinational" else f" {self.timing_type}"
-        return f"{self.cell} {self.related_pin}->{self.output}{kind}{condition}"
+        return arc_name(self.cell, self.related_pin, self.output, self.timing_type, self.when)
 
     @property
     def error_pct(self) -> float:

@@ -9,7 +9,7 @@ import numpy as np
 from jorocheck.char.g2 import ROUNDING
 from jorocheck.errors import JorocheckError
 from jorocheck.liberty import function
-from jorocheck.liberty.model import Arc, Cell
+from jorocheck.liberty.model import Arc, Cell, table_edge
 
 MAX_POINTS_PER_AXIS = 9
 UNSEEN_PER_PIN = 12
@@ -85,10 +85,6 @@ def parse_state(text: str) -> dict[str, bool]:
     for lit in text.split("&"):
         out[lit.lstrip("!")] = not lit.startswith("!")
     return out
-
-
-def table_edge(table: str) -> str:
-    return "rise" if table in ("cell_rise", "rise_transition") else "fall"
 
 
 def output_edge(plan: PinPlan, state: str, in_edge: str) -> str | None:

@@ -7,7 +7,7 @@ from pathlib import Path
 
 from jorocheck.errors import JorocheckError
 from jorocheck.files import replace_file
-from jorocheck.liberty.model import TABLE_NAMES
+from jorocheck.liberty.model import TABLE_NAMES, table_edge
 
 EDGES = ("rise", "fall")
 
@@ -173,7 +173,7 @@ def _group(fields: _Fields) -> GroupRecord:
     for name in TABLE_NAMES:
         rows = raw[name]
         place = f"{fields.where}.tables.{name}"
-        grid = grids["rise" if name in ("cell_rise", "rise_transition") else "fall"]
+        grid = grids[table_edge(name)]
         index_1, index_2 = grid.index_1, grid.loads
         if not isinstance(rows, list) or len(rows) != len(index_1) \
                 or any(not isinstance(row, list) or len(row) != len(index_2) for row in rows):

@@ -3,9 +3,9 @@ from __future__ import annotations
 import numpy as np
 
 from jorocheck.char.delay import EDGES, point_key
-from jorocheck.char.plan import GroupPlan, PinPlan, output_edge, table_edge
+from jorocheck.char.plan import GroupPlan, PinPlan, output_edge
 from jorocheck.errors import JorocheckError
-from jorocheck.liberty.model import TABLE_NAMES, Table
+from jorocheck.liberty.model import TABLE_NAMES, Table, table_edge
 
 
 class TableError(JorocheckError, RuntimeError):

@@ -8,6 +8,19 @@ import numpy as np
 TABLE_NAMES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 
 
+def table_edge(table: str) -> str:
+    """The output edge of a delay or transition table: rise for cell_rise and rise_transition."""
+    return "rise" if table in ("cell_rise", "rise_transition") else "fall"
+
+
+def arc_name(cell: str, related_pin: str, output: str, timing_type: str = "combinational",
+             when: str | None = None) -> str:
+    """A timing() group as reports name it, e.g. sg13g2_ebufn_2 TE_B->Z three_state_enable."""
+    kind = "" if timing_type == "combinational" else f" {timing_type}"
+    condition = f" when {when}" if when else ""
+    return f"{cell} {related_pin}->{output}{kind}{condition}"
+
+
 @dataclass
 class Table:
     """A lookup table: values[i, j] at index_1[i], index_2[j] (a 1-D table has index_2 None)."""
