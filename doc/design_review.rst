@@ -112,7 +112,7 @@ Severity is judged on this scale:
        as built, "Three-state arcs"). Two separately written one-point decks check each disable
        table at two grid points within G2's bar, and the same comparison with the edges swapped
        must miss it, as the 0 to Z and 1 to Z delays differ by 13 ps at the first point (71.6
-       and 58.3 ps at typ). The findings report says signoff does not simulate disable arcs.
+       and 58.3 ps at typ in run J of the README). The findings report says signoff does not simulate disable arcs.
      - ``tests/test_disable_second_sim.py``
    * - DR10
      - Six corners do not fit 60 minutes on 2 cores. About 3,300 points a corner at 0.35 to

@@ -38,7 +38,7 @@ in files.
   OpenSTA adds the driving pin's capacitance to the net. We never subtract our capacitance from a
   kit index, which would give -0.22 fF at typ with A high (Design review of the jorocheck plan,
   DR13). Note that OpenSTA adds the greatest value of Z's capacitance range in a max
-  analysis (5.72 fF rise at typ, against our `rise_capacitance` of 5.09 fF), so its lookups sit up
+  analysis (5.72 fF rise at typ in run J of the README, against our `rise_capacitance` of 5.09 fF), so its lookups sit up
   to 0.6 fF heavier than the external load. `tests/test_ebufn_load_convention.py` reads this from
   `report_dcalc`.
 - Side inputs are held at the rails of one side state.
@@ -62,7 +62,7 @@ ebufn_2's TE_B drives Z through a `three_state_enable` group (Z leaves high impe
   A low `cell_fall`.
 - Disable is our own definition, because the kit's measurement is not known. Z is driven to the
   level of A, and a 10 kOhm resistor pulls it towards the other rail. TE_B rises, and Z leaves its
-  DC level (v_start, about 1.0 V with A high at typ, as the driver fights the pull) for the pull's
+  DC level (v_start, 1.0 V with A high at typ in the second-simulation deck, as the driver fights the pull) for the pull's
   rail (v_pull). The library's thresholds are applied to that swing. The delay runs from TE_B's
   `input_threshold_pct` crossing to Z's crossing of the `output_threshold_pct` fraction of the way
   from v_start to v_pull. The transition is Z's time between the `slew_lower_threshold_pct` and
@@ -70,15 +70,15 @@ ebufn_2's TE_B drives Z through a `three_state_enable` group (Z leaves high impe
   disable group, `cell_rise` is the 0 to Z transition (A low, pull to vdd) and `cell_fall` the
   1 to Z transition (A high, pull to ground). Z must end within 1% of vdd of the pull's rail.
 - At large input slews and small loads the 1 to Z delay is negative (down to -0.23 ns at 2.5 ns
-  and 1 fF at typ). The PMOS of the driver that TE_B drives directly weakens early in TE_B's ramp,
+  and 1 fF at typ in run J). The PMOS of the driver that TE_B drives directly weakens early in TE_B's ramp,
   so Z passes its midpoint before TE_B does. Liberty and OpenSTA take negative delays.
 - A first definition ended the delay where Z had moved 10% of the way. It made the 1 to Z delay
-  fall to -0.88 ns and missed G2 at the unseen points after the grid had filled its 9 points, so
+  fall to -0.88 ns and missed G2 (a refine run on the uncommitted first definition) at the unseen points after the grid had filled its 9 points, so
   we moved to the library's own thresholds.
 - signoff does not simulate disable arcs. `tests/test_disable_second_sim.py` runs two separately
   written one-point decks (`tests/cases/ebufn2_disable/`) at two grid points of each disable table
   and holds our tables within G2's bar of them. A library with the rise and fall tables swapped
-  fails that test, as its delays differ at the first point (71.6 and 58.3 ps at typ, five times
+  fails that test, as its delays differ at the first point (71.6 and 58.3 ps at typ in run J, five times
   G2's bar apart).
 - Our disable tables grow with the load through the pull, while the kit's are flat (its
   `cell_rise` equals its `rise_transition`, 0.046 ns at every load). The kit's disable tables are
@@ -127,8 +127,8 @@ measured error. `tests/test_built.py` fails CI where a group in our Liberty miss
 
 ## Pin capacitance (`decks/pincap.sp.j2`, `jorocheck/char/pins.py`)
 Input pins and three-state outputs have a capacitance. ebufn_2's Z is measured with its driver off
-(TE_B high) by driving Z itself, at both levels of A, because they differ (about 4.4 fF with A low
-and 5.1 to 5.7 fF with A high at typ). The ranges carry both.
+(TE_B high) by driving Z itself, at both levels of A, because they differ (4.47 and 4.86 fF rise and
+fall with A low, 5.72 and 5.23 fF with A high, at typ in run J). The ranges carry both.
 
 The pin is driven by a straight ramp of the kit grid's first input_net_transition, and every other
 output carries the kit grid's first load. The window is the ramp plus 4 x the slowest expected
