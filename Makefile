@@ -4,7 +4,7 @@ VENV = .venv
 PY = $(VENV)/bin/python
 JOROCHECK = $(PY) -m jorocheck.cli
 
-.PHONY: test run lib report signoff refine
+.PHONY: test run lib findings report signoff refine
 
 # The venv is made, or the project installed again, when it is missing or pyproject.toml has changed.
 # The stamp holds a copy of pyproject.toml and is compared by content, because signoff's fault runs
@@ -28,6 +28,10 @@ refine: $(VENV)/installed
 # our Liberty from the characterisation (re-runs only decks the cache does not hold)
 lib: $(VENV)/installed
 	$(JOROCHECK) characterise && $(JOROCHECK) lib
+
+# the findings of the records and our Liberty (a planted fault's build remakes only this step)
+findings: $(VENV)/installed
+	$(JOROCHECK) findings
 
 # findings.md with signoff's G1 figure beside ours (after `make signoff`)
 report: $(VENV)/installed

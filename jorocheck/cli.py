@@ -175,16 +175,51 @@ def cmd_lib(a, progress: Progress) -> None:
         print(f"{out}: {len(lib.cells)} cells; {len(left_out)} arcs left out (G2)")
 
 
-def cmd_findings(a, progress: Progress) -> None:
-    from jorocheck import findings, report
+def corner_findings(corner: str, cells: list[str], progress: Progress):
+    """Every finding of a corner: the shipped tables and pin capacitances against ours, senses,
+    monotonicity, leakage and its classes, and each ring's leakage."""
+    from jorocheck import findings, g4
     from jorocheck.char.record import read_cell_record
     from jorocheck.corners import load_kit
     from jorocheck.liberty.read import kit_liberty_path, read_library
+    from jorocheck.ring.flow import liberty_run, ring_files
+    from jorocheck.ring.read import read_ring
+    from jorocheck.timing import ring_leakage
+    records = {c: read_cell_record(BUILD, corner, c) for c in cells}
+    rid = records_run(corner, records)
+    kit = read_library(kit_liberty_path(load_kit(), corner), cells=list(cells))
+    liberty = BUILD / "lib" / corner / f"jorocheck_{corner}.lib"
+    if (lib_run := liberty_run(liberty)) != rid:
+        raise CommandError(f"{liberty} is of run {lib_run}, the records of run {rid}; run `jorocheck lib` first")
+    ours = read_library(liberty)
+    progress.say(f"{corner} findings: the kit's tables, pins, senses, monotonicity and leakage against ours")
+
+    leakage = {c: [(state.when, state.power) for state in r.leakage] for c, r in records.items()}
+    rings = []
+    for ring_path, cap_path in ring_files():
+        ring = read_ring(ring_path, cap_path, kit)
+        missing = sorted(set(ring.instances.values()) - set(ours.cells))
+        if missing:
+            rings.append(findings.RingLeakage(ring.name, None, None, f"our Liberty has no {', '.join(missing)}"))
+        else:
+            rings.append(findings.RingLeakage(ring.name, ring_leakage(ring, ours), ring_leakage(ring, kit)))
+    return findings.CornerFindings(
+        corner, rid, findings.plain_bound(),
+        tables=findings.compare(kit, records, corner),
+        pins=findings.compare_pins(kit, ours, list(cells)),
+        senses=findings.sense_disagreements(kit, "kit", list(cells)) + findings.sense_disagreements(ours, "ours",
+                                                                                                   list(cells)),
+        monotonic=findings.nonmonotonic(kit, "kit", list(cells)) + findings.nonmonotonic(ours, "ours", list(cells)),
+        leakage=g4.against_kit(leakage, kit),
+        classes=g4.class_bounds(leakage),
+        apart={c: g4.not_told_apart(states) for c, states in leakage.items()},
+        rings=rings), kit.units
+
+
+def cmd_findings(a, progress: Progress) -> None:
+    from jorocheck import findings, report
     for corner in a.corner:
-        records = {c: read_cell_record(BUILD, corner, c) for c in a.cells}
-        rid = records_run(corner, records)
-        kit = read_library(kit_liberty_path(load_kit(), corner), cells=list(a.cells))
-        table_findings = findings.compare(kit, records, corner)
+        found, units = corner_findings(corner, a.cells, progress)
         out = BUILD / "report" / corner
         signoff = report.signoff_median(SIGNOFF_REPORT, corner) if a.signoff else None
         summary_path = BUILD / "char" / corner / "summary.json"
@@ -193,13 +228,38 @@ def cmd_findings(a, progress: Progress) -> None:
         except (FileNotFoundError, json.JSONDecodeError) as e:
             raise CommandError(f"{summary_path}: no readable run summary ({e}); run `jorocheck characterise` "
                                f"first") from None
-        progress.say(f"{corner} findings: {sum(len(f.points) for f in table_findings)} points")
-        findings.write_csv(out / "findings.csv", table_findings, kit.units.time, kit.units.capacitance, rid)
-        report.write_findings_md(out / "findings.md", corner, table_findings, rid, signoff, summary, kit.units,
-                                 findings.compare_pins(kit, records))
-        print(f"{out}: median |error| {100 * findings.corner_median_abs(table_findings):.1f}% over "
-              f"{sum(len(f.points) for f in findings.comparable(table_findings))} points; "
-              f"{sum(not f.comparable for f in table_findings)} tables listed as not comparable")
+        findings.write_csv(out / "findings.csv", found.tables, units.time, units.capacitance, found.run)
+        findings.write_json(out / "findings.json", found)
+        report.write_histograms(out, found)
+        report.write_findings_md(out / "findings.md", found, signoff, summary)
+        if a.record:
+            findings.write_record(findings.record_path(corner), found)
+            print(f"{findings.record_path(corner)}: the regression record of run {found.run}")
+        tables, pins = found.out_of_tolerance()
+        print(f"{out}: median |error| {100 * findings.corner_median_abs(found.tables):.1f}% over "
+              f"{sum(len(f.points) for f in findings.comparable(found.tables))} points; out of tolerance: "
+              f"{len(tables)} tables, {len(pins)} pin capacitances; "
+              f"{sum(not f.comparable for f in found.tables)} tables listed as not comparable; "
+              f"{len(found.senses)} sense disagreements; "
+              f"{sum(m.listed for m in found.monotonic)} non-monotonic rows and columns past the floor")
+
+
+def cmd_watch(a, progress: Progress) -> None:
+    from jorocheck import findings
+    if a.tables is None and a.pins is None and a.senses is None:
+        raise CommandError("watch: name what to watch (--tables CELL [TABLE ...], --pins [CELL ...], "
+                           "--senses CELL ...)")
+    for corner in a.corner:
+        doc = findings.read_json(BUILD / "report" / corner / "findings.json")
+        run, record = findings.read_record(findings.record_path(corner))
+        cells, tables = (a.tables[:1], a.tables[1:]) if a.tables else (None, None)
+        caught = findings.watch(doc, record, tables, cells, a.pins, a.senses)
+        for line in caught:
+            print(f"{corner}: {line}")
+        if caught:
+            raise CommandError(f"watch: {len(caught)} caught at {corner} against the record of run {run}; "
+                               f"first: {caught[0]}")
+        print(f"{corner}: watch: nothing out of tolerance or moved against the record of run {run}")
 
 
 def cmd_rings(a, progress: Progress) -> None:
@@ -262,11 +322,19 @@ def _parser() -> argparse.ArgumentParser:
     findings = sub.add_parser("findings", parents=[common], help="shipped tables against ours -> build/report/CORNER/")
     findings.add_argument("--signoff", action="store_true",
                           help=f"print signoff's G1 figure beside ours, from {SIGNOFF_REPORT}")
+    findings.add_argument("--record", action="store_true",
+                          help="write the regression record tests/expected/findings_CORNER.csv from this run")
     findings.set_defaults(fn=cmd_findings)
+    watch = sub.add_parser("watch", parents=[common], help="fail where watched findings went out of tolerance "
+                           "or moved against the regression record (the planted faults' own check)")
+    watch.add_argument("--tables", nargs="+", metavar="CELL [TABLE]", help="a cell's shipped tables, or the named ones")
+    watch.add_argument("--pins", nargs="*", metavar="CELL", help="pin capacitances (of every cell if none is named)")
+    watch.add_argument("--senses", nargs="+", metavar="CELL", help="timing_sense in our Liberty")
+    watch.set_defaults(fn=cmd_watch)
     sub.add_parser("rings", parents=[common, jobs], help="closed rings in ngspice, OpenSTA and our predictor on our "
                    "Liberty and the kit's -> build/report/CORNER/rings.md").set_defaults(fn=cmd_rings)
     sub.add_parser("run", parents=[common, jobs], help="characterise, lib, findings, rings"
-                   ).set_defaults(fn=cmd_run, signoff=False)
+                   ).set_defaults(fn=cmd_run, signoff=False, record=False)
     return parser
 
 

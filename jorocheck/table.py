@@ -1,6 +1,7 @@
 from __future__ import annotations
 
 import math
+from dataclasses import dataclass
 
 import numpy as np
 
@@ -74,3 +75,62 @@ def lookup(table: Table, x1: float, x2: float | None = None) -> float:
                  + d1 * (1 - d2) * values[i1, j]
                  + d1 * d2 * values[i1, j1]
                  + (1 - d1) * d2 * values[i, j1])
+
+
+# MONOTONICITY
+
+FALLS_WITH_LOAD = "falls as load grows"
+CHANGES_DIRECTION = "changes direction"
+
+
+@dataclass(frozen=True)
+class Reversal:
+    """A row (axis index_2, along load) or column (axis index_1, along slew) of a table that is
+    not monotonic, with the size of its worst reversal in the table's own unit."""
+    axis: str
+    position: int  # index_1 position of a row, index_2 position of a column
+    values: tuple[float, ...]
+    size: float
+    kind: str
+
+
+def _grid(values) -> np.ndarray:
+    try:
+        grid = np.asarray(values, dtype=float)
+    except (TypeError, ValueError) as error:
+        raise ValueError(f"table values: expected a 2-D array of numbers ({error})") from None
+    if grid.size == 0:
+        raise ValueError(f"table values are empty (shape {grid.shape}); expected a 2-D table")
+    if grid.ndim != 2:
+        raise ValueError(f"table values: expected a 2-D array, got shape {grid.shape}")
+    if not np.all(np.isfinite(grid)):
+        raise ValueError(f"table values hold NaN or infinity: {grid.tolist()}")
+    return grid
+
+
+def reversals(values) -> list[Reversal]:
+    """Every non-monotonic row and column of a 2-D delay or transition table, rows first.
+
+    A row reverses where a value falls as load grows, by its largest step down. A column
+    reverses where its non-zero steps along slew include both rises and falls, by the smaller
+    of its largest rise and its largest fall.
+    """
+    grid = _grid(values)
+    found = []
+
+    # Rows along load
+    for i, row in enumerate(grid):
+        steps = np.diff(row)
+        if steps.size and steps.min() < 0:
+            found.append(Reversal("index_2", i, tuple(row.tolist()), float(-steps.min()),
+                                  FALLS_WITH_LOAD))
+
+    # Columns along slew
+    for j, column in enumerate(grid.T):
+        steps = np.diff(column)
+        if steps.size and steps.max() > 0 and steps.min() < 0:
+            size = float(min(steps.max(), -steps.min()))
+            found.append(Reversal("index_1", j, tuple(column.tolist()), size,
+                                  CHANGES_DIRECTION))
+
+    return found

@@ -45,19 +45,22 @@ def test_opensta_adds_zs_own_capacitance_to_the_load(tmp_path):
     """The kit's index_2 and ours hold Z's own capacitance because OpenSTA looks the tables up at
     the net's load plus the driving pin's capacitance (in a max analysis the range's greatest)."""
     (tmp_path / "top.v").write_text(NETLIST)
-    load = 0.0239                  # pF
-    (tmp_path / "dcalc.tcl").write_text(STA_SCRIPT.format(lib=OURS.resolve(), netlist=tmp_path / "top.v", load=load))
+    ours = read_library(OURS, cells=[CELL])
+    unit = ours.units.capacitance              # OpenSTA takes set_load in the first Liberty's unit (fF for ours)
+    load = 23.9e-15
+    (tmp_path / "dcalc.tcl").write_text(STA_SCRIPT.format(lib=OURS.resolve(), netlist=tmp_path / "top.v",
+                                                          load=f"{load / unit:.6g}"))
     run = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(tmp_path / "dcalc.tcl")],
                          capture_output=True, text=True, timeout=120)
     assert run.returncode == 0, run.stderr
-    totals = [float(x) for x in re.findall(r"total_output_net_capacitance = ([0-9.eE+-]+)", run.stdout)]
+    totals = [float(x) * unit for x in re.findall(r"total_output_net_capacitance = ([0-9.eE+-]+)", run.stdout)]
     assert len(totals) == 4, run.stdout              # rise and fall, delay and slew each
-    z = read_library(OURS, cells=[CELL]).cell(CELL).pins["Z"]
-    pf = 1e-12
-    rise, fall = z.rise_capacitance_range[1] / pf, z.fall_capacitance_range[1] / pf
-    assert totals[0] == pytest.approx(load + rise, abs=2e-6) and totals[1] == pytest.approx(load + rise, abs=2e-6)
-    assert totals[2] == pytest.approx(load + fall, abs=2e-6) and totals[3] == pytest.approx(load + fall, abs=2e-6)
-    assert rise > 0.004 and fall > 0.004             # not a zero that would pass either way
+    z = ours.cell(CELL).pins["Z"]
+    rise, fall = z.rise_capacitance_range[1], z.fall_capacitance_range[1]
+    step = 2e-6 * 1e-12
+    assert totals[0] == pytest.approx(load + rise, abs=step) and totals[1] == pytest.approx(load + rise, abs=step)
+    assert totals[2] == pytest.approx(load + fall, abs=step) and totals[3] == pytest.approx(load + fall, abs=step)
+    assert rise > 4e-15 and fall > 4e-15             # not a zero that would pass either way
 
 
 # SECOND SIMULATION

@@ -61,7 +61,7 @@ BUILT = {
     "flow:report:histograms": lambda: "histogram" in Path("jorocheck/report.py").read_text(),
     "flow:report:nonmonotonic": lambda: "monoton" in Path("jorocheck/findings.py").read_text(),
     "flow:report:senses": lambda: "sense_disagreements" in Path("jorocheck/findings.py").read_text(),
-    "flow:leakage:classes": lambda: "leakage_class" in Path("jorocheck/findings.py").read_text(),
+    "flow:leakage:classes": lambda: Path("jorocheck/g4.py").exists(),
     "flow:findings:regression_record": lambda: Path("tests/expected").exists(),
     "flow:faults:F1": lambda: _fault_listed("F1"),
     "flow:faults:F2": lambda: _fault_listed("F2"),

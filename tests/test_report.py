@@ -3,7 +3,7 @@ import json
 import pytest
 
 from jorocheck import report
-from jorocheck.findings import Point, TableFinding
+from jorocheck.findings import CornerFindings, PinFinding, Point, SenseFinding, TableFinding
 from jorocheck.liberty.model import Units
 
 UNITS = Units("1ns", "1,pf", "1V", "1pW", "1uA", "1kohm", 1e-9, 1e-12, 1.0, 1e-12, 1e-6, 1e3)
@@ -28,13 +28,45 @@ def test_signoff_median_read_and_missing_or_garbled_fails(tmp_path):
         report.signoff_median(bad, "typ")
 
 
+def corner(tables, run="RUN-1", pins=(), senses=()):
+    return CornerFindings("typ", run, 0.25, tables, list(pins), list(senses), [])
+
+
 def test_findings_md_names_the_run_and_prints_both_medians(tmp_path):
     out = tmp_path / "findings.md"
     summary = {"simulated_points": 10, "cpu_seconds": 5.0}
-    report.write_findings_md(out, "typ", [finding([0.11, 0.09, 0.12])], "RUN-1", 3.6, summary, UNITS)
+    report.write_findings_md(out, corner([finding([0.11, 0.09, 0.12])]), 3.6, summary)
     text = out.read_text()
     assert "RUN-1" in text and "| 10.0% | RUN-1 |" in text and "| 3.6% |" in text
-    # the worst point, +20% at 0.1 ns and 0.01 pF in the header's units
+    # the worst point, +20% at 0.1 ns and 0.01 pF
     assert "+20.0% (+20.0 ps) | 0.1, 0.01 | pessimistic" in text
-    report.write_findings_md(out, "typ", [finding([0.11])], "RUN-2", None, summary, UNITS)
+    report.write_findings_md(out, corner([finding([0.11])], "RUN-2"), None, summary)
     assert "not read: this report was made before `signoff run`" in out.read_text()
+
+
+def test_findings_md_opens_with_what_is_out_of_tolerance(tmp_path):
+    out = tmp_path / "findings.md"
+    summary = {"simulated_points": 10, "cpu_seconds": 5.0}
+    pins = [PinFinding("c", "Z", "fall_capacitance", 7.404e-15, 5.043e-15),
+            PinFinding("c", "A", "rise_capacitance", 2.0e-15, 1.9e-15)]
+    senses = [SenseFinding("ours", "c", "Y", "A", "combinational", None, "positive_unate", "negative_unate")]
+    report.write_findings_md(out, corner([finding([0.13, 0.126, 0.14]), finding([0.11, 0.10, 0.12])], pins=pins,
+                                         senses=senses), None, summary)
+    text = out.read_text()
+    head = text[:text.index("## Figures")]
+    assert "## Out of tolerance" in head and "| c A->Y | cell_rise | +30.0% | 30.0% | pessimistic | 3 |" in head
+    assert "+10.0%" not in head                                    # the other table is inside 25%
+    assert "| c.Z | fall_capacitance | 7.404 | 5.043 | +46.8% |" in head and "c.A" not in head
+    assert "| ours | c A->Y | positive_unate | negative_unate |" in text
+    for section in ("## Error histograms", "## Non-monotonic rows and columns", "## Senses"):
+        assert section in text
+    report.write_findings_md(out, corner([finding([0.11, 0.10, 0.12])]), None, summary)
+    text = out.read_text()
+    assert "No shipped table is out of tolerance." in text and "No shipped pin capacitance is out of tolerance." in text
+    assert "No disagreement in either Liberty." in text
+
+
+def test_histogram_pngs_are_written(tmp_path):
+    written = report.write_histograms(tmp_path, corner([finding([0.11, 0.09, 0.12])]))
+    assert [p.name for p in written] == ["histogram_delay.png", "histogram_transition.png"]
+    assert all(p.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n" for p in written)

@@ -168,3 +168,19 @@ def test_our_ebufn_z_tables_add_our_capacitance_and_never_subtract_it():
     senses = {(a.related_pin, a.timing_type): a.timing_sense for a in z.arcs}
     assert senses == {("A", "combinational"): "positive_unate", ("TE_B", DISABLE): "positive_unate",
                       ("TE_B", ENABLE): "negative_unate"}
+
+
+def test_our_liberty_is_written_in_ff_and_reads_back_to_the_same_farads(tmp_path):
+    """The kit is in pF; ours in fF, so a reader that takes one for the other changes what the
+    findings read back (fault F2)."""
+    from jorocheck.liberty.write import write_library
+    kit = read_library(kit_liberty_path(load_kit(), "typ_1p20V_25C"), cells=["sg13g2_ebufn_2"])
+    assert kit.units.capacitive_load_unit.replace(" ", "") == "1,pf"
+    lib, _ = our_library(kit, "typ_1p20V_25C", {"sg13g2_ebufn_2": ebufn_record(kit)})
+    assert (lib.units.capacitive_load_unit, lib.units.capacitance) == ("1,ff", 1e-15)
+    path = write_library(lib, tmp_path / "ours.lib", "test")
+    text = path.read_text()
+    assert "capacitive_load_unit (1,ff);" in text and "rise_capacitance : 5.1;" in text
+    back = read_library(path).cell("sg13g2_ebufn_2").pins["Z"]
+    assert (back.rise_capacitance, back.fall_capacitance) == pytest.approx(((4.5 + 5.7) / 2 * FF, (4.5 + 5.3) / 2 * FF),
+                                                                           rel=1e-9)

@@ -1,6 +1,6 @@
 from __future__ import annotations
 
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 
 import numpy as np
 
@@ -36,6 +36,8 @@ class LeftOut:
     def error_pct(self) -> float:
         return 100.0 * self.error / self.ngspice
 
+
+OUR_CAPACITIVE_LOAD_UNIT = "1,ff"
 
 OPPOSITE = {"positive_unate": "negative_unate", "negative_unate": "positive_unate", "non_unate": "non_unate"}
 
@@ -88,7 +90,12 @@ def our_library(kit: Library, corner: str, records: dict[str, CellRecord]) -> tu
     timing() group that missed G2 is left out and returned."""
     name = f"jorocheck_{corner}"
     conditions = kit.operating_conditions[kit.default_operating_conditions]
-    lib = Library(name=name, path=None, units=kit.units, thresholds=kit.thresholds,
+
+    # Capacitance is written in fF, where the kit's Liberty and the rings' loads are in pF, so
+    # that a reader which takes one unit for the other changes the figures that the findings
+    # read back from our Liberty (fault F2).
+    units = replace(kit.units, capacitive_load_unit=OUR_CAPACITIVE_LOAD_UNIT, capacitance=1e-15)
+    lib = Library(name=name, path=None, units=units, thresholds=kit.thresholds,
                   nom_process=kit.nom_process, nom_voltage=kit.nom_voltage, nom_temperature=kit.nom_temperature,
                   operating_conditions={name: OperatingConditions(name, conditions.process, conditions.voltage,
                                                                   conditions.temperature)},
