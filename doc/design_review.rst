@@ -2,8 +2,8 @@
 Design review table
 ===================
 
-This table holds every finding of the Design review of the jorocheck plan (DR1 to DR17 and the
-amendment DR10a) and the two cases of the second review, each with its fix and the test or run
+This table holds every finding of the Design review of the jorocheck plan (DR1 to DR17, the
+amendment DR10a, and DR20 of the fourth review) and the two cases of the second review, each with its fix and the test or run
 that covers it here, where a run is ``make test`` inside ``.ci/run``. A finding whose part is not
 built yet names the step of the jorocheck architecture that will carry it and its row in the
 pending list (``signoff/pending``).
@@ -162,11 +162,12 @@ Severity is judged on this scale:
        95.1 pW. A bound from our spread (59.7 pW) passes our leakage doubled (mean 180 pW,
        spread 119 pW, 85 pW from the kit), so a scale error of 2 would pass G4.
      - high
-     - Not built. G4 will also hold each cell's written leakage and every state within 5% of a
-       separately written simulation or a hand calculation (jorocheck architecture, section 1,
-       G4). Today ``tests/test_handcalc_leakage.py`` checks the power, its unit and the mean
-       over states through the writer against resistors.
-     - None yet for G4. Pending row ``flow:leakage:classes``.
+     - G4 holds each cell's written leakage, every state and the mean, within 5% of a separately
+       written simulation of the same netlist and models (one operating point a state, its own
+       deck text), fixed and not derived from the spread. In run V of the README the worst state
+       is 0.0004% off. A resistor fixture through the same deck code gives V squared over R
+       within 0.1%.
+     - ``tests/test_built_g4.py``, ``tests/test_g4.py``
    * - R2-2
      - Shipped ``three_state_disable`` tables would be judged against a pull of our choosing.
        ebufn_2 at typ with A high, TE_B rising in 31 ps and 0.1 pF on Z pulled to ground reaches
@@ -175,20 +176,25 @@ Severity is judged on this scale:
        error against the kit's table has no meaning (run in the second review).
      - high
      - The shipped disable tables are listed apart as not comparable, with no error and no
-       direction, and kept out of every median and worst-arc list. The histograms are not built
-       yet and will leave them out too.
-     - ``tests/test_findings_handcalc.py``, the three-state case, and ``tests/test_built.py``
+       direction, and kept out of every median, histogram and worst-arc list.
+     - ``tests/test_findings_handcalc.py``, the three-state case, ``tests/test_findings_report.py``
+       (the histogram counts), and ``tests/test_built.py``
    * - DR12
      - F2 has nothing to damage. All six kit corners declare ``capacitive_load_unit (1,pf)`` and
        the contest's net loads are in pF, so a reader that takes fF as pF changes no value. On a
        ``.cap`` file in fF it makes a 4.2 fF net 4.2 pF, which is rejected as an error rather
        than found.
      - high
-     - Not built. Our Liberty will be written in ``(1,ff)`` and the findings will compare each
-       shipped pin capacitance with ours as read back from our Liberty, so F2 puts every pin
-       out of tolerance (jorocheck architecture, section 1). Our Liberty is still written in pF
-       today.
-     - None yet. Pending row ``flow:faults:F2``.
+     - Our Liberty is written in ``(1,ff)``, and the findings compare each shipped pin capacitance
+       with ours as read back from our Liberty. F2 is a patch under ``tests/faults/`` whose own
+       check (``jorocheck watch --pins``) fails naming each pin that went out of tolerance, and
+       the move of ebufn_2's Z ``fall_capacitance``, out of tolerance already in a clean run,
+       against the regression record. In signoff's faults check of run V every input pin reads
+       -99.9%. OpenSTA takes ``set_load`` in the unit of the first Liberty it reads, so the ring
+       driver passes loads in the Liberty's own unit, and the ring periods of run V equal run S's.
+     - ``tests/test_findings_report.py`` (the watch), ``tests/test_three_state.py`` (the unit
+       written and read back), ``tests/test_ebufn_load_convention.py``, and ``signoff run``'s
+       faults check in ``.ci/run``
    * - DR13
      - ebufn_2's external load taken from our own Z capacitance goes negative or moves the
        finding. Z with TE_B high measured 4.51 fF with A low and 5.72 / 5.31 fF rise / fall
@@ -229,10 +235,11 @@ Severity is judged on this scale:
        labels is 1.156 times off the second simulation, inside 1.5 and inside signoff's 1.35,
        while the mean is unchanged and the class bound (191 pW) passes (measured in the review).
      - high
-     - Not built. Every state must lie within 5% of a separately written simulation of the
-       same netlist and models, and states closer than that to another state are listed as
-       not told apart (jorocheck architecture, section 1, G4).
-     - None yet. Pending row ``flow:leakage:classes``.
+     - Every state must lie within 5% of a separately written simulation of the same netlist and
+       models, matched by evaluating each written ``when``, so two swapped labels miss (on run
+       V's figures the swap is -13.5% and +15.6% off). States closer than 5% to another state of
+       the cell are listed in the findings report as not told apart.
+     - ``tests/test_built_g4.py`` (the swap on the built Liberty), ``tests/test_g4.py``
    * - DR17
      - A fast-corner ring stage can present a slew below the table's first index. buf_8 driving
        about 12 fF at fast_1p65V_m40C gives about 12 ps, under index_1's 18.6 ps (from the
@@ -246,3 +253,16 @@ Severity is judged on this scale:
        index_1 does not reach below the kit's yet, which the fast corners will need.
      - ``tests/test_ring_predict.py`` (a slew just under index_1's first point). Pending row
        ``flow:grid:low_slews`` for the lower index_1.
+   * - DR20
+     - A direction taken from the sign of a near-zero median flips with noise. At typ 21 of 92
+       tables have a signed median under 0.5%, and xnor2_1 B->Y ``cell_fall`` has a median of
+       +0.011%, a median \|error\| of 4.7% and a worst point of -42.0%. A regression record that
+       fails on a changed direction would then fail CI on a 0.02% shift (fourth review).
+     - medium
+     - A table's direction is given only where the signed median is at least 1% and two thirds
+       of its points share its sign, and is "mixed" otherwise. The regression record and the
+       out-of-tolerance list use it, and the record compares a direction only where both runs
+       give one. The main table of the findings report still prints the worst point's own
+       direction, which the repair of the findings report changes.
+     - ``tests/test_findings_report.py`` (the floor and the share just past and just short, a
+       median and worst point of opposite signs, a direction that flips inside 3 points)

@@ -48,6 +48,14 @@ def new_run_id() -> str:
     return f"{stamp} {commit}{dirty}"
 
 
+def _built_run(build: Path = BUILD) -> str:
+    try:
+        return json.loads((build / "run.json").read_text())["id"]
+    except (FileNotFoundError, json.JSONDecodeError, KeyError, TypeError) as e:
+        raise CommandError(f"{build / 'run.json'}: no run id ({type(e).__name__}); run `jorocheck characterise` "
+                           f"first") from None
+
+
 def write_run_record(build: Path, rid: str) -> None:
     from jorocheck.files import replace_file
     replace_file(build / "run.json", json.dumps({"id": rid, "host": os.uname().nodename,
@@ -184,10 +192,12 @@ def corner_findings(corner: str, cells: list[str], progress: Progress):
     from jorocheck.liberty.read import kit_liberty_path, read_library
     from jorocheck.ring.flow import liberty_run, ring_files
     from jorocheck.ring.read import read_ring
+    from jorocheck.char.characterise import CELLS
     from jorocheck.timing import ring_leakage
     records = {c: read_cell_record(BUILD, corner, c) for c in cells}
     rid = records_run(corner, records)
-    kit = read_library(kit_liberty_path(load_kit(), corner), cells=list(cells))
+    # every cell a ring may hold, not only those compared
+    kit = read_library(kit_liberty_path(load_kit(), corner), cells=sorted(set(cells) | set(CELLS)))
     liberty = BUILD / "lib" / corner / f"jorocheck_{corner}.lib"
     if (lib_run := liberty_run(liberty)) != rid:
         raise CommandError(f"{liberty} is of run {lib_run}, the records of run {rid}; run `jorocheck lib` first")
@@ -218,6 +228,10 @@ def corner_findings(corner: str, cells: list[str], progress: Progress):
 
 def cmd_findings(a, progress: Progress) -> None:
     from jorocheck import findings, report
+    from jorocheck.char.characterise import CELLS
+    if a.record and sorted(a.cells) != sorted(CELLS):
+        raise CommandError(f"findings --record: the regression record holds every cell; drop --cells "
+                           f"({', '.join(a.cells)})")
     for corner in a.corner:
         found, units = corner_findings(corner, a.cells, progress)
         out = BUILD / "report" / corner
@@ -250,7 +264,12 @@ def cmd_watch(a, progress: Progress) -> None:
         raise CommandError("watch: name what to watch (--tables CELL [TABLE ...], --pins [CELL ...], "
                            "--senses CELL ...)")
     for corner in a.corner:
-        doc = findings.read_json(BUILD / "report" / corner / "findings.json")
+        path = BUILD / "report" / corner / "findings.json"
+        doc = findings.read_json(path)
+        built = _built_run()
+        if doc["corner"] != corner or doc["run"] != built:
+            raise CommandError(f"{path} is of {doc['corner']}, run {doc['run']}; expected {corner}, run {built} of "
+                               f"{BUILD / 'run.json'}; run `jorocheck findings` first")
         run, record = findings.read_record(findings.record_path(corner))
         cells, tables = (a.tables[:1], a.tables[1:]) if a.tables else (None, None)
         caught = findings.watch(doc, record, tables, cells, a.pins, a.senses)

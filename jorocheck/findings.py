@@ -12,13 +12,13 @@ from pathlib import Path
 import numpy as np
 
 from jorocheck import table as lookup_table
+from jorocheck.char.g2 import LIMITS_FILE, ROUNDING
 from jorocheck.char.plan import external_loads, kit_pin_capacitance
 from jorocheck.char.record import CellRecord
 from jorocheck.errors import JorocheckError
 from jorocheck.files import replace_file
 from jorocheck.liberty.model import TABLE_NAMES, Library, arc_name, table_edge
 
-LIMITS = Path("signoff/jorocheck.limits.toml")
 DIRECTION_FLOOR = 0.01            # a signed median under 1% gives no direction (DR20)
 RECORD_POINTS = 3.0               # percentage points a median or a pin error may move against the record
 
@@ -102,11 +102,16 @@ class TableFinding:
         return median_direction(self.median, [p.error for p in self.points])
 
     def out_of_tolerance(self, bound: float) -> bool:
-        return self.comparable and self.median_abs > bound
+        return self.comparable and past(self.median_abs, bound)
+
+
+def past(value: float, limit: float) -> bool:
+    """value exceeds limit, where a value exactly at the limit, up to float rounding, does not."""
+    return value > limit * (1 + ROUNDING)
 
 
 def median_direction(median: float, errors: list[float]) -> str:
-    if not abs(median) >= DIRECTION_FLOOR:
+    if not abs(median) >= DIRECTION_FLOOR * (1 - ROUNDING):
         return "mixed"
     shared = sum(1 for e in errors if e * median > 0)
     if 3 * shared < 2 * len(errors):
@@ -114,7 +119,7 @@ def median_direction(median: float, errors: list[float]) -> str:
     return "optimistic" if median < 0 else "pessimistic"
 
 
-def plain_bound(path: Path = LIMITS) -> float:
+def plain_bound(path: Path = LIMITS_FILE) -> float:
     """The specification's plain-netlist bound, as a fraction: a shipped table whose median |error|
     exceeds it, or a pin capacitance that differs by more, is out of tolerance."""
     try:
@@ -227,7 +232,7 @@ class PinFinding:
         return (self.shipped - self.ours) / self.ours
 
     def out_of_tolerance(self, bound: float) -> bool:
-        return abs(self.error) > bound
+        return past(abs(self.error), bound)
 
 
 def compare_pins(kit: Library, ours: Library, cells: list[str]) -> list[PinFinding]:
@@ -236,12 +241,13 @@ def compare_pins(kit: Library, ours: Library, cells: list[str]) -> list[PinFindi
     out = []
     for cell_name in cells:
         kit_cell, our_cell = kit.cell(cell_name), ours.cell(cell_name)
-        for pin_name, our_pin in our_cell.pins.items():
-            if our_pin.direction != "input" and our_pin.three_state is None:
-                continue
-            kit_pin = kit_cell.pins.get(pin_name)
-            if kit_pin is None:
-                raise FindingsError(f"{cell_name}.{pin_name}: in our Liberty, but the kit has no such pin")
+        kit_pins = [pin.name for pin in kit_cell.pins.values() if pin.direction == "input" or pin.three_state]
+        our_pins = [pin.name for pin in our_cell.pins.values() if pin.direction == "input" or pin.three_state]
+        if sorted(kit_pins) != sorted(our_pins):
+            raise FindingsError(f"{cell_name}: pins with a capacitance {', '.join(our_pins)} in our Liberty, "
+                                f"{', '.join(kit_pins)} in the kit's; expected the same")
+        for pin_name in kit_pins:
+            kit_pin, our_pin = kit_cell.pins[pin_name], our_cell.pins[pin_name]
             for edge in ("rise", "fall"):
                 shipped = _capacitance(kit_pin, edge)
                 mine = _capacitance(our_pin, edge)
@@ -430,6 +436,7 @@ class CornerFindings:
             tables.append(entry)
         return {
             "corner": self.corner, "run": self.run, "bound": self.bound,
+            "cells": sorted({f.points[0].cell for f in self.tables} | {p.cell for p in self.pins}),
             "tables": tables,
             "pins": [{"item": p.name, "cell": p.cell, "pin": p.pin, "attribute": p.edge, "shipped": p.shipped,
                       "ours": p.ours, "error": p.error, "out_of_tolerance": p.out_of_tolerance(self.bound)}
@@ -462,7 +469,7 @@ def read_json(path: Path) -> dict:
         raise FindingsError(f"{path}: no findings; run `jorocheck findings` first") from None
     except json.JSONDecodeError as e:
         raise FindingsError(f"{path}: not a findings file ({e})") from None
-    missing = [k for k in ("corner", "run", "bound", "record", "senses") if k not in doc]
+    missing = [k for k in ("corner", "run", "bound", "cells", "tables", "pins", "record", "senses") if k not in doc]
     if missing:
         raise FindingsError(f"{path}: no {', '.join(missing)}; expected the file `jorocheck findings` writes")
     return doc
@@ -548,7 +555,7 @@ def record_changes(now: dict[str, dict], then: dict[str, dict], points: float = 
         names = ("error_pct",) if row["kind"] == "pin" else () if row["direction"] == "not comparable" \
             else ("median_pct", "median_abs_pct")
         for name in names:
-            if _moved(row, old, name) > points:
+            if past(_moved(row, old, name), points):
                 changes.append(f"{item}: {name} {float(row[name]):+.1f} against {float(old[name]):+.1f} in the "
                                f"record, moved more than {points:g} points")
         directions = (row["direction"], old["direction"])
@@ -563,16 +570,25 @@ def watch(doc: dict, record: dict[str, dict], tables: list[str] | None, cells: l
           pins: list[str] | None, senses: list[str] | None) -> list[str]:
     """The lines of a watch that catches something, empty where nothing moved. A watched table or pin
     within tolerance in the record is caught when it goes out of tolerance; one already out of
-    tolerance in the record is caught when it moves more than the record allows."""
+    tolerance in the record is caught when it moves more than the record allows. A watch of
+    something the findings do not hold is an error, never a pass."""
     bound_pct = 100 * float(doc["bound"])
     now = {row["item"]: row for row in doc["record"]}
+    flagged = {f"{t['arc']} {t['table']}": t.get("out_of_tolerance", False) for t in doc["tables"]}
+    flagged |= {p["item"]: p["out_of_tolerance"] for p in doc["pins"]}
+    unknown = sorted(set(tables or ()) - set(TABLE_NAMES))
+    if unknown:
+        raise FindingsError(f"watch: unknown table {', '.join(unknown)}; expected one of {', '.join(TABLE_NAMES)}")
+    for cell in (cells or []) + (pins or []) + (senses or []):
+        if cell not in doc["cells"]:
+            raise FindingsError(f"watch: {cell} is not among the cells of the findings ({', '.join(doc['cells'])})")
+
     watched = []
     if cells is not None:
         watched += [row for row in now.values() if row["kind"] == "table" and row["cell"] in cells
                     and (not tables or row["table"] in tables)]
         if not watched:
-            raise FindingsError(f"watch: no table of {', '.join(cells)} in the findings"
-                                + (f" named {', '.join(tables)}" if tables else ""))
+            raise FindingsError(f"watch: no table of {', '.join(cells)} in the findings")
     if pins is not None:
         chosen = [row for row in now.values() if row["kind"] == "pin" and (not pins or row["cell"] in pins)]
         if not chosen:
@@ -585,21 +601,26 @@ def watch(doc: dict, record: dict[str, dict], tables: list[str] | None, cells: l
         if old is None:
             raise FindingsError(f"watch: {row['item']} is not in the record; run `jorocheck findings --record` on a "
                                 f"clean run")
-        if row["direction"] == "not comparable":
+        comparable_now, comparable_then = (r["direction"] != "not comparable" for r in (row, old))
+        if comparable_now != comparable_then:
+            caught.append(f"comparability changed: {row['item']} is {'' if comparable_now else 'not '}comparable, "
+                          f"the record says {old['direction'] or 'comparable'}")
             continue
-        name = "error_pct" if row["kind"] == "pin" else "median_abs_pct"
-        what = "pin capacitance " if row["kind"] == "pin" else ""
-        then = abs(float(old[name]))
-        if then <= bound_pct:
-            if abs(float(row[name])) > bound_pct:
-                figure = "error {:+.1f}%" if row["kind"] == "pin" else "median |error| {:.1f}%"
+        if not comparable_now:
+            continue
+        pin = row["kind"] == "pin"
+        name = "error_pct" if pin else "median_abs_pct"
+        what = "pin capacitance " if pin else ""
+        figure = "error {:+.2f}%" if pin else "median |error| {:.2f}%"
+        if not past(abs(float(old[name])), bound_pct):
+            if flagged[row["item"]]:
                 caught.append(f"out of tolerance: {what}{row['item']}, {figure.format(float(row[name]))} past "
                               f"{bound_pct:g}% (record {figure.format(float(old[name])).split()[-1]})")
         else:
-            figure = "error_pct" if row["kind"] == "pin" else "median_pct"
-            if _moved(row, old, figure) > RECORD_POINTS:
-                caught.append(f"moved against the record: {what}{row['item']}, {float(row[figure]):+.1f}% against "
-                              f"{float(old[figure]):+.1f}% (out of tolerance in the record already)")
+            moved = "error_pct" if pin else "median_pct"
+            if past(_moved(row, old, moved), RECORD_POINTS):
+                caught.append(f"moved against the record: {what}{row['item']}, {float(row[moved]):+.2f}% against "
+                              f"{float(old[moved]):+.2f}% (out of tolerance in the record already)")
 
     for cell in senses or ():
         ours = [s for s in doc["senses"] if s["library"] == "ours" and s["cell"] == cell]

@@ -1,5 +1,6 @@
 from __future__ import annotations
 
+import io
 import json
 import math
 from pathlib import Path
@@ -107,8 +108,8 @@ def write_findings_md(path: Path, found: CornerFindings, signoff_pct: float | No
     apart = [f for f in table_findings if not f.comparable]
     if apart:
         lines += ["", "## Not comparable", "",
-                  "These shipped tables stay out of every median, histogram and of the list above. They carry no "
-                  "error and no direction.", "", "| arc | table | reason |", "|---|---|---|"]
+                  "These shipped tables stay out of every median, of the histograms and of the list above. They "
+                  "carry no error and no direction.", "", "| arc | table | reason |", "|---|---|---|"]
         lines += [f"| {f.arc} | {f.table} | {NOT_COMPARABLE[f.timing_type]} |" for f in apart]
     if found.pins:
         lines += ["", "## Pin capacitance, worst first", "",
@@ -137,7 +138,8 @@ def _histogram_lines(found: CornerFindings) -> list[str]:
 
 
 def _monotonic_lines(found: CornerFindings) -> list[str]:
-    floor = f"{100 * MONOTONIC_FLOOR:g}% of the row's or column's largest value or {MONOTONIC_FLOOR_S / PS:g} ps"
+    floor = (f"{100 * MONOTONIC_FLOOR:g}% of the row's or column's largest value or {MONOTONIC_FLOOR_S / PS:g} ps, "
+             f"whichever is greater,")
     lines = ["", "## Non-monotonic rows and columns", "",
              f"A row (one input_net_transition) that falls as load grows, or a column (one "
              f"total_output_net_capacitance) that changes direction as input_net_transition grows. A reversal's size "
@@ -227,12 +229,11 @@ def write_histograms(folder: Path, found: CornerFindings) -> list[Path]:
         axes.set_xlabel("error = (shipped - ours) / ours; negative is optimistic")
         axes.set_title(f"{found.corner}: {kind} tables, run {found.run}", fontsize=9)
         figure.tight_layout()
-        path = Path(folder) / f"histogram_{kind}.png"
-        path.parent.mkdir(parents=True, exist_ok=True)
-        unread = path.with_name(f".{path.name}.part.png")
-        figure.savefig(unread, dpi=110)
+        image = io.BytesIO()
+        figure.savefig(image, format="png", dpi=110)
         pyplot.close(figure)
-        unread.replace(path)
+        path = Path(folder) / f"histogram_{kind}.png"
+        replace_file(path, image.getvalue())
         written.append(path)
     return written
 

@@ -17,10 +17,10 @@ SUPPLIES = ("VDD", "VSS")
 OUTPUTS = ("X", "Y", "Z")       # every output of the six cells has one of these names
 PROCESSES = 4
 
-# The states draw 50 pA to 650 pA from the supply. abstol is set to 1 fA (1e-4 of the least
+# The states draw 54 pA to 650 pA from the supply. abstol is set to 1 fA (2e-5 of the least
 # current) and reltol to 1e-5, so convergence is judged far below the currents measured. gmin
-# stays at its default, as 1 fS moved no state by more than 1e-6. abstol=1e-17 sends several
-# states into gmin and source stepping, which run_deck refuses.
+# stays at its default, as 1 fS moved no state by more than 1e-6 of its power at typ. abstol=1e-17
+# sends several states into gmin and source stepping, which run_deck refuses.
 OPTIONS = "abstol=1e-15 reltol=1e-5"
 
 _CURRENT = re.compile(r"^i\((\w+)\)\s*=\s*(\S+)\s*$")

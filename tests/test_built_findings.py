@@ -1,3 +1,4 @@
+import json
 import shlex
 import subprocess
 import sys
@@ -8,8 +9,8 @@ import pytest
 
 from jorocheck import findings
 from jorocheck.cli import BUILT_CORNERS
-from jorocheck.liberty.read import kit_liberty_path, read_library
 from jorocheck.corners import load_kit
+from jorocheck.liberty.read import kit_liberty_path, read_library
 
 pytestmark = pytest.mark.built
 
@@ -19,6 +20,12 @@ WATCHES = [f for f in FAULTS if "command" in f]
 
 def report(corner: str) -> Path:
     return Path("build/report") / corner
+
+
+@pytest.mark.parametrize("corner", BUILT_CORNERS)
+def test_findings_are_of_this_build(corner):
+    doc = findings.read_json(report(corner) / "findings.json")
+    assert (doc["corner"], doc["run"]) == (corner, json.loads(Path("build/run.json").read_text())["id"])
 
 
 @pytest.mark.parametrize("corner", BUILT_CORNERS)

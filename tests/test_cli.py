@@ -244,3 +244,38 @@ def test_make_installs_again_only_when_pyproject_changes(project):
     changed = subprocess.run(["make", "run", "PYTHON=false", "JOROCHECK=true"], cwd=project,
                              capture_output=True, text=True)
     assert changed.returncode != 0 and "pip install" in changed.stdout
+
+
+# FINDINGS AND WATCH
+
+def test_record_of_a_subset_is_refused(project):
+    record = project / "tests" / "expected" / f"findings_{CORNER}.csv"
+    before = record.read_bytes()
+    result = jorocheck(["findings", "--record", "--cells", "sg13g2_nor3_1"], project)
+    assert result.returncode != 0
+    assert "the regression record holds every cell" in one_line(result.stderr)
+    assert record.read_bytes() == before
+
+
+def test_watch_of_nothing_is_refused(project):
+    result = jorocheck(["watch"], project)
+    assert result.returncode != 0 and "name what to watch" in one_line(result.stderr)
+
+
+def test_watch_without_findings_fails(project):
+    (project / "build").mkdir()
+    (project / "build" / "run.json").write_text(json.dumps({"id": "R"}))
+    result = jorocheck(["watch", "--pins"], project)
+    assert result.returncode != 0 and "run `jorocheck findings` first" in one_line(result.stderr)
+
+
+def test_watch_of_findings_from_another_run_is_refused(project):
+    report = project / "build" / "report" / CORNER
+    report.mkdir(parents=True)
+    doc = {"corner": CORNER, "run": "OLD", "bound": 0.25, "cells": ["c"], "tables": [], "pins": [], "record": [],
+           "senses": []}
+    (report / "findings.json").write_text(json.dumps(doc))
+    (project / "build" / "run.json").write_text(json.dumps({"id": "NEW"}))
+    result = jorocheck(["watch", "--pins"], project)
+    assert result.returncode != 0
+    assert "run OLD; expected typ_1p20V_25C, run NEW" in one_line(result.stderr)

@@ -240,8 +240,7 @@ def test_a_pin_error_may_move_three_points_and_items_must_match():
 # WATCH
 
 def document(found):
-    return {"bound": found.bound, "record": found.record_rows(),
-            "senses": [{**s.__dict__, "arc": s.arc} for s in found.senses]}
+    return found.as_json()
 
 
 def test_watch_catches_a_table_going_out_of_tolerance_and_passes_a_clean_run():
@@ -250,10 +249,11 @@ def test_watch_catches_a_table_going_out_of_tolerance_and_passes_a_clean_run():
     assert findings.watch(document(clean), record, [], ["c"], None, None) == []
     faulty = corner([table_finding([-0.2501] * 3), table_finding([0.04] * 3, table="cell_fall")])
     assert findings.watch(document(faulty), record, [], ["c"], None, None) == [
-        "out of tolerance: c A->Y cell_rise, median |error| 25.0% past 25% (record 5.0%)"]
+        "out of tolerance: c A->Y cell_rise, median |error| 25.01% past 25% (record 5.00%)"]
     assert findings.watch(document(faulty), record, ["cell_fall"], ["c"], None, None) == []
-    inside = corner([table_finding([-0.2499] * 3), table_finding([0.04] * 3, table="cell_fall")])
-    assert findings.watch(document(inside), record, [], ["c"], None, None) == []
+    for edge in (-0.2499, -0.25):          # just inside, and exactly at the bound
+        inside = corner([table_finding([edge] * 3), table_finding([0.04] * 3, table="cell_fall")])
+        assert findings.watch(document(inside), record, [], ["c"], None, None) == []
 
 
 def test_watch_of_an_item_out_of_tolerance_in_the_record_looks_for_a_move():
@@ -261,12 +261,13 @@ def test_watch_of_an_item_out_of_tolerance_in_the_record_looks_for_a_move():
         return findings.PinFinding("c", name, "fall_capacitance", shipped * FF, 1.0 * FF)
     record = rows(corner([], [pin("A", 1.05), pin("Z", 1.468)]))
     assert findings.watch(document(corner([], [pin("A", 1.05), pin("Z", 1.4979)])), record, None, None, [], None) == []
+    assert findings.watch(document(corner([], [pin("A", 1.05), pin("Z", 1.498)])), record, None, None, [], None) == []
     caught = findings.watch(document(corner([], [pin("A", 1.05), pin("Z", 1.4981)])), record, None, None,
                             [], None)
-    assert caught == ["moved against the record: pin capacitance c.Z fall_capacitance, +49.8% against +46.8% (out "
+    assert caught == ["moved against the record: pin capacitance c.Z fall_capacitance, +49.81% against +46.80% (out "
                       "of tolerance in the record already)"]
     f2 = findings.watch(document(corner([], [pin("A", 0.00105), pin("Z", 0.001468)])), record, None, None, [], None)
-    assert f2[0].startswith("out of tolerance: pin capacitance c.A fall_capacitance, error -99.9% past 25%")
+    assert f2[0].startswith("out of tolerance: pin capacitance c.A fall_capacitance, error -99.89% past 25%")
     assert f2[1].startswith("moved against the record: pin capacitance c.Z fall_capacitance")
 
 
@@ -276,15 +277,22 @@ def test_watch_names_a_sense_disagreement_of_ours_only():
                                           "negative_unate"),
                     findings.SenseFinding("kit", "a21", "Y", "A2", "combinational", None, "positive_unate",
                                           "negative_unate")]
+    found.tables = [table_finding([0.05] * 3, cell="a21")]
     assert findings.watch(document(found), {}, None, None, None, ["a21"]) == [
         "sense disagreement: ours a21 A1->Y: timing_sense positive_unate, the function gives negative_unate"]
-    assert findings.watch(document(found), {}, None, None, None, ["other"]) == []
+    with pytest.raises(FindingsError, match="other is not among the cells"):
+        findings.watch(document(found), {}, None, None, None, ["other"])
 
 
 def test_watch_of_nothing_or_of_an_item_missing_from_the_record_fails():
     record = rows(corner([table_finding([0.05] * 3)]))
-    with pytest.raises(FindingsError, match="no table of other"):
+    with pytest.raises(FindingsError, match="other is not among the cells"):
         findings.watch(document(corner([table_finding([0.05] * 3)])), record, [], ["other"], None, None)
+    with pytest.raises(FindingsError, match="unknown table bogus"):
+        findings.watch(document(corner([table_finding([0.05] * 3)])), record, ["cell_rise", "bogus"], ["c"], None,
+                       None)
+    with pytest.raises(FindingsError, match="no table of c"):
+        findings.watch(document(corner([table_finding([0.05] * 3)])), record, ["cell_fall"], ["c"], None, None)
     with pytest.raises(FindingsError, match="not in the record"):
         findings.watch(document(corner([table_finding([0.05] * 3), table_finding([0.05] * 3, table="cell_fall")])),
                        record, [], ["c"], None, None)
@@ -302,3 +310,25 @@ def test_read_json_refuses_a_missing_or_garbled_file(tmp_path):
     bad.write_text('{"corner": "typ"}')
     with pytest.raises(FindingsError, match="no run"):
         findings.read_json(bad)
+
+
+def test_watch_catches_a_table_that_changes_comparability_either_way():
+    plain = corner([table_finding([0.05] * 3)])
+    apart = corner([table_finding([0.05] * 3, timing_type="three_state_disable")])
+    apart.tables[0].arc = plain.tables[0].arc            # the same item, listed apart
+    for now, then in ((apart, plain), (plain, apart)):
+        caught = findings.watch(document(now), rows(then), [], ["c"], None, None)
+        assert len(caught) == 1 and caught[0].startswith("comparability changed: c A->Y cell_rise")
+
+
+def test_exact_limits_fall_inside():
+    """Exactly 25%, exactly 3 points and exactly 1% are inside, through float rounding."""
+    assert not findings.PinFinding("c", "A", "rise_capacitance", 6.25e-15, 5e-15).out_of_tolerance(BOUND)
+    assert not findings.PinFinding("c", "A", "rise_capacitance", 0.75e-15, 1e-15).out_of_tolerance(BOUND)
+    assert findings.median_direction((0.101 - 0.1) / 0.1, [0.01] * 3) == "pessimistic"
+    then = {"t": {"kind": "table", "item": "t", "direction": "pessimistic", "median_pct": "5.941",
+                  "median_abs_pct": "5.941"}}
+    now = {"t": {**then["t"], "median_pct": "8.941", "median_abs_pct": "8.941"}}
+    assert findings.record_changes(now, then) == []
+    now = {"t": {**then["t"], "median_pct": "8.942", "median_abs_pct": "8.942"}}
+    assert len(findings.record_changes(now, then)) == 2

@@ -91,9 +91,8 @@ def our_library(kit: Library, corner: str, records: dict[str, CellRecord]) -> tu
     name = f"jorocheck_{corner}"
     conditions = kit.operating_conditions[kit.default_operating_conditions]
 
-    # Capacitance is written in fF, where the kit's Liberty and the rings' loads are in pF, so
-    # that a reader which takes one unit for the other changes the figures that the findings
-    # read back from our Liberty (fault F2).
+    # Capacitance is written in fF although the kit's Liberty and the rings' loads are in pF, so
+    # every reader of our Liberty (OpenSTA's set_load too) must take its unit from the header.
     units = replace(kit.units, capacitive_load_unit=OUR_CAPACITIVE_LOAD_UNIT, capacitance=1e-15)
     lib = Library(name=name, path=None, units=units, thresholds=kit.thresholds,
                   nom_process=kit.nom_process, nom_voltage=kit.nom_voltage, nom_temperature=kit.nom_temperature,

@@ -46,13 +46,26 @@ interval and cell centres and writes the file, which is then committed. A missin
 entry stops `run` with the table and corner named.
 
 `jorocheck run` writes `build/char/CORNER/` (the characterisation records and the G2 points),
-`build/lib/CORNER/jorocheck_CORNER.lib` (our Liberty), `build/report/CORNER/findings.csv`, and
-`build/report/CORNER/rings.md` and `rings.json`, each ring's period closed in ngspice beside the
-periods predicted from our Liberty and the kit's, with the error, its direction and the stage
-furthest off. G3 requires the period from our Liberty within 10% of the closed ring, and a test
-that reads `rings.json` fails `make test` where it is not. `make report` adds `findings.md` with
-signoff's figure beside ours. Each step can run alone (`jorocheck characterise|lib|findings|rings`)
+`build/lib/CORNER/jorocheck_CORNER.lib` (our Liberty, in ns, fF and pW), the findings under
+`build/report/CORNER/`, and `rings.md` and `rings.json` beside them, each ring's period closed in
+ngspice beside the periods predicted from our Liberty and the kit's, with the error, its direction
+and the stage furthest off. Each step can run alone (`jorocheck characterise|lib|findings|rings`)
 and reads the previous step's files under `build/`.
+
+The findings are `findings.md`, which opens with the shipped tables and pin capacitances that are
+out of tolerance, `findings.csv` (every point), `findings.json` (every figure) and two error
+histograms (`histogram_delay.png`, `histogram_transition.png`). The report also holds the
+non-monotonic rows and columns of the kit's tables and ours, every `timing_sense` that disagrees
+with its function, and leakage per cell and state with the class bounds of G4 and each ring's sum.
+`make report` writes `findings.md` again with signoff's G1 figure beside ours, after `signoff run`
+has written its report.
+
+The gates fail `make test` when missed: G2 (every arc of our Liberty within 5% or 2 ps of ngspice
+at unseen points), G3 (each ring's period from our Liberty within 10% of the closed ring) and G4
+(each cell's leakage within its class bound of the kit's, and every written state within 5% of a
+separately written simulation). So does a move of more than 3 points of any table's median or pin
+capacitance's error against the regression record `tests/expected/findings_CORNER.csv`, which
+`jorocheck findings --record` writes from a clean run.
 Progress goes to stderr (`-q` silences it). An error ends in one line that names its cause and the
 file or place, with a non-zero exit (`--debug` prints the traceback). One jorocheck command runs in
 a build folder at a time, and a second one refuses, naming the first. A run ended by SIGTERM or
@@ -63,13 +76,17 @@ HOME, then `signoff run` and `make report`, and prints the pending list.
 
 ## What it needs
 - ngspice, OpenSTA (`sta`) and Yosys on PATH, and the ihp-sg13g2 kit under `$PDK_ROOT`.
-- Python 3.11 with `venv`. The Makefile installs liberty-parser, numpy, jinja2 and pytest.
+- Python 3.11 with `venv`. The Makefile installs liberty-parser, numpy, jinja2, matplotlib and pytest.
 - `signoff`, the machine's sign-off command. `signoff run signoff/jorocheck.toml` judges our
   Liberty against fresh ngspice runs, OpenSTA and Yosys. Its last line is the verdict, and only
   `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in
   `signoff/pending`. One of those rows starts with 'tool:'. signoff's arcs deck places ebufn_2's
   whole index_2 on Z as an external load, while the index holds Z's own capacitance, which OpenSTA
   adds to the net. `tests/test_ebufn_load_convention.py` shows both, and G2 stands in.
+- The planted faults F1 to F4 are patches under `tests/faults/`, listed in
+  `signoff/jorocheck.toml`. signoff plants each in a copy of the project, and its `faults` check
+  requires each to be caught: F3 and F4 by its own checks, and all four by our findings, through
+  `jorocheck watch`.
 
 ## Sample findings
 - At typ_1p20V_25C the kit's `fall_transition` of `sg13g2_nor3_1` C->Y is pessimistic, +23.7%

@@ -8,8 +8,8 @@ Our grid starts from the kit's and gains points only where bilinear interpolatio
 G2 then judges every table at points that were never used to build it. Pin capacitance
 comes from the charge drawn over one edge, and leakage from a DC operating point per input state.
 The plan behind this page is jorocheck architecture, sections 4 and 5, and where this page is more
-precise, it rules. Numbers are in SI inside the code and in the Liberty header's units (ns, pF, pW)
-in files.
+precise, it rules. Numbers are in SI inside the code and in the Liberty header's units in files.
+The kit's Liberty is in ns, pF and pW, ours in ns, fF and pW.
 
 ## Conditions (`jorocheck/char/conditions.py`)
 - Each cell's `.subckt` is copied byte for byte from the kit's `sg13g2_stdcell.spice` into
@@ -165,22 +165,104 @@ is a state that draws no power.
 - OpenSTA and Yosys read every Liberty we write (`jorocheck/liberty/readback.py`). Any warning or
   error line from either, a non-zero exit or a read of no cells stops the run.
 
-## Findings (`jorocheck/findings.py`)
+## Findings (`jorocheck/findings.py`, `jorocheck/g4.py`)
 At each kit grid point of each shipped `cell_rise`, `cell_fall`, `rise_transition` and
 `fall_transition` table, we report error = (shipped - ours) / ours and shipped - ours in ps.
 Shipped below ours is optimistic, and above is pessimistic. The report's column for this is
 `direction`, not `sense`, because `timing_sense` is a Liberty name.
 - Per table: the median signed error, the median |error| and the worst point with its index_1 and
   index_2.
+- A table's direction comes from its signed median. It is given only where that median is at
+  least 1% and two thirds of the table's points share its sign, and is "mixed" otherwise (Design
+  review of the jorocheck plan, DR20).
 - Per corner: the median |error| over every delay and transition point.
 - Each shipped `rise_capacitance` and `fall_capacitance` of an input or three-state output against
-  ours (the mean over the side states).
+  ours as read back from our Liberty, which is the figure OpenSTA uses.
 - For a three-state output, the kit's value and ours are compared at equal external load.
 - The kit's `three_state_disable` tables are listed apart as not comparable, with no error and no
-  direction, and stay out of every median and worst list.
+  direction, and stay out of every median, histogram and worst list.
 
 signoff's G1 figure (`kit_median_error_CORNER_plain_pct`) divides by the kit's value and samples
 our tables. It is printed beside ours and need not agree (Design review of the jorocheck plan, DR1).
+
+`jorocheck findings` writes `findings.csv` (every point), `findings.json` (every figure of the
+report), `findings.md` and the two histograms under `build/report/CORNER/`.
+
+### Out of tolerance
+A shipped table is out of tolerance where its median |error| exceeds the specification's
+plain-netlist bound, 25% (`reference_plain_pct` of the locked limits), and a shipped pin
+capacitance where it differs from ours by more than 25%. These are findings and fail no test.
+`findings.md` lists them first. At typ_1p20V_25C in run V of the README they are ebufn_2's
+`three_state_enable` `cell_fall` (median +52.4%, pessimistic) and its Z `fall_capacitance` (+46.8%).
+
+### Histograms
+The signed errors of every comparable point are counted in bins of 2.5% from -25% to +25%, with
+one open bin at each end, delay tables (`cell_rise`, `cell_fall`) and transition tables apart.
+A point on a bin edge counts in the bin above it. The counts are a table in `findings.md` and a
+bar chart each in `histogram_delay.png` and `histogram_transition.png` (matplotlib), which are
+not committed.
+
+### Non-monotonic rows and columns (`jorocheck/table.py`)
+A row (one index_1) is non-monotonic where a value falls as load grows, and a column (one index_2)
+where it changes direction as the input slew grows. A column that only falls is monotonic, because
+a delay may fall as the input edge slows. A reversal's size is the row's largest step down, or the
+smaller of the column's largest step up and its largest step down. Every delay and transition
+table of the kit's Liberty and of ours is scanned, disable tables included. `findings.md` lists
+the reversals larger than 0.5% of the row's or column's largest value or 0.2 ps, whichever is
+greater, and counts the smaller ones, which `findings.json` holds. That floor is 10% of G2's bar,
+the agreement that the specification asks of our step settings. Most smaller reversals are of
+1 to 10 fs, one step in the sixth significant digit that our measurements keep. The contest's sample buffer (2007 IC/CAD Contest
+Problem A1, section 3, input 4) is a case in `tests/cases/contest/`: its `cell_rise` columns rise
+and then fall as the input transition grows.
+
+### Senses
+Each timing group's `timing_sense` is compared with the sense that the output's `function` gives
+over the side states its `when` allows. For `three_state_enable` and `three_state_disable` the
+sense comes from `three_state`, which is true while the output is off, so a disable follows it and
+an enable opposes it. A missing `timing_sense`, or a pin that does not act on the output under
+the group's `when`, is a disagreement too. Both the kit's Liberty and ours are read.
+
+### Leakage and G4
+Per cell and state, ours stands beside the kit's. The kit's `leakage_power` groups are matched by
+evaluating their `when`, which may name the output (`A&X` on buf_8) and may cover two of our
+states (`B&C` on nor3_1). Each ring's leakage is the sum over its instances, ours and the kit's.
+
+G4 has two parts, and each fails `make test` when missed.
+- Against the kit: each cell's `cell_leakage_power` lies within its class bound of the kit's. The
+  class bound is the greatest state-to-state spread (greatest state less least state) of one cell
+  of the class in our own records. The classes are simple inverting gates (nor3_1), complex and
+  XOR gates (a21oi_1, xnor2_1), multiplexers (mux2_1), three-state buffers (ebufn_2) and buffers
+  (buf_8).
+- Against a second simulation: each state and the mean that our Liberty writes lie within 5% of a
+  separately written simulation of the same netlist and models (`tests/leakage_second_sim.py`:
+  one deck and one operating point a state, `abstol=1e-15 reltol=1e-5`). Each written state is
+  found by evaluating its `when`, so swapped labels miss. Two states of a cell closer than 5% could
+  be swapped unseen, so `findings.md` lists them as not told apart.
+
+The bound of the first part grows with our own error (a scale error of 2 would pass it), which is
+why the second part exists (Design review of the jorocheck plan, DR16 and the second review's
+first case).
+
+### Regression record and the faults' own checks
+`jorocheck findings --record` writes `tests/expected/findings_CORNER.csv`: each table's signed
+median, median |error| and direction, and each pin capacitance's error, in percent, with the run
+it came from. A built test fails where a median, a median |error| or a pin error moves by more than
+3 points, where a direction changes and both runs give one, or where a table or pin is added or
+gone. After a change to the method that moves the findings, the record is written again from a
+clean run and committed.
+
+`jorocheck watch` is the own check of the planted faults. It reads `findings.json` and the record
+and fails with a line for each watched item that went out of tolerance, or, for an item already
+out of tolerance in the record, that moved by more than 3 points against it. It also fails on a
+sense disagreement in our Liberty of a watched cell. A built test runs each fault's watch on the
+clean run, which must pass.
+
+| fault | patch | build | caught by |
+|---|---|---|---|
+| F1 | the Liberty reader swaps `cell_rise` and `cell_fall` on sg13g2_nor3_1 | `make findings` | `watch --tables sg13g2_nor3_1 cell_rise cell_fall` |
+| F2 | a capacitance in fF is read as pF | `make findings` | `watch --pins` |
+| F3 | a21oi_1 A1->Y written `positive_unate` | `make lib`, and `make lib findings` | signoff's `liberty`, and `watch --senses sg13g2_a21oi_1` |
+| F4 | nor3_1's series PMOS at twice their length | `make lib`, and `make lib findings` | signoff's `arcs`, and `watch --tables sg13g2_nor3_1 cell_rise rise_transition` |
 
 ## Rings (`rings/`, `jorocheck/ring/`, `sta/ring.tcl`, `jorocheck/sta.py`)
 A ring is described in the netlist style of the "2007 IC/CAD Contest Problem A1: Leakage Power
@@ -319,11 +401,3 @@ G3 and the kit's ring error:
   judge.
 - A failed deck is kept with its logs under `build/failed/NAME/`, and the error names it. Every
   deck of a batch is tried, and then the failures are raised as one error.
-
-## Not built yet (each has its row in `signoff/pending`)
-- Leakage classes (G4): the class bound from our state-to-state spread does not catch a scale error
-  of our own leakage, so G4 will also hold each cell's written `cell_leakage_power` and every state
-  within 5% of a separately written simulation or hand calculation (jorocheck architecture,
-  section 1, G4). Today the leakage path is checked through the writer against resistors, whose
-  power the test computes as V squared over R (`tests/test_handcalc_leakage.py`), and signoff
-  compares three states and the mean within a factor of 1.35.
