@@ -3,8 +3,8 @@ Design review table
 ===================
 
 This table holds every finding of the Design review of the jorocheck plan (DR1 to DR17, the
-amendment DR10a, and DR20 of the fourth review) and the two cases of the second review, each with its fix and the test or run
-that covers it here, where a run is ``make test`` inside ``.ci/run``. A finding whose part is not
+amendment DR10a, and DR20 of the fourth review) and the two cases of the second review, each with
+its fix and the test or run that covers it here, where a run is ``make test`` inside ``.ci/run``. A finding whose part is not
 built yet names the step of the jorocheck architecture that will carry it and its row in the
 pending list (``signoff/pending``).
 
@@ -190,7 +190,7 @@ Severity is judged on this scale:
        check (``jorocheck watch --pins``) fails naming each pin that went out of tolerance, and
        the move of ebufn_2's Z ``fall_capacitance``, out of tolerance already in a clean run,
        against the regression record. In signoff's faults check of run V every input pin reads
-       -99.9%. OpenSTA takes ``set_load`` in the unit of the first Liberty it reads, so the ring
+       about -99.9%. OpenSTA takes ``set_load`` in the unit of the first Liberty it reads, so the ring
        driver passes loads in the Liberty's own unit, and the ring periods of run V equal run S's.
      - ``tests/test_findings_report.py`` (the watch), ``tests/test_three_state.py`` (the unit
        written and read back), ``tests/test_ebufn_load_convention.py``, and ``signoff run``'s

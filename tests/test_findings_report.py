@@ -332,3 +332,16 @@ def test_exact_limits_fall_inside():
     assert findings.record_changes(now, then) == []
     now = {"t": {**then["t"], "median_pct": "8.942", "median_abs_pct": "8.942"}}
     assert len(findings.record_changes(now, then)) == 2
+
+
+def test_nonmonotonic_findings_rank_by_size_in_both_orders():
+    lib = hand_library()
+    small = np.array([[10, 20], [11, 21], [10.5, 22]]) * PS     # column 0: up 1, down 0.5
+    large = np.array([[10, 20], [14, 21], [12, 22]]) * PS       # column 0: up 4, down 2
+    for first, second in ((small, large), (large, small)):
+        arcs = lib.cells["hand"].pins["Y"].arcs
+        for arc, values in zip(arcs, (first, second)):
+            arc.tables["cell_rise"] = Table("input_net_transition", np.array([0.1, 0.2, 0.4]) * 1e-9, values,
+                                            "total_output_net_capacitance", np.array([1, 2]) * FF)
+        found = findings.nonmonotonic(lib, "kit", ["hand"])
+        assert [round(m.size / PS, 6) for m in found] == [2.0, 0.5]

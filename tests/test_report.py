@@ -70,3 +70,16 @@ def test_histogram_pngs_are_written(tmp_path):
     written = report.write_histograms(tmp_path, corner([finding([0.11, 0.09, 0.12])]))
     assert [p.name for p in written] == ["histogram_delay.png", "histogram_transition.png"]
     assert all(p.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n" for p in written)
+
+
+def test_out_of_tolerance_tables_rank_by_median_in_both_orders(tmp_path):
+    """The first has the larger median and the smaller worst point; the list follows the median."""
+    out = tmp_path / "findings.md"
+    summary = {"simulated_points": 10, "cpu_seconds": 5.0}
+    wide = finding([0.14, 0.14, 0.14])                       # median +40%, worst +40%
+    narrow = finding([0.13, 0.13, 0.30])                     # median +30%, worst +200%
+    narrow.table = "cell_fall"
+    for tables in ([wide, narrow], [narrow, wide]):
+        report.write_findings_md(out, corner(tables), None, summary)
+        head = out.read_text().split("## Figures")[0]
+        assert head.index("| cell_rise | +40.0%") < head.index("| cell_fall | +30.0%")

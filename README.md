@@ -89,22 +89,32 @@ HOME, then `signoff run` and `make report`, and prints the pending list.
   `jorocheck watch`.
 
 ## Sample findings
-- At typ_1p20V_25C the kit's `fall_transition` of `sg13g2_nor3_1` C->Y is pessimistic, +23.7%
+- At typ_1p20V_25C two shipped figures are out of tolerance (past the specification's 25%), both of
+  ebufn_2. Its `three_state_enable` `cell_fall` is pessimistic by a median of +52.4% (+0.91 ns at
+  0.6 pF), while its combinational A->Z `cell_fall` has a median of +4.3%. Its Z
+  `fall_capacitance` is 7.40 fF, where we measure 5.04 fF with the driver off (the mean of its two
+  A levels), so the kit's figure is 46.8% above ours and the kit's fall tables of Z add 2.4 fF more
+  to each external load than ours do.
+- The kit's `fall_transition` of `sg13g2_nor3_1` C->Y is pessimistic, +23.7%
   (+20.8 ps) at input_net_transition 0.174 ns and total_output_net_capacitance 0.0234 pF, with a
   median of +5.7% over its 49 points.
-- The kit ships `sg13g2_ebufn_2` Z's `fall_capacitance` at 7.40 fF. We measure 5.04 fF with the
-  driver off (the mean of its two A levels), so the kit's figure is 46.8% above ours, and the
-  kit's fall tables of Z add 2.4 fF more to each external load than ours do.
-- The kit's `three_state_enable` `cell_fall` of ebufn_2 is pessimistic by a median of +52.4%
-  (+0.91 ns at 0.6 pF), while its combinational A->Z `cell_fall` has a median of +4.3%.
+- The kit's leakage lies above ours in each of the 34 input states of the six cells, by 0.4% to
+  10.3%, and its `cell_leakage_power` by 4.1% (a21oi_1) to 5.5% (nor3_1). Each cell is well within
+  its G4 class bound (the closest is mux2_1, 12.1 pW against a bound of 54.2 pW).
+- No `timing_sense` disagrees with its function, in the kit's Liberty or in ours. The kit's delay
+  and transition tables of the six cells have no non-monotonic row or column. Ours have four past
+  the floor, three of them in ebufn_2's `three_state_enable` `cell_rise`, whose columns rise and
+  then fall as TE_B's slew grows (at 6.09 fF from 69.7 ps down to -188.6 ps at 2.5 ns), because the
+  driver starts to conduct before TE_B reaches its midpoint.
 - Timed from the kit's Liberty, the ring `a21oi_b1` (through B1's `when` groups) runs 6.2% fast
   against the closed ring (730.1 against 778.7 ps), optimistic, and its stage u2 contributes most
   (-11.4 ps). Each stage's fall delay from the kit's tables is 7 to 8 ps short of the closed ring's,
   and from ours 2 to 6 ps short. The closed ring's input edges have a slow tail that no table made
   with a straight input ramp describes ("Method: the measurements as built", Rings).
 
-The table findings come from run J below and stand in the committed findings report at
-typ_1p20V_25C. The ring findings come from run S and stand in the committed ring report.
+The findings come from run V below and stand in the committed findings report at typ_1p20V_25C.
+Run J gave the same table findings. The ring findings come from run S, and run V gave the same
+periods, which stand in the committed ring report.
 
 ## Figures
 Each figure comes from the run it names. The definitions behind them are in "Method: the
@@ -112,14 +122,17 @@ measurements as built".
 
 Run J is `.ci/run` on a clean clone of commit c064892db9 with an empty HOME, on this machine
 (8 cores), 2026-12-19T22:56Z. Its id is in `build/run.json` and at the head of each file it wrote,
-and the committed Liberty and findings report are run J's. Run K is `jorocheck refine` in the same
+and the committed Liberty and findings report were run J's until run V. Run K is `jorocheck refine` in the same
 clone right after it, with an empty deck cache (`JOROCHECK_CACHE` in a new folder), at 23:00Z. Its
 grid file equals the committed `grids/typ_1p20V_25C.toml` apart from the run it names, and the
 committed file is run K's. Run N is `.ci/run` on a clean clone of commit 7e4abe4 at 23:12Z, and run O
 `make test` again in that clone after removing `.venv` and `build/`, at 23:19Z. Run R is `.ci/run`
 on a clean clone of commit 3479afb054 with an empty HOME, 2026-12-19T23:59Z, the first with the
 rings, and run S the same on commit b291b9e236 at 2026-12-20T00:33Z, with each net's load taken per
-edge. The committed ring report is run S's.
+edge. Run V is `.ci/run` on a clean clone of commit 47edda60cd with an empty HOME, on this
+machine (8 cores), 2026-12-20T03:16Z, the first with the findings complete and our Liberty in fF.
+The committed Liberty, findings report, ring report and regression record
+`tests/expected/findings_typ_1p20V_25C.csv` are run V's.
 
 | figure | value | run |
 |---|---|---|
@@ -139,6 +152,11 @@ edge. The committed ring report is run S's.
 | the same | 378 s | S |
 | tests | 701 unit tests and 37 built tests passed | S |
 | transients of the refinement | 2156 on grids, 7632 centre checks, 528 unseen points | K |
+| core-seconds of `jorocheck run`, every deck fresh: characterisation, then the six rings | 856 (124 s wall on 8 cores) and 96 core-s | V |
+| tests | 818 unit tests and 51 built tests passed | V |
+| signoff's faults check, six entries (F1 to F4, F3 and F4 twice) | 6 of 6 caught, 83 s wall | V |
+| `.ci/run` from `make test` on, venv and install included | 469 s (1665 core-s of user and system time for the whole `.ci/run`) | V |
+| G4's second simulation of the 34 states: the worst state of our Liberty against it | +0.0004% (xnor2_1 !A&!B), 8.7 core-s | V |
 
 G2, the worst unseen point of each group of our Liberty (bar: 5% or 2 ps, whichever is looser; the
 ratio is |error| over the bar; the load is the capacitor on the output, without Z's own
