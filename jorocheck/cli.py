@@ -187,12 +187,12 @@ def corner_findings(corner: str, cells: list[str], progress: Progress):
     """Every finding of a corner: the shipped tables and pin capacitances against ours, senses,
     monotonicity, leakage and its classes, and each ring's leakage."""
     from jorocheck import findings, g4
+    from jorocheck.char.characterise import CELLS
     from jorocheck.char.record import read_cell_record
     from jorocheck.corners import load_kit
     from jorocheck.liberty.read import kit_liberty_path, read_library
     from jorocheck.ring.flow import liberty_run, ring_files
     from jorocheck.ring.read import read_ring
-    from jorocheck.char.characterise import CELLS
     from jorocheck.timing import ring_leakage
     records = {c: read_cell_record(BUILD, corner, c) for c in cells}
     rid = records_run(corner, records)

@@ -4,6 +4,7 @@ import math
 import re
 from dataclasses import dataclass
 
+from jorocheck.char.g2 import ROUNDING       # a figure exactly at its limit passes
 from jorocheck.errors import JorocheckError
 from jorocheck.liberty import function
 from jorocheck.liberty.model import Cell, Library
@@ -17,10 +18,6 @@ CLASSES = {
     "sg13g2_buf_8": "buffers",
 }
 SECOND_SIMULATION_PCT = 5.0
-
-# A figure exactly at its limit passes. Differences of binary floats near 1e-10 W carry rounding
-# of about 1e-15 relative, so every comparison allows 1e-9 of the limit for it.
-ROUNDING = 1e-9
 
 _LITERAL = re.compile(r"(!?)([A-Za-z_][A-Za-z0-9_]*)")
 
