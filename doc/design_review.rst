@@ -3,7 +3,7 @@ Design review table
 ===================
 
 This table holds every finding of the Design review of the jorocheck plan (DR1 to DR17, the
-amendment DR10a, and DR20 of the fourth review) and the two cases of the second review, each with
+amendment DR10a, and DR18 to DR22 of the fourth review) and the two cases of the second review, each with
 its fix and the test or run that covers it here, where a run is ``make test`` inside ``.ci/run``. A finding whose part is not
 built yet names the step of the jorocheck architecture that will carry it and its row in the
 pending list (``signoff/pending``).
@@ -253,6 +253,33 @@ Severity is judged on this scale:
        index_1 does not reach below the kit's yet, which the fast corners will need.
      - ``tests/test_ring_predict.py`` (a slew just under index_1's first point). Pending row
        ``flow:grid:low_slews`` for the lower index_1.
+   * - DR18
+     - Yosys cannot map with both Liberties as planned. ``abc -liberty OURS -liberty KIT`` aborts
+       in ``Abc_SclHashCells`` (status 6), because both define the six cell names. ``abc
+       -dont_use`` on the kit's six matches by name and removes ours too, so the mapping held
+       mux2_2, a21o_1, nor2b_1 and none of ours. Only an edited copy of the kit's Liberty worked,
+       and editing the kit's Liberty is out of scope (fourth review).
+     - medium
+     - ABC maps with the kit's Liberty and ``-dont_use`` on the kit's other drive strengths of
+       our six functions, each named by its own name. Yosys reads ours with ``read_liberty
+       -lib``, and OpenSTA reads ours first, which links the six names to ours. Each used cell's
+       function is compared with ours, and no copy of the kit's Liberty is written.
+     - Not built. The Yosys step (issue 17), pending row ``flow:synth:counter``.
+   * - DR19
+     - The driver waveform as the plan worded it cannot be read. OpenSTA takes the values of a
+       ``normalized_driver_waveform`` table as absolute times at each slew and does no scaling,
+       so the unit shape written as the table gives a 3.896 ns edge at an 80 ps slew, with its
+       last PWL point before the one before it. Our reader stops on the template ("table
+       variable 'normalized_voltage' is not read"), so the read-back, the predictor and G2 would
+       stop. The hand calculation of ``tests/test_handcalc_delay.py`` is a ramp into an RC
+       (fourth review).
+     - high
+     - The table gets index_1 = our input_net_transition and index_2 = normalized_voltage, and
+       its values are the shape times the slew in ``time_unit``. The reader accepts that
+       template, a read-back test compares it with the PWL that ``write_path_spice`` writes, and
+       the hand calculation becomes a PWL into an RC.
+     - Not built. The driver-shaped input edge (issue 15), pending row
+       ``flow:char:driver_waveform``.
    * - DR20
      - A direction taken from the sign of a near-zero median flips with noise. At typ 21 of 92
        tables have a signed median under 0.5%, and xnor2_1 B->Y ``cell_fall`` has a median of
@@ -266,3 +293,21 @@ Severity is judged on this scale:
        direction, which the repair of the findings report changes.
      - ``tests/test_findings_report.py`` (the floor and the share just past and just short, a
        median and worst point of opposite signs, a direction that flips inside 3 points)
+   * - DR21
+     - The open chain's check of its side sources refuses every deck. Every deck of nor3_5 and
+       mixed6 holds ``v1 u0/B 0 0.000`` (the enable pin) and the load copy's ``u0_load/B`` and
+       ``u0_load/C``, which TIE does not list, so the timed-path gate would run on no ring
+       (fourth review).
+     - high
+     - The expected levels are those of TIE, the enable pin at its running level, and the enable
+       stage's levels for the load copy under its own name.
+     - Not built. The open chain (issue 16), pending row ``flow:pathsim:open_chain``.
+   * - DR22
+     - A citation the machine cannot show. The plan said kit revisions 0.0.2 and 0.0.4 shipped a
+       ``normalized_driver_waveform``. The release notes here do not say so, and no shipped
+       Liberty holds one (fourth review).
+     - low
+     - Cite only the Rev0.1.0 sentence of the release notes, in full: "re-characterized with
+       updated QRC tech file and 'buf_1' active driver setting for all input pins". The project
+       cites no kit revision today.
+     - Not built. The driver-shaped input edge (issue 15) carries the citation.

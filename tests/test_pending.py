@@ -58,6 +58,7 @@ BUILT = {
     "flow:grid:low_slews": lambda: _grid_reaches_below_the_kit(),
     "flow:pathsim:open_chain": lambda: Path("jorocheck/pathsim.py").exists(),
     "flow:synth:counter": lambda: Path("synth/counter.v").exists(),
+    "flow:char:driver_waveform": lambda: Path("waveforms/driver.toml").exists(),
     "flow:report:histograms": lambda: "histogram" in Path("jorocheck/report.py").read_text(),
     "flow:report:nonmonotonic": lambda: "monoton" in Path("jorocheck/findings.py").read_text(),
     "flow:report:senses": lambda: "sense_disagreements" in Path("jorocheck/findings.py").read_text(),

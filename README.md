@@ -234,5 +234,5 @@ the 60 minutes CI has. Corners join CI one at a time with their measured count.
   committed grid of each corner, all generated and saying by what.
 - `signoff/` holds the sign-off configuration, the locked limits and the pending list.
 - `tests/` holds the tests, with the planted faults under `tests/faults/`.
-- `docs/method.md` holds the measurement definitions and `doc/design_review.rst` the project's
+- `doc/method.md` holds the measurement definitions and `doc/design_review.rst` the project's
   review table.

@@ -7,9 +7,43 @@ and delay and transition are read at the thresholds of the kit's Liberty header 
 Our grid starts from the kit's and gains points only where bilinear interpolation misses G2's bar.
 G2 then judges every table at points that were never used to build it. Pin capacitance
 comes from the charge drawn over one edge, and leakage from a DC operating point per input state.
-The plan behind this page is jorocheck architecture, sections 4 and 5, and where this page is more
-precise, it rules. Numbers are in SI inside the code and in the Liberty header's units in files.
-The kit's Liberty is in ns, pF and pW, ours in ns, fF and pW.
+Numbers are in SI inside the code and in the Liberty header's units in files. The kit's Liberty
+is in ns, pF and pW, ours in ns, fF and pW.
+
+Two documents outside this repository stand behind this page. The specification names the six
+cells, the six corners of the kit's `sg13g2_stdcell` Liberty and three limits, which the locked
+limits of the sign-off configuration hold: each of our tables within 5% or 2 ps of a fresh ngspice
+run, and a shipped table's median error within 25% of our runs on the plain netlists. The jorocheck
+architecture is the plan, and its sections 4 (characterisation) and 5 (findings) set out what this
+page defines exactly. Where this page is more precise, it rules.
+
+## Gates and faults
+A gate compares a figure with a bound and fails a command when it is missed. The findings
+themselves (a shipped table past 25%, a shipped ring period past 10%) are reported and fail
+nothing.
+
+| gate | compares | bound | missed |
+|---|---|---|---|
+| G1 | signoff's median error of the shipped delay and transition tables against its own plain-netlist runs (`kit_median_error_CORNER_plain_pct`) | 25% | signoff's `reference` check fails, and so does `.ci/run` |
+| G2 | every table of our Liberty against a fresh ngspice run at twelve unseen points per related pin, `timing_type` and edge | 5% or 2 ps, the looser | the group is left out of our Liberty and stands in `signoff/pending` with its error; a group in our Liberty that misses fails `make test` |
+| G3 | each ring's period timed by OpenSTA from our Liberty against the closed ring in ngspice | 10% | `make test` |
+| G4 | each cell's `cell_leakage_power` against the kit's, and every written leakage state against a second simulation | the class bound, and 5% | `make test` |
+| timed path | the open chain's period in ngspice against OpenSTA's timed path | 10% | not built yet; pending row `flow:pathsim:open_chain` |
+| record | each table's median, median \|error\| and direction and each pin capacitance's error against the committed regression record | 3 points, or a changed direction where both runs give one | `make test` |
+
+signoff makes its own checks besides G1, among them `arcs` (our tables against its own fresh
+ngspice runs, at the same 5% or 2 ps) and `liberty` (our Liberty read by OpenSTA and Yosys, its senses against its functions).
+
+A planted fault is a deliberate bug, kept as a patch under `tests/faults/`. signoff applies each
+to a copy of the project, builds the step it names and requires a named check to catch it. Each is
+caught by signoff's own check (F3, F4) and by our findings through `jorocheck watch`.
+
+| fault | patch | build | caught by |
+|---|---|---|---|
+| F1 | the Liberty reader swaps `cell_rise` and `cell_fall` on sg13g2_nor3_1 | `make findings` | `watch --tables sg13g2_nor3_1 cell_rise cell_fall` |
+| F2 | a capacitance in fF is read as pF | `make findings` | `watch --pins` |
+| F3 | a21oi_1 A1->Y written `positive_unate` | `make lib`, and `make lib findings` | signoff's `liberty`, and `watch --senses sg13g2_a21oi_1` |
+| F4 | nor3_1's series PMOS at twice their length | `make lib`, and `make lib findings` | signoff's `arcs`, and `watch --tables sg13g2_nor3_1 cell_rise rise_transition` |
 
 ## Conditions (`jorocheck/char/conditions.py`)
 - Each cell's `.subckt` is copied byte for byte from the kit's `sg13g2_stdcell.spice` into
@@ -257,12 +291,6 @@ out of tolerance in the record, that moved by more than 3 points against it. It 
 sense disagreement in our Liberty of a watched cell. A built test runs each fault's watch on the
 clean run, which must pass.
 
-| fault | patch | build | caught by |
-|---|---|---|---|
-| F1 | the Liberty reader swaps `cell_rise` and `cell_fall` on sg13g2_nor3_1 | `make findings` | `watch --tables sg13g2_nor3_1 cell_rise cell_fall` |
-| F2 | a capacitance in fF is read as pF | `make findings` | `watch --pins` |
-| F3 | a21oi_1 A1->Y written `positive_unate` | `make lib`, and `make lib findings` | signoff's `liberty`, and `watch --senses sg13g2_a21oi_1` |
-| F4 | nor3_1's series PMOS at twice their length | `make lib`, and `make lib findings` | signoff's `arcs`, and `watch --tables sg13g2_nor3_1 cell_rise rise_transition` |
 
 ## Rings (`rings/`, `jorocheck/ring/`, `sta/ring.tcl`, `jorocheck/sta.py`)
 A ring is described in the netlist style of the "2007 IC/CAD Contest Problem A1: Leakage Power
