@@ -236,13 +236,9 @@ def cmd_findings(a, progress: Progress) -> None:
         found, units = corner_findings(corner, a.cells, progress)
         out = BUILD / "report" / corner
         signoff = report.signoff_median(SIGNOFF_REPORT, corner) if a.signoff else None
-        summary_path = BUILD / "char" / corner / "summary.json"
-        try:
-            summary = json.loads(summary_path.read_text())
-        except (FileNotFoundError, json.JSONDecodeError) as e:
-            raise CommandError(f"{summary_path}: no readable run summary ({e}); run `jorocheck characterise` "
-                               f"first") from None
+        summary = report.run_summary(BUILD / "char" / corner / "summary.json")
         findings.write_csv(out / "findings.csv", found.tables, units.time, units.capacitance, found.run)
+        findings.write_tables_csv(out / "tables.csv", found)
         findings.write_json(out / "findings.json", found)
         report.write_histograms(out, found)
         report.write_findings_md(out / "findings.md", found, signoff, summary)
@@ -292,7 +288,7 @@ def cmd_rings(a, progress: Progress) -> None:
         results, core_seconds = time_rings(corner, BUILD, a.jobs, progress)
         out = BUILD / "report" / corner
         write_rings_json(out / "rings.json", corner, rid, liberty, results, core_seconds)
-        report.write_rings_md(out / "rings.md", json.loads((out / "rings.json").read_text()))
+        report.write_rings_md(out / "rings.md", report.read_rings_json(out / "rings.json"), out / "rings.json")
         for r in results:
             print(f"{corner} {r.ring.name}: closed ring {r.closed.period * 1e12:.1f} ps; ours "
                   f"{r.sta['ours'].period * 1e12:.1f} ps ({100 * r.error('ours'):+.1f}%, G3 "

@@ -175,16 +175,26 @@ def compare(kit: Library, records: dict[str, CellRecord], corner: str) -> list[T
                         for j, load in enumerate(kit_table.index_2):
                             our_j = _at(grid.loads, loads[j], f"{where}: kit index_2 value {load:.6g} as "
                                                               f"external load")
+                            shipped, mine = float(kit_table.values[i, j]), float(ours[our_i, our_j])
+                            if not (math.isfinite(shipped) and math.isfinite(mine) and mine != 0):
+                                raise FindingsError(f"{where} at index_1 {slew:.6g} s, index_2 {load:.6g} F: "
+                                                    f"shipped {shipped:.6g} s, ours {mine:.6g} s; expected "
+                                                    f"finite values and ours not zero")
                             points.append(Point(corner, cell_name, kit_output.name, kit_arc.related_pin,
                                                 kit_arc.when or "", table_name, float(slew), float(load),
-                                                float(kit_table.values[i, j]), float(ours[our_i, our_j]),
-                                                kit_arc.timing_type))
+                                                shipped, mine, kit_arc.timing_type))
                     out.append(TableFinding(points[0].arc, table_name, points, kit_arc.timing_type))
     return out
 
 
 def comparable(findings: list[TableFinding]) -> list[TableFinding]:
     return [f for f in findings if f.comparable]
+
+
+def ranked(findings: list[TableFinding]) -> list[TableFinding]:
+    """The comparable tables by median |error|, greatest first. Equal medians go by the worst
+    point's |error|, then by arc and table name."""
+    return sorted(comparable(findings), key=lambda f: (-f.median_abs, -abs(f.worst.error), f.arc, f.table))
 
 
 def corner_median_abs(findings: list[TableFinding]) -> float:
@@ -460,6 +470,30 @@ def _json_number(value):
     if isinstance(value, (np.floating, np.integer)):
         return value.item()
     raise TypeError(f"{type(value).__name__} is not written to findings.json")
+
+
+TABLE_COLUMNS = ("cell", "arc", "table", "points", "median_pct", "median_abs_pct", "direction", "out_of_tolerance",
+                 "worst_pct", "worst_ps", "worst_index_1_ps", "worst_index_2_ff")
+
+
+def write_tables_csv(path: Path, corner: CornerFindings) -> None:
+    """One row a table in the order of findings.md, the tables listed apart last."""
+    text = io.StringIO()
+    text.write(f"# tables at {corner.corner}, run {corner.run}; percent of (shipped - ours) / ours, ranked by "
+               f"median |error|; the worst point at the kit's index_1 and index_2\n")
+    writer = csv.writer(text, lineterminator="\n")
+    writer.writerow(TABLE_COLUMNS)
+    for f in ranked(corner.tables):
+        worst = f.worst
+        writer.writerow([f.points[0].cell, f.arc, f.table, len(f.points), f"{100 * f.median:.3f}",
+                         f"{100 * f.median_abs:.3f}", f.direction,
+                         "yes" if f.out_of_tolerance(corner.bound) else "no", f"{100 * worst.error:.3f}",
+                         f"{worst.error_s * 1e12:.3f}", f"{worst.index_1 * 1e12:.6g}", f"{worst.index_2 * 1e15:.6g}"])
+    for f in corner.tables:
+        if not f.comparable:
+            writer.writerow([f.points[0].cell, f.arc, f.table, len(f.points), "", "", "not comparable", "no",
+                             "", "", "", ""])
+    replace_file(path, text.getvalue())
 
 
 def read_json(path: Path) -> dict:

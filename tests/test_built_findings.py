@@ -1,3 +1,4 @@
+import csv
 import json
 import shlex
 import subprocess
@@ -49,7 +50,7 @@ def test_a_fault_watch_passes_on_the_clean_run(fault):
 @pytest.mark.parametrize("corner", BUILT_CORNERS)
 def test_report_holds_every_section_and_the_histograms(corner):
     text = (report(corner) / "findings.md").read_text()
-    sections = ["## Out of tolerance", "## Figures", "## Tables, worst first", "## Not comparable",
+    sections = ["## Out of tolerance", "## Figures", "## Tables by median |error|", "## Not comparable",
                 "## Pin capacitance, worst first", "## Error histograms", "## Non-monotonic rows and columns",
                 "## Senses", "## Leakage"]
     positions = [text.index(s) for s in sections]
@@ -57,6 +58,21 @@ def test_report_holds_every_section_and_the_histograms(corner):
     for kind in ("delay", "transition"):
         png = report(corner) / f"histogram_{kind}.png"
         assert png.read_bytes()[:4] == b"\x89PNG"
+
+
+@pytest.mark.parametrize("corner", BUILT_CORNERS)
+def test_tables_csv_holds_every_table_of_the_findings_once_ranked(corner):
+    doc = findings.read_json(report(corner) / "findings.json")
+    lines = (report(corner) / "tables.csv").read_text().splitlines()
+    assert doc["run"] in lines[0]
+    rows = list(csv.DictReader(lines[1:]))
+    assert sorted((r["arc"], r["table"]) for r in rows) == sorted((t["arc"], t["table"]) for t in doc["tables"])
+    ranked = [float(r["median_abs_pct"]) for r in rows if r["direction"] != "not comparable"]
+    assert ranked == sorted(ranked, reverse=True)
+    by_item = {(t["arc"], t["table"]): t for t in doc["tables"]}
+    for row in rows:
+        if row["direction"] != "not comparable":
+            assert row["direction"] == by_item[row["arc"], row["table"]]["direction"]
 
 
 @pytest.mark.parametrize("corner", BUILT_CORNERS)

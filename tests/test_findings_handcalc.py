@@ -180,3 +180,30 @@ def test_three_state_output_compares_at_equal_external_load_and_lists_disable_ap
     assert sorted(f.table for f in apart) == sorted(OURS) and all("three_state_disable" in f.arc for f in apart)
     # out of the corner median: the 16 combinational errors alone give 0.075, as on the plain output
     assert findings.corner_median_abs(fs) == pytest.approx(0.075, abs=1e-12)
+
+
+@pytest.mark.parametrize("value", [0.0, float("nan"), float("inf")])
+def test_a_zero_or_unfinished_value_of_ours_fails_at_its_point(value):
+    record = our_record()
+    record.groups[0].tables["cell_fall"][2][0] = value          # the kit point (200 ps, 1 fF)
+    with pytest.raises(FindingsError, match=r"hand_inv A->Y cell_fall at index_1 2e-10 s, index_2 1e-15 F"):
+        findings.compare(kit_library(), {"hand_inv": record}, "typ_1p20V_25C")
+
+
+def test_the_report_rows_by_hand(tmp_path):
+    """cell_rise: median +7.5%, three of four points positive, the worst -20% (-125 ps) at 200 ps and
+    10 fF; on the three-state output the kit's index_2 there is 10 fF plus its own 4.5 fF."""
+    from jorocheck import report
+    record = our_record()
+    plain = findings.compare(kit_library(), {"hand_inv": record}, "typ_1p20V_25C")
+    record.groups.append(GroupRecord(**{**record.groups[0].__dict__, "index": 1,
+                                        "timing_type": "three_state_disable"}))
+    three_state = findings.compare(ebuf_kit(), {"hand_inv": record}, "typ_1p20V_25C")
+    for compared, load in ((plain, "10 fF"), (three_state, "14.5 fF")):
+        tables = [f for f in compared if f.comparable]
+        found = findings.CornerFindings("typ_1p20V_25C", "RUN-1", 0.25, tables, [], [], [])
+        out = tmp_path / "findings.md"
+        report.write_findings_md(out, found, None, {"simulated_points": 16, "cpu_seconds": 1.0})
+        rows = [line for line in out.read_text().splitlines() if line.startswith("| hand_inv A->Y | cell_rise |")]
+        assert rows[-1] == f"| hand_inv A->Y | cell_rise | 4 | +7.5% | 10.0% | pessimistic | -20.0% (-125.0 ps) | " \
+                           f"200 ps, {load} |"

@@ -345,3 +345,39 @@ def test_nonmonotonic_findings_rank_by_size_in_both_orders():
                                             "total_output_net_capacitance", np.array([1, 2]) * FF)
         found = findings.nonmonotonic(lib, "kit", ["hand"])
         assert [round(m.size / PS, 6) for m in found] == [2.0, 0.5]
+
+
+# ONE ROW A TABLE
+
+def read_tables(path):
+    lines = path.read_text().splitlines()
+    assert lines[0].startswith("# tables at typ, run RUN-1")
+    return list(csv.DictReader(lines[1:]))
+
+
+def test_tables_csv_holds_one_row_a_table_ranked_by_median_in_both_orders(tmp_path):
+    """The first has the larger median and the smaller worst point; the disable table comes last."""
+    wide = table_finding([0.30, 0.30, 0.32])                              # median +30%, worst +32%
+    narrow = table_finding([-0.05, -0.05, 0.90], table="cell_fall")       # median -5%, worst +90%
+    disable = table_finding([0.5] * 3, table="cell_rise", timing_type="three_state_disable")
+    for tables in ([wide, narrow, disable], [disable, narrow, wide]):
+        findings.write_tables_csv(tmp_path / "tables.csv", corner(tables))
+        rows = read_tables(tmp_path / "tables.csv")
+        assert tuple(rows[0]) == findings.TABLE_COLUMNS
+        assert [(r["arc"], r["table"]) for r in rows] == [("c A->Y", "cell_rise"), ("c A->Y", "cell_fall"),
+                                                          ("c A->Y three_state_disable", "cell_rise")]
+        first, second, apart = rows
+        assert (first["points"], first["median_pct"], first["median_abs_pct"], first["direction"],
+                first["out_of_tolerance"]) == ("3", "30.000", "30.000", "pessimistic", "yes")
+        # the worst point keeps its own sign beside the median's direction
+        assert (second["median_pct"], second["direction"], second["worst_pct"], second["worst_ps"],
+                second["out_of_tolerance"]) == ("-5.000", "optimistic", "90.000", "90.000", "no")
+        assert (second["worst_index_1_ps"], second["worst_index_2_ff"]) == ("100", "1")
+        assert apart["direction"] == "not comparable" and apart["median_pct"] == apart["worst_pct"] == ""
+
+
+def test_a_direction_change_against_mixed_counts_in_neither_order():
+    mixed = rows(corner([table_finding([0.005] * 3)]))
+    for direction in ([0.015] * 3, [-0.015] * 3):
+        given = rows(corner([table_finding(direction)]))
+        assert findings.record_changes(given, mixed) == [] and findings.record_changes(mixed, given) == []

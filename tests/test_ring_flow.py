@@ -6,7 +6,6 @@ import pytest
 from jorocheck.char.characterise import CELLS
 from jorocheck.corners import load_kit
 from jorocheck.liberty.read import kit_liberty_path, read_library
-from jorocheck.report import write_rings_md
 from jorocheck.ring import flow
 from jorocheck.ring.predict import predict
 from jorocheck.ring.read import read_ring
@@ -126,45 +125,3 @@ def test_the_stage_off_most_is_the_greater_magnitude_in_either_order(nor3_5, fir
     assert result.worst_stage("kit") == worst
     assert result.stage_errors("kit")["u0"] == pytest.approx(first)
 
-
-# REPORT
-
-def _record():
-    stage = dict(instance="u0", cell="sg13g2_nor3_1", input_pin="A", output_pin="Y", output_net="n0",
-                 sense="negative_unate", when={"ours": None, "kit": None},
-                 closed={"rise": 100e-12, "fall": 50e-12}, closed_transition={"rise": 90e-12, "fall": 40e-12},
-                 ours={e: dict(delay=d, input_slew=1e-11, output_slew=1e-11, load=5e-15, predicted=d)
-                       for e, d in (("rise", 104e-12), ("fall", 49e-12))},
-                 kit={e: dict(delay=d, input_slew=1e-11, output_slew=1e-11, load=5e-15, predicted=d)
-                      for e, d in (("rise", 80e-12), ("fall", 45e-12))})
-    ring = dict(name="one", ring_file="rings/one.ring", cap_file="rings/one.cap", enable="EN", inversions=1,
-                closed=dict(period=150e-12, periods=[150e-12] * 10, skip=5, cycles=10, max_step=3e-13,
-                            deck="ring/one/typ", cpu_seconds=1.0),
-                ours=dict(period=153e-12, predicted_period=153e-12, rounds=2, error=0.02, direction="pessimistic",
-                          worst_stage="u0", worst_stage_error=3e-12, leakage=1e-10, loads={"n0": 5e-15},
-                          opensta_own_loads={"n0": {"rise": 5.5e-15, "fall": 5.6e-15}}),
-                kit=dict(period=125e-12, predicted_period=125e-12, rounds=2, error=-0.1667, direction="optimistic",
-                         worst_stage="u0", worst_stage_error=-25e-12, leakage=1.1e-10, loads={"n0": 5e-15},
-                         opensta_own_loads={"n0": {"rise": 5.5e-15, "fall": 5.6e-15}}),
-                g3_pct=10.0, g3_passed=True, kit_out_of_tolerance=True, cross_check=1e-7,
-                kit_outside=["u0 (sg13g2_nor3_1 A->Y) cell_rise input_net_transition 1e-11 below the first index"],
-                stages=[stage])
-    return dict(corner="typ_1p20V_25C", run="RUN-1", liberty="build/lib/typ/jorocheck_typ.lib", core_seconds=12.0,
-                rings=[ring])
-
-
-def test_rings_report_names_the_run_the_figures_and_the_kit_direction(tmp_path):
-    out = tmp_path / "rings.md"
-    write_rings_md(out, _record())
-    text = out.read_text()
-    assert "our Liberty of run RUN-1 (build/lib/typ/jorocheck_typ.lib)" in text
-    assert "| one | 150.0 | 153.0 | +2.0% | pass | 125.0 | -16.7% | optimistic (out of tolerance) | u0 (-25.0) |" in text
-    assert "| u0 | sg13g2_nor3_1 | A->Y | rise | 5.00 | 5.50 | 100.0 | 104.0 | 80.0 | -20.0 |" in text
-    assert "extrapolated for: u0 (sg13g2_nor3_1 A->Y) cell_rise" in text
-
-
-def test_rings_report_marks_a_g3_miss(tmp_path):
-    record = _record()
-    record["rings"][0]["g3_passed"] = False
-    write_rings_md(tmp_path / "rings.md", record)
-    assert "| MISS |" in (tmp_path / "rings.md").read_text()
