@@ -204,8 +204,12 @@ At each kit grid point of each shipped `cell_rise`, `cell_fall`, `rise_transitio
 `fall_transition` table, we report error = (shipped - ours) / ours and shipped - ours in ps.
 Shipped below ours is optimistic, and above is pessimistic. The report's column for this is
 `direction`, not `sense`, because `timing_sense` is a Liberty name.
-- Per table: the median signed error, the median |error| and the worst point with its index_1 and
-  index_2.
+- Per table: the median signed error, the median |error| and the worst point, with its own sign,
+  in percent and in ps, at its index_1 (ps) and index_2 (fF, the kit's index, which includes a
+  three-state output's own capacitance).
+- `findings.md` gives one row a table, ranked by median |error|. Equal medians are ranked by the
+  worst point's |error|, then by arc and table. It opens with the out-of-tolerance tables and pins
+  and the four largest medians within tolerance.
 - A table's direction comes from its signed median. It is given only where that median is at
   least 1% and two thirds of the table's points share its sign, and is "mixed" otherwise (Design
   review of the jorocheck plan, DR20).
@@ -219,8 +223,10 @@ Shipped below ours is optimistic, and above is pessimistic. The report's column 
 signoff's G1 figure (`kit_median_error_CORNER_plain_pct`) divides by the kit's value and samples
 our tables. It is printed beside ours and need not agree (Design review of the jorocheck plan, DR1).
 
-`jorocheck findings` writes `findings.csv` (every point), `findings.json` (every figure of the
-report), `findings.md` and the two histograms under `build/report/CORNER/`.
+`jorocheck findings` writes `findings.md`, `tables.csv` (one row a table, in the report's order),
+`findings.csv` (every point), `findings.json` (every figure of the report) and the two histograms
+under `build/report/CORNER/`. `findings.md` and `tables.csv` are committed under `reports/CORNER/`,
+and the rest stays in the build.
 
 ### Out of tolerance
 A shipped table is out of tolerance where its median |error| exceeds the specification's
@@ -397,7 +403,9 @@ G3 and the kit's ring error:
   `tests/test_built_rings.py` fails CI where it does not.
 - The kit's error is a finding with its direction, and past 10% it is marked out of tolerance.
   The report names the stage whose rise plus fall delay from the kit's Liberty is furthest from
-  the closed ring's.
+  the closed ring's, with its cell, arc and the output edge that is off more. Each stage's rise
+  and fall delay from both Liberties stands beside the closed ring's, as ours - ring and
+  kit - ring.
 - In run S (README, Figures), the closed ring's fall transitions of the nor3_1 and a21oi_1 stages
   are 13 to 31% longer than our tables give at the same slew and load (the ring's own input
   transition and the stage's total load for that edge), and their rise transitions lie within 11%
