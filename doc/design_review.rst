@@ -289,10 +289,12 @@ Severity is judged on this scale:
      - A table's direction is given only where the signed median is at least 1% and two thirds
        of its points share its sign, and is "mixed" otherwise. The regression record and the
        out-of-tolerance list use it, and the record compares a direction only where both runs
-       give one. The main table of the findings report still prints the worst point's own
-       direction, which the repair of the findings report changes.
-     - ``tests/test_findings_report.py`` (the floor and the share just past and just short, a
-       median and worst point of opposite signs, a direction that flips inside 3 points)
+       give one. Every table of the findings report ranks by median \|error\| and prints the
+       median's direction, with the worst point and its own sign beside it.
+     - ``tests/test_findings_report.py`` (a direction that flips inside 3 points, a change
+       against "mixed"), ``tests/test_report.py`` (the floor and the share just past and just
+       short of each limit, a median and worst point of opposite signs, rankings in both
+       orders)
    * - DR21
      - The open chain's check of its side sources refuses every deck. Every deck of nor3_5 and
        mixed6 holds ``v1 u0/B 0 0.000`` (the enable pin) and the load copy's ``u0_load/B`` and
