@@ -191,17 +191,17 @@ def corner_findings(corner: str, cells: list[str], progress: Progress):
     from jorocheck.char.record import read_cell_record
     from jorocheck.corners import load_kit
     from jorocheck.liberty.read import kit_liberty_path, read_library
-    from jorocheck.ring.flow import liberty_run, ring_files
+    from jorocheck.ring.flow import liberty_run_id, read_ours, ring_files
+    from jorocheck.ring.loads import ring_leakage
     from jorocheck.ring.read import read_ring
-    from jorocheck.timing import ring_leakage
     records = {c: read_cell_record(BUILD, corner, c) for c in cells}
     rid = records_run(corner, records)
     # every cell a ring may hold, not only those compared
     kit = read_library(kit_liberty_path(load_kit(), corner), cells=sorted(set(cells) | set(CELLS)))
     liberty = BUILD / "lib" / corner / f"jorocheck_{corner}.lib"
-    if (lib_run := liberty_run(liberty)) != rid:
+    ours = read_ours(liberty)
+    if (lib_run := liberty_run_id(ours)) != rid:
         raise CommandError(f"{liberty} is of run {lib_run}, the records of run {rid}; run `jorocheck lib` first")
-    ours = read_library(liberty)
     progress.say(f"{corner} findings: the kit's tables, pins, senses, monotonicity and leakage against ours")
 
     leakage = {c: [(state.when, state.power) for state in r.leakage] for c, r in records.items()}
@@ -281,31 +281,39 @@ def cmd_watch(a, progress: Progress) -> None:
         print(f"{corner}: watch: nothing out of tolerance or moved against the record of run {run}")
 
 
-def cmd_rings(a, progress: Progress) -> None:
+def cmd_rings(a, progress: Progress, kits: dict | None = None) -> None:
     from jorocheck import report
-    from jorocheck.ring.flow import liberty_run, time_rings, write_rings_json
+    from jorocheck.ring.flow import liberty_run_id, our_liberty_path, read_ours, time_rings, write_rings_json
     from jorocheck.ring.predict import direction
     for corner in a.corner:
         progress.corner = corner
-        liberty = BUILD / "lib" / corner / f"jorocheck_{corner}.lib"
-        rid = liberty_run(liberty)
-        results, core_seconds = time_rings(corner, BUILD, a.jobs, progress)
+        liberty = our_liberty_path(BUILD, corner)
+        ours = read_ours(liberty)
+        run_id = liberty_run_id(ours)
+        results, core_seconds = time_rings(corner, BUILD, a.jobs, progress, kit=(kits or {}).get(corner), ours=ours)
         out = BUILD / "report" / corner
-        write_rings_json(out / "rings.json", corner, rid, liberty, results, core_seconds)
+        write_rings_json(out / "rings.json", corner, run_id, liberty, results, core_seconds)
         report.write_rings_md(out / "rings.md", json.loads((out / "rings.json").read_text()))
-        for r in results:
-            print(f"{corner} {r.ring.name}: closed ring {r.closed.period * 1e12:.1f} ps; ours "
-                  f"{r.sta['ours'].period * 1e12:.1f} ps ({100 * r.error('ours'):+.1f}%, G3 "
-                  f"{'pass' if r.g3_passed else 'MISS'}); kit {r.sta['kit'].period * 1e12:.1f} ps "
-                  f"({100 * r.error('kit'):+.1f}%, {direction(r.error('kit'))}, {r.worst_stage('kit')} off most)")
+        for result in results:
+            kit_error = result.error("kit")
+            print(f"{corner} {result.ring.name}: closed ring {result.closed.period * 1e12:.1f} ps; ours "
+                  f"{result.sta['ours'].period * 1e12:.1f} ps ({100 * result.error('ours'):+.1f}%, G3 "
+                  f"{'pass' if result.g3_passed else 'MISS'}); kit {result.sta['kit'].period * 1e12:.1f} ps "
+                  f"({100 * kit_error:+.1f}%, {direction(kit_error)}, {result.worst_stage('kit')} off most)")
         print(f"{out / 'rings.md'}: {len(results)} rings, {core_seconds:.0f} core-s")
 
 
 def cmd_run(a, progress: Progress) -> None:
+    from jorocheck.char.characterise import CELLS
+    from jorocheck.corners import load_kit
+    from jorocheck.liberty.read import kit_liberty_path, read_library
+
+    # the kit's Liberty, with every cell a ring may hold
+    kits = {corner: read_library(kit_liberty_path(load_kit(), corner), cells=list(CELLS)) for corner in a.corner}
     cmd_characterise(a, progress)
     cmd_lib(a, progress)
     cmd_findings(a, progress)
-    cmd_rings(a, progress)
+    cmd_rings(a, progress, kits)
 
 
 # COMMAND LINE

@@ -4,7 +4,7 @@ from pathlib import Path
 import pytest
 
 from jorocheck.cli import BUILT_CORNERS
-from jorocheck.ring.flow import CROSS_CHECK, ring_files
+from jorocheck.ring.flow import LOOKUP_AGREEMENT, ring_files
 from jorocheck.ring.predict import G3_PCT
 
 pytestmark = pytest.mark.built
@@ -37,7 +37,7 @@ def test_g3_every_ring_period_from_our_liberty_lies_within_10_pct_of_the_closed_
 @pytest.mark.parametrize("corner", BUILT_CORNERS)
 def test_our_lookups_reproduce_opensta_table_values(corner):
     for ring in rings_record(corner)["rings"]:
-        assert 0 <= ring["cross_check"] <= CROSS_CHECK, ring["name"]
+        assert 0 <= ring["cross_check"] <= LOOKUP_AGREEMENT, ring["name"]
 
 
 @pytest.mark.parametrize("corner", BUILT_CORNERS)

@@ -11,13 +11,13 @@ from jorocheck.liberty.model import Thresholds
 from jorocheck.liberty.read import kit_liberty_path, read_library
 from jorocheck.netlist import write_cell_netlist
 from jorocheck.ring import sim
+from jorocheck.ring.loads import net_loads
 from jorocheck.ring.model import EDGES, Net, PinRef, Stage
 from jorocheck.ring.predict import predict
 from jorocheck.ring.read import read_ring
 from jorocheck.spice.deck import num
 from jorocheck.spice.measure import MeasureError, Record, parse_records
 from jorocheck.spice.run import Deck, Runner, RunResult
-from jorocheck.timing import net_loads
 
 ROOT = Path(__file__).resolve().parents[1]
 CORNER = "typ_1p20V_25C"
@@ -242,12 +242,12 @@ HAND_TRANSITIONS = {"u0": (100e-12, 55e-12), "u1": (125e-12, 60e-12), "u2": (140
 HAND_PERIOD = sum(rise + fall for rise, fall in HAND_DELAYS.values())
 
 
-def made_up_records(rd, ring, period=HAND_PERIOD) -> list[Record]:
+def made_up_records(bench, ring, period=HAND_PERIOD) -> list[Record]:
     """The records a run would give for HAND_DELAYS: every cycle starts at the reference crossing
     and walks the ring twice."""
     times = {}
-    for i in range(rd.first, rd.last + 1):
-        start = (i - rd.first) * period
+    for i in range(bench.first, bench.last + 1):
+        start = (i - bench.first) * period
         t, edge, n = start, "rise", 0
         times[(ring.stages[0].output_net, "rise", i)] = t
         for _ in range(2 * len(ring.stages) - 1):
@@ -259,19 +259,19 @@ def made_up_records(rd, ring, period=HAND_PERIOD) -> list[Record]:
     driver = {stage.output_net: stage.instance for stage in ring.stages}
 
     def at(probe, i):
-        t = times[(probe.net, probe.edge, i)] - (i - rd.first) * period
+        t = times[(probe.net, probe.edge, i)] - (i - bench.first) * period
         half = HAND_TRANSITIONS[driver[probe.net]][EDGES.index(probe.edge)] / 2
         if probe.pct == 50:
             return t
         below = -half if probe.edge == "rise" else half
         return t + (below if probe.pct == 20 else -below)
 
-    records = [Record("period", {f"p{i}": period for i in range(rd.first, rd.last)}, rd.deck.name, 1)]
-    for n, probe in enumerate(rd.probes, start=2):
-        records.append(Record(probe.id, {f"c{i}": at(probe, i) for i in range(rd.first, rd.last + 1)},
-                              rd.deck.name, n))
-    for net in rd.nets:
-        records.append(Record(f"swing/{net}", {"hi": HAND.vdd, "lo": 0.0}, rd.deck.name, len(records) + 1))
+    records = [Record("period", {f"p{i}": period for i in range(bench.first, bench.last)}, bench.deck.name, 1)]
+    for n, probe in enumerate(bench.probes, start=2):
+        records.append(Record(probe.id, {f"c{i}": at(probe, i) for i in range(bench.first, bench.last + 1)},
+                              bench.deck.name, n))
+    for net in bench.nets:
+        records.append(Record(f"swing/{net}", {"hi": HAND.vdd, "lo": 0.0}, bench.deck.name, len(records) + 1))
     return records
 
 
@@ -322,14 +322,14 @@ def test_missing_field_fails(nor3_5, hand_deck):
 
 def test_period_far_below_the_expected_fails(nor3_5, netlists):
     expected = HAND_PERIOD * sim.TSTOP_FACTOR * 1.001
-    rd = sim.ring_deck(nor3_5, HAND, netlists, expected)
+    bench = sim.ring_deck(nor3_5, HAND, netlists, expected)
     with pytest.raises(sim.RingSimError, match=r"ring nor3_5: period .* is shorter than the expected"):
-        sim.closed_ring(rd, nor3_5, HAND, made_up_records(rd, nor3_5), 0.0)
+        sim.closed_ring(bench, nor3_5, HAND, made_up_records(bench, nor3_5), 0.0)
 
 
 def test_period_just_above_the_expected_floor_passes(nor3_5, netlists):
-    rd = sim.ring_deck(nor3_5, HAND, netlists, HAND_PERIOD * sim.TSTOP_FACTOR * 0.999)
-    assert sim.closed_ring(rd, nor3_5, HAND, made_up_records(rd, nor3_5), 0.0).period > 0
+    bench = sim.ring_deck(nor3_5, HAND, netlists, HAND_PERIOD * sim.TSTOP_FACTOR * 0.999)
+    assert sim.closed_ring(bench, nor3_5, HAND, made_up_records(bench, nor3_5), 0.0).period > 0
 
 
 class TextRunner(Runner):
@@ -411,8 +411,8 @@ def test_a_net_that_stops_short_of_a_rail_is_refused(hand_deck, nor3_5, low, hig
 
 def test_unequal_thresholds_add_levels(nor3_5, netlists):
     conditions = dataclasses.replace(HAND, thresholds=Thresholds(40, 60, 50, 50, 20, 20, 80, 80, 1.0))
-    rd = sim.ring_deck(nor3_5, conditions, netlists, HAND_PERIOD)
-    assert len(rd.probes) == 5 * 2 * 4 - 1
+    bench = sim.ring_deck(nor3_5, conditions, netlists, HAND_PERIOD)
+    assert len(bench.probes) == 5 * 2 * 4 - 1
 
 
 # ARGUMENTS

@@ -5,14 +5,14 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from jorocheck import sta
 from jorocheck.char.characterise import CELLS
 from jorocheck.corners import load_kit
 from jorocheck.liberty.read import kit_liberty_path, read_library
+from jorocheck.ring import sta
+from jorocheck.ring.loads import total_load
 from jorocheck.ring.model import EDGES, Net, PinRef, Ring, Stage
 from jorocheck.ring.read import read_ring
-from jorocheck.sta import StaError, lap_edges, parse_report, ring_verilog, run_round, time_ring
-from jorocheck.timing import total_load
+from jorocheck.ring.sta import StaError, lap_edges, parse_report, ring_verilog, run_round, time_ring
 
 CORNER = "typ_1p20V_25C"
 RINGS = Path(__file__).resolve().parents[1] / "rings"
@@ -316,7 +316,7 @@ def test_a_group_whose_when_is_false_fails(kit, tmp_path):
     swapped = swapped.replace("edge enabled when {!A1*A2}", "edge enabled when {A1*!A2}")
     swapped = swapped.replace("edge disabled when {HOLDS}", "edge disabled when {!A1*A2}")
     with pytest.raises(StaError, match=r"ring a21oi_b1_1, .*stage u0: OpenSTA timed the group when "
-                                       r"\(A1 \* !A2\); expected when \(!A1 \* A2\)"):
+                                       r"A1\*!A2; expected when \(!A1 \* A2\)"):
         parse_report(swapped, ring, kit, slews)
 
 

@@ -6,8 +6,8 @@ import pytest
 from jorocheck.char.characterise import CELLS
 from jorocheck.corners import load_kit
 from jorocheck.liberty.read import kit_liberty_path, read_library
+from jorocheck.ring.loads import LoadError, load_sum, ring_leakage, total_load
 from jorocheck.ring.read import read_ring
-from jorocheck.timing import TimingError, load_sum, ring_leakage, total_load
 
 ROOT = Path(__file__).resolve().parent.parent
 RINGS = ROOT / "rings"
@@ -87,30 +87,30 @@ def test_an_edge_total_takes_each_pin_and_the_driver_at_that_edge(kit, edge):
 
 
 def test_an_unknown_edge_is_an_error(kit):
-    with pytest.raises(TimingError, match="edge 'up'; expected rise or fall"):
+    with pytest.raises(LoadError, match="edge 'up'; expected rise or fall"):
         total_load(ring("nor3_5", kit), "n0", kit, "up")
 
 
 def test_a_load_pin_without_capacitance_is_an_error(kit):
     library = copy.deepcopy(kit)
     library.cells["sg13g2_buf_8"].pins["A"].capacitance = None
-    with pytest.raises(TimingError, match="sg13g2_buf_8 pin A has no capacitance"):
+    with pytest.raises(LoadError, match="sg13g2_buf_8 pin A has no capacitance"):
         total_load(ring("mixed6", kit), "n4", library)
 
 
 def test_a_net_without_wire_load_is_an_error(kit):
-    with pytest.raises(TimingError, match="net EN of ring nor3_5 has no wire capacitance"):
+    with pytest.raises(LoadError, match="net EN of ring nor3_5 has no wire capacitance"):
         total_load(ring("nor3_5", kit), "EN", kit)
 
 
 def test_an_unknown_net_is_an_error(kit):
-    with pytest.raises(TimingError, match="ring nor3_5 has no net n9"):
+    with pytest.raises(LoadError, match="ring nor3_5 has no net n9"):
         total_load(ring("nor3_5", kit), "n9", kit)
 
 
 def test_a_cell_missing_from_the_library_is_an_error(kit):
     nor3_only = read_library(kit.path, cells=["sg13g2_nor3_1"])
-    with pytest.raises(TimingError, match="no cell sg13g2_buf_8"):
+    with pytest.raises(LoadError, match="no cell sg13g2_buf_8"):
         total_load(ring("mixed6", kit), "n4", nor3_only)
 
 
@@ -139,5 +139,5 @@ def test_ring_leakage_with_our_liberty():
 def test_a_cell_without_cell_leakage_power_is_an_error(kit):
     library = copy.deepcopy(kit)
     library.cells["sg13g2_xnor2_1"].cell_leakage_power = None
-    with pytest.raises(TimingError, match="sg13g2_xnor2_1 has no cell_leakage_power"):
+    with pytest.raises(LoadError, match="sg13g2_xnor2_1 has no cell_leakage_power"):
         ring_leakage(ring("mixed6", kit), library)

@@ -156,6 +156,14 @@ def assignments(names: list[str]):
         yield dict(zip(names, bits))
 
 
+def equivalent(first: str, second: str) -> bool:
+    """Whether two function strings have one truth table, however each is written (OpenSTA
+    prints !A1*A2 for the Liberty's (!A1 * A2))."""
+    one, other = parse(first), parse(second)
+    names = sorted(one.variables() | other.variables())
+    return all(one.eval(state) == other.eval(state) for state in assignments(names))
+
+
 def sensitising_states(function: str, pin: str, inputs: list[str],
                        when: str | None = None) -> list[dict]:
     """Side states (assignments of the other inputs) in which `pin` changes the output, and

@@ -147,6 +147,7 @@ class Library:
     templates: dict[str, Template] = field(default_factory=dict)
     cells: dict[str, Cell] = field(default_factory=dict)
     attributes: dict[str, object] = field(default_factory=dict)
+    comment: str = ""              # the comment that opens the file, as read
 
     def cell(self, name: str) -> Cell:
         try:

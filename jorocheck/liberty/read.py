@@ -44,6 +44,8 @@ TEMPLATE_GROUPS = ("lu_table_template", "power_lut_template")
 DIRECTIONS = ("input", "output", "inout", "internal")
 KIT_LIBERTY_DIR = Path("libs.ref") / "sg13g2_stdcell" / "lib"
 
+_OPENING_COMMENT = re.compile(r"\s*/\*(.*?)\*/", re.S)
+
 
 class LibertyError(JorocheckError, ValueError):
     """A Liberty file that can't be read as expected: names the file, the line where known."""
@@ -111,13 +113,14 @@ class _At:
 # PARSING
 
 @functools.lru_cache(maxsize=16)
-def _parse_cached(path: str, mtime_ns: int, size: int) -> Group:
+def _parse_cached(path: str, mtime_ns: int, size: int) -> tuple[Group, str]:
     try:
         text = Path(path).read_text()
     except UnicodeDecodeError as error:
         raise LibertyError(path, f"not a text file ({error}); expected Liberty") from None
+    opening = _OPENING_COMMENT.match(text)
     try:
-        return parse_liberty(text)
+        return parse_liberty(text), opening.group(1).strip() if opening else ""
     except Exception as error:
         # liberty-parser counts lines from 0, and an error at the end of the file is put on
         # its last line.
@@ -129,7 +132,7 @@ def _parse_cached(path: str, mtime_ns: int, size: int) -> Group:
                            line) from None
 
 
-def _parse(path: Path) -> Group:
+def _parse(path: Path) -> tuple[Group, str]:
     try:
         stat = path.stat()
     except OSError as error:
@@ -614,9 +617,13 @@ def read_library(path: Path | str, cells: list[str] | None = None) -> Library:
     Library.attributes holds the library group's own attributes as plain values: strings
     unquoted, a complex attribute as a tuple, an attribute given more than once as a list.
     Units.capacitive_load_unit is written "VALUE,UNIT" as in capacitive_load_unit (1,pf).
+    Library.comment holds the comment that opens the file, if one does.
     """
     path = Path(path)
-    return _Reader(path, _parse(path)).library(cells)
+    root, comment = _parse(path)
+    library = _Reader(path, root).library(cells)
+    library.comment = comment
+    return library
 
 
 def kit_liberty_path(kit: str, corner: str, pdk_root: Path | str | None = None,

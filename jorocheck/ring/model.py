@@ -71,3 +71,13 @@ class Ring:
             if stage.instance == instance:
                 return stage
         raise KeyError(f"{self.path}: ring {self.name} has no stage {instance!r}")
+
+
+def inversion_problem(stages: list[Stage]) -> str | None:
+    """Why a loop of these stages can't oscillate, or None: an even number of inverting stages
+    leaves every lap on the edge it started with."""
+    inverting = [stage.instance for stage in stages if stage.sense == "negative_unate"]
+    if len(inverting) % 2 == 1:
+        return None
+    return (f"the ring has {len(inverting)} inverting stages under its ties "
+            f"({', '.join(inverting) or 'none'}); expected an odd number, else it does not oscillate")

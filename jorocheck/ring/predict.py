@@ -5,13 +5,9 @@ from dataclasses import dataclass, field
 from jorocheck.errors import JorocheckError
 from jorocheck.liberty.function import parse
 from jorocheck.liberty.model import Arc, Library, Table, arc_name
+from jorocheck.ring.laps import MAX_ROUNDS, SLEW_TOLERANCE, START_SLEW, settle_laps
 from jorocheck.ring.model import EDGES, Ring, Stage
 from jorocheck.table import lookup
-
-# The slew fixed point: the slew at the break of one lap is the other lap's input slew, until
-# neither moves by more than SLEW_TOLERANCE, in at most MAX_ROUNDS rounds.
-SLEW_TOLERANCE = 1e-3
-MAX_ROUNDS = 20
 
 # G3: each ring's period from our Liberty lies within 10% of the closed ring; the kit's ring
 # error past the same figure is out of tolerance.
@@ -43,7 +39,7 @@ class Lookup:
 
 
 @dataclass
-class Lap:
+class PredictedLap:
     input_edge: str         # at the enable stage's ring input
     input_slew: float       # s
     stages: list[Lookup]
@@ -65,18 +61,18 @@ class Lap:
 class Prediction:
     ring: str
     library: str
-    laps: dict[str, Lap]    # by input edge
+    laps: dict[str, PredictedLap]   # by input edge
     rounds: int
 
     @property
     def period(self) -> float:
         return sum(lap.arrival for lap in self.laps.values())
 
-    def stage(self, instance: str, output_edge: str) -> Lookup:
+    def lookup_of(self, instance: str, output_edge: str) -> Lookup:
         for lap in self.laps.values():
-            for lookup_ in lap.stages:
-                if lookup_.instance == instance and lookup_.output_edge == output_edge:
-                    return lookup_
+            for step in lap.stages:
+                if step.instance == instance and step.output_edge == output_edge:
+                    return step
         raise KeyError(f"{self.ring}: no stage {instance} with a {output_edge} output")
 
     def outside(self) -> list[str]:
@@ -150,7 +146,7 @@ def stage_lookup(library: Library, stage: Stage, arc: Arc, input_edge: str, slew
 
 
 def lap(library: Library, ring: Ring, arcs: dict[str, Arc], loads: dict[str, dict[str, float]],
-        input_edge: str, slew: float) -> Lap:
+        input_edge: str, slew: float) -> PredictedLap:
     stages = []
     edge = input_edge
     for stage in ring.stages:
@@ -158,33 +154,30 @@ def lap(library: Library, ring: Ring, arcs: dict[str, Arc], loads: dict[str, dic
         step = stage_lookup(library, stage, arcs[stage.instance], edge, slew, load)
         stages.append(step)
         edge, slew = step.output_edge, step.output_slew
-    return Lap(input_edge, stages[0].input_slew, stages)
+    return PredictedLap(input_edge, stages[0].input_slew, stages)
 
 
-def predict(ring: Ring, library: Library, loads: dict[str, dict[str, float]], start_slew: float,
+def predict(ring: Ring, library: Library, loads: dict[str, dict[str, float]], start_slew: float = START_SLEW,
             max_rounds: int = MAX_ROUNDS, tolerance: float = SLEW_TOLERANCE) -> Prediction:
     """The ring's period as the sum of its stage delays over a rising and a falling lap, with the
     slew at the break iterated to a fixed point. loads are total net loads, F, by net and then by
     the net's edge."""
-    if ring.inversions % 2 != 1:
-        raise PredictError(f"{ring.path}: ring {ring.name} has {ring.inversions} inverting stages; "
-                           f"a lap must end on the other edge")
-    missing = [s.output_net for s in ring.stages
-               if not all(edge in loads.get(s.output_net, {}) for edge in EDGES)]
+    missing = [stage.output_net for stage in ring.stages
+               if not all(edge in loads.get(stage.output_net, {}) for edge in EDGES)]
     if missing:
         raise PredictError(f"ring {ring.name}: no load for net {', '.join(missing)}")
     arcs = {stage.instance: stage_arc(library, stage) for stage in ring.stages}
-    slews = {"rise": start_slew, "fall": start_slew}
-    for rounds in range(1, max_rounds + 1):
-        laps = {}
-        for edge in EDGES:
-            laps[edge] = lap(library, ring, arcs, loads, edge, slews[edge])
-            slews[laps[edge].output_edge] = laps[edge].output_slew
-        if all(abs(laps[e].input_slew - slews[e]) <= tolerance * slews[e] for e in EDGES):
-            return Prediction(ring.name, library.name, laps, rounds)
-    raise PredictError(f"ring {ring.name} with {library.path}: the slew at the break did not settle "
-                       f"within {tolerance:.1%} in {max_rounds} rounds (rise {slews['rise']:.6g} s, "
-                       f"fall {slews['fall']:.6g} s)")
+
+    # The falling lap starts from the slew the rising lap ends with, not from slews["fall"], so
+    # each round closes the loop once. OpenSTA times both laps in one run and can't do this.
+    def time_round(slews: dict[str, float]) -> Prediction:
+        rising = lap(library, ring, arcs, loads, "rise", slews["rise"])
+        falling = lap(library, ring, arcs, loads, "fall", rising.output_slew)
+        return Prediction(ring.name, library.name, {"rise": rising, "fall": falling}, 0)
+
+    result, rounds = settle_laps(ring, library, arcs, loads, time_round, PredictError, start_slew, max_rounds,
+                                 tolerance)
+    return Prediction(ring.name, library.name, result.laps, rounds)
 
 
 # RANGE
@@ -194,8 +187,8 @@ def range_problems(prediction: Prediction, library: Library, ring: Ring) -> list
     max_transition or a load past the output pin's max_capacitance."""
     problems = prediction.outside()
     default = library.attributes.get("default_max_transition")
-    for lap_ in prediction.laps.values():
-        for step in lap_.stages:
+    for predicted in prediction.laps.values():
+        for step in predicted.stages:
             stage = ring.stage(step.instance)
             cell = library.cell(stage.cell)
             limit = cell.pins[stage.input_pin].max_transition

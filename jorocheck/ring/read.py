@@ -7,7 +7,7 @@ from pathlib import Path
 from jorocheck.errors import JorocheckError
 from jorocheck.liberty.function import FunctionError, parse
 from jorocheck.liberty.model import Cell, Library, Pin
-from jorocheck.ring.model import Net, PinRef, Ring, Stage
+from jorocheck.ring.model import Net, PinRef, Ring, Stage, inversion_problem
 from jorocheck.units import capacitance_factor
 
 SECTIONS = ("PINS", "COMPONENTS", "NET", "TIE")
@@ -554,12 +554,9 @@ def read_ring(ring_path: Path | str, cap_path: Path | str, library: Library) -> 
         side = {pin.name: side[pin.name] for pin in cell.inputs() if pin.name in side}
         stages.append(builder.stage(instance, outputs[instance], ring_inputs[instance],
                                     nets_of, side))
-    inverting = [stage.instance for stage in stages if stage.sense == "negative_unate"]
-    if len(inverting) % 2 == 0:
-        builder.fail(text.sections["NET"],
-                     f"the ring has {len(inverting)} inverting stages under its ties "
-                     f"({', '.join(inverting) or 'none'}); expected an odd number, else it "
-                     f"does not oscillate")
+    problem = inversion_problem(stages)
+    if problem:
+        builder.fail(text.sections["NET"], problem)
 
     # Wire loads
     for net, line in load_lines.items():

@@ -212,12 +212,12 @@ def check_periods(ring: str, crossings: list[float], max_step: float) -> list[fl
     return periods
 
 
-def check_swings(rd: RingDeck, ring: str, records: list[Record], vdd: float) -> dict[str, tuple[float, float]]:
+def check_swings(bench: RingDeck, ring: str, records: list[Record], vdd: float) -> dict[str, tuple[float, float]]:
     """Each ring net's least and greatest voltage over the averaged cycles. A net that stops short
     of a rail starts its next edge where no table starts one, so the ring is refused."""
     by_id = {r.id: r for r in records}
     swings = {}
-    for net in rd.nets:
+    for net in bench.nets:
         record = by_id[f"swing/{net}"]
         low, high = record.require("lo"), record.require("hi")
         if low > SETTLE_FRACTION * vdd or high < (1 - SETTLE_FRACTION) * vdd:
@@ -228,11 +228,11 @@ def check_swings(rd: RingDeck, ring: str, records: list[Record], vdd: float) -> 
     return swings
 
 
-def _crossings(rd: RingDeck, records: list[Record]) -> tuple[list[float], dict[Probe, dict[int, float]]]:
+def _crossings(bench: RingDeck, records: list[Record]) -> tuple[list[float], dict[Probe, dict[int, float]]]:
     """The reference crossings and every probe's, in seconds from the first reference crossing."""
-    where = f"ring {rd.ring}: deck {rd.deck.name}"
+    where = f"ring {bench.ring}: deck {bench.deck.name}"
     by_id = {r.id: r for r in records}
-    expected = ["period"] + [p.id for p in rd.probes] + [f"swing/{net}" for net in rd.nets]
+    expected = ["period"] + [p.id for p in bench.probes] + [f"swing/{net}" for net in bench.nets]
     missing = [i for i in expected if i not in by_id]
     extra = [i for i in by_id if i not in expected]
     if missing or extra:
@@ -246,35 +246,35 @@ def _crossings(rd: RingDeck, records: list[Record]) -> tuple[list[float], dict[P
         found = record.fields[field]
         if found is None:
             raise RingSimError(f"{where}: line {record.line}: {what} not found before tstop "
-                               f"{rd.tstop:.4g} s; expected an oscillating ring whose period is at "
-                               f"most about {TSTOP_FACTOR} times the expected {rd.expected_period:.4g} s")
+                               f"{bench.tstop:.4g} s; expected an oscillating ring whose period is at "
+                               f"most about {TSTOP_FACTOR} times the expected {bench.expected_period:.4g} s")
         return found
 
-    ref = rd.reference
+    reference = bench.reference
     starts = [0.0]
-    for i in range(rd.first, rd.last):
-        what = f"rise crossing {i + 1} of v({ref.net}) at {ref.pct:g}% of vdd"
+    for i in range(bench.first, bench.last):
+        what = f"rise crossing {i + 1} of v({reference.net}) at {reference.pct:g}% of vdd"
         starts.append(starts[-1] + value(by_id["period"], f"p{i}", what))
 
     times = {}
-    for probe in rd.probes:
+    for probe in bench.probes:
         record = by_id[probe.id]
-        times[probe] = {i: starts[i - rd.first] + value(
+        times[probe] = {i: starts[i - bench.first] + value(
             record, f"c{i}", f"{probe.edge} crossing {i} of v({probe.net}) at {probe.pct:g}% of vdd")
-            for i in range(rd.first, rd.last + 1)}
-    times[ref] = {i: starts[i - rd.first] for i in range(rd.first, rd.last + 1)}
+            for i in range(bench.first, bench.last + 1)}
+    times[reference] = {i: starts[i - bench.first] for i in range(bench.first, bench.last + 1)}
     return starts, times
 
 
-def closed_ring(rd: RingDeck, ring: Ring, conditions: CornerConditions, records: list[Record],
+def closed_ring(bench: RingDeck, ring: Ring, conditions: CornerConditions, records: list[Record],
                 cpu_seconds: float) -> ClosedRing:
-    starts, times = _crossings(rd, records)
-    periods = check_periods(ring.name, starts, rd.max_step)
+    starts, times = _crossings(bench, records)
+    periods = check_periods(ring.name, starts, bench.max_step)
     period = sum(periods) / len(periods)
-    if period < rd.expected_period / TSTOP_FACTOR:
+    if period < bench.expected_period / TSTOP_FACTOR:
         raise RingSimError(f"ring {ring.name}: period {period:.6g} s is shorter than the expected "
-                           f"{rd.expected_period:.6g} s / {TSTOP_FACTOR}, so the maximum step "
-                           f"{rd.max_step:.4g} s is too coarse for it; expected a closer expected period")
+                           f"{bench.expected_period:.6g} s / {TSTOP_FACTOR}, so the maximum step "
+                           f"{bench.max_step:.4g} s is too coarse for it; expected a closer expected period")
     by_level = {(p.net, p.edge, p.pct): p for p in times}
 
     def crossing(net: str, edge: str, kind: str) -> dict[int, float]:
@@ -293,7 +293,7 @@ def closed_ring(rd: RingDeck, ring: Ring, conditions: CornerConditions, records:
             upper = crossing(stage.output_net, out_edge, "slew_upper_threshold")
             arc = f"{stage.instance} {stage.input_pin} {in_edge} -> {stage.output_pin} {out_edge}"
             stage_delays, stage_transitions = [], []
-            for i in range(rd.first, rd.last):
+            for i in range(bench.first, bench.last):
                 # the output crossing nearest the input's, so that a stage whose output crosses
                 # first gets a negative delay rather than one a period late
                 t_in = inputs[i]
@@ -301,7 +301,7 @@ def closed_ring(rd: RingDeck, ring: Ring, conditions: CornerConditions, records:
                 if abs(outputs[j] - t_in) >= period / 2:
                     raise RingSimError(f"ring {ring.name}: {arc}: no {out_edge} crossing of "
                                        f"v({stage.output_net}) measured within half a period of input "
-                                       f"crossing {i} ({t_in:.6g} s from cycle {rd.first}); expected one per cycle")
+                                       f"crossing {i} ({t_in:.6g} s from cycle {bench.first}); expected one per cycle")
                 start, end = (lower[j], upper[j]) if out_edge == "rise" else (upper[j], lower[j])
                 if not start < outputs[j] < end:
                     raise RingSimError(f"ring {ring.name}: {arc}: crossing {j} of v({stage.output_net}) "
@@ -313,9 +313,9 @@ def closed_ring(rd: RingDeck, ring: Ring, conditions: CornerConditions, records:
             delays[stage.instance][out_edge] = sum(stage_delays) / len(stage_delays)
             transitions[stage.instance][out_edge] = sum(stage_transitions) / len(stage_transitions)
 
-    swings = check_swings(rd, ring.name, records, conditions.vdd)
+    swings = check_swings(bench, ring.name, records, conditions.vdd)
     return ClosedRing(ring.name, period, periods, delays, transitions,
-                      rd.deck.name, cpu_seconds, rd.first - 1, rd.cycles, rd.max_step, rd.tstop, swings)
+                      bench.deck.name, cpu_seconds, bench.first - 1, bench.cycles, bench.max_step, bench.tstop, swings)
 
 
 # RUN
@@ -323,6 +323,6 @@ def closed_ring(rd: RingDeck, ring: Ring, conditions: CornerConditions, records:
 def simulate_ring(ring: Ring, conditions: CornerConditions, netlists: dict[str, CellNetlist],
                   runner: Runner, expected_period: float, skip: int = SKIP,
                   cycles: int = CYCLES) -> ClosedRing:
-    rd = ring_deck(ring, conditions, netlists, expected_period, skip, cycles)
-    (run,) = runner.run([rd.deck])
-    return closed_ring(rd, ring, conditions, run.records, run.cpu_seconds)
+    bench = ring_deck(ring, conditions, netlists, expected_period, skip, cycles)
+    (run,) = runner.run([bench.deck])
+    return closed_ring(bench, ring, conditions, run.records, run.cpu_seconds)

@@ -12,13 +12,14 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from jorocheck.errors import JorocheckError
-from jorocheck.liberty.function import FunctionError, parse
+from jorocheck.liberty.function import FunctionError, equivalent
 from jorocheck.liberty.model import Arc, Library, arc_name
+from jorocheck.ring.laps import MAX_ROUNDS, SLEW_TOLERANCE, START_SLEW, settle_laps
 from jorocheck.ring.model import EDGES, Ring, Stage
 from jorocheck.ring.predict import PredictError, stage_arc
 from jorocheck.units import UnitError, capacitance_factor, time_factor
 
-SCRIPT = Path(__file__).resolve().parents[1] / "sta" / "ring.tcl"
+SCRIPT = Path(__file__).resolve().parents[2] / "sta" / "ring.tcl"
 
 # OpenSTA's default of two digits hides a 0.01% step, and six digits in ns and pF leave a
 # 5 fF load with four significant figures. Nine digits print OpenSTA's floats in full.
@@ -27,14 +28,6 @@ DIGITS = 9
 # OpenSTA keeps its graph delays in single precision, and report_dcalc interpolates afresh, so
 # a path delay and report_dcalc's value of the same arc agree to a few float steps only.
 FLOAT_AGREEMENT = 1e-6
-
-# The slew fixed point is iterated here, one sta run per round, so that it is judged on the
-# parsed figures that are returned and each round's report is checked whole. A run reads the
-# Liberty anew, which costs a fraction of a core-second. At most MAX_ROUNDS, until neither
-# input slew moves by more than SLEW_TOLERANCE.
-SLEW_TOLERANCE = 1e-3
-MAX_ROUNDS = 20
-START_SLEW = 50e-12                 # s, at IN in the first round
 
 PORT_IN, PORT_OUT = "IN", "OUT"
 EDGE_MARK = {"^": "rise", "v": "fall"}
@@ -83,7 +76,7 @@ class StageArc:
 
 
 @dataclass
-class Lap:
+class StaLap:
     input_edge: str                 # at IN
     input_slew: float               # s
     arrival: float                  # s, at OUT
@@ -95,7 +88,7 @@ class Lap:
 @dataclass
 class StaRound:
     input_slew: dict[str, float]    # by edge at IN, s
-    laps: dict[str, Lap]            # by input edge
+    laps: dict[str, StaLap]         # by input edge
     report: str
     cpu_seconds: float
 
@@ -106,7 +99,7 @@ class StaRing:
     liberty: Path
     period: float                   # s
     rounds: int
-    laps: dict[str, Lap]            # at the fixed point
+    laps: dict[str, StaLap]         # at the fixed point
     stages: dict[str, dict[str, StageArc]]   # instance -> output edge -> arc
     cpu_seconds: list[float] = field(default_factory=list)   # one per sta run
     history: list[dict[str, float]] = field(default_factory=list)   # input slews of each round
@@ -491,39 +484,6 @@ def _parse_edge_dcalc(lines: _Lines, library: Library, stage: Stage) -> dict:
     return arcs
 
 
-def _liberty_group(library: Library, stage: Stage, condition: str, where: str) -> Arc:
-    """The Liberty's timing group that OpenSTA's edge stands for: the same related pin and a
-    when of the same truth table (OpenSTA writes !A1*A2 for (!A1 * A2))."""
-    try:
-        pin = library.cell(stage.cell).pins[stage.output_pin]
-    except KeyError:
-        raise StaError(f"{where}: no pin {stage.output_pin} of {stage.cell} in the Liberty") from None
-    groups = [a for a in pin.arcs if a.related_pin == stage.input_pin
-              and a.timing_type == "combinational"]
-    try:
-        if not condition:
-            found = [a for a in groups if not a.when]
-        else:
-            wanted = parse(condition)
-            found = []
-            for arc in groups:
-                if not arc.when:
-                    continue
-                theirs = parse(arc.when)
-                names = sorted(wanted.variables() | theirs.variables())
-                if all(wanted.eval(env) == theirs.eval(env)
-                       for env in (dict(zip(names, levels))
-                                   for levels in itertools.product((False, True), repeat=len(names)))):
-                    found.append(arc)
-    except FunctionError as e:
-        raise StaError(f"{where}: stage {stage.instance}: when {condition!r}: {e}") from None
-    if len(found) != 1:
-        raise StaError(f"{where}: stage {stage.instance}: OpenSTA timed {stage.cell} "
-                       f"{stage.input_pin}->{stage.output_pin} when {condition or '(none)'}; "
-                       f"expected one Liberty group of that when, found {len(found)}")
-    return found[0]
-
-
 def _parse_stage(lines: _Lines, library: Library, stage: Stage) -> tuple[Arc, dict]:
     where = lines.where
     lines.match(rf"jorocheck: stage {re.escape(stage.instance)} {re.escape(stage.input_pin)} "
@@ -541,17 +501,22 @@ def _parse_stage(lines: _Lines, library: Library, stage: Stage) -> tuple[Arc, di
                        f"{stage.output_pin}): OpenSTA leaves {conditions} enabled; expected one "
                        f"timing group")
     condition, arcs = enabled[0]
-    group = _liberty_group(library, stage, condition, where)
 
-    # The group must be the one our predictor takes: whose when holds under the ties, where the
-    # pin has conditional groups.
+    # OpenSTA must have timed the group the predictor takes for the ties
     try:
-        expected = stage_arc(library, stage)
-    except PredictError as e:
-        raise StaError(f"{where}: {e}") from None
-    if group is not expected:
+        group = stage_arc(library, stage)
+    except PredictError as error:
+        raise StaError(f"{where}: {error}") from None
+    try:
+        if condition and group.when:
+            same = equivalent(condition, group.when)
+        else:
+            same = not condition and not group.when
+    except FunctionError as error:
+        raise StaError(f"{where}: stage {stage.instance}: when {condition!r}: {error}") from None
+    if not same:
         raise StaError(f"{where}: stage {stage.instance}: OpenSTA timed the group when "
-                       f"{group.when or '(none)'}; expected when {expected.when or '(none)'}, the group "
+                       f"{condition or '(none)'}; expected when {group.when or '(none)'}, the group "
                        f"for the ties")
     return group, arcs
 
@@ -627,7 +592,7 @@ def parse_report(text: str, ring: Ring, library: Library, input_slew: dict[str, 
                                           group.timing_type, group.when),
                                  item.delay, item.input_slew, item.output_slew, item.load,
                                  delay_lookup, slew_lookup))
-        laps[edge] = Lap(edge, slew, arrival, output_edge, output_slew, arcs)
+        laps[edge] = StaLap(edge, slew, arrival, output_edge, output_slew, arcs)
     return StaRound(dict(input_slew), laps, text, cpu_seconds)
 
 
@@ -640,9 +605,6 @@ def time_ring(ring: Ring, library: Library, loads: dict[str, dict[str, float]],
     at OUT of one lap fed to IN of the other until it settles. loads are total net loads, F, by
     net and then by the net's edge."""
     where = f"ring {ring.name}, {library.path}"
-    if ring.inversions % 2 != 1:
-        raise StaError(f"{where}: {ring.inversions} inverting stages; expected an odd number, so "
-                       f"that a lap ends on the other edge")
     nets = [stage.output_net for stage in ring.stages]
     missing = [net for net in nets if net not in loads]
     extra = [net for net in loads if net not in nets]
@@ -655,14 +617,19 @@ def time_ring(ring: Ring, library: Library, loads: dict[str, dict[str, float]],
             if not (isinstance(value, float) and math.isfinite(value) and value > 0):
                 raise StaError(f"{where}: {edge} load of net {net} is {value!r}; expected a "
                                f"positive number of farads for each edge")
+    try:
+        arcs = {stage.instance: stage_arc(library, stage) for stage in ring.stages}
+    except PredictError as error:
+        raise StaError(f"{where}: {error}") from None
     lap_loads = {edge: {net: loads[net][net_edge] for net, net_edge in lap_edges(ring, edge).items()}
                  for edge in EDGES}
     _sta(ring, library)
 
-    slews = {edge: start_slew for edge in EDGES}
+    # One sta run a round, so the fixed point is judged on the figures returned and each
+    # round's report is checked whole. A run reads the Liberty anew, a fraction of a core-second.
     history, cpu = [], []
     with tempfile.TemporaryDirectory(prefix="jorocheck-sta-") as folder:
-        for rounds in range(1, max_rounds + 1):
+        def time_round(slews: dict[str, float]) -> StaRound:
             text, seconds = run_round(ring, library, lap_loads, slews, Path(folder), digits)
             cpu.append(seconds)
             history.append(dict(slews))
@@ -674,16 +641,13 @@ def time_ring(ring: Ring, library: Library, loads: dict[str, dict[str, float]],
                         raise StaError(f"{where}: OpenSTA's load on the output of "
                                        f"{arc.instance} is {arc.load:.9g} F; expected the set "
                                        f"total {expected:.9g} F")
-            settled = {lap.output_edge: lap.output_slew for lap in result.laps.values()}
-            if all(abs(settled[e] - slews[e]) <= tolerance * slews[e] for e in EDGES):
-                stages = {}
-                for lap in result.laps.values():
-                    for arc in lap.stages:
-                        stages.setdefault(arc.instance, {})[arc.output_edge] = arc
-                period = sum(lap.arrival for lap in result.laps.values())
-                return StaRing(ring.name, Path(library.path), period, rounds, result.laps,
-                               stages, cpu, history, text)
-            slews = settled
-    raise StaError(f"{where}: the slew at the break did not settle within {tolerance:.1%} in "
-                   f"{max_rounds} rounds (last rise {slews['rise']:.6g} s, fall "
-                   f"{slews['fall']:.6g} s)")
+            return result
+
+        result, rounds = settle_laps(ring, library, arcs, loads, time_round, StaError, start_slew, max_rounds,
+                                     tolerance)
+    stages = {}
+    for lap in result.laps.values():
+        for arc in lap.stages:
+            stages.setdefault(arc.instance, {})[arc.output_edge] = arc
+    period = sum(lap.arrival for lap in result.laps.values())
+    return StaRing(ring.name, Path(library.path), period, rounds, result.laps, stages, cpu, history, result.report)
