@@ -226,7 +226,8 @@ the 60 minutes CI has. Corners join CI one at a time with their measured count.
   delay decks, tables, G2, pin capacitance, leakage, the record of a cell and our Liberty),
   `liberty/` the reader, the writer, function strings and the read-back by OpenSTA and Yosys,
   `spice/` the runner and measurements, `ring/` the ring reader, the closed ring, our predictor and
-  the ring step, `sta.py` the OpenSTA driver and `timing.py` the load and leakage sums.
+  the ring step, the OpenSTA driver (`ring/sta.py`), the net loads, leakage sums and load range
+  (`ring/loads.py`) and the slew fixed point that both timings use (`ring/laps.py`).
 - `rings/` holds the ring descriptions and their wire loads, and `sta/ring.tcl` the OpenSTA script.
 - `decks/` holds the SPICE deck templates and `corners.toml` maps a corner to its kit Liberty and
   model section.

@@ -298,7 +298,7 @@ sense disagreement in our Liberty of a watched cell. A built test runs each faul
 clean run, which must pass.
 
 
-## Rings (`rings/`, `jorocheck/ring/`, `sta/ring.tcl`, `jorocheck/sta.py`)
+## Rings (`rings/`, `jorocheck/ring/`, `sta/ring.tcl`)
 A ring is described in the netlist style of the "2007 IC/CAD Contest Problem A1: Leakage Power
 Reduction by Multiple-VT Cells Swapping" (section 3, the design file: PINS, COMPONENTS, NET with the
 driver first), with one added section, TIE, for tied side inputs. Its wire loads are in that
@@ -322,7 +322,7 @@ The rings at typ_1p20V_25C:
 | `mixed6` | all six cells, three inverting | nor3_1 A, a21oi_1 A1, xnor2_1 A (B low), mux2_1 A0, ebufn_2 A, buf_8 A |
 | `heavy_load` | five nor3_1 on 50 fF and buf_8 on 1.5 pF | buf_8's net in the last load interval (1.44 to 2.4 pF) |
 
-Loads (`jorocheck/timing.py`):
+Loads (`jorocheck/ring/loads.py`):
 - A net's total load, for each of its edges, is its wire capacitance plus every driven pin's
   `rise_capacitance` or `fall_capacitance` (`capacitance` where the Liberty gives no edge value),
   plus the driver pin's own where it has one. Only ebufn_2's Z has one, and a three-state output
@@ -335,6 +335,11 @@ Loads (`jorocheck/timing.py`):
   `rise_capacitance_range` or `fall_capacitance_range` upper value in a max analysis. The ring
   report prints that total beside ours.
 - A ring's leakage is the sum of its instances' `cell_leakage_power`, from each Liberty.
+- Before any lap is timed, each net's total load is checked against the last index_2 of its
+  driving group's tables. A load past it by more than the table's last interval is refused, with
+  the `.cap` file, the net and the load in fF (420 fF on the 300 fF axis of the kit's grid). Up to
+  there a linear extrapolation still follows the table's own slope, and further out the slews run
+  away. Such a load is most often a figure in fF written in a file read as pF.
 
 Closed ring (`decks/ring.sp.j2`, `jorocheck/ring/sim.py`):
 - The kit's subckts unchanged, one instance a ring instance, the wire loads as capacitors and
@@ -359,7 +364,7 @@ Closed ring (`decks/ring.sp.j2`, `jorocheck/ring/sim.py`):
   development run, the first heavy-load ring (nor3_1, nor3_1, buf_8 on 1.6 pF, nor3_1, a 2.0 ns period) swung from 0.08 to
   0.99 V there, and OpenSTA put its period 11% long, so it was rebuilt with five nor3_1 on 50 fF.
 
-OpenSTA (`sta/ring.tcl`, `jorocheck/sta.py`):
+OpenSTA (`sta/ring.tcl`, `jorocheck/ring/sta.py`):
 - The ring is broken at the enable stage's ring input and written as Verilog. Port IN drives that
   input, and the last net drives port OUT and a load-only copy of the enable stage. Ties and the
   enable at its running level are the constants 1'b0 and 1'b1.
@@ -376,15 +381,19 @@ OpenSTA (`sta/ring.tcl`, `jorocheck/sta.py`):
 - `report_dcalc` prints every group between two pins and does not name its `when`, so the script
   reports each enabled timing edge with OpenSTA's own per-edge report (`sta::report_edge_dcalc`).
   That routine and `sta::edge_disable_reason_verbose` are internal to OpenSTA 3.1.0.
-- The slew at IN is iterated to a fixed point. The slew at OUT of one lap becomes the slew at IN of
-  the other, from 50 ps, until neither moves by more than 0.1%, in at most 20 rounds. A ring that
-  does not settle is an error. Each round is one sta run.
+- The slew at IN is iterated to a fixed point (`jorocheck/ring/laps.py`, which our predictor
+  uses too). The slew at OUT of one lap becomes the slew at IN of the other, from 50 ps, until
+  each lap's input slew lies within 0.1% of the slew its partner ends with, in at most 20 rounds.
+  A ring that does not settle is an error. Each round is one sta run, which times both laps from
+  the last round's slews. An even number of inversions is refused there too.
 - The predicted period is the sum of the two laps' arrivals at OUT.
 
 Our predictor (`jorocheck/ring/predict.py`):
 - It repeats the sum with our Liberty reader and `jorocheck/table.py`, with the same fixed point.
-  Each stage uses the timing group whose `when` holds under the ties, or the pin's one group without
-  a `when`.
+  In a round the falling lap starts from the slew that the rising lap ends with. Each stage uses
+  the timing group whose `when` holds under the ties, or the pin's one group without a `when`. The
+  OpenSTA driver takes the same choice and checks that the condition OpenSTA enabled has the same
+  truth table.
 - At the slew and load that OpenSTA printed for each stage, our lookup of the same group must give
   OpenSTA's table value within 0.01%, both the delay and the transition. The group must be the one
   OpenSTA timed. The greatest difference at typ_1p20V_25C is in the ring report.
