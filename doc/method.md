@@ -402,6 +402,9 @@ Our predictor (`jorocheck/ring/predict.py`):
   index_1 starts at the kit's 18.6 ps, so `mixed6` puts 20 fF on buf_8's net, where buf_8's output
   slew is 21 ps. With 10 fF it was 17.5 ps in a development run, and the ring was refused. The kit's lookups past an axis
   end are named in the ring report, not refused.
+- A stage whose cell or timing group our Liberty lacks is refused before OpenSTA runs, naming the
+  cause: our Liberty written for a subset of the cells (`jorocheck lib --cells`), or a group that
+  G2 left out, with its table and error from `left_out.csv`.
 - `tests/test_ring_predict.py` compares the period with a closed-form calculation on a test
   library whose tables are bilinear functions, which tells a swapped edge and a factor of 2.
 
