@@ -5,6 +5,7 @@ import csv
 import datetime
 import fcntl
 import io
+import itertools
 import json
 import os
 import subprocess
@@ -18,6 +19,7 @@ BUILD = Path("build")
 BUILT_CORNERS = ("typ_1p20V_25C",)
 SIGNOFF_REPORT = BUILD / "signoff" / "jorocheck" / "report.json"
 LOCK_FILE = "jorocheck.lock"
+_RUN_COUNT = itertools.count()
 
 
 class CommandError(JorocheckError):
@@ -39,26 +41,28 @@ def records_run(corner: str, records: dict) -> str:
 
 
 def new_run_id() -> str:
-    def git(*args):
-        result = subprocess.run(["git", *args], capture_output=True, text=True)
+    """The time to the second, the process and a count within it, then the commit. Two runs on
+    one machine never share an id, so records of two runs never pass for one."""
+    def git(*words):
+        result = subprocess.run(["git", *words], capture_output=True, text=True)
         return result.stdout.strip() if result.returncode == 0 else ""
     commit = git("rev-parse", "--short=10", "HEAD") or "no-commit"
     dirty = "+changes" if git("status", "--porcelain", "--untracked-files=no") else ""
-    stamp = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%dT%H:%MZ")
-    return f"{stamp} {commit}{dirty}"
+    stamp = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%dT%H:%M:%SZ")
+    return f"{stamp}-{os.getpid()}-{next(_RUN_COUNT)} {commit}{dirty}"
 
 
 def _built_run(build: Path = BUILD) -> str:
     try:
         return json.loads((build / "run.json").read_text())["id"]
-    except (FileNotFoundError, json.JSONDecodeError, KeyError, TypeError) as e:
-        raise CommandError(f"{build / 'run.json'}: no run id ({type(e).__name__}); run `jorocheck characterise` "
+    except (FileNotFoundError, json.JSONDecodeError, KeyError, TypeError) as error:
+        raise CommandError(f"{build / 'run.json'}: no run id ({type(error).__name__}); run `jorocheck characterise` "
                            f"first") from None
 
 
-def write_run_record(build: Path, rid: str) -> None:
+def write_run_record(build: Path, run_id: str) -> None:
     from jorocheck.files import replace_file
-    replace_file(build / "run.json", json.dumps({"id": rid, "host": os.uname().nodename,
+    replace_file(build / "run.json", json.dumps({"id": run_id, "host": os.uname().nodename,
                                                  "cores": os.cpu_count()}) + "\n")
 
 
@@ -97,7 +101,7 @@ class BuildLock:
 # PROGRESS
 
 class Progress:
-    """Decks done of a stage and core-seconds so far, on stderr: the first deck, then each tenth."""
+    """Decks done of a step and core-seconds so far, on stderr: the first deck, then each tenth."""
 
     def __init__(self, quiet: bool, stream=sys.stderr):
         self.quiet = quiet
@@ -109,44 +113,44 @@ class Progress:
         if not self.quiet:
             print(f"jorocheck: {text}", file=self.stream, flush=True)
 
-    def __call__(self, stage: str, done: int, total: int, cpu_seconds: float) -> None:
-        tenth = (stage, 10 * done // total)
+    def __call__(self, step: str, done: int, total: int, cpu_seconds: float) -> None:
+        tenth = (step, 10 * done // total)
         if tenth == self.last and done != total:
             return
         self.last = tenth
-        self.say(f"{self.corner} {stage}: {done} of {total} decks, {cpu_seconds:.0f} core-s")
+        self.say(f"{self.corner} {step}: {done} of {total} decks, {cpu_seconds:.0f} core-s")
 
 
 # COMMANDS
 
-def cmd_characterise(a, progress: Progress) -> None:
+def cmd_characterise(args, progress: Progress) -> None:
     from jorocheck.char.characterise import characterise
-    rid = new_run_id()
-    for corner in a.corner:
+    run_id = new_run_id()
+    for corner in args.corner:
         progress.corner = corner
-        summary = characterise(corner, a.cells, BUILD, a.jobs, rid, progress)
-        print(f"{corner}: {summary['simulated_points']} point-edges, {summary['fresh_runs']} decks run, "
+        summary = characterise(corner, args.cells, BUILD, args.jobs, run_id, progress)
+        print(f"{corner}: {summary['simulated_points']} transients, {summary['fresh_runs']} decks run, "
               f"{summary['cached_runs']} from the cache, {summary['cpu_seconds']:.1f} core-s, "
               f"{summary['wall_seconds']:.1f} s")
-    write_run_record(BUILD, rid)
+    write_run_record(BUILD, run_id)
 
 
-def cmd_refine(a, progress: Progress) -> None:
+def cmd_refine(args, progress: Progress) -> None:
     from jorocheck.char.characterise import characterise
     from jorocheck.char.grid import grid_path
-    rid = new_run_id()
-    for corner in a.corner:
+    run_id = new_run_id()
+    for corner in args.corner:
         progress.corner = corner
-        summary = characterise(corner, a.cells, BUILD, a.jobs, rid, progress, refine=True)
-        print(f"{grid_path(corner)}: grid of {len(a.cells)} cells; transients {summary['transients']}, "
+        summary = characterise(corner, args.cells, BUILD, args.jobs, run_id, progress, refine=True)
+        print(f"{grid_path(corner)}: grid of {len(args.cells)} cells; transients {summary['transients']}, "
               f"{summary['cpu_seconds']:.1f} core-s, {summary['wall_seconds']:.1f} s")
         for key, ratio in summary["centre_misses_left"].items():
             print(f"{corner} {key}: 9 points on an axis with centre misses left, up to {ratio:.2f} x G2's bar; "
                   f"G2 at the unseen points decides")
-    write_run_record(BUILD, rid)
+    write_run_record(BUILD, run_id)
 
 
-def cmd_lib(a, progress: Progress) -> None:
+def cmd_lib(args, progress: Progress) -> None:
     from jorocheck.char.library import our_library
     from jorocheck.char.record import read_cell_record
     from jorocheck.corners import load_kit
@@ -154,17 +158,17 @@ def cmd_lib(a, progress: Progress) -> None:
     from jorocheck.liberty.read import kit_liberty_path, read_library
     from jorocheck.liberty.readback import opensta_read, yosys_read
     from jorocheck.liberty.write import write_library
-    for corner in a.corner:
-        records = {c: read_cell_record(BUILD, corner, c) for c in a.cells}
-        rid = records_run(corner, records)
-        kit = read_library(kit_liberty_path(load_kit(), corner), cells=list(a.cells))
+    for corner in args.corner:
+        records = {c: read_cell_record(BUILD, corner, c) for c in args.cells}
+        run_id = records_run(corner, records)
+        kit = read_library(kit_liberty_path(load_kit(), corner), cells=list(args.cells))
         lib, left_out = our_library(kit, corner, records)
         out = BUILD / "lib" / corner / f"jorocheck_{corner}.lib"
 
         # in place only once OpenSTA and Yosys have read it
         unread = out.with_name(f".{out.name}.unread")
         try:
-            write_library(lib, unread, f"jorocheck lib (jorocheck/liberty/write.py), run {rid}")
+            write_library(lib, unread, f"jorocheck lib (jorocheck/liberty/write.py), run {run_id}")
             progress.say(f"{corner} lib: OpenSTA and Yosys read {out}")
             complaints = opensta_read(unread) + yosys_read(unread)
             if complaints:
@@ -195,12 +199,12 @@ def corner_findings(corner: str, cells: list[str], progress: Progress):
     from jorocheck.ring.read import read_ring
     from jorocheck.timing import ring_leakage
     records = {c: read_cell_record(BUILD, corner, c) for c in cells}
-    rid = records_run(corner, records)
+    run_id = records_run(corner, records)
     # every cell a ring may hold, not only those compared
     kit = read_library(kit_liberty_path(load_kit(), corner), cells=sorted(set(cells) | set(CELLS)))
     liberty = BUILD / "lib" / corner / f"jorocheck_{corner}.lib"
-    if (lib_run := liberty_run(liberty)) != rid:
-        raise CommandError(f"{liberty} is of run {lib_run}, the records of run {rid}; run `jorocheck lib` first")
+    if (lib_run := liberty_run(liberty)) != run_id:
+        raise CommandError(f"{liberty} is of run {lib_run}, the records of run {run_id}; run `jorocheck lib` first")
     ours = read_library(liberty)
     progress.say(f"{corner} findings: the kit's tables, pins, senses, monotonicity and leakage against ours")
 
@@ -214,7 +218,7 @@ def corner_findings(corner: str, cells: list[str], progress: Progress):
         else:
             rings.append(findings.RingLeakage(ring.name, ring_leakage(ring, ours), ring_leakage(ring, kit)))
     return findings.CornerFindings(
-        corner, rid, findings.plain_bound(),
+        corner, run_id, findings.plain_bound(),
         tables=findings.compare(kit, records, corner),
         pins=findings.compare_pins(kit, ours, list(cells)),
         senses=findings.sense_disagreements(kit, "kit", list(cells)) + findings.sense_disagreements(ours, "ours",
@@ -226,27 +230,27 @@ def corner_findings(corner: str, cells: list[str], progress: Progress):
         rings=rings), kit.units
 
 
-def cmd_findings(a, progress: Progress) -> None:
+def cmd_findings(args, progress: Progress) -> None:
     from jorocheck import findings, report
     from jorocheck.char.characterise import CELLS
-    if a.record and sorted(a.cells) != sorted(CELLS):
+    if args.record and sorted(args.cells) != sorted(CELLS):
         raise CommandError(f"findings --record: the regression record holds every cell; drop --cells "
-                           f"({', '.join(a.cells)})")
-    for corner in a.corner:
-        found, units = corner_findings(corner, a.cells, progress)
+                           f"({', '.join(args.cells)})")
+    for corner in args.corner:
+        found, units = corner_findings(corner, args.cells, progress)
         out = BUILD / "report" / corner
-        signoff = report.signoff_median(SIGNOFF_REPORT, corner) if a.signoff else None
+        signoff = report.signoff_median(SIGNOFF_REPORT, corner) if args.signoff else None
         summary_path = BUILD / "char" / corner / "summary.json"
         try:
             summary = json.loads(summary_path.read_text())
-        except (FileNotFoundError, json.JSONDecodeError) as e:
-            raise CommandError(f"{summary_path}: no readable run summary ({e}); run `jorocheck characterise` "
+        except (FileNotFoundError, json.JSONDecodeError) as error:
+            raise CommandError(f"{summary_path}: no readable run summary ({error}); run `jorocheck characterise` "
                                f"first") from None
         findings.write_csv(out / "findings.csv", found.tables, units.time, units.capacitance, found.run)
         findings.write_json(out / "findings.json", found)
         report.write_histograms(out, found)
         report.write_findings_md(out / "findings.md", found, signoff, summary)
-        if a.record:
+        if args.record:
             findings.write_record(findings.record_path(corner), found)
             print(f"{findings.record_path(corner)}: the regression record of run {found.run}")
         tables, pins = found.out_of_tolerance()
@@ -258,12 +262,12 @@ def cmd_findings(a, progress: Progress) -> None:
               f"{sum(m.listed for m in found.monotonic)} non-monotonic rows and columns past the floor")
 
 
-def cmd_watch(a, progress: Progress) -> None:
+def cmd_watch(args, progress: Progress) -> None:
     from jorocheck import findings
-    if a.tables is None and a.pins is None and a.senses is None:
+    if args.tables is None and args.pins is None and args.senses is None:
         raise CommandError("watch: name what to watch (--tables CELL [TABLE ...], --pins [CELL ...], "
                            "--senses CELL ...)")
-    for corner in a.corner:
+    for corner in args.corner:
         path = BUILD / "report" / corner / "findings.json"
         doc = findings.read_json(path)
         built = _built_run()
@@ -271,8 +275,8 @@ def cmd_watch(a, progress: Progress) -> None:
             raise CommandError(f"{path} is of {doc['corner']}, run {doc['run']}; expected {corner}, run {built} of "
                                f"{BUILD / 'run.json'}; run `jorocheck findings` first")
         run, record = findings.read_record(findings.record_path(corner))
-        cells, tables = (a.tables[:1], a.tables[1:]) if a.tables else (None, None)
-        caught = findings.watch(doc, record, tables, cells, a.pins, a.senses)
+        cells, tables = (args.tables[:1], args.tables[1:]) if args.tables else (None, None)
+        caught = findings.watch(doc, record, tables, cells, args.pins, args.senses)
         for line in caught:
             print(f"{corner}: {line}")
         if caught:
@@ -281,17 +285,17 @@ def cmd_watch(a, progress: Progress) -> None:
         print(f"{corner}: watch: nothing out of tolerance or moved against the record of run {run}")
 
 
-def cmd_rings(a, progress: Progress) -> None:
+def cmd_rings(args, progress: Progress) -> None:
     from jorocheck import report
     from jorocheck.ring.flow import liberty_run, time_rings, write_rings_json
     from jorocheck.ring.predict import direction
-    for corner in a.corner:
+    for corner in args.corner:
         progress.corner = corner
         liberty = BUILD / "lib" / corner / f"jorocheck_{corner}.lib"
-        rid = liberty_run(liberty)
-        results, core_seconds = time_rings(corner, BUILD, a.jobs, progress)
+        run_id = liberty_run(liberty)
+        results, core_seconds = time_rings(corner, BUILD, args.jobs, progress)
         out = BUILD / "report" / corner
-        write_rings_json(out / "rings.json", corner, rid, liberty, results, core_seconds)
+        write_rings_json(out / "rings.json", corner, run_id, liberty, results, core_seconds)
         report.write_rings_md(out / "rings.md", json.loads((out / "rings.json").read_text()))
         for r in results:
             print(f"{corner} {r.ring.name}: closed ring {r.closed.period * 1e12:.1f} ps; ours "
@@ -301,24 +305,34 @@ def cmd_rings(a, progress: Progress) -> None:
         print(f"{out / 'rings.md'}: {len(results)} rings, {core_seconds:.0f} core-s")
 
 
-def cmd_run(a, progress: Progress) -> None:
-    cmd_characterise(a, progress)
-    cmd_lib(a, progress)
-    cmd_findings(a, progress)
-    cmd_rings(a, progress)
+def cmd_run(args, progress: Progress) -> None:
+    cmd_characterise(args, progress)
+    cmd_lib(args, progress)
+    cmd_findings(args, progress)
+    cmd_rings(args, progress)
 
 
 # COMMAND LINE
 
-def _check_names(a) -> None:
+def _check_names(args) -> None:
     from jorocheck.char.characterise import CELLS
     from jorocheck.corners import kit_root, load_corner
-    for corner in a.corner:
+    for corner in args.corner:
         load_corner(corner)
     kit_root()
-    unknown = [c for c in a.cells if c not in CELLS]
+    unknown = [c for c in args.cells if c not in CELLS]
     if unknown:
         raise CommandError(f"--cells: unknown cell {', '.join(unknown)}; expected one of {', '.join(CELLS)}")
+
+
+def _jobs(text: str) -> int:
+    try:
+        count = int(text)
+    except ValueError:
+        count = 0
+    if count < 1:
+        raise argparse.ArgumentTypeError(f"{text!r}; expected a whole number of ngspice runs, at least 1")
+    return count
 
 
 def _parser() -> argparse.ArgumentParser:
@@ -329,31 +343,31 @@ def _parser() -> argparse.ArgumentParser:
     common.add_argument("-q", "--quiet", action="store_true", help="no progress on stderr")
     common.add_argument("--debug", action="store_true", help="print the traceback of an error")
     jobs = argparse.ArgumentParser(add_help=False)
-    jobs.add_argument("--jobs", type=int, default=None, help="ngspice runs at once (default: the core count)")
+    jobs.add_argument("--jobs", type=_jobs, default=None, help="ngspice runs at once (default: the core count)")
 
     parser = argparse.ArgumentParser(prog="jorocheck")
     sub = parser.add_subparsers(dest="cmd", required=True)
     sub.add_parser("characterise", parents=[common, jobs], help="ngspice runs -> build/char/CORNER/"
-                   ).set_defaults(fn=cmd_characterise)
+                   ).set_defaults(command=cmd_characterise)
     sub.add_parser("refine", parents=[common, jobs], help="grid refinement at interval and cell centres -> "
-                   "grids/CORNER.toml (a design step; run and CI never refine)").set_defaults(fn=cmd_refine)
-    sub.add_parser("lib", parents=[common], help="our Liberty -> build/lib/CORNER/").set_defaults(fn=cmd_lib)
+                   "grids/CORNER.toml (a design step; run and CI never refine)").set_defaults(command=cmd_refine)
+    sub.add_parser("lib", parents=[common], help="our Liberty -> build/lib/CORNER/").set_defaults(command=cmd_lib)
     findings = sub.add_parser("findings", parents=[common], help="shipped tables against ours -> build/report/CORNER/")
     findings.add_argument("--signoff", action="store_true",
                           help=f"print signoff's G1 figure beside ours, from {SIGNOFF_REPORT}")
     findings.add_argument("--record", action="store_true",
                           help="write the regression record tests/expected/findings_CORNER.csv from this run")
-    findings.set_defaults(fn=cmd_findings)
+    findings.set_defaults(command=cmd_findings)
     watch = sub.add_parser("watch", parents=[common], help="fail where watched findings went out of tolerance "
                            "or moved against the regression record (the planted faults' own check)")
     watch.add_argument("--tables", nargs="+", metavar="CELL [TABLE]", help="a cell's shipped tables, or the named ones")
     watch.add_argument("--pins", nargs="*", metavar="CELL", help="pin capacitances (of every cell if none is named)")
     watch.add_argument("--senses", nargs="+", metavar="CELL", help="timing_sense in our Liberty")
-    watch.set_defaults(fn=cmd_watch)
+    watch.set_defaults(command=cmd_watch)
     sub.add_parser("rings", parents=[common, jobs], help="closed rings in ngspice, OpenSTA and our predictor on our "
-                   "Liberty and the kit's -> build/report/CORNER/rings.md").set_defaults(fn=cmd_rings)
+                   "Liberty and the kit's -> build/report/CORNER/rings.md").set_defaults(command=cmd_rings)
     sub.add_parser("run", parents=[common, jobs], help="characterise, lib, findings, rings"
-                   ).set_defaults(fn=cmd_run, signoff=False, record=False)
+                   ).set_defaults(command=cmd_run, signoff=False, record=False)
     return parser
 
 
@@ -362,25 +376,29 @@ def _one_line(error: BaseException) -> str:
 
 
 def main(argv=None) -> int:
-    from jorocheck.spice.run import raise_on_sigterm
-    a = _parser().parse_args(argv)
+    from jorocheck.spice.run import Terminated, raise_on_sigterm
+    args = _parser().parse_args(argv)
     raise_on_sigterm()
     try:
-        _check_names(a)
+        _check_names(args)
         with BuildLock(BUILD):
-            a.fn(a, Progress(a.quiet))
-    except JorocheckError as e:
-        if a.debug:
+            args.command(args, Progress(args.quiet))
+    except JorocheckError as error:
+        if args.debug:
             traceback.print_exc()
-        print(f"jorocheck: {_one_line(e)}", file=sys.stderr)
+        print(f"jorocheck: {_one_line(error)}", file=sys.stderr)
         return 1
     except KeyboardInterrupt:
         print("jorocheck: interrupted; ngspice runs ended", file=sys.stderr)
         return 130
-    except Exception as e:
-        if a.debug:
+    except Terminated as stop:
+        print("jorocheck: ended by SIGTERM; its ngspice runs were stopped, and the decks that finished stay in "
+              "the cache", file=sys.stderr)
+        return stop.code
+    except Exception as error:
+        if args.debug:
             traceback.print_exc()
-        print(f"jorocheck: internal error, {type(e).__name__}: {_one_line(e)} (--debug prints the traceback)",
+        print(f"jorocheck: internal error, {type(error).__name__}: {_one_line(error)} (--debug prints the traceback)",
               file=sys.stderr)
         return 1
     return 0

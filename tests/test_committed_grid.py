@@ -1,10 +1,12 @@
+import re
+import shutil
 from pathlib import Path
 
 import numpy as np
 import pytest
 
 from jorocheck.char import characterise as characterise_module
-from jorocheck.char.characterise import CELLS, characterise, table_key
+from jorocheck.char.characterise import CELLS, _check_partial_refine, characterise, grid_hashes, table_key
 from jorocheck.char.delay import EDGES
 from jorocheck.char.grid import GridError, TableGrid, grid_path, read_grid, write_grid
 from jorocheck.char.plan import MAX_POINTS_PER_AXIS, plan_cell
@@ -50,7 +52,7 @@ def test_run_with_a_grid_entry_missing_fails_naming_the_table_and_does_not_refin
                 grids[table_key(plan, group, edge)] = TableGrid(tuple(plan.kit_index_1), tuple(plan.kit_index_2))
     missing = sorted(grids, key=str)[3]
     del grids[missing]
-    write_grid(grid_path(corner, tmp_path), corner, "test", "test", {}, grids)
+    write_grid(grid_path(corner, tmp_path), corner, "test", "test", grid_hashes(), grids)
 
     def no_simulation(*args, **kwargs):
         raise AssertionError("a deck was run")
@@ -68,7 +70,6 @@ def test_run_without_a_grid_file_fails_naming_the_corner(tmp_path):
 
 
 def test_refining_some_cells_keeps_the_others_only_while_decks_and_models_are_unchanged(tmp_path):
-    from jorocheck.char.characterise import CharacteriseError, _check_partial_refine, grid_hashes
     corner = BUILT_CORNERS[0]
     path = grid_path(corner, tmp_path)
     grids = {table_key(plan, group, edge): TableGrid(tuple(plan.kit_index_1), tuple(plan.kit_index_2))
@@ -79,7 +80,7 @@ def test_refining_some_cells_keeps_the_others_only_while_decks_and_models_are_un
 
     stale = {**grid_hashes(), "decks/delay.sp.j2": "0" * 64}
     write_grid(path, corner, "test", "test", stale, grids)
-    with pytest.raises(CharacteriseError, match=r"decks/delay\.sp\.j2 changed since the grid was refined"):
+    with pytest.raises(GridError, match=r"decks/delay\.sp\.j2 changed since the grid was refined"):
         _check_partial_refine(path, corner, ["sg13g2_nor3_1"])
     _check_partial_refine(path, corner, list(CELLS))      # every cell refined again: nothing is kept
 
@@ -87,8 +88,8 @@ def test_refining_some_cells_keeps_the_others_only_while_decks_and_models_are_un
 def test_centre_misses_left_count_every_round_and_only_intervals_still_whole():
     import numpy as np
     from jorocheck.char.characterise import centre_misses_left
-    from jorocheck.char.plan import PinPlan
-    plan = PinPlan("c", "Y", "A", "!A", ["A"], [], np.array([1.0, 2.0, 3.0]), np.array([1.0, 5.0]))
+    from jorocheck.char.plan import ArcPlan
+    plan = ArcPlan("c", "Y", "A", "!A", ["A"], [], np.array([1.0, 2.0, 3.0]), np.array([1.0, 5.0]))
     plan.index_1, plan.index_2 = np.array([1.0, 1.5, 2.0, 3.0]), np.array([1.0, 5.0])
     plan.refinement = [
         {"index_1_worst": {"1..2": 3.0, "2..3": 1.4}, "index_2_worst": {"1..5": 0.9}},   # 1..2 was split
@@ -99,3 +100,68 @@ def test_centre_misses_left_count_every_round_and_only_intervals_still_whole():
     assert centre_misses_left(plan) == 1.6
     plan.refinement = [{"index_1_worst": {"2..3": 1.0}, "index_2_worst": {"1..5": 1.0}}]
     assert centre_misses_left(plan) == 0.0                      # exactly at the bar passes
+
+
+# HASHES OF THE DECKS AND MODELS
+
+MODELS = "ihp-sg13g2 ngspice models (.spiceinit, models/, osdi/)"
+OTHER = "0" * 64
+
+
+def grid_copy(tmp_path) -> Path:
+    path = grid_path(BUILT_CORNERS[0], tmp_path / "grids")
+    path.parent.mkdir(parents=True)
+    shutil.copy2(grid_path(BUILT_CORNERS[0]), path)
+    return path
+
+
+def set_hash(text: str, name: str, value: str | None) -> str:
+    line = re.compile(rf'^"{re.escape(name)}" = "[^"]*"\n', re.M)
+    assert line.search(text), name
+    return line.sub("" if value is None else f'"{name}" = "{value}"\n', text)
+
+
+DAMAGE = {
+    "template changed": ("decks/delay.sp.j2", OTHER, "decks/delay.sp.j2 changed since the grid was refined"),
+    "models changed": (MODELS, OTHER, f"{MODELS} changed since the grid was refined"),
+    "hash garbled": ("decks/three_state.sp.j2", "3c0ffee", "the hash of decks/three_state.sp.j2 is '3c0ffee'"),
+    "hash deleted": ("decks/delay.sp.j2", None, "no hash of decks/delay.sp.j2"),
+}
+
+
+@pytest.mark.parametrize("case", sorted(DAMAGE))
+def test_a_grid_of_other_decks_or_models_stops_the_run_before_any_deck(tmp_path, monkeypatch, case):
+    name, value, expected = DAMAGE[case]
+    path = grid_copy(tmp_path)
+    path.write_text(set_hash(path.read_text(), name, value))
+
+    def no_simulation(*args, **kwargs):
+        raise AssertionError("a deck was run")
+    monkeypatch.setattr(characterise_module.Runner, "run", no_simulation)
+    with pytest.raises(GridError) as error:
+        characterise(BUILT_CORNERS[0], ["sg13g2_nor3_1"], tmp_path / "build", jobs=1, grids_root=path.parent)
+    assert str(error.value).startswith(str(path)) and expected in str(error.value)
+
+
+def test_a_hash_of_a_file_that_no_grid_deck_uses_is_refused(tmp_path, monkeypatch):
+    path = grid_copy(tmp_path)
+    path.write_text(path.read_text().replace("[hashes]\n", f'[hashes]\n"decks/ring.sp.j2" = "{OTHER}"\n'))
+
+    def no_simulation(*args, **kwargs):
+        raise AssertionError("a deck was run")
+    monkeypatch.setattr(characterise_module.Runner, "run", no_simulation)
+    with pytest.raises(GridError, match=r"a hash of decks/ring\.sp\.j2, which no deck of the grid uses"):
+        characterise(BUILT_CORNERS[0], ["sg13g2_nor3_1"], tmp_path / "build", jobs=1, grids_root=path.parent)
+
+
+def test_the_grid_hashes_only_the_templates_and_models_of_its_own_decks():
+    assert set(grid_hashes()) == {"decks/delay.sp.j2", "decks/three_state.sp.j2", MODELS}
+
+
+def test_refining_one_cell_on_the_committed_grid_is_allowed(tmp_path):
+    path = grid_copy(tmp_path)
+    _check_partial_refine(path, BUILT_CORNERS[0], ["sg13g2_buf_8"])
+
+    path.write_text(set_hash(path.read_text(), "decks/delay.sp.j2", OTHER))
+    with pytest.raises(GridError, match=r"decks/delay\.sp\.j2 changed since the grid was refined"):
+        _check_partial_refine(path, BUILT_CORNERS[0], ["sg13g2_buf_8"])

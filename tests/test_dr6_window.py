@@ -19,7 +19,7 @@ pytestmark = pytest.mark.spice
 
 @pytest.fixture(scope="module")
 def kit_a(tmp_path_factory):
-    """(conditions, netlists, PinPlan of A -> Y), as characterise.py builds them."""
+    """(conditions, netlists, ArcPlan of A -> Y), as characterise.py builds them."""
     corner = load_corners()[CORNER]
     kit = read_library(kit_liberty_path("ihp-sg13g2", CORNER), cells=[CELL])
     check_corner_header(corner, kit)

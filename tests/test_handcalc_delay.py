@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from jorocheck.char import delay, tables
-from jorocheck.char.plan import GroupPlan, PinPlan
+from jorocheck.char.plan import ArcPlan, GroupPlan
 from jorocheck.char.conditions import CellNetlist, CornerConditions
 from jorocheck.liberty.model import Arc, Table, Thresholds
 
@@ -45,17 +45,17 @@ def kit_like_table(fn) -> Table:
                  INDEX_2.copy(), "hand_2x2")
 
 
-def pin_plan(cell: str, function: str, sense: str, r_rise: float, r_fall: float) -> PinPlan:
+def arc_plan(cell: str, function: str, sense: str, r_rise: float, r_fall: float) -> ArcPlan:
     tables = {"cell_rise": kit_like_table(lambda s, c: r_rise * c * math.log(2) + 0.5 * s),
               "cell_fall": kit_like_table(lambda s, c: r_fall * c * math.log(2) + 0.5 * s),
               "rise_transition": kit_like_table(lambda s, c: r_rise * c * math.log(4) + s),
               "fall_transition": kit_like_table(lambda s, c: r_fall * c * math.log(4) + s)}
     arc = Arc("A", sense, tables=tables)
-    return PinPlan(cell, "Y", "A", function, ["A"], [GroupPlan(0, arc, [""])], INDEX_1.copy(), INDEX_2.copy(),
+    return ArcPlan(cell, "Y", "A", function, ["A"], [GroupPlan(0, arc, [""])], INDEX_1.copy(), INDEX_2.copy(),
                    [""])
 
 
-def run(tmp_path, plan: PinPlan, netlist: CellNetlist, points) -> tuple[dict, CountingRunner]:
+def run(tmp_path, plan: ArcPlan, netlist: CellNetlist, points) -> tuple[dict, CountingRunner]:
     runner = CountingRunner(tmp_path / "build", jobs=2, cache_dir=tmp_path / "cache")
     results = delay.run_points(CONDITIONS, {plan.cell: netlist}, runner, delay.jobs_for(plan, points), "hand")
     return results, runner
@@ -63,7 +63,7 @@ def run(tmp_path, plan: PinPlan, netlist: CellNetlist, points) -> tuple[dict, Co
 
 @pytest.fixture(scope="module")
 def swinv_results(tmp_path_factory):
-    plan = pin_plan("swinv", "!A", "negative_unate", R_UP, R_DN)
+    plan = arc_plan("swinv", "!A", "negative_unate", R_UP, R_DN)
     results, runner = run(tmp_path_factory.mktemp("swinv"), plan, SWINV, [(3e-12, c) for c in LOADS])
     return plan, results, runner
 
@@ -134,7 +134,7 @@ def test_rc_ramp_formula_limits():
 @pytest.mark.parametrize("load", (5e-15, 20e-15))
 def test_linear_buffer_under_a_slow_ramp_follows_the_rc_ramp_response(tmp_path, load):
     slew = 200e-12
-    plan = pin_plan("linbuf", "A", "positive_unate", R_BUF, R_BUF)
+    plan = arc_plan("linbuf", "A", "positive_unate", R_BUF, R_BUF)
     results, runner = run(tmp_path, plan, LINBUF, [(slew, load)])
     assert all("/x1/" in label for label in runner.labels), runner.labels
     ramp = delay.ramp_time(CONDITIONS, slew, "rise")

@@ -5,7 +5,7 @@ from jorocheck.char.conditions import CellNetlist, CornerConditions
 from jorocheck.char.delay import WINDOW_K
 from jorocheck.char.pins import (PinCapError, charge_to_capacitance, measure_pins, output_cap_conditions,
                                  pincap_deck, three_state_sides)
-from jorocheck.char.plan import GroupPlan, PinPlan
+from jorocheck.char.plan import ArcPlan, GroupPlan
 from jorocheck.liberty.model import Arc, Cell, Pin, Table, Thresholds
 from jorocheck.spice.measure import MeasureError, Record
 from jorocheck.spice.run import RunResult, Runner
@@ -37,13 +37,13 @@ def ts_cell(three_state: str | None = "TE_B") -> Cell:
         "Z": Pin("Z", "output", function="A", three_state=three_state)})
 
 
-def plan(related: str, delay: float, transition: float = 20e-12) -> PinPlan:
+def plan(related: str, delay: float, transition: float = 20e-12) -> ArcPlan:
     def table(value):
         return Table("input_net_transition", INDEX_1.copy(), np.full((2, 2), value), "total_output_net_capacitance",
                      INDEX_2.copy())
     arc = Arc(related, tables={"cell_rise": table(delay), "cell_fall": table(delay),
                                "rise_transition": table(transition), "fall_transition": table(transition)})
-    return PinPlan("tscell", "Z", related, "A", ["A", "TE_B"], [GroupPlan(0, arc, ["!TE_B"])],
+    return ArcPlan("tscell", "Z", related, "A", ["A", "TE_B"], [GroupPlan(0, arc, ["!TE_B"])],
                    INDEX_1.copy(), INDEX_2.copy(), ["!TE_B"])
 
 

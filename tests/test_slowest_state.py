@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from jorocheck.char import delay, tables
-from jorocheck.char.plan import GroupPlan, PinPlan
+from jorocheck.char.plan import ArcPlan, GroupPlan
 from jorocheck.char.delay import Result
 from jorocheck.char.tables import TableError
 from jorocheck.liberty.model import Arc
@@ -16,14 +16,14 @@ PS = 1e-12
 B1_STATES = ["!A1&!A2", "!A1&A2", "A1&!A2"]
 
 
-def b1_plan() -> PinPlan:
+def b1_plan() -> ArcPlan:
     groups = [GroupPlan(0, Arc("B1", "negative_unate"), list(B1_STATES)),
               GroupPlan(1, Arc("B1", "negative_unate", when="A1&!A2"), ["A1&!A2"])]
-    return PinPlan("hand_a21oi", "Y", "B1", "!(A1&A2|B1)", ["A1", "A2", "B1"], groups,
+    return ArcPlan("hand_a21oi", "Y", "B1", "!(A1&A2|B1)", ["A1", "A2", "B1"], groups,
                    np.array([SLEW]), np.array([LOAD]), list(B1_STATES))
 
 
-def results_for(plan: PinPlan, values: dict[tuple[str, str], tuple[float, float]]) -> dict:
+def results_for(plan: ArcPlan, values: dict[tuple[str, str], tuple[float, float]]) -> dict:
     """values: (state, input edge) -> (delay, transition); the output edge from the function."""
     from jorocheck.char.plan import output_edge
     return {(plan.key, state, *delay.point_key(SLEW, LOAD), e): Result(output_edge(plan, state, e), d, t)
@@ -64,9 +64,9 @@ def test_largest_first_and_last_in_the_state_list():
         assert tables.group_value(results, plan, states, "cell_fall", SLEW, LOAD) == 40 * PS
 
 
-def xor_plan() -> PinPlan:
+def xor_plan() -> ArcPlan:
     groups = [GroupPlan(0, Arc("A", "non_unate"), ["!B", "B"])]
-    return PinPlan("hand_xor", "Y", "A", "A^B", ["A", "B"], groups, np.array([SLEW]), np.array([LOAD]), ["!B", "B"])
+    return ArcPlan("hand_xor", "Y", "A", "A^B", ["A", "B"], groups, np.array([SLEW]), np.array([LOAD]), ["!B", "B"])
 
 
 @pytest.mark.parametrize("slow_first", [True, False])

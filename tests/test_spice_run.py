@@ -515,3 +515,92 @@ def test_sigterm_ends_the_ngspice_children_first(tmp_path):
         for pid in children:
             if is_ngspice(pid):
                 os.kill(pid, signal.SIGKILL)
+
+
+# ENTRIES BOUND TO THEIR DECK
+
+@pytest.mark.spice
+def test_an_entry_copied_over_another_decks_entry_is_refused(tmp_path, monkeypatch):
+    cache = tmp_path / "cache"
+    first, second = Deck("copied/a", nor3_deck([1e-15])), Deck("copied/b", nor3_deck([4e-15]))
+    results = Runner(tmp_path / "build", jobs=2, cache_dir=cache).run([first, second])
+    assert results[0].records[0].require("d") != results[1].records[0].require("d")
+    target = cache / results[1].key[:2] / f"{results[1].key}.json"
+    shutil.copyfile(cache / results[0].key[:2] / f"{results[0].key}.json", target)
+
+    forbid_subprocess(monkeypatch)
+    with pytest.raises(CacheError) as e:
+        Runner(tmp_path / "build", jobs=1, cache_dir=cache).run([second])
+    assert str(e.value).startswith(f"{target}: holds the records of another deck")
+    assert "copied/b" in str(e.value) and "delete it to run the deck again" in str(e.value)
+
+
+# A CACHE THAT CANNOT BE WRITTEN
+
+def test_a_cache_named_by_a_file_fails_before_the_first_deck(tmp_path, monkeypatch):
+    named = tmp_path / "cache.txt"
+    named.write_text("")
+    monkeypatch.setenv("JOROCHECK_CACHE", str(named))
+    forbid_subprocess(monkeypatch)
+    with pytest.raises(CacheError) as e:
+        Runner(tmp_path / "build", jobs=1).run([Deck("unwritable", nor3_deck([1e-15]))])
+    assert str(e.value) == f"{named} (JOROCHECK_CACHE): not a folder; expected the deck cache folder"
+
+
+def test_a_cache_folder_that_refuses_files_fails_before_the_first_deck(tmp_path, monkeypatch):
+    import tempfile
+
+    def denied(*args, **kwargs):
+        raise PermissionError(13, "Permission denied")
+    forbid_subprocess(monkeypatch)
+    monkeypatch.setattr(tempfile, "mkstemp", denied)
+    cache = tmp_path / "read-only"
+    with pytest.raises(CacheError) as e:
+        Runner(tmp_path / "build", jobs=1, cache_dir=cache).run([Deck("unwritable", nor3_deck([1e-15]))])
+    assert str(e.value).startswith(f"{cache}: the deck cache cannot be written (Permission denied)")
+
+
+# WORKER FOLDERS OF KILLED RUNS
+
+SIGKILL_RUN = """
+import sys
+from pathlib import Path
+from jorocheck.spice.run import Deck, Runner
+build = Path(sys.argv[1])
+Runner(build, jobs=1, cache_dir=build / "cache").run([Deck("long", Path(sys.argv[2]).read_text())])
+"""
+
+
+@pytest.mark.spice
+def test_a_later_run_removes_the_worker_folders_of_killed_runs_and_their_ngspice(tmp_path):
+    build = tmp_path / "build"
+    deck = tmp_path / "long.sp"
+    deck.write_text(nor3_deck([1e-15], window=2e-7, max_step=1e-12))   # about half a minute of ngspice
+    process = subprocess.Popen([sys.executable, "-c", SIGKILL_RUN, str(build), str(deck)], cwd=ROOT,
+                               stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
+    children = []
+    try:
+        for _ in range(3000):
+            children = ngspice_children(process.pid)
+            if children or process.poll() is not None:
+                break
+            time.sleep(0.01)
+        assert children, f"no ngspice child started (exit status {process.poll()})"
+        process.kill()
+        process.wait()
+        killed = build / "runs" / f"{process.pid}-w0"
+        assert killed.is_dir() and all(is_ngspice(pid) for pid in children)
+
+        # pid 1 is alive, so its folder stays
+        living = build / "runs" / "1-w0"
+        living.mkdir()
+        Runner(build, jobs=1, cache_dir=build / "cache").run([Deck("later", nor3_deck([1e-15]))])
+        assert not killed.exists() and living.is_dir()
+        assert not any(is_ngspice(pid) for pid in children), f"ngspice {children} outlived the later run"
+    finally:
+        if process.poll() is None:
+            process.kill()
+            process.wait()
+        for pid in children:
+            if is_ngspice(pid):
+                os.kill(pid, signal.SIGKILL)

@@ -1,37 +1,35 @@
 from __future__ import annotations
 
-import csv
-import io
-import json
 import time
-import tomllib
 from dataclasses import asdict, dataclass
-
-import numpy as np
 from pathlib import Path
 from typing import Callable
 
-from jorocheck.char import delay, g2, leakage, pins, tables
+import numpy as np
+
+from jorocheck.char import delay, g2, leakage, pins, summary, tables
 from jorocheck.char.conditions import CellNetlist, CornerConditions
 from jorocheck.char.delay import EDGES
-from jorocheck.char.grid import (GRID_DIR, TableGrid, TableKey, file_hashes, grid_path, read_grid, require,
-                                 write_grid)
-from jorocheck.char.plan import PinPlan, plan_cell, refine_grids, set_plan_grids, unseen_points
+from jorocheck.char.grid import (GRID_DIR, TableGrid, TableKey, check_hashes, file_hashes, grid_path, read_grid,
+                                 require, write_grid)
+from jorocheck.char.plan import ArcPlan, GroupPlan, plan_cell, refine_grids, set_plan_grids, unseen_points
 from jorocheck.char.record import (CellRecord, GridRecord, GroupRecord, LeakageRecord, PinCapRecord, WorstPoint,
                                    record_path, write_cell_record)
 from jorocheck.corners import check_corner_header, load_corner, load_kit
 from jorocheck.errors import JorocheckError
-from jorocheck.files import replace_file
-from jorocheck.liberty.model import table_edge
+from jorocheck.liberty.model import Table, table_edge
 from jorocheck.liberty.read import kit_liberty_path, read_library
-from jorocheck.netlist import write_cell_netlist
+from jorocheck.netlist import kit_spice_path, write_cell_netlist
 from jorocheck.spice.deck import DECKS
-from jorocheck.spice.run import Runner, kit_models_digest
+from jorocheck.spice.run import Runner, kit_models_digest, simulator_digest
 from jorocheck.table import lookup
 
 CELLS = ("sg13g2_nor3_1", "sg13g2_a21oi_1", "sg13g2_xnor2_1", "sg13g2_mux2_1", "sg13g2_ebufn_2", "sg13g2_buf_8")
+TEMPLATES = delay.TEMPLATES + (pins.TEMPLATE, leakage.TEMPLATE)
+MODELS = "ihp-sg13g2 ngspice models (.spiceinit, models/, osdi/)"
+PACKAGE = Path(__file__).resolve().parents[1]
 
-# progress(stage, decks done, decks in the stage, core-seconds so far)
+# progress(step, decks done, decks in the step, core-seconds so far)
 Progress = Callable[[str, int, int, float], None]
 
 
@@ -40,7 +38,7 @@ class CharacteriseError(JorocheckError, ValueError):
 
 
 @dataclass
-class Stage:
+class Step:
     name: str
     fresh: int
     cached: int
@@ -48,193 +46,267 @@ class Stage:
     wall_seconds: float
 
 
-class _Stages:
-    """Runs the flow's stages on one runner and books each one's decks and core-seconds."""
-
-    def __init__(self, runner: Runner, progress: Progress | None):
-        self.runner = runner
-        self.progress = progress
-        self.done: list[Stage] = []
-        self.transients: dict[str, int] = {}     # transients asked for, by kind, before doubled windows
-        self.name = ""
-        runner.progress = self._deck_done if progress else None
-
-    def _deck_done(self, done: int, total: int, cpu_seconds: float) -> None:
-        self.progress(self.name, done, total, cpu_seconds)
-
-    def run(self, name: str, fn):
-        stats = self.runner.stats
-        fresh, cached, cpu = stats.fresh, stats.cached, stats.cpu_seconds
-        self.name = name
-        start = time.monotonic()
-        out = fn()
-        self.done.append(Stage(name, stats.fresh - fresh, stats.cached - cached, stats.cpu_seconds - cpu,
-                               time.monotonic() - start))
-        return out
-
-
 def characterise(corner_name: str, cells=CELLS, build: Path = Path("build"), jobs: int | None = None,
                  run_id: str = "", progress: Progress | None = None, refine: bool = False,
                  grids_root: Path = GRID_DIR) -> dict:
     """Every table on the committed grid (grids/CORNER.toml) and every unseen point; with refine,
-    the grid is grown from the kit's at interval and cell centres first and written to that file."""
-    unknown = [c for c in cells if c not in CELLS]
-    if unknown:
-        raise CharacteriseError(f"unknown cell {', '.join(unknown)}; expected one of {', '.join(CELLS)}")
-    corner = load_corner(corner_name)
-    kit = read_library(kit_liberty_path(load_kit(), corner_name), cells=list(cells))
-    check_corner_header(corner, kit)
-    conditions = CornerConditions(corner.name, corner.section, corner.vdd, corner.temp, kit.thresholds)
-    limits = g2.load_limits()
-    plans = {c: plan_cell(kit.cell(c)) for c in cells}
-    all_plans = [plan for c in cells for plan in plans[c]]
-    grid_file = grid_path(corner_name, grids_root)
-    committed = None if refine else read_grid(grid_file, corner_name)
-    if refine:
-        _check_partial_refine(grid_file, corner_name, cells)
-    netlists = {c: CellNetlist(c, write_cell_netlist(c, build / "netlists").read_bytes().decode())
-                for c in cells}
-    runner = Runner(build, jobs)
-    stages = _Stages(runner, progress)
+    the grid is grown from the kit's at interval and cell centres first and written to that file.
+    Returns the corner's run summary."""
     start = time.monotonic()
-    results: dict = {}
-    unrefined: dict[str, float] = {}      # plans whose axes filled up with centre misses left
-
-    def simulate_jobs(jobs_to_run, stage, kind):
-        jobs_to_run = list({job.key: job for job in jobs_to_run if job.key not in results}.values())
-        stages.transients[kind] = stages.transients.get(kind, 0) + len(jobs_to_run)
-        results.update(stages.run(stage, lambda: delay.run_points(conditions, netlists, runner,
-                                                                  jobs_to_run, stage)))
-
-    # grid: refined at interval and cell centres, or the committed one
+    flow = Characterisation(corner_name, cells, Path(build), jobs, run_id, progress, refine, grids_root)
     if refine:
-        def simulate(points_by_plan, stage):
-            kind = "centre checks" if stage.startswith("interval centres") else "grid"
-            simulate_jobs([job for plan, points in points_by_plan for job in delay.jobs_for(plan, points)],
-                          stage, kind)
-
-        def centre_ratios(plan: PinPlan, centres):
-            ratios = []
-            grids = {edge: (plan.index_1, plan.index_2) for edge in EDGES}
-            for group in plan.groups:
-                group_tables = tables.group_tables(results, plan, group, grids)
-                for axis, ij, slew, load in centres:
-                    for name, table in group_tables.items():
-                        ours = lookup(table, slew, load)
-                        simulated = tables.group_value(results, plan, group.states, name, slew, load)
-                        ratios.append((axis, ij, g2.miss_ratio(ours, simulated, limits)))
-            return ratios
-
-        refine_grids(all_plans, simulate, centre_ratios)
-        for plan in all_plans:
-            set_plan_grids(plan)
-            left = centre_misses_left(plan)
-            if left:
-                unrefined[plan.key] = left
+        flow.refine_grid()
     else:
-        for plan in all_plans:
+        flow.simulate_grid()
+    flow.simulate_unseen()
+    flow.measure_pins_and_leakage()
+    records, g2_rows = flow.judge()
+    return flow.write(records, g2_rows, time.monotonic() - start)
+
+
+class Characterisation:
+    """The cells of one corner through the flow's steps, on one runner. Whatever can stop the run
+    is checked when it is made, before the first deck."""
+
+    def __init__(self, corner_name: str, cells, build: Path, jobs: int | None, run_id: str,
+                 progress: Progress | None, refine: bool, grids_root: Path):
+        unknown = [cell for cell in cells if cell not in CELLS]
+        if unknown:
+            raise CharacteriseError(f"unknown cell {', '.join(unknown)}; expected one of {', '.join(CELLS)}")
+        self.corner_name = corner_name
+        self.cells = list(cells)
+        self.build = build
+        self.run_id = run_id
+        self.refine = refine
+
+        # corner, kit and plans
+        corner = load_corner(corner_name)
+        self.kit_path = kit_liberty_path(load_kit(), corner_name)
+        self.kit = read_library(self.kit_path, cells=self.cells)
+        check_corner_header(corner, self.kit)
+        self.conditions = CornerConditions(corner.name, corner.section, corner.vdd, corner.temp,
+                                           self.kit.thresholds)
+        self.limits = g2.load_limits()
+        self.plans = {cell: plan_cell(self.kit.cell(cell)) for cell in self.cells}
+        self.all_plans = [plan for cell in self.cells for plan in self.plans[cell]]
+
+        # the grid
+        self.grid_file = grid_path(corner_name, grids_root)
+        if refine:
+            _check_partial_refine(self.grid_file, corner_name, self.cells)
+        else:
+            self._use_committed_grid()
+
+        # the records this run merges with, the cache and the netlists
+        self.out_dir = build / "char" / corner_name
+        self.setup = run_setup(self.kit_path, self.limits)
+        self.earlier = summary.earlier(self.out_dir, corner_name, self.cells, CELLS, self.setup)
+        self.runner = Runner(build, jobs)
+        self.runner.prepare()
+        # Decks take the text of the prepared file, so they simulate what the netlist step wrote.
+        self.netlists = {cell: CellNetlist(cell, write_cell_netlist(cell, build / "netlists").read_bytes().decode())
+                         for cell in self.cells}
+
+        # bookkeeping
+        self.progress = progress
+        if progress:
+            self.runner.progress = self._deck_done
+        self.step = ""
+        self.steps: list[Step] = []
+        self.transients: dict[str, int] = {}     # transients asked for, by kind, before doubled windows
+        self.results: dict = {}
+        self.unseen: dict = {}
+        self.unseen_results: dict = {}
+        self.capacitances: dict = {}
+        self.leakages: dict = {}
+        self.unrefined: dict[str, float] = {}    # plans whose axes filled up with centre misses left
+
+    def _use_committed_grid(self) -> None:
+        committed = read_grid(self.grid_file, self.corner_name)
+        check_hashes(self.grid_file, self.corner_name, grid_hashes())
+        for plan in self.all_plans:
             for group in plan.groups:
                 group.grids = {}
                 for edge in EDGES:
-                    entry = require(committed, table_key(plan, group, edge), grid_file)
+                    entry = require(committed, table_key(plan, group, edge), self.grid_file)
                     group.grids[edge] = (np.array(entry.index_1), np.array(entry.loads))
-        simulate_jobs([job for plan in all_plans for group in plan.groups for edge in EDGES
+
+    # STEPS
+
+    def _deck_done(self, done: int, total: int, cpu_seconds: float) -> None:
+        self.progress(self.step, done, total, cpu_seconds)
+
+    def run_step(self, name: str, work: Callable):
+        stats = self.runner.stats
+        fresh, cached, cpu = stats.fresh, stats.cached, stats.cpu_seconds
+        self.step = name
+        start = time.monotonic()
+        out = work()
+        self.steps.append(Step(name, stats.fresh - fresh, stats.cached - cached, stats.cpu_seconds - cpu,
+                               time.monotonic() - start))
+        return out
+
+    def simulate(self, jobs: list[delay.Job], step: str, kind: str) -> None:
+        new = list({job.key: job for job in jobs if job.key not in self.results}.values())
+        self.transients[kind] = self.transients.get(kind, 0) + len(new)
+        self.results.update(self.run_step(step, lambda: delay.run_points(self.conditions, self.netlists, self.runner,
+                                                                         new, step)))
+
+    # GRID
+
+    def simulate_grid(self) -> None:
+        self.simulate([job for plan in self.all_plans for group in plan.groups for edge in EDGES
                        for job in delay.jobs_for(plan, _points(group.grid(edge)), group.states, edge)],
                       "grid", "grid")
 
-    # unseen points, drawn on each table's grid with a seed of the pin and edge
-    unseen = {(plan.key, group.index, edge): unseen_points(f"{plan.key}/{edge}", *group.grid(edge))
-              for plan in all_plans for group in plan.groups for edge in EDGES}
-    unseen_jobs = {job.key: job for plan in all_plans for group in plan.groups for edge in EDGES
-                   for job in delay.jobs_for(plan, unseen[(plan.key, group.index, edge)], group.states, edge)}
-    stages.transients["unseen points"] = len(unseen_jobs)
-    unseen_results = stages.run("unseen points", lambda: delay.run_points(
-        conditions, netlists, runner, list(unseen_jobs.values()), "unseen"))
+    def refine_grid(self) -> None:
+        refine_grids(self.all_plans, self._simulate_points, self._centre_ratios)
+        for plan in self.all_plans:
+            set_plan_grids(plan)
+            left = centre_misses_left(plan)
+            if left:
+                self.unrefined[plan.key] = left
 
-    # pin capacitance and leakage
-    capacitances, leakages = {}, {}
+    def _simulate_points(self, points_by_plan, step: str) -> None:
+        kind = "centre checks" if step.startswith("interval centres") else "grid"
+        self.simulate([job for plan, points in points_by_plan for job in delay.jobs_for(plan, points)], step, kind)
 
-    def pins_and_leakage():
-        for c in cells:
-            capacitances[c] = pins.measure_pins(conditions, netlists[c], kit.cell(c), plans[c], runner)
-            leakages[c] = leakage.measure_leakage(conditions, netlists[c], kit.cell(c), runner)
-    stages.run("pin capacitance and leakage", pins_and_leakage)
+    def _centre_ratios(self, plan: ArcPlan, centres):
+        ratios = []
+        grids = {edge: (plan.index_1, plan.index_2) for edge in EDGES}
+        for group in plan.groups:
+            group_tables = tables.group_tables(self.results, plan, group, grids)
+            for axis, ij, slew, load in centres:
+                for name, table in group_tables.items():
+                    ours = lookup(table, slew, load)
+                    simulated = tables.group_value(self.results, plan, group.states, name, slew, load)
+                    ratios.append((axis, ij, g2.miss_ratio(ours, simulated, self.limits)))
+        return ratios
 
-    # records, G2 per group
-    out_dir = build / "char" / corner_name
-    g2_rows = []
-    records = []
-    for c in cells:
-        record = CellRecord(c, corner_name, run_id, [], {},
-                            [LeakageRecord(s.when, s.power) for s in leakages[c]])
-        for plan in plans[c]:
-            for group in plan.groups:
-                group_tables = tables.group_tables(results, plan, group)
-                judged = []
-                for edge in EDGES:
-                    verdict = g2.judge_group(
-                        {name: t for name, t in group_tables.items() if table_edge(name) == edge},
-                        unseen[(plan.key, group.index, edge)],
-                        lambda name, slew, load: tables.group_value(unseen_results, plan, group.states, name,
-                                                                    slew, load),
-                        limits)
-                    judged += verdict.points
-                verdict = g2.GroupVerdict(judged)
-                g2_rows += [dict(cell=c, output=plan.output, related_pin=plan.related_pin,
-                                 timing_type=plan.timing_type, when=group.arc.when or "", group=group.index,
-                                 table=p.table, input_net_transition=p.input_net_transition,
-                                 load=p.load,
-                                 ours=p.ours, ngspice=p.ngspice, error=p.error, allowed=p.allowed,
-                                 passed=p.passed)
-                            for p in verdict.points]
-                worst = verdict.worst
-                record.groups.append(GroupRecord(
-                    output=plan.output, related_pin=plan.related_pin, index=group.index,
-                    when=group.arc.when, sdf_cond=group.arc.sdf_cond, timing_type=group.arc.timing_type,
-                    states=group.states,
-                    grids={edge: GridRecord(_floats(group.grid(edge)[0]), _floats(group.grid(edge)[1]),
-                                            _floats(plan.kit_index_1), _floats(plan.kit_index_2))
-                           for edge in EDGES},
-                    tables={name: table.values.tolist() for name, table in group_tables.items()},
-                    g2_passed=verdict.passed,
-                    g2_worst=WorstPoint(worst.table, worst.input_net_transition,
-                                        worst.load, worst.ours, worst.ngspice,
-                                        worst.error, worst.allowed),
-                    refinement=plan.refinement))
-        for pin, cap in capacitances[c].items():
-            record.capacitance[pin] = PinCapRecord(cap.states, cap.rise, cap.fall)
-        records.append(record)
+    # UNSEEN POINTS
 
-    # written last, so a failed run leaves the earlier records whole
-    if refine:
-        write_refined_grid(grid_file, corner_name, run_id, all_plans)
-    for record in records:
-        write_cell_record(record_path(build, corner_name, record.cell), record)
-    _write_g2(out_dir / "g2.csv", g2_rows, run_id)
-    stats = runner.stats
-    summary = {"corner": corner_name, "run": run_id, "cells": list(cells), "refined": refine,
-               "centre_misses_left": unrefined,
-               "stages": [asdict(s) for s in stages.done], "transients": stages.transients,
-               "side_states": {c: sum(len(plan.states) for plan in plans[c]) for c in cells},
-               "simulated_points": len(results) + len(unseen_results),
-               "wall_seconds": time.monotonic() - start,
-               "fresh_runs": stats.fresh, "cached_runs": stats.cached, "cpu_seconds": stats.cpu_seconds}
-    replace_file(out_dir / "summary.json", json.dumps(summary, indent=1))
-    return summary
+    def simulate_unseen(self) -> None:
+        """Points drawn on each table's grid, with a seed of the plan and edge."""
+        self.unseen = {(plan.key, group.index, edge): unseen_points(f"{plan.key}/{edge}", *group.grid(edge))
+                       for plan in self.all_plans for group in plan.groups for edge in EDGES}
+        jobs = {job.key: job for plan in self.all_plans for group in plan.groups for edge in EDGES
+                for job in delay.jobs_for(plan, self.unseen[(plan.key, group.index, edge)], group.states, edge)}
+        self.transients["unseen points"] = len(jobs)
+        self.unseen_results = self.run_step("unseen points", lambda: delay.run_points(
+            self.conditions, self.netlists, self.runner, list(jobs.values()), "unseen"))
+
+    # PIN CAPACITANCE AND LEAKAGE
+
+    def measure_pins_and_leakage(self) -> None:
+        def measure():
+            for cell in self.cells:
+                kit_cell = self.kit.cell(cell)
+                self.capacitances[cell] = pins.measure_pins(self.conditions, self.netlists[cell], kit_cell,
+                                                            self.plans[cell], self.runner)
+                self.leakages[cell] = leakage.measure_leakage(self.conditions, self.netlists[cell], kit_cell,
+                                                              self.runner)
+        self.run_step("pin capacitance and leakage", measure)
+
+    # RECORDS AND G2
+
+    def judge(self) -> tuple[list[CellRecord], list[dict]]:
+        """Each cell's record, with G2 judged per timing() group, and a row per G2 point."""
+        records, rows = [], []
+        for cell in self.cells:
+            record = CellRecord(cell, self.corner_name, self.run_id, [], {},
+                                [LeakageRecord(state.when, state.power) for state in self.leakages[cell]])
+            for plan in self.plans[cell]:
+                for group in plan.groups:
+                    group_tables = tables.group_tables(self.results, plan, group)
+                    verdict = self._judge_group(plan, group, group_tables)
+                    rows += [_g2_values(plan, group, point) for point in verdict.points]
+                    record.groups.append(_group_record(plan, group, group_tables, verdict))
+            for pin, cap in self.capacitances[cell].items():
+                record.capacitance[pin] = PinCapRecord(cap.states, cap.rise, cap.fall)
+            records.append(record)
+        return records, rows
+
+    def _judge_group(self, plan: ArcPlan, group: GroupPlan, group_tables: dict[str, Table]) -> g2.GroupVerdict:
+        def simulated(name, slew, load):
+            return tables.group_value(self.unseen_results, plan, group.states, name, slew, load)
+
+        judged = []
+        for edge in EDGES:
+            edge_tables = {name: table for name, table in group_tables.items() if table_edge(name) == edge}
+            judged += g2.judge_group(edge_tables, self.unseen[(plan.key, group.index, edge)], simulated,
+                                     self.limits).points
+        return g2.GroupVerdict(judged)
+
+    # OUTPUT
+
+    def write(self, records: list[CellRecord], g2_rows: list[dict], wall_seconds: float) -> dict:
+        """Written last, so a failed run leaves the earlier records whole."""
+        if self.refine:
+            write_refined_grid(self.grid_file, self.corner_name, self.run_id, self.all_plans)
+        for record in records:
+            write_cell_record(record_path(self.build, self.corner_name, record.cell), record)
+        stats = self.runner.stats
+        figures = {"corner": self.corner_name, "run": self.run_id, "cells": self.cells, "refined": self.refine,
+                   "centre_misses_left": self.unrefined,
+                   "steps": [asdict(step) for step in self.steps], "transients": self.transients,
+                   "side_states": {cell: sum(len(plan.states) for plan in self.plans[cell]) for cell in self.cells},
+                   "simulated_points": len(self.results) + len(self.unseen_results),
+                   "wall_seconds": wall_seconds,
+                   "fresh_runs": stats.fresh, "cached_runs": stats.cached, "cpu_seconds": stats.cpu_seconds}
+        rows = [summary.g2_row(values, self.run_id) for values in g2_rows]
+        return summary.write_corner(self.out_dir, self.setup, figures, rows, self.earlier, CELLS)
 
 
-def centre_misses_left(plan: PinPlan) -> float:
+def _g2_values(plan: ArcPlan, group: GroupPlan, point: g2.UnseenPoint) -> dict:
+    return dict(cell=plan.cell, output=plan.output, related_pin=plan.related_pin, timing_type=plan.timing_type,
+                when=group.arc.when or "", group=group.index, table=point.table,
+                input_net_transition=point.input_net_transition, load=point.load, ours=point.ours,
+                ngspice=point.ngspice, error=point.error, allowed=point.allowed, passed=point.passed)
+
+
+def _group_record(plan: ArcPlan, group: GroupPlan, group_tables: dict[str, Table],
+                  verdict: g2.GroupVerdict) -> GroupRecord:
+    worst = verdict.worst
+    return GroupRecord(
+        output=plan.output, related_pin=plan.related_pin, index=group.index,
+        when=group.arc.when, sdf_cond=group.arc.sdf_cond, timing_type=group.arc.timing_type,
+        states=group.states,
+        grids={edge: GridRecord(_floats(group.grid(edge)[0]), _floats(group.grid(edge)[1]),
+                                _floats(plan.kit_index_1), _floats(plan.kit_index_2))
+               for edge in EDGES},
+        tables={name: table.values.tolist() for name, table in group_tables.items()},
+        g2_passed=verdict.passed,
+        g2_worst=WorstPoint(worst.table, worst.input_net_transition, worst.load, worst.ours, worst.ngspice,
+                            worst.error, worst.allowed),
+        refinement=plan.refinement)
+
+
+def centre_misses_left(plan: ArcPlan) -> float:
     """The worst centre miss ratio, over G2's bar, of any round in an interval that the final grid
     still holds (one that refinement could not split); 0 where none is left above 1."""
     final = {f"{a:.6g}..{b:.6g}" for index in (plan.index_1, plan.index_2) for a, b in zip(index, index[1:])}
-    left = [r for step in plan.refinement for worst in (step["index_1_worst"], step["index_2_worst"])
-            for interval, r in worst.items() if interval in final and r > 1 + g2.ROUNDING]
+    left = [ratio for step in plan.refinement for worst in (step["index_1_worst"], step["index_2_worst"])
+            for interval, ratio in worst.items() if interval in final and ratio > 1 + g2.ROUNDING]
     return max(left, default=0.0)
+
+
+def run_setup(kit_liberty: Path, limits: g2.Limits) -> dict[str, str]:
+    """What every record of a corner rests on besides its own cell's grid. Records of some cells
+    are merged with the others' only while each of these is the same."""
+    netlist = kit_spice_path()
+    return {
+        "jorocheck code": summary.digest(PACKAGE.rglob("*.py"), PACKAGE),
+        "deck templates": summary.digest([DECKS / name for name in TEMPLATES], DECKS),
+        "ngspice and the kit's models": simulator_digest(),
+        "kit Liberty": summary.digest([kit_liberty], kit_liberty.parent),
+        "kit SPICE netlist": summary.digest([netlist], netlist.parent),
+        "G2 limits": f"{limits.arc_error_pct:g}% or {limits.arc_error_ps:g} ps",
+    }
 
 
 # COMMITTED GRID
 
-def table_key(plan: PinPlan, group, edge: str) -> TableKey:
+def table_key(plan: ArcPlan, group: GroupPlan, edge: str) -> TableKey:
     return TableKey(plan.cell, plan.output, plan.related_pin, plan.timing_type, group.arc.when or "", edge)
 
 
@@ -244,11 +316,11 @@ def _points(grid) -> list[tuple[float, float]]:
 
 
 def grid_hashes() -> dict[str, str]:
-    """The deck templates and the kit's ngspice models that a grid was refined with."""
-    templates = sorted(DECKS.glob("*.j2"))
-    hashes = {f"decks/{path.name}": digest for path, digest in
-              zip(templates, file_hashes(templates).values())}
-    hashes["ihp-sg13g2 ngspice models (.spiceinit, models/, osdi/)"] = kit_models_digest()
+    """The deck templates of the grid's points and the kit's ngspice models, by the names a grid
+    file gives them."""
+    paths = [DECKS / name for name in delay.TEMPLATES]
+    hashes = {f"decks/{path.name}": digest for path, digest in zip(paths, file_hashes(paths).values())}
+    hashes[MODELS] = kit_models_digest()
     return hashes
 
 
@@ -258,14 +330,10 @@ def _check_partial_refine(path: Path, corner: str, cells) -> None:
     if set(cells) == set(CELLS) or not path.exists():
         return
     read_grid(path, corner)
-    stored = tomllib.loads(path.read_text()).get("hashes", {})
-    changed = sorted(name for name in set(stored) | set(grid_hashes()) if stored.get(name) != grid_hashes().get(name))
-    if changed:
-        raise CharacteriseError(f"{path}: {', '.join(changed)} changed since the grid was refined; refine "
-                                f"every cell (`jorocheck refine --corner {corner}`)")
+    check_hashes(path, corner, grid_hashes())
 
 
-def write_refined_grid(path: Path, corner: str, run_id: str, plans: list[PinPlan]) -> None:
+def write_refined_grid(path: Path, corner: str, run_id: str, plans: list[ArcPlan]) -> None:
     """Every table of the refined plans; the entries of other cells in an existing file stay."""
     grids = {}
     refined_cells = {plan.cell for plan in plans}
@@ -282,13 +350,3 @@ def write_refined_grid(path: Path, corner: str, run_id: str, plans: list[PinPlan
 
 def _floats(values) -> list[float]:
     return [float(v) for v in values]
-
-
-def _write_g2(path: Path, rows: list[dict], run_id: str) -> None:
-    text = io.StringIO()
-    text.write(f"# G2 unseen points, run {run_id}; times in s, capacitance in F\n")
-    writer = csv.DictWriter(text, fieldnames=list(rows[0]))
-    writer.writeheader()
-    for row in rows:
-        writer.writerow({k: (f"{v:.6e}" if isinstance(v, float) else v) for k, v in row.items()})
-    replace_file(path, text.getvalue())

@@ -3,7 +3,7 @@ from __future__ import annotations
 from dataclasses import dataclass
 
 from jorocheck.char.conditions import TRAN_OPTIONS, CellNetlist, CornerConditions
-from jorocheck.char.plan import COMBINATIONAL, DISABLE, ENABLE, PinPlan, output_edge, parse_state
+from jorocheck.char.plan import COMBINATIONAL, DISABLE, ENABLE, ArcPlan, output_edge, parse_state
 from jorocheck.errors import JorocheckError
 from jorocheck.spice.deck import num, render
 from jorocheck.spice.run import Deck, Runner
@@ -17,6 +17,9 @@ RAMP_START = 10e-12          # s, after the DC point at t = 0
 MIN_EXPECTED = 10e-12        # s, floor on the kit's expected delay and transition in a window
 POINTS_PER_DECK = 40
 EDGES = ("rise", "fall")
+DELAY_TEMPLATE = "delay.sp.j2"
+THREE_STATE_TEMPLATE = "three_state.sp.j2"
+TEMPLATES = (DELAY_TEMPLATE, THREE_STATE_TEMPLATE)
 
 # three_state_disable, our own definition: the released output leaves its driven level through a
 # 10 kOhm pull to the other rail. Delay and transition use the library's thresholds as fractions of
@@ -41,7 +44,7 @@ class Result:
 
 @dataclass
 class Job:
-    plan: PinPlan
+    plan: ArcPlan
     state: str
     slew: float
     load: float
@@ -54,14 +57,14 @@ class Job:
 
 def ramp_time(conditions: CornerConditions, slew: float, in_edge: str) -> float:
     """The whole rail-to-rail ramp whose time between the slew thresholds is slew x derate."""
-    th = conditions.thresholds
-    lower = getattr(th, f"slew_lower_threshold_pct_{in_edge}")
-    upper = getattr(th, f"slew_upper_threshold_pct_{in_edge}")
-    return slew * th.slew_derate_from_library / ((upper - lower) / 100.0)
+    thresholds = conditions.thresholds
+    lower = getattr(thresholds, f"slew_lower_threshold_pct_{in_edge}")
+    upper = getattr(thresholds, f"slew_upper_threshold_pct_{in_edge}")
+    return slew * thresholds.slew_derate_from_library / ((upper - lower) / 100.0)
 
 
-def expected(plan: PinPlan, out_edge: str, slew: float, load: float) -> tuple[float, float]:
-    """The kit's delay and transition at a point, the largest over the pin's groups; sizes windows
+def expected(plan: ArcPlan, out_edge: str, slew: float, load: float) -> tuple[float, float]:
+    """The kit's delay and transition at a point, the largest over the plan's groups; sizes windows
     only. The kit's index_2 holds its own pin capacitance, so the lookup adds it to the load. A
     disable window adds the pull's time constant, which the kit's tables do not show."""
     total = load + plan.kit_pin_capacitance[out_edge]
@@ -73,13 +76,13 @@ def expected(plan: PinPlan, out_edge: str, slew: float, load: float) -> tuple[fl
     return max(delay, MIN_EXPECTED), max(transition, MIN_EXPECTED)
 
 
-def jobs_for(plan: PinPlan, points: list[tuple[float, float]], states: list[str] | None = None,
+def jobs_for(plan: ArcPlan, points: list[tuple[float, float]], states: list[str] | None = None,
              out_edge: str | None = None) -> list[Job]:
     """A job per state, point and input edge that moves the output (to out_edge, where given)."""
     jobs = []
     for state in plan.states if states is None else states:
-        edges = [e for e in EDGES if output_edge(plan, state, e) is not None
-                 and (out_edge is None or output_edge(plan, state, e) == out_edge)]
+        edges = [edge for edge in EDGES if output_edge(plan, state, edge) is not None
+                 and (out_edge is None or output_edge(plan, state, edge) == out_edge)]
         jobs += [Job(plan, state, slew, load, edge) for (slew, load) in points for edge in edges]
     return jobs
 
@@ -87,7 +90,7 @@ def jobs_for(plan: PinPlan, points: list[tuple[float, float]], states: list[str]
 # DECKS
 
 def _deck_point(conditions: CornerConditions, job: Job, point_id: str, factor: int) -> dict:
-    vdd, th = conditions.vdd, conditions.thresholds
+    vdd, thresholds = conditions.vdd, conditions.thresholds
     in_edge = job.in_edge
     out_edge = output_edge(job.plan, job.state, in_edge)
     if out_edge is None:
@@ -97,20 +100,20 @@ def _deck_point(conditions: CornerConditions, job: Job, point_id: str, factor: i
     delay, transition = expected(job.plan, out_edge, job.slew, job.load)
     t1 = RAMP_START + ramp
     tstop = t1 + factor * WINDOW_K * (delay + transition)
-    lower = getattr(th, f"slew_lower_threshold_pct_{out_edge}") / 100 * vdd
-    upper = getattr(th, f"slew_upper_threshold_pct_{out_edge}") / 100 * vdd
+    lower = getattr(thresholds, f"slew_lower_threshold_pct_{out_edge}") / 100 * vdd
+    upper = getattr(thresholds, f"slew_upper_threshold_pct_{out_edge}") / 100 * vdd
     return dict(
         id=point_id, v0=num(0.0 if in_edge == "rise" else vdd), v1=num(vdd if in_edge == "rise" else 0.0),
         t0=num(RAMP_START), t1=num(t1), load=num(job.load), tdc=num(0.5 * RAMP_START),
         tstep=num(tstop / STEPS_PER_WINDOW), tstop=num(tstop), tend=num(tstop * (1 - 1e-6)),
         in_edge=in_edge, out_edge=out_edge,
-        vin_mid=num(getattr(th, f"input_threshold_pct_{in_edge}") / 100 * vdd),
-        vout_mid=num(getattr(th, f"output_threshold_pct_{out_edge}") / 100 * vdd),
+        vin_mid=num(getattr(thresholds, f"input_threshold_pct_{in_edge}") / 100 * vdd),
+        vout_mid=num(getattr(thresholds, f"output_threshold_pct_{out_edge}") / 100 * vdd),
         vs_from=num(lower if out_edge == "rise" else upper), vs_to=num(upper if out_edge == "rise" else lower),
     )
 
 
-def delay_deck(conditions: CornerConditions, netlist: CellNetlist, plan: PinPlan, state: str,
+def delay_deck(conditions: CornerConditions, netlist: CellNetlist, plan: ArcPlan, state: str,
                points: list[dict], label: str) -> Deck:
     side = parse_state(state)
     sides = [(name, num(conditions.vdd if side[name] else 0.0)) for name in plan.inputs
@@ -120,14 +123,14 @@ def delay_deck(conditions: CornerConditions, netlist: CellNetlist, plan: PinPlan
                   options=TRAN_OPTIONS, vdd=num(conditions.vdd), sides=sides, ports=netlist.instance_ports(),
                   points=points)
     if plan.timing_type == COMBINATIONAL:
-        return Deck(label, render("delay.sp.j2", **common))
+        return Deck(label, render(DELAY_TEMPLATE, **common))
 
     # one output edge per state: an enable drives the output from the other rail, a disable releases it
     out_edges = {p["out_edge"] for p in points}
     if len(out_edges) != 1:
         raise DelayRunError(f"{plan.key} in state {state}: {sorted(out_edges)} output edges in one deck")
     out_edge = out_edges.pop()
-    th = conditions.thresholds
+    thresholds = conditions.thresholds
     start = pull_to = v_pull = None
     if plan.timing_type == ENABLE:
         start = num(0.0 if out_edge == "rise" else conditions.vdd)
@@ -137,11 +140,11 @@ def delay_deck(conditions: CornerConditions, netlist: CellNetlist, plan: PinPlan
     else:
         raise DelayRunError(f"{plan.key}: timing_type {plan.timing_type} has no deck")
     return Deck(label, render(
-        "three_state.sp.j2", timing_type=plan.timing_type, start=start, pull_to=pull_to,
+        THREE_STATE_TEMPLATE, timing_type=plan.timing_type, start=start, pull_to=pull_to,
         pull=num(PULL_RESISTANCE), v_pull=v_pull,
-        output_fraction=num(getattr(th, f"output_threshold_pct_{out_edge}") / 100),
-        slew_lower=num(getattr(th, f"slew_lower_threshold_pct_{out_edge}") / 100),
-        slew_upper=num(getattr(th, f"slew_upper_threshold_pct_{out_edge}") / 100), **common))
+        output_fraction=num(getattr(thresholds, f"output_threshold_pct_{out_edge}") / 100),
+        slew_lower=num(getattr(thresholds, f"slew_lower_threshold_pct_{out_edge}") / 100),
+        slew_upper=num(getattr(thresholds, f"slew_upper_threshold_pct_{out_edge}") / 100), **common))
 
 
 def _decks(conditions, netlists, jobs, stage, factor):

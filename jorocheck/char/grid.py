@@ -19,6 +19,7 @@ KEY_FIELDS = ("cell", "output", "related_pin", "timing_type", "when", "edge")
 AXES = (("index_1", 1e9, "ns"), ("loads", 1e12, "pF"))   # name, file units per SI unit, file unit
 ENTRY_FIELDS = KEY_FIELDS + tuple(name for name, _, _ in AXES)
 TOP_FIELDS = ("corner", "run", "generator", "hashes", "table")
+SHA256 = re.compile(r"[0-9a-f]{64}")
 
 
 class GridError(JorocheckError, ValueError):
@@ -252,8 +253,7 @@ def _read_entry(path: Path, lines: list[str], entry, header: int | None) -> Tabl
     return TableKey(**{key: entry[key] for key in KEY_FIELDS})
 
 
-def read_grid(path: Path, corner: str) -> dict[TableKey, TableGrid]:
-    path = Path(path)
+def _read_document(path: Path, corner: str) -> tuple[dict, list[str]]:
     try:
         text = path.read_text(encoding="utf-8")
     except FileNotFoundError:
@@ -263,10 +263,43 @@ def read_grid(path: Path, corner: str) -> dict[TableKey, TableGrid]:
         raise GridError(f"{path}: not UTF-8 text") from None
     except OSError as error:
         raise GridError(f"{path}: cannot read ({error.strerror})") from None
-
     document = _parse_toml(path, text)
     lines = text.splitlines()
     _read_top(path, lines, document, corner)
+    return document, lines
+
+
+def check_hashes(path: Path, corner: str, current: dict[str, str]) -> None:
+    """The file must hold exactly the hashes of `current` (name -> sha256 of the deck templates and
+    models that the grid's decks use), each equal to the file's or models' hash now."""
+    path = Path(path)
+    document, lines = _read_document(path, corner)
+    stored = document["hashes"]
+    start = _header_line(lines, "hashes")
+    again = f"refine the grid again with every cell (`jorocheck refine --corner {corner}`)"
+
+    def where(name: str) -> str:
+        return _where(path, _key_line(lines, start, _quote(name)) if start else None)
+
+    for name, digest in stored.items():
+        if not SHA256.fullmatch(digest):
+            raise GridError(f"{where(name)}: the hash of {name} is {digest!r}; expected 64 hex digits (sha256)")
+    for name in current:
+        if name not in stored:
+            raise GridError(f"{_where(path, start)}: no hash of {name}; {again}")
+    for name in stored:
+        if name not in current:
+            raise GridError(f"{where(name)}: a hash of {name}, which no deck of the grid uses; expected "
+                            f"{', '.join(current)}")
+    changed = [name for name in current if stored[name] != current[name]]
+    if changed:
+        raise GridError(f"{where(changed[0])}: {', '.join(changed)} changed since the grid was refined "
+                        f"(run {document['run']}); {again}")
+
+
+def read_grid(path: Path, corner: str) -> dict[TableKey, TableGrid]:
+    path = Path(path)
+    document, lines = _read_document(path, corner)
 
     entries = document.get("table")
     if entries is None or entries == []:

@@ -12,6 +12,9 @@ from jorocheck.spice.deck import num, render
 from jorocheck.spice.run import Deck, Runner
 
 
+TEMPLATE = "leakage.sp.j2"
+
+
 class LeakageError(JorocheckError, RuntimeError):
     pass
 
@@ -25,10 +28,10 @@ class StateLeakage:
 def leakage_deck(conditions: CornerConditions, netlist: CellNetlist, cell: Cell) -> tuple[Deck, list[str]]:
     inputs = [p.name for p in cell.inputs()]
     states, whens = [], []
-    for n, s in enumerate(function.assignments(inputs)):
-        states.append(dict(id=f"s{n}", levels=[(k, num(conditions.vdd if v else 0.0)) for k, v in s.items()]))
-        whens.append(function.state_string(s))
-    text = render("leakage.sp.j2", cell=cell.name, section=conditions.section, subckt=netlist.text.rstrip("\n"),
+    for n, state in enumerate(function.assignments(inputs)):
+        states.append(dict(id=f"s{n}", levels=[(k, num(conditions.vdd if v else 0.0)) for k, v in state.items()]))
+        whens.append(function.state_string(state))
+    text = render(TEMPLATE, cell=cell.name, section=conditions.section, subckt=netlist.text.rstrip("\n"),
                   temp=num(conditions.temp), options=LEAKAGE_OPTIONS, vdd=num(conditions.vdd), inputs=inputs,
                   ports=netlist.instance_ports(), states=states)
     return Deck(f"leakage/{cell.name}", text), whens
@@ -50,4 +53,4 @@ def measure_leakage(conditions: CornerConditions, netlist: CellNetlist, cell: Ce
 def cell_leakage_power(states: list[StateLeakage]) -> float:
     if not states:
         raise LeakageError("no leakage state to average")
-    return float(np.mean([s.power for s in states]))
+    return float(np.mean([state.power for state in states]))

@@ -6,12 +6,15 @@ import numpy as np
 
 from jorocheck.char.conditions import TRAN_OPTIONS, CellNetlist, CornerConditions
 from jorocheck.char.delay import EDGES, RAMP_START, STEPS_PER_WINDOW, WINDOW_K, expected, ramp_time
-from jorocheck.char.plan import PinPlan
+from jorocheck.char.plan import ArcPlan
 from jorocheck.errors import JorocheckError
 from jorocheck.liberty import function
 from jorocheck.liberty.model import Cell
 from jorocheck.spice.deck import num, render
 from jorocheck.spice.run import Deck, Runner
+
+
+TEMPLATE = "pincap.sp.j2"
 
 
 class PinCapError(JorocheckError, RuntimeError):
@@ -61,16 +64,16 @@ def pincap_deck(conditions: CornerConditions, netlist: CellNetlist, cell: Cell, 
     points, index = [], []
     for n, side in enumerate(sides):
         state = function.state_string(side)
-        for e in EDGES:
-            ramp = ramp_time(conditions, slew, e)
+        for edge in EDGES:
+            ramp = ramp_time(conditions, slew, edge)
             tstop = RAMP_START + ramp + window
             points.append(dict(
-                id=f"p{n}{e[0]}", sides=[(k, num(conditions.vdd if v else 0.0)) for k, v in side.items()],
-                v0=num(0.0 if e == "rise" else conditions.vdd), v1=num(conditions.vdd if e == "rise" else 0.0),
+                id=f"p{n}{edge[0]}", sides=[(k, num(conditions.vdd if v else 0.0)) for k, v in side.items()],
+                v0=num(0.0 if edge == "rise" else conditions.vdd), v1=num(conditions.vdd if edge == "rise" else 0.0),
                 t0=num(RAMP_START), t1=num(RAMP_START + ramp), tstep=num(tstop / STEPS_PER_WINDOW),
                 tstop=num(tstop), tend=num(tstop * (1 - 1e-6))))
-            index.append((state, e))
-    text = render("pincap.sp.j2", cell=cell.name, pin=pin, section=conditions.section,
+            index.append((state, edge))
+    text = render(TEMPLATE, cell=cell.name, pin=pin, section=conditions.section,
                   subckt=netlist.text.rstrip("\n"), temp=num(conditions.temp), options=TRAN_OPTIONS,
                   vdd=num(conditions.vdd), side_names=others, ports=netlist.instance_ports(),
                   outputs=[p.name for p in cell.outputs() if p.name != pin], load=num(load), points=points)
@@ -91,7 +94,7 @@ def three_state_sides(cell: Cell, pin: str) -> list[dict[str, bool]]:
     return sides
 
 
-def cap_conditions(kit_cell: Cell, plans: list[PinPlan], pin: str) -> tuple[float, float, float]:
+def cap_conditions(kit_cell: Cell, plans: list[ArcPlan], pin: str) -> tuple[float, float, float]:
     """(input_net_transition, load, window) for a pin: the kit grid's first slew and load, and a window
     of WINDOW_K x the slowest expected delay plus transition of the pin's arcs there."""
     mine = [plan for plan in plans if plan.related_pin == pin]
@@ -102,7 +105,7 @@ def cap_conditions(kit_cell: Cell, plans: list[PinPlan], pin: str) -> tuple[floa
     return slew, load, WINDOW_K * worst
 
 
-def output_cap_conditions(kit_cell: Cell, plans: list[PinPlan], pin: str) -> tuple[float, float, float]:
+def output_cap_conditions(kit_cell: Cell, plans: list[ArcPlan], pin: str) -> tuple[float, float, float]:
     """(input_net_transition, load, window) for a three-state output: the kit grid's first slew and load
     of the cell's first plan, and a window of WINDOW_K x the slowest expected delay plus transition of
     every arc of the cell, because none starts at the output."""
@@ -113,26 +116,26 @@ def output_cap_conditions(kit_cell: Cell, plans: list[PinPlan], pin: str) -> tup
     return slew, load, WINDOW_K * worst
 
 
-def measure_pins(conditions: CornerConditions, netlist: CellNetlist, kit_cell: Cell, plans: list[PinPlan],
+def measure_pins(conditions: CornerConditions, netlist: CellNetlist, kit_cell: Cell, plans: list[ArcPlan],
                  runner: Runner) -> dict[str, PinCap]:
     decks, indexes, pins = [], [], []
-    for p in kit_cell.inputs():
-        slew, load, window = cap_conditions(kit_cell, plans, p.name)
-        deck, index = pincap_deck(conditions, netlist, kit_cell, p.name, slew, load, window)
+    for pin in kit_cell.inputs():
+        slew, load, window = cap_conditions(kit_cell, plans, pin.name)
+        deck, index = pincap_deck(conditions, netlist, kit_cell, pin.name, slew, load, window)
         decks.append(deck)
         indexes.append(index)
-        pins.append(p.name)
+        pins.append(pin.name)
 
     # three-state outputs, driver off
-    for p in kit_cell.outputs():
-        if p.three_state is None:
+    for pin in kit_cell.outputs():
+        if pin.three_state is None:
             continue
-        sides = three_state_sides(kit_cell, p.name)
-        slew, load, window = output_cap_conditions(kit_cell, plans, p.name)
-        deck, index = pincap_deck(conditions, netlist, kit_cell, p.name, slew, load, window, sides)
+        sides = three_state_sides(kit_cell, pin.name)
+        slew, load, window = output_cap_conditions(kit_cell, plans, pin.name)
+        deck, index = pincap_deck(conditions, netlist, kit_cell, pin.name, slew, load, window, sides)
         decks.append(deck)
         indexes.append(index)
-        pins.append(p.name)
+        pins.append(pin.name)
 
     out = {}
     for pin, deck, index, run in zip(pins, decks, indexes, runner.run(decks)):

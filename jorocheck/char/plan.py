@@ -12,8 +12,8 @@ from jorocheck.liberty import function
 from jorocheck.liberty.model import Arc, Cell, table_edge
 
 MAX_POINTS_PER_AXIS = 9
-UNSEEN_PER_PIN = 12
-UNSEEN_IN_LAST_INTERVAL = 3   # per axis, among UNSEEN_PER_PIN
+UNSEEN_POINTS = 12            # per arc plan and output edge
+UNSEEN_IN_LAST_INTERVAL = 3   # per axis, among UNSEEN_POINTS
 UNSEEN_SEED = 20261219
 
 COMBINATIONAL = "combinational"
@@ -40,7 +40,7 @@ class GroupPlan:
 
 
 @dataclass
-class PinPlan:
+class ArcPlan:
     """Every timing() group of one output pin, one related pin and one timing_type, refined on one
     grid. The grid starts as the kit's, which stays in kit_index_1 and kit_index_2 while refinement
     grows index_1 and index_2. The load axis is the capacitance the deck places on the output: for
@@ -81,13 +81,13 @@ class PinPlan:
 def parse_state(text: str) -> dict[str, bool]:
     if not text:
         return {}
-    out = {}
-    for lit in text.split("&"):
-        out[lit.lstrip("!")] = not lit.startswith("!")
-    return out
+    levels = {}
+    for literal in text.split("&"):
+        levels[literal.lstrip("!")] = not literal.startswith("!")
+    return levels
 
 
-def output_edge(plan: PinPlan, state: str, in_edge: str) -> str | None:
+def output_edge(plan: ArcPlan, state: str, in_edge: str) -> str | None:
     """The output edge that an input edge makes in a side state. A combinational arc follows the
     function. An enable arc drives the output from the other rail to the function's value. A
     disable arc releases the output, which leaves its driven rail through the pull, so a driven 1
@@ -145,10 +145,10 @@ def kit_pin_capacitance(cell: Cell, out) -> dict[str, float]:
     return {"rise": float(rise), "fall": float(fall)}
 
 
-def plan_cell(cell: Cell) -> list[PinPlan]:
-    """One PinPlan per (output pin, related pin, timing_type) of the kit cell's arcs."""
+def plan_cell(cell: Cell) -> list[ArcPlan]:
+    """One ArcPlan per (output pin, related pin, timing_type) of the kit cell's arcs."""
     inputs = [p.name for p in cell.inputs()]
-    plans: list[PinPlan] = []
+    plans: list[ArcPlan] = []
     for out in cell.outputs():
         if out.function is None:
             raise PlanError(f"{cell.name}.{out.name}: an output with no function")
@@ -167,7 +167,7 @@ def plan_cell(cell: Cell) -> list[PinPlan]:
         for (pin, timing_type), groups in by_pin.items():
             index_1, index_2 = kit_grid(cell.name, groups, own)
             states = sorted({s for g in groups for s in g.states})
-            plans.append(PinPlan(cell.name, out.name, pin, out.function, inputs, groups,
+            plans.append(ArcPlan(cell.name, out.name, pin, out.function, inputs, groups,
                                  index_1, index_2, states, timing_type=timing_type,
                                  three_state=out.three_state, kit_pin_capacitance=own))
     return plans
@@ -199,11 +199,11 @@ def kit_grid(cell: str, groups: list[GroupPlan], own: dict[str, float] | None = 
     if len(grids) != 1:
         raise PlanError(f"{cell} <- {groups[0].arc.related_pin}: the kit's tables use {len(grids)} "
                         f"grids; one shared grid was expected")
-    i1, i2 = grids.pop()
-    return np.array(i1), np.array(i2)
+    index_1, index_2 = grids.pop()
+    return np.array(index_1), np.array(index_2)
 
 
-def set_plan_grids(plan: PinPlan) -> None:
+def set_plan_grids(plan: ArcPlan) -> None:
     """Every table of every group on the plan's own (refined) grid."""
     for group in plan.groups:
         group.grids = {edge: (np.array(plan.index_1), np.array(plan.index_2)) for edge in ("rise", "fall")}
@@ -237,26 +237,26 @@ def intervals(index_1: np.ndarray, index_2: np.ndarray) -> set[tuple[int, float,
 def attribute_misses(ratios: list[tuple[int, tuple, float]]) -> tuple[dict[int, float], dict[int, float]]:
     """Worst miss ratio per interval of each axis. A cell centre's miss goes to the axis whose own
     interval centres on that cell's sides miss more (the larger of the two; axis 1 on a tie)."""
-    w1: dict[int, float] = {}
-    w2: dict[int, float] = {}
-    side1: dict[tuple, float] = {}
-    side2: dict[tuple, float] = {}
-    for axis, (i, j), r in ratios:
+    worst_1: dict[int, float] = {}
+    worst_2: dict[int, float] = {}
+    sides_1: dict[tuple, float] = {}     # per grid cell, the worst axis-1 centre on its sides
+    sides_2: dict[tuple, float] = {}
+    for axis, (i, j), ratio in ratios:
         if axis == 1:
-            w1[i] = max(w1.get(i, 0.0), r)
+            worst_1[i] = max(worst_1.get(i, 0.0), ratio)
             for cell in ((i, j), (i, j - 1)):
-                side1[cell] = max(side1.get(cell, 0.0), r)
+                sides_1[cell] = max(sides_1.get(cell, 0.0), ratio)
         elif axis == 2:
-            w2[j] = max(w2.get(j, 0.0), r)
+            worst_2[j] = max(worst_2.get(j, 0.0), ratio)
             for cell in ((i, j), (i - 1, j)):
-                side2[cell] = max(side2.get(cell, 0.0), r)
-    for axis, (i, j), r in ratios:
+                sides_2[cell] = max(sides_2.get(cell, 0.0), ratio)
+    for axis, (i, j), ratio in ratios:
         if axis == 0:
-            if side1.get((i, j), 0.0) >= side2.get((i, j), 0.0):
-                w1[i] = max(w1.get(i, 0.0), r)
+            if sides_1.get((i, j), 0.0) >= sides_2.get((i, j), 0.0):
+                worst_1[i] = max(worst_1.get(i, 0.0), ratio)
             else:
-                w2[j] = max(w2.get(j, 0.0), r)
-    return w1, w2
+                worst_2[j] = max(worst_2.get(j, 0.0), ratio)
+    return worst_1, worst_2
 
 
 def refine(index: np.ndarray, worst_by_interval: dict[int, float]) -> np.ndarray:
@@ -270,11 +270,11 @@ def refine(index: np.ndarray, worst_by_interval: dict[int, float]) -> np.ndarray
 
 # GRID REFINEMENT
 
-Simulate = Callable[[list[tuple["PinPlan", list[tuple[float, float]]]], str], None]
-CentreRatios = Callable[["PinPlan", list[tuple[int, tuple, float, float]]], list[tuple[int, tuple, float]]]
+Simulate = Callable[[list[tuple["ArcPlan", list[tuple[float, float]]]], str], None]
+CentreRatios = Callable[["ArcPlan", list[tuple[int, tuple, float, float]]], list[tuple[int, tuple, float]]]
 
 
-def refine_grids(plans: list[PinPlan], simulate: Simulate, centre_ratios: CentreRatios) -> None:
+def refine_grids(plans: list[ArcPlan], simulate: Simulate, centre_ratios: CentreRatios) -> None:
     """Grow each plan's grid until bilinear interpolation meets G2's bar at every interval and cell
     centre, or the axis holds MAX_POINTS_PER_AXIS points. simulate(points per plan, stage) runs the
     points not run yet; centre_ratios(plan, centres) gives (axis, (i, j), miss ratio) per centre and
@@ -320,20 +320,20 @@ def _seed(key: str) -> int:
 
 
 def unseen_points(key: str, index_1: np.ndarray, index_2: np.ndarray,
-                  n: int = UNSEEN_PER_PIN, n_last: int = UNSEEN_IN_LAST_INTERVAL) -> list[tuple[float, float]]:
+                  n: int = UNSEEN_POINTS, n_last: int = UNSEEN_IN_LAST_INTERVAL) -> list[tuple[float, float]]:
     """Points never used to build the tables: off the grid in both axes, some in each last interval.
 
-    The seed is fixed and derived from the pin's key, so the same pin always gets the same points."""
+    The seed is fixed and derived from the key (arc plan and edge), so a table always gets the same points."""
     if len(index_1) < 2 or len(index_2) < 2:
         raise PlanError(f"{key}: unseen points need at least two points on each axis")
     rng = np.random.default_rng(_seed(key))
     last_1, last_2 = len(index_1) - 2, len(index_2) - 2
     points = []
     for i in range(n):
-        k1 = last_1 if i < n_last else int(rng.integers(0, last_1 + 1))
-        k2 = last_2 if (i == 0 or n_last <= i < 2 * n_last) else int(rng.integers(0, last_2 + 1))
-        f1, f2 = rng.uniform(0.15, 0.85, size=2)
-        slew = index_1[k1] + f1 * (index_1[k1 + 1] - index_1[k1])
-        load = index_2[k2] + f2 * (index_2[k2 + 1] - index_2[k2])
+        interval_1 = last_1 if i < n_last else int(rng.integers(0, last_1 + 1))
+        interval_2 = last_2 if (i == 0 or n_last <= i < 2 * n_last) else int(rng.integers(0, last_2 + 1))
+        fraction_1, fraction_2 = rng.uniform(0.15, 0.85, size=2)
+        slew = index_1[interval_1] + fraction_1 * (index_1[interval_1 + 1] - index_1[interval_1])
+        load = index_2[interval_2] + fraction_2 * (index_2[interval_2 + 1] - index_2[interval_2])
         points.append((float(slew), float(load)))
     return points

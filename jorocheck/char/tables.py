@@ -3,7 +3,7 @@ from __future__ import annotations
 import numpy as np
 
 from jorocheck.char.delay import EDGES, point_key
-from jorocheck.char.plan import GroupPlan, PinPlan, output_edge
+from jorocheck.char.plan import ArcPlan, GroupPlan, output_edge
 from jorocheck.errors import JorocheckError
 from jorocheck.liberty.model import TABLE_NAMES, Table, table_edge
 
@@ -12,7 +12,7 @@ class TableError(JorocheckError, RuntimeError):
     pass
 
 
-def group_value(results: dict, plan: PinPlan, states: list[str], table: str, slew: float, load: float) -> float:
+def group_value(results: dict, plan: ArcPlan, states: list[str], table: str, slew: float, load: float) -> float:
     """One entry of a timing() group's table: the slowest of its side states and input edges that make
     the table's output edge. A non_unate arc so takes the slower input edge, and a group without
     `when` beside conditional ones the slowest side state."""
@@ -32,7 +32,7 @@ def group_value(results: dict, plan: PinPlan, states: list[str], table: str, sle
     return max(values)
 
 
-def build_table(results: dict, plan: PinPlan, states: list[str], table: str,
+def build_table(results: dict, plan: ArcPlan, states: list[str], table: str,
                 index_1, index_2, template: str = "") -> Table:
     values = np.array([[group_value(results, plan, states, table, slew, load) for load in index_2]
                        for slew in index_1])
@@ -40,7 +40,7 @@ def build_table(results: dict, plan: PinPlan, states: list[str], table: str,
                  np.array(index_2), template)
 
 
-def group_tables(results: dict, plan: PinPlan, group: GroupPlan, grids: dict | None = None) -> dict[str, Table]:
+def group_tables(results: dict, plan: ArcPlan, group: GroupPlan, grids: dict | None = None) -> dict[str, Table]:
     """The four tables of a group, each on its edge's grid (the group's own, or `grids`)."""
     grids = grids or group.grids
     return {name: build_table(results, plan, group.states, name, *grids[table_edge(name)])

@@ -10,6 +10,7 @@ import re
 import shutil
 import signal
 import subprocess
+import tempfile
 import threading
 import time
 from collections.abc import Callable
@@ -24,11 +25,12 @@ from jorocheck.spice.measure import MeasureError, Record, parse_records
 
 NGSPICE_IN_KIT = Path("libs.tech/ngspice")
 MODEL_DIRS = ("models", "osdi")
-KEY_VERSION = b"jorocheck deck cache 2"
+KEY_VERSION = b"jorocheck deck cache 3"
+WORKER_FOLDER = re.compile(r"([0-9]+)-w[0-9]+")   # build/runs/PID-wN
 
 # Output that means the run did not give a result, though ngspice may still exit with 0.
-# A floating node is not refused: ngspice reports a singular matrix, falls back to gmin and
-# source stepping, then to a transient operating point, and carries on.
+# A floating node is refused by its singular matrix line. ngspice would otherwise fall back to
+# gmin and source stepping, then to a transient operating point, and carry on.
 FATAL = [
     (re.compile(r"timestep too small", re.I), "the time step collapsed"),
     (re.compile(r"doAnalyses:"), "an analysis failed"),
@@ -70,6 +72,10 @@ class CacheError(JorocheckError):
     pass
 
 
+class Terminated(SystemExit):
+    """SIGTERM, raised in the main thread."""
+
+
 class _Stopped(Exception):
     """A deck abandoned because its run() was ended."""
 
@@ -103,10 +109,10 @@ class RunStats:
 
 
 def raise_on_sigterm() -> None:
-    """Make SIGTERM raise SystemExit in the main thread, as SIGINT raises KeyboardInterrupt, so a
+    """Make SIGTERM raise Terminated in the main thread, as SIGINT raises KeyboardInterrupt, so a
     run that is ended kills its ngspice children on the way out."""
     def handler(signum, frame):
-        raise SystemExit(128 + signum)
+        raise Terminated(128 + signum)
     signal.signal(signal.SIGTERM, handler)
 
 
@@ -167,8 +173,8 @@ def _setup() -> _Setup:
         raise SpiceRunError("ngspice not found on PATH; expected the ngspice executable")
     try:
         kit = kit_root()
-    except KitError as e:
-        raise SpiceRunError(str(e)) from None
+    except KitError as error:
+        raise SpiceRunError(str(error)) from None
     ngspice_dir = kit / NGSPICE_IN_KIT
     spiceinit = ngspice_dir / ".spiceinit"
     if not spiceinit.is_file():
@@ -178,6 +184,12 @@ def _setup() -> _Setup:
     prefix = b"\0".join([KEY_VERSION, _kit_digest(str(ngspice_dir)).encode(),
                          _ngspice_version(exe).encode(), b""])
     return _Setup(exe, spiceinit, env, prefix)
+
+
+def simulator_digest() -> str:
+    """SHA-256 of what a deck's result depends on besides its text: the cache format, the kit's
+    models and the ngspice version."""
+    return hashlib.sha256(_setup().prefix).hexdigest()
 
 
 # OUTPUT CHECKS
@@ -204,9 +216,68 @@ def _first_error(stderr: str) -> str:
     return ""
 
 
-def _checksum(records: list) -> str:
-    canonical = json.dumps(records, sort_keys=True, separators=(",", ":"), allow_nan=False)
+def _checksum(key: str, records: list) -> str:
+    canonical = json.dumps([key, records], sort_keys=True, separators=(",", ":"), allow_nan=False)
     return hashlib.sha256(canonical.encode("utf-8")).hexdigest()
+
+
+# ABANDONED WORKER FOLDERS
+
+def _alive(pid: int) -> bool:
+    try:
+        os.kill(pid, 0)
+    except ProcessLookupError:
+        return False
+    except PermissionError:
+        return True
+    try:
+        stat = Path(f"/proc/{pid}/stat").read_text()
+    except OSError:
+        return True
+    return stat[stat.rindex(")") + 2] != "Z"
+
+
+def _ngspice_in(folders: set[Path]) -> list[int]:
+    """Running ngspice processes whose working folder is one of folders."""
+    found = []
+    for entry in Path("/proc").iterdir():
+        if not entry.name.isdigit():
+            continue
+        try:
+            if (entry / "comm").read_text().strip() != "ngspice":
+                continue
+            cwd = Path(os.readlink(entry / "cwd"))
+        except OSError:
+            continue
+        if cwd in folders:
+            found.append(int(entry.name))
+    return found
+
+
+def clear_abandoned(build_dir: Path) -> None:
+    """Remove the worker folders of runs whose process is gone (ended by SIGKILL, say), after
+    ending any ngspice still running in them. Folders of live processes are left alone."""
+    runs = Path(build_dir) / "runs"
+    if not runs.is_dir():
+        return
+    abandoned = [folder for folder in runs.iterdir()
+                 if (match := WORKER_FOLDER.fullmatch(folder.name)) and not _alive(int(match[1]))]
+    if not abandoned:
+        return
+
+    # An orphaned ngspice keeps writing into its folder, so it is ended before the folder goes.
+    orphans = _ngspice_in({folder.resolve() for folder in abandoned})
+    for pid in orphans:
+        try:
+            os.kill(pid, signal.SIGKILL)
+        except ProcessLookupError:
+            pass
+    deadline = time.monotonic() + 5.0
+    while any(_alive(pid) for pid in orphans) and time.monotonic() < deadline:
+        time.sleep(0.02)
+
+    for folder in abandoned:
+        shutil.rmtree(folder, ignore_errors=True)
 
 
 # RUNNER
@@ -229,13 +300,16 @@ class Runner:
         self.jobs = jobs if jobs is not None else (os.cpu_count() or 1)
         if self.jobs < 1:
             raise ValueError(f"jobs={self.jobs}; expected at least one worker")
+        self.cache_named = ""
         if cache_dir is None:
-            env = os.environ.get("JOROCHECK_CACHE")
-            cache_dir = Path(env) if env else self.build_dir / "cache"
+            named = os.environ.get("JOROCHECK_CACHE")
+            self.cache_named = " (JOROCHECK_CACHE)" if named else ""
+            cache_dir = Path(named) if named else self.build_dir / "cache"
         self.cache_dir = Path(cache_dir)
         self.progress = progress   # progress(done, total, cpu_seconds) after each deck
         self.stats = RunStats()
         self._lock = threading.Lock()
+        self._ready = False
 
     def key(self, text: str, setup: _Setup | None = None) -> str:
         setup = setup or _setup()
@@ -244,12 +318,32 @@ class Runner:
     def cache_path(self, key: str) -> Path:
         return self.cache_dir / key[:2] / f"{key}.json"
 
+    def prepare(self) -> None:
+        """Before the first deck: the cache must take entries, and the worker folders of ended
+        processes go."""
+        if self._ready:
+            return
+        where = f"{self.cache_dir}{self.cache_named}"
+        if self.cache_dir.exists() and not self.cache_dir.is_dir():
+            raise CacheError(f"{where}: not a folder; expected the deck cache folder")
+        try:
+            self.cache_dir.mkdir(parents=True, exist_ok=True)
+            handle, probe = tempfile.mkstemp(dir=self.cache_dir, prefix=".write-check-")
+            os.close(handle)
+            os.unlink(probe)
+        except OSError as error:
+            raise CacheError(f"{where}: the deck cache cannot be written ({error.strerror or error}); "
+                             f"expected a writable folder") from None
+        clear_abandoned(self.build_dir)
+        self._ready = True
+
     def run(self, decks: list[Deck]) -> list[RunResult]:
         """Run (or find in the cache) every deck; results in input order. Every deck is tried,
         then the failures are raised as one error."""
         if not decks:
             return []
         setup = _setup()
+        self.prepare()
         build = str(self.build_dir.resolve())
         for deck in decks:
             if build in deck.text:
@@ -273,7 +367,7 @@ class Runner:
             self._release(state)
 
         errors = [f.exception() for f in futures if f.exception() is not None]
-        unexpected = [e for e in errors if not isinstance(e, SpiceRunError)]
+        unexpected = [error for error in errors if not isinstance(error, SpiceRunError)]
         if unexpected:
             raise unexpected[0]
         if len(errors) == 1:
@@ -374,8 +468,8 @@ class Runner:
         if problem is None:
             try:
                 records = parse_records(stdout, deck.name)
-            except MeasureError as e:
-                problem = f"{log.name} " + str(e).removeprefix(f"{deck.name}: ")
+            except MeasureError as error:
+                problem = f"{log.name} " + str(error).removeprefix(f"{deck.name}: ")
         if problem is not None:
             # The next deck of this worker goes to a new folder, so this one keeps the failed run.
             saved = self._keep_failed(deck, folder)
@@ -414,9 +508,11 @@ class Runner:
             text = path.read_text(encoding="utf-8")
         except FileNotFoundError:
             return None
+        except OSError as error:
+            raise CacheError(f"{path}: cannot read the cache entry ({error.strerror})") from None
         again = "delete it to run the deck again"
-        expected = ('expected {"records": [{"id": <name>, "fields": {<field>: <number> or null}}], '
-                    '"count": <records>, "sha256": <checksum>}')
+        expected = ('expected {"key": <deck key>, "records": [{"id": <name>, "fields": {<field>: <number> or '
+                    'null}}], "count": <records>, "sha256": <checksum>}')
         try:
             entry = json.loads(text)
             records = []
@@ -430,18 +526,25 @@ class Runner:
                 if not isinstance(record["id"], str):
                     raise TypeError(f"record id {record['id']!r}")
                 records.append(Record(record["id"], fields, deck_name))
-            count, checksum = entry.get("count"), entry.get("sha256")
-        except (ValueError, KeyError, TypeError, AttributeError) as e:
-            raise CacheError(f"{path}: unreadable cache entry ({e}); {expected}; {again}") from None
-        if checksum is None or count is None:
-            raise CacheError(f"{path}: no checksum or record count; {expected}; {again}")
+            stored_key, count, checksum = entry.get("key"), entry.get("count"), entry.get("sha256")
+        except (ValueError, KeyError, TypeError, AttributeError) as error:
+            raise CacheError(f"{path}: unreadable cache entry ({error}); {expected}; {again}") from None
+        if stored_key is None or checksum is None or count is None:
+            raise CacheError(f"{path}: no deck key, checksum or record count; {expected}; {again}")
+        if stored_key != key:
+            raise CacheError(f"{path}: holds the records of another deck (key {str(stored_key)[:16]}...), "
+                             f"not of {deck_name}; {again}")
         if type(count) is not int or count != len(records):
             raise CacheError(f"{path}: holds {len(records)} records but its count is {count!r}; {again}")
-        if checksum != _checksum(entry["records"]):
+        if checksum != _checksum(key, entry["records"]):
             raise CacheError(f"{path}: checksum does not match its records; {again}")
         return records
 
     def _cache_put(self, key: str, records: list[Record]) -> None:
-        values = [{"id": r.id, "fields": r.fields} for r in records]
-        entry = {"records": values, "count": len(values), "sha256": _checksum(values)}
-        replace_file(self.cache_path(key), json.dumps(entry, allow_nan=False))
+        values = [{"id": record.id, "fields": record.fields} for record in records]
+        entry = {"key": key, "records": values, "count": len(values), "sha256": _checksum(key, values)}
+        path = self.cache_path(key)
+        try:
+            replace_file(path, json.dumps(entry, allow_nan=False))
+        except OSError as error:
+            raise CacheError(f"{path}: cannot write the cache entry ({error.strerror})") from None
