@@ -147,7 +147,7 @@ def delay_deck(conditions: CornerConditions, netlist: CellNetlist, plan: ArcPlan
         slew_upper=num(getattr(thresholds, f"slew_upper_threshold_pct_{out_edge}") / 100), **common))
 
 
-def _decks(conditions, netlists, jobs, stage, factor):
+def _decks(conditions, netlists, jobs, step, factor):
     by_state: dict[tuple, list[Job]] = {}
     for job in jobs:
         by_state.setdefault((job.plan.key, job.state), []).append(job)
@@ -156,7 +156,7 @@ def _decks(conditions, netlists, jobs, stage, factor):
         for first in range(0, len(state_jobs), POINTS_PER_DECK):
             chunk = state_jobs[first:first + POINTS_PER_DECK]
             plan = chunk[0].plan
-            label = f"delay/{key}/{state or '-'}/{stage}/x{factor}/{first // POINTS_PER_DECK}"
+            label = f"delay/{key}/{state or '-'}/{step}/x{factor}/{first // POINTS_PER_DECK}"
             points = []
             for n, job in enumerate(chunk):
                 point = _deck_point(conditions, job, f"p{n}", factor)
@@ -169,12 +169,12 @@ def _decks(conditions, netlists, jobs, stage, factor):
 # RUNS
 
 def run_points(conditions: CornerConditions, netlists: dict[str, CellNetlist], runner: Runner,
-               jobs: list[Job], stage: str) -> dict[tuple, Result]:
+               jobs: list[Job], step: str) -> dict[tuple, Result]:
     """Every job, its window doubled where the output did not settle; keyed by Job.key."""
     results: dict[tuple, Result] = {}
     pending = list(jobs)
     for doubling in range(MAX_DOUBLINGS + 1):
-        decks, index = _decks(conditions, netlists, pending, stage, 2 ** doubling)
+        decks, index = _decks(conditions, netlists, pending, step, 2 ** doubling)
         missed = []
         for deck, run in zip(decks, runner.run(decks)):
             for record in run.records:

@@ -276,7 +276,7 @@ CentreRatios = Callable[["ArcPlan", list[tuple[int, tuple, float, float]]], list
 
 def refine_grids(plans: list[ArcPlan], simulate: Simulate, centre_ratios: CentreRatios) -> None:
     """Grow each plan's grid until bilinear interpolation meets G2's bar at every interval and cell
-    centre, or the axis holds MAX_POINTS_PER_AXIS points. simulate(points per plan, stage) runs the
+    centre, or the axis holds MAX_POINTS_PER_AXIS points. simulate(points per plan, step) runs the
     points not run yet; centre_ratios(plan, centres) gives (axis, (i, j), miss ratio) per centre and
     table, from those runs."""
     for round_number in range(2 * MAX_POINTS_PER_AXIS):
