@@ -106,9 +106,14 @@ def subckt_ports(text: str) -> list[str]:
     raise NetlistError("no `.subckt` line in the text; expected a subcircuit")
 
 
-def write_cell_netlist(cell: str, out_dir: str | os.PathLike, spice_path: str | os.PathLike | None = None) -> Path:
-    """Write the cell's subckt, unchanged, to out_dir/CELL.sp (out_dir is build/netlists)."""
+def prepare_cell_netlist(cell: str, out_dir: str | os.PathLike, spice_path: str | os.PathLike | None = None) -> str:
+    """Write the cell's subckt, unchanged, to out_dir/CELL.sp (out_dir is build/netlists) and return
+    the text written, which the decks place inline."""
     text = cell_subckt(cell, spice_path)
-    target = Path(out_dir) / f"{cell}.sp"
-    replace_file(target, text)
-    return target
+    replace_file(Path(out_dir) / f"{cell}.sp", text)
+    return text
+
+
+def write_cell_netlist(cell: str, out_dir: str | os.PathLike, spice_path: str | os.PathLike | None = None) -> Path:
+    prepare_cell_netlist(cell, out_dir, spice_path)
+    return Path(out_dir) / f"{cell}.sp"

@@ -19,7 +19,7 @@ from jorocheck.corners import check_corner_header, load_corner, load_kit
 from jorocheck.errors import JorocheckError
 from jorocheck.liberty.model import Table, table_edge
 from jorocheck.liberty.read import kit_liberty_path, read_library
-from jorocheck.netlist import kit_spice_path, write_cell_netlist
+from jorocheck.netlist import kit_spice_path, prepare_cell_netlist
 from jorocheck.spice.deck import DECKS
 from jorocheck.spice.run import Runner, kit_models_digest, simulator_digest
 from jorocheck.table import lookup
@@ -103,9 +103,7 @@ class Characterisation:
         self.earlier = summary.earlier(self.out_dir, corner_name, self.cells, CELLS, self.setup)
         self.runner = Runner(build, jobs)
         self.runner.prepare()
-        # Decks take the text of the prepared file, so they simulate what the netlist step wrote.
-        self.netlists = {cell: CellNetlist(cell, write_cell_netlist(cell, build / "netlists").read_bytes().decode())
-                         for cell in self.cells}
+        self.netlists = {cell: CellNetlist(cell, prepare_cell_netlist(cell, build / "netlists")) for cell in self.cells}
 
         # bookkeeping
         self.progress = progress
