@@ -240,7 +240,7 @@ def cmd_findings(args, progress: Progress) -> None:
         found, units = corner_findings(corner, args.cells, progress)
         out = BUILD / "report" / corner
         signoff = report.signoff_median(SIGNOFF_REPORT, corner) if args.signoff else None
-        summary = report.run_summary(BUILD / "char" / corner / "summary.json")
+        summary = report.run_summary(BUILD / "char" / corner / "summary.json", found.run)
         findings.write_csv(out / "findings.csv", found.tables, units.time, units.capacitance, found.run)
         findings.write_tables_csv(out / "tables.csv", found)
         findings.write_json(out / "findings.json", found)

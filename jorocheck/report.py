@@ -49,14 +49,21 @@ LEADING_TABLES = 4                # medians within tolerance named in the openin
 NAMED_OUT = 6                     # out-of-tolerance items named there before "and N more"
 
 
-def run_summary(path: Path) -> dict:
-    """The figures of summary.json that findings.md prints."""
+def run_summary(path: Path, run: str | None = None) -> dict:
+    """The figures of summary.json that findings.md prints, those of the given run where the
+    corner's records come from several characterise runs."""
     try:
         summary = json.loads(Path(path).read_text())
     except FileNotFoundError:
         raise ReportError(f"{path}: no run summary; run `jorocheck characterise` first") from None
     except json.JSONDecodeError as e:
         raise ReportError(f"{path}: not a run summary ({e})") from None
+    if run is not None and isinstance(summary, dict) and summary.get("run") != run:
+        runs = summary.get("runs")
+        if not isinstance(runs, dict) or run not in runs:
+            raise ReportError(f"{path}: no figures of run {run}; expected them under 'runs', as `jorocheck "
+                              f"characterise` writes them")
+        summary = runs[run]
     _check_summary(summary, path)
     return summary
 

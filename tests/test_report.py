@@ -85,6 +85,20 @@ def test_run_summary_read(tmp_path):
     assert report.run_summary(path)["simulated_points"] == 10
 
 
+def test_run_summary_gives_the_figures_of_the_findings_run(tmp_path):
+    path = tmp_path / "summary.json"
+    older = {"run": "R1", "simulated_points": 3314, "cpu_seconds": 800.0}
+    newer = {"run": "R2", "simulated_points": 136, "cpu_seconds": 90.0}
+    path.write_text(json.dumps({**newer, "runs": {"R1": older, "R2": newer}}))
+    assert report.run_summary(path, "R1")["simulated_points"] == 3314
+    assert report.run_summary(path, "R2")["simulated_points"] == 136
+    with pytest.raises(report.ReportError, match="no figures of run R3"):
+        report.run_summary(path, "R3")
+    path.write_text(json.dumps(newer))
+    with pytest.raises(report.ReportError, match="no figures of run R1"):
+        report.run_summary(path, "R1")
+
+
 def test_findings_md_refuses_a_summary_without_its_figures_or_no_table(tmp_path):
     with pytest.raises(report.ReportError, match="cpu_seconds"):
         report.write_findings_md(tmp_path / "findings.md", corner([finding([0.11])]), None, {"simulated_points": 1})
