@@ -255,16 +255,15 @@ def ring_record(result: RingResult) -> dict:
     for stage in ring.stages:
         row = dict(instance=stage.instance, cell=stage.cell, input_pin=stage.input_pin,
                    output_pin=stage.output_pin, output_net=stage.output_net, sense=stage.sense,
-                   when={w: result.sta[w].stages[stage.instance]["rise"].when for w in LIBRARIES},
-                   closed={e: result.closed.delays[stage.instance][e] for e in EDGES},
-                   closed_transition={e: result.closed.transitions[stage.instance][e] for e in EDGES})
-        for w in LIBRARIES:
-            row[w] = {e: dict(delay=result.sta[w].stages[stage.instance][e].delay,
-                              input_slew=result.sta[w].stages[stage.instance][e].input_slew,
-                              output_slew=result.sta[w].stages[stage.instance][e].output_slew,
-                              load=result.sta[w].stages[stage.instance][e].load,
-                              predicted=result.predicted[w].lookup_of(stage.instance, e).delay)
-                      for e in EDGES}
+                   when={which: result.sta[which].stages[stage.instance]["rise"].when for which in LIBRARIES},
+                   closed={edge: result.closed.delays[stage.instance][edge] for edge in EDGES},
+                   closed_transition={edge: result.closed.transitions[stage.instance][edge] for edge in EDGES})
+        for which in LIBRARIES:
+            timed = result.sta[which].stages[stage.instance]
+            row[which] = {edge: dict(delay=timed[edge].delay, input_slew=timed[edge].input_slew,
+                                     output_slew=timed[edge].output_slew, load=timed[edge].load,
+                                     predicted=result.predicted[which].lookup_of(stage.instance, edge).delay)
+                          for edge in EDGES}
         stages.append(row)
     return dict(
         name=ring.name, ring_file=str(ring.path), cap_file=str(ring.cap_path), enable=ring.enable,
@@ -272,12 +271,12 @@ def ring_record(result: RingResult) -> dict:
         closed=dict(period=result.closed.period, periods=result.closed.periods, skip=result.closed.skip,
                     cycles=result.closed.cycles, max_step=result.closed.max_step, deck=result.closed.deck,
                     cpu_seconds=result.closed.cpu_seconds),
-        **{w: dict(period=result.sta[w].period, predicted_period=result.predicted[w].period,
-                   rounds=result.sta[w].rounds, error=result.error(w), direction=predictor.direction(result.error(w)),
-                   worst_stage=result.worst_stage(w),
-                   worst_stage_error=result.stage_errors(w)[result.worst_stage(w)], leakage=result.leakage[w], loads=result.loads[w],
-                   opensta_own_loads=result.opensta_loads[w])
-           for w in LIBRARIES},
+        **{which: dict(period=result.sta[which].period, predicted_period=result.predicted[which].period,
+                   rounds=result.sta[which].rounds, error=result.error(which), direction=predictor.direction(result.error(which)),
+                   worst_stage=result.worst_stage(which),
+                   worst_stage_error=result.stage_errors(which)[result.worst_stage(which)], leakage=result.leakage[which], loads=result.loads[which],
+                   opensta_own_loads=result.opensta_loads[which])
+           for which in LIBRARIES},
         g3_pct=predictor.G3_PCT, g3_passed=result.g3_passed,
         kit_out_of_tolerance=abs(result.error("kit")) * 100 > predictor.G3_PCT,
         cross_check=result.lookup_difference, kit_outside=result.kit_outside, stages=stages)
