@@ -225,9 +225,11 @@ Severity is judged on this scale:
      - medium
      - ``jorocheck run`` never refines. A missing file or entry, or a garbled or non-increasing
        index, is an error naming the table and corner, and the file records its run and the
-       hashes of the deck templates and models. ``jorocheck refine`` is the design step that
-       writes it.
-     - ``tests/test_committed_grid.py`` (a missing entry fails and runs no deck),
+       hashes of the deck templates and models its decks are made from. A hash that no longer
+       matches stops ``jorocheck run`` before any deck. ``jorocheck refine`` is the design step
+       that writes it.
+     - ``tests/test_committed_grid.py`` (a missing entry fails and runs no deck, a changed,
+       garbled or missing hash stops the run),
        ``tests/test_grid.py``
    * - DR16
      - G4's fixed factor of 1.5 cannot see two leakage states swapped. ebufn_2 at typ draws

@@ -126,10 +126,12 @@ it takes the slowest side state. Delay and transition are each the slowest on th
 
 ## Grid (`jorocheck/char/plan.py`, `grids/CORNER.toml`)
 `jorocheck refine` grows the grid, and writes it to `grids/CORNER.toml` with the run that made it
-and the hashes of the deck templates and the kit's ngspice models. The file is generated and
-committed. `jorocheck run` and CI simulate that grid and the unseen points only and never refine.
-A missing file or entry, or a garbled or non-increasing index, is an error naming the table and
-the corner.
+and the SHA-256 of each file its decks are made from: the delay and three-state deck templates
+and the kit's ngspice models. The file is generated and committed. `jorocheck run` and CI simulate
+that grid and the unseen points only and never refine. A missing file or entry, or a garbled or
+non-increasing index, is an error naming the table and the corner. Before the first deck, each
+hash is compared with the file as it is now, and a changed, garbled, missing or extra hash stops
+the run, naming the grid file and the template or model.
 - Entries are keyed by table: cell, output, related pin, `timing_type`, `when` and edge (rise for
   `cell_rise` and `rise_transition`, fall for the other two). `index_1` is in ns and `loads` in pF,
   the load the deck places on the output, without any pin capacitance of the output itself.
@@ -191,9 +193,14 @@ is a state that draws no power.
 - Each cell's results at a corner are kept in its characterisation record,
   `build/char/CORNER/CELL.json`. `jorocheck/char/record.py` holds its type, reader and writer.
 - Our Liberty and the findings are built from these records.
-- Every record carries the id of its run. Our Liberty and the findings name the run of the records
-  they are made from, and records of two runs at one corner are refused. `build/run.json` is
-  written only once a characterisation has succeeded.
+- Every record carries the id of its run, which is unique (UTC to the second, the process id and a
+  count, then the commit). Our Liberty and the findings name the run of the records they are made
+  from, and records of two runs at one corner are refused. `build/run.json` is written only once a
+  characterisation has succeeded.
+- `jorocheck characterise --cells` merges its cells into the corner's `g2.csv` and `summary.json`
+  where the other cells' records were made with the same code, deck templates, ngspice, models,
+  kit Liberty, kit netlist and G2 limits, and refuses before any deck otherwise. The records are
+  then of two runs, so `lib` and `findings` refuse them until every cell is of one run.
 - `jorocheck lib` writes our Liberty under a temporary name and moves it in place only after
   OpenSTA and Yosys have read it, so a failed read leaves no new Liberty and no new `left_out.csv`.
 - OpenSTA and Yosys read every Liberty we write (`jorocheck/liberty/readback.py`). Any warning or
@@ -440,9 +447,13 @@ G3 and the kit's ring error:
   entries, and a deck that names the build folder is refused.
 - The cache lives in `build/cache/` (or `$JOROCHECK_CACHE`). An entry is written only after a
   complete, successful run, under a temporary name that is then renamed.
-- Every cache entry carries a SHA-256 of its value. An entry whose value does not match it is
-  refused with an error naming the file, and is never used.
-- A run that is ended (SIGTERM, SIGINT) ends its ngspice children first.
+- Every cache entry carries its deck's key and a SHA-256 of the key and its value. An entry whose
+  checksum or key does not match is refused with an error naming the file, and is never used.
+- The cache folder is checked before the first deck, and one that cannot be written stops the run
+  in one line naming it.
+- A run that is ended (SIGTERM, SIGINT) ends its ngspice children first, and SIGTERM prints one
+  line saying so. A run killed outright leaves its worker folders, which the next run removes
+  (with any ngspice still running in them) once their process is gone.
 - A non-zero exit, a fatal ngspice message (time step too small, singular matrix, gmin and source
   stepping failed, a line ignored, a missing vector) or any other error line fails the deck. A
   `.measure` that fails is not a failure of the deck, and its field is left empty for the step to
