@@ -16,7 +16,7 @@ from jorocheck.char.g2 import LIMITS_FILE, ROUNDING
 from jorocheck.char.plan import external_loads, kit_pin_capacitance
 from jorocheck.char.record import CellRecord
 from jorocheck.errors import JorocheckError
-from jorocheck.files import replace_file
+from jorocheck.files import read_json as read_json_file, replace_file
 from jorocheck.liberty.model import TABLE_NAMES, Library, arc_name, table_edge
 
 DIRECTION_FLOOR = 0.01            # a signed median under 1% gives no direction (DR20)
@@ -497,12 +497,7 @@ def write_tables_csv(path: Path, corner: CornerFindings) -> None:
 
 
 def read_json(path: Path) -> dict:
-    try:
-        doc = json.loads(Path(path).read_text())
-    except FileNotFoundError:
-        raise FindingsError(f"{path}: no findings; run `jorocheck findings` first") from None
-    except json.JSONDecodeError as e:
-        raise FindingsError(f"{path}: not a findings file ({e})") from None
+    doc = read_json_file(path, FindingsError, "no findings; run `jorocheck findings` first", "a findings file")
     missing = [k for k in ("corner", "run", "bound", "cells", "tables", "pins", "record", "senses") if k not in doc]
     if missing:
         raise FindingsError(f"{path}: no {', '.join(missing)}; expected the file `jorocheck findings` writes")

@@ -1,12 +1,11 @@
 from __future__ import annotations
 
 import io
-import json
 import math
 from pathlib import Path
 
 from jorocheck.errors import JorocheckError
-from jorocheck.files import replace_file
+from jorocheck.files import read_json, replace_file
 from jorocheck.findings import (DIRECTION_FLOOR, MONOTONIC_FLOOR, MONOTONIC_FLOOR_S, NOT_COMPARABLE, CornerFindings,
                                 comparable, corner_median_abs, histogram_bins, histograms, ranked)
 
@@ -19,12 +18,8 @@ class ReportError(JorocheckError, RuntimeError):
 
 def signoff_median(report_json: Path, corner: str) -> float:
     """signoff's G1 figure for a corner (kit_median_error_CORNER_plain_pct), from its report.json."""
-    try:
-        doc = json.loads(Path(report_json).read_text())
-    except FileNotFoundError:
-        raise ReportError(f"{report_json}: no signoff report; run `signoff run signoff/jorocheck.toml` first") from None
-    except json.JSONDecodeError as e:
-        raise ReportError(f"{report_json}: not signoff's report.json ({e})") from None
+    doc = read_json(report_json, ReportError, "no signoff report; run `signoff run signoff/jorocheck.toml` first",
+                    "signoff's report.json")
     key = f"kit_median_error_{corner}_plain_pct"
     try:
         return float(doc["figures"][key])
@@ -52,12 +47,7 @@ NAMED_OUT = 6                     # out-of-tolerance items named there before "a
 def run_summary(path: Path, run: str | None = None) -> dict:
     """The figures of summary.json that findings.md prints, those of the given run where the
     corner's records come from several characterise runs."""
-    try:
-        summary = json.loads(Path(path).read_text())
-    except FileNotFoundError:
-        raise ReportError(f"{path}: no run summary; run `jorocheck characterise` first") from None
-    except json.JSONDecodeError as e:
-        raise ReportError(f"{path}: not a run summary ({e})") from None
+    summary = read_json(path, ReportError, "no run summary; run `jorocheck characterise` first", "a run summary")
     if run is not None and isinstance(summary, dict) and summary.get("run") != run:
         runs = summary.get("runs")
         if not isinstance(runs, dict) or run not in runs:
@@ -368,12 +358,7 @@ def _field(record, dotted: str):
 
 
 def read_rings_json(path: Path) -> dict:
-    try:
-        return json.loads(Path(path).read_text())
-    except FileNotFoundError:
-        raise ReportError(f"{path}: no ring results; run `jorocheck rings` first") from None
-    except json.JSONDecodeError as e:
-        raise ReportError(f"{path}: not rings.json ({e})") from None
+    return read_json(path, ReportError, "no ring results; run `jorocheck rings` first", "rings.json")
 
 
 def check_rings(record, source) -> None:

@@ -1,3 +1,4 @@
+import contextlib
 import json
 import os
 import shutil
@@ -480,12 +481,13 @@ def is_ngspice(pid):
     return "(ngspice)" in text and text[text.rindex(")") + 2] != "Z"
 
 
-@pytest.mark.spice
-def test_sigterm_ends_the_ngspice_children_first(tmp_path):
-    build = tmp_path / "build"
+@contextlib.contextmanager
+def long_run(script, build, tmp_path):
+    """A run of one long deck in a child Python, yielded once its ngspice has started; whatever
+    is left of both is killed afterwards."""
     deck = tmp_path / "long.sp"
     deck.write_text(nor3_deck([1e-15], window=2e-7, max_step=1e-12))   # about half a minute of ngspice
-    process = subprocess.Popen([sys.executable, "-c", SIGTERM_RUN, str(build), str(deck)], cwd=ROOT,
+    process = subprocess.Popen([sys.executable, "-c", script, str(build), str(deck)], cwd=ROOT,
                                stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
     children = []
     try:
@@ -495,7 +497,20 @@ def test_sigterm_ends_the_ngspice_children_first(tmp_path):
                 break
             time.sleep(0.01)
         assert children, f"no ngspice child started (exit status {process.poll()})"
+        yield process, children
+    finally:
+        if process.poll() is None:
+            process.kill()
+            process.wait()
+        for pid in children:
+            if is_ngspice(pid):
+                os.kill(pid, signal.SIGKILL)
 
+
+@pytest.mark.spice
+def test_sigterm_ends_the_ngspice_children_first(tmp_path):
+    build = tmp_path / "build"
+    with long_run(SIGTERM_RUN, build, tmp_path) as (process, children):
         process.send_signal(signal.SIGTERM)
         for _ in range(1000):
             if process.poll() is not None:
@@ -508,13 +523,6 @@ def test_sigterm_ends_the_ngspice_children_first(tmp_path):
             time.sleep(0.01)
         assert not any(is_ngspice(pid) for pid in children), f"ngspice {children} outlived its parent"
         assert not (build / "failed").exists()
-    finally:
-        if process.poll() is None:
-            process.kill()
-            process.wait()
-        for pid in children:
-            if is_ngspice(pid):
-                os.kill(pid, signal.SIGKILL)
 
 
 # ENTRIES BOUND TO THEIR DECK
@@ -574,18 +582,7 @@ Runner(build, jobs=1, cache_dir=build / "cache").run([Deck("long", Path(sys.argv
 @pytest.mark.spice
 def test_a_later_run_removes_the_worker_folders_of_killed_runs_and_their_ngspice(tmp_path):
     build = tmp_path / "build"
-    deck = tmp_path / "long.sp"
-    deck.write_text(nor3_deck([1e-15], window=2e-7, max_step=1e-12))   # about half a minute of ngspice
-    process = subprocess.Popen([sys.executable, "-c", SIGKILL_RUN, str(build), str(deck)], cwd=ROOT,
-                               stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
-    children = []
-    try:
-        for _ in range(3000):
-            children = ngspice_children(process.pid)
-            if children or process.poll() is not None:
-                break
-            time.sleep(0.01)
-        assert children, f"no ngspice child started (exit status {process.poll()})"
+    with long_run(SIGKILL_RUN, build, tmp_path) as (process, children):
         process.kill()
         process.wait()
         killed = build / "runs" / f"{process.pid}-w0"
@@ -597,10 +594,3 @@ def test_a_later_run_removes_the_worker_folders_of_killed_runs_and_their_ngspice
         Runner(build, jobs=1, cache_dir=build / "cache").run([Deck("later", nor3_deck([1e-15]))])
         assert not killed.exists() and living.is_dir()
         assert not any(is_ngspice(pid) for pid in children), f"ngspice {children} outlived the later run"
-    finally:
-        if process.poll() is None:
-            process.kill()
-            process.wait()
-        for pid in children:
-            if is_ngspice(pid):
-                os.kill(pid, signal.SIGKILL)

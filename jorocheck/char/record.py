@@ -6,7 +6,7 @@ from dataclasses import asdict, dataclass, field
 from pathlib import Path
 
 from jorocheck.errors import JorocheckError
-from jorocheck.files import replace_file
+from jorocheck.files import read_json, replace_file
 from jorocheck.liberty.model import TABLE_NAMES, table_edge
 
 EDGES = ("rise", "fall")
@@ -197,13 +197,8 @@ def _group(fields: _Fields) -> GroupRecord:
 
 def read_cell_record(build: Path, corner: str, cell: str) -> CellRecord:
     path = record_path(build, corner, cell)
-    try:
-        data = json.loads(path.read_text())
-    except FileNotFoundError:
-        raise RecordError(f"{path}: no characterisation of {cell} at {corner}; run "
-                          f"`jorocheck characterise --corner {corner}` first") from None
-    except json.JSONDecodeError as e:
-        raise RecordError(f"{path}: not a characterisation record ({e})") from None
+    data = read_json(path, RecordError, f"no characterisation of {cell} at {corner}; run `jorocheck "
+                     f"characterise --corner {corner}` first", "a characterisation record")
     top = _Fields(data, str(path))
     if (top.text("cell"), top.text("corner")) != (cell, corner):
         raise RecordError(f"{path}: holds {data['cell']} at {data['corner']}, expected {cell} at {corner}")
