@@ -30,46 +30,57 @@ and six rings at that corner, described in `rings/`:
 | `mixed6` | all six cells, three of them inverting |
 | `heavy_load` | five nor3_1 and buf_8 driving 1.5 pF (its last load interval) |
 
-Everything else of the specification stands in `signoff/pending`.
+The specification asks for these six cells at each of the kit's six corners, with limits of 5% or
+2 ps for our tables against ngspice and 25% for the shipped tables' median error. Everything of it
+that is not built yet stands in `signoff/pending`, which CI prints.
 
 ## The two commands
 
-    make run      # the flow: characterise, lib, findings, rings for the built corners
-    make test     # unit tests, `jorocheck run`, then the tests that read its results
+    make run      # the flow for the built corners: characterise, lib, findings, rings (WALL_RUN)
+    make test     # unit tests, `jorocheck run`, then the tests that read its results (WALL_TEST)
 
-Both set up `.venv` first, on a fresh clone too: the venv is made and the project installed with
-its test extras whenever `.venv` is missing or `pyproject.toml` has changed.
+The times are wall times on a fresh clone with an empty deck cache, on this machine's 8 cores
+(run Y below). Both set up `.venv` first: the venv is made and the project installed with its
+test extras whenever `.venv` is missing or `pyproject.toml` has changed.
 
 `jorocheck run` simulates the committed grid, `grids/CORNER.toml`, and the unseen points of G2, and
 never refines the grid. `make refine` (`jorocheck refine`) is the design step that refines it at
 interval and cell centres and writes the file, which is then committed. A missing or garbled
-entry stops `run` with the table and corner named.
+entry stops `run` with the table and corner named, and so does a deck template or model file
+whose hash no longer matches the one the grid file records.
 
 `jorocheck run` writes `build/char/CORNER/` (the characterisation records and the G2 points),
 `build/lib/CORNER/jorocheck_CORNER.lib` (our Liberty, in ns, fF and pW), the findings under
 `build/report/CORNER/`, and `rings.md` and `rings.json` beside them, each ring's period closed in
 ngspice beside the periods predicted from our Liberty and the kit's, with the error, its direction
 and the stage furthest off. Each step can run alone (`jorocheck characterise|lib|findings|rings`)
-and reads the previous step's files under `build/`.
+and reads the previous step's files under `build/`. `characterise --cells` merges its cells into
+the corner's records where they were made with the same decks, models and code, and refuses
+otherwise.
 
-The findings are `findings.md`, which opens with the shipped tables and pin capacitances that are
-out of tolerance, `findings.csv` (every point), `findings.json` (every figure) and two error
-histograms (`histogram_delay.png`, `histogram_transition.png`). The report also holds the
-non-monotonic rows and columns of the kit's tables and ours, every `timing_sense` that disagrees
-with its function, and leakage per cell and state with the class bounds of G4 and each ring's sum.
-`make report` writes `findings.md` again with signoff's G1 figure beside ours, after `signoff run`
-has written its report.
+`findings.md` opens with the shipped tables and pin capacitances that are out of tolerance and
+the largest medians, then gives one row a table, ranked by median |error|, with the direction of
+the median and the worst point beside it. `tables.csv` holds those rows. `findings.csv` (every
+point), `findings.json` (every figure) and two error histograms (`histogram_delay.png`,
+`histogram_transition.png`) stay in the build. The report also holds the non-monotonic rows and
+columns of the kit's tables and ours, every `timing_sense` that disagrees with its function, and
+leakage per cell and state with each ring's sum.
 
-The gates fail `make test` when missed: G2 (every arc of our Liberty within 5% or 2 ps of ngspice
-at unseen points), G3 (each ring's period from our Liberty within 10% of the closed ring) and G4
-(each cell's leakage within its class bound of the kit's, and every written state within 5% of a
-separately written simulation). So does a move of more than 3 points of any table's median or pin
-capacitance's error against the regression record `tests/expected/findings_CORNER.csv`, which
-`jorocheck findings --record` writes from a clean run.
-Progress goes to stderr (`-q` silences it). An error ends in one line that names its cause and the
-file or place, with a non-zero exit (`--debug` prints the traceback). One jorocheck command runs in
-a build folder at a time, and a second one refuses, naming the first. A run ended by SIGTERM or
-SIGINT ends its ngspice runs first.
+`make report` runs `jorocheck findings --signoff`, which writes `findings.md` again with signoff's
+own median figure (G1) beside ours. It needs `make run` and then `signoff run
+signoff/jorocheck.toml`, whose `build/signoff/jorocheck/report.json` it reads.
+
+The gates G1 to G4, the regression record and the planted faults F1 to F4 are defined in one
+table in "Method: the measurements as built" (`doc/method.md`, Gates and faults). G2, G3, G4 and
+the record fail `make test` when missed.
+
+Progress goes to stderr (`-q` silences it), counted in transients (one table point, input edge and
+side state). An error ends in one line that names its cause and the file or place, with a non-zero
+exit (`--debug` prints the traceback). One jorocheck command runs in a build folder at a time, and
+a second one refuses, naming the first. A run ended by SIGTERM or SIGINT ends its ngspice runs
+first, and SIGTERM prints a line saying so. The worker folders of a run that was killed outright
+are removed by the next run. Each run has a unique id (UTC to the second, the process id and a
+count, then the commit), which every record, our Liberty (as its `revision`) and each report name.
 
 `.ci/run` installs the Debian packages it uses, runs `make test` from a clean clone with an empty
 HOME, then `signoff run` and `make report`, and prints the pending list.
@@ -85,8 +96,7 @@ HOME, then `signoff run` and `make report`, and prints the pending list.
   adds to the net. `tests/test_ebufn_load_convention.py` shows both, and G2 stands in.
 - The planted faults F1 to F4 are patches under `tests/faults/`, listed in
   `signoff/jorocheck.toml`. signoff plants each in a copy of the project, and its `faults` check
-  requires each to be caught: F3 and F4 by its own checks, and all four by our findings, through
-  `jorocheck watch`.
+  requires each to be caught.
 
 ## Sample findings
 - At typ_1p20V_25C two shipped figures are out of tolerance (past the specification's 25%), both of
@@ -142,7 +152,7 @@ The committed Liberty, findings report, ring report and regression record
 | `.ci/run` from `make test` on, venv and install included | 343 s | J |
 | tests | 479 unit tests and 22 built tests passed | J |
 | our median \|error\| of the shipped tables, 4508 points (disable tables apart) | 2.2% | J |
-| signoff's G1 figure `kit_median_error_typ_1p20V_25C_plain_pct` (defined otherwise, DR1) | 2.3% | J |
+| signoff's G1 figure `kit_median_error_typ_1p20V_25C_plain_pct` (defined otherwise, Design review table, DR1) | 2.3% | J |
 | the whole `make test`, cold (no `.venv`, no `build/`): user and system time of make and its children | 803 core-s (197 s wall on 8 cores), of which `jorocheck run` 666 core-s | O |
 | `jorocheck run` of the same decks in three runs: the spread on this machine | 876, 883 and 666 core-s | J, N, O |
 | `jorocheck refine`, the design step, six cells, every deck fresh | 2094 core-s (299 s wall on 8 cores) | K |
