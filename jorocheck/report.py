@@ -170,7 +170,7 @@ def write_findings_md(path: Path, found: CornerFindings, signoff_pct: float | No
     else:
         lines.append(f"| signoff's G1 figure | not read: this report was made before `signoff run` | - |")
     lines += [
-        f"| points simulated (point and input edge, every side state) | {summary['simulated_points']} | {run_id} |",
+        f"| transients (table point, input edge and side state) | {summary['simulated_points']} | {run_id} |",
         f"| core-seconds of fresh ngspice runs | {summary['cpu_seconds']:.0f} | {run_id} |",
         "",
         "## Tables by median |error|",
