@@ -163,7 +163,6 @@ def cmd_lib(args, progress: Progress) -> None:
         run_id = records_run(corner, records)
         kit = read_library(kit_liberty_path(load_kit(), corner), cells=list(args.cells))
         lib, left_out = our_library(kit, corner, records)
-        lib.attributes["revision"] = run_id
         out = BUILD / "lib" / corner / f"jorocheck_{corner}.lib"
 
         # in place only once OpenSTA and Yosys have read it

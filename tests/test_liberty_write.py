@@ -136,8 +136,7 @@ def library():
         cells={"tst_nor3_1": nor3(), "tst_a21oi_1": a21oi(), "tst_ebufn_2": ebufn()},
         # As the reader keeps them: plain values in the header's units.
         attributes={"default_max_transition": 2.5, "default_max_capacitance": 0.3,
-                    "default_fanout_load": 1, "in_place_swap_mode": "match_footprint",
-                    "revision": "2026-01-01T00:00:00Z-1-0 abc"})
+                    "default_fanout_load": 1, "in_place_swap_mode": "match_footprint"})
 
 
 GENERATOR = "jorocheck lib, run test-0"
@@ -257,7 +256,6 @@ def test_header_carries_the_library_values(written):
     assert number(top, "default_max_capacitance") == 0.3
     assert number(top, "default_fanout_load") == 1
     assert top["in_place_swap_mode"] == "match_footprint"
-    assert top["revision"] == "2026-01-01T00:00:00Z-1-0 abc"
     # Nothing else in the header: attribute names are exactly those given.
     expected = {"delay_model", "time_unit", "voltage_unit", "current_unit",
                 "pulling_resistance_unit", "leakage_power_unit", "capacitive_load_unit",
@@ -539,11 +537,6 @@ def test_unknown_unit_fails():
 def test_unknown_header_attribute_fails():
     refuse(lambda lib: lib.attributes.update(default_wire_load="1k"),
            r"attribute 'default_wire_load' is not one the writer knows")
-
-
-@pytest.mark.parametrize("revision", ['run "1"', "run\\1", "run\n1", "", 7])
-def test_a_revision_that_is_not_one_line_of_plain_text_fails(revision):
-    refuse(lambda lib: lib.attributes.update(revision=revision), r"revision is .*expected one line of text")
 
 
 def test_default_operating_conditions_must_exist():

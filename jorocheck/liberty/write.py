@@ -40,7 +40,6 @@ HEADER_ATTRIBUTES = {
     "default_fanout_load": "number",
     "default_max_fanout": "number",
     "in_place_swap_mode": "word",
-    "revision": "text",
 }
 
 # Table axis variables and their quantity
@@ -228,11 +227,6 @@ class _Writer:
             if not isinstance(value, str) or not _NAME.match(value):
                 raise LibertyWriteError(f"{where}: {name} is {value!r}; expected a Liberty word")
             self.attr(1, name, value)
-        elif quantity == "text":
-            if not isinstance(value, str) or not value or re.search(r'["\\\n]', value):
-                raise LibertyWriteError(f"{where}: {name} is {value!r}; expected one line of text without "
-                                        f"quotes or backslashes")
-            self.attr(1, name, f'"{value}"')
         else:
             self.attr(1, name, self.value(where, name, value, quantity))
 

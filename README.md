@@ -80,7 +80,7 @@ exit (`--debug` prints the traceback). One jorocheck command runs in a build fol
 a second one refuses, naming the first. A run ended by SIGTERM or SIGINT ends its ngspice runs
 first, and SIGTERM prints a line saying so. The worker folders of a run that was killed outright
 are removed by the next run. Each run has a unique id (UTC to the second, the process id and a
-count, then the commit), which every record, our Liberty (as its `revision`) and each report name.
+count, then the commit), which every record, the opening comment of our Liberty and each report name.
 
 `.ci/run` installs the Debian packages it uses, runs `make test` from a clean clone with an empty
 HOME, then `signoff run` and `make report`, and prints the pending list.
