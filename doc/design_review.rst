@@ -8,6 +8,10 @@ its fix and the test or run that covers it here, where a run is ``make test`` in
 built yet names the step of the jorocheck architecture that will carry it and its row in the
 pending list (``signoff/pending``).
 
+The Design review of the jorocheck plan and the jorocheck architecture (the plan) are kept outside
+this repository. Each finding is restated here in full, and a section of the architecture is
+cited by its number and subject.
+
 Severity is judged on this scale:
 
 - high: a wrong figure, or a gate or check that cannot fail
@@ -40,7 +44,7 @@ Severity is judged on this scale:
        43, 63 and 49 ps against 67, 135 and 113 ps with the 10 fF restored (measured in the review).
      - high
      - Not built. The wire loads will reach the path deck through a lumped SPEF or one capacitor
-       a net added by ``pathsim.py`` (jorocheck architecture, section 6.4), and a test will
+       a net added by ``pathsim.py`` (jorocheck architecture, section 6.4, the open chain at transistor level), and a test will
        require every net's load in the deck.
      - None yet. Pending row ``flow:pathsim:open_chain``.
    * - DR3
@@ -49,7 +53,7 @@ Severity is judged on this scale:
        with inv_1 added it stops on an assertion (measured in the review).
      - medium
      - Not built. The counter will be mapped to the kit's whole library, and every cell that
-       ``stat`` reports will be checked (jorocheck architecture, section 7).
+       ``stat`` reports will be checked (jorocheck architecture, section 7, the Yosys mapping).
      - None yet. Pending row ``flow:synth:counter``.
    * - DR4
      - ebufn_2's load axis includes Z's own capacitance. The kit's first index_2 of 0.0054993 pF

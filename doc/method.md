@@ -16,6 +16,8 @@ limits of the sign-off configuration hold: each of our tables within 5% or 2 ps 
 run, and a shipped table's median error within 25% of our runs on the plain netlists. The jorocheck
 architecture is the plan, and its sections 4 (characterisation) and 5 (findings) set out what this
 page defines exactly. Where this page is more precise, it rules.
+Findings of the Design review of the jorocheck plan are cited by number (DR1 to DR22), and each
+is restated with its fix and its test in the project's Design review table beside this page.
 
 ## Gates and faults
 A gate compares a figure with a bound and fails a command when it is missed. The findings
