@@ -9,7 +9,7 @@ built yet names the step of the jorocheck architecture that will carry it and it
 pending list (``signoff/pending``).
 
 The Design review of the jorocheck plan and the jorocheck architecture (the plan) are kept outside
-this repository. Each finding is restated here in full, and a section of the architecture is
+this repository. Each finding is restated here with its failing case, and a section of the architecture is
 cited by its number and subject.
 
 Severity is judged on this scale:
