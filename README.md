@@ -36,11 +36,11 @@ that is not built yet stands in `signoff/pending`, which CI prints.
 
 ## The two commands
 
-    make run      # the flow for the built corners: characterise, lib, findings, rings (WALL_RUN)
-    make test     # unit tests, `jorocheck run`, then the tests that read its results (WALL_TEST)
+    make run      # the flow for the built corners: characterise, lib, findings, rings (215 s)
+    make test     # unit tests, `jorocheck run`, then the tests that read its results (365 s)
 
 The times are wall times on a fresh clone with an empty deck cache, on this machine's 8 cores
-(run Y below). Both set up `.venv` first: the venv is made and the project installed with its
+(runs Y and X below). Both set up `.venv` first: the venv is made and the project installed with its
 test extras whenever `.venv` is missing or `pyproject.toml` has changed.
 
 `jorocheck run` simulates the committed grid, `grids/CORNER.toml`, and the unseen points of G2, and
@@ -106,7 +106,7 @@ HOME, then `signoff run` and `make report`, and prints the pending list.
   A levels), so the kit's figure is 46.8% above ours and the kit's fall tables of Z add 2.4 fF more
   to each external load than ours do.
 - The kit's `fall_transition` of `sg13g2_nor3_1` C->Y is pessimistic, +23.7%
-  (+20.8 ps) at input_net_transition 0.174 ns and total_output_net_capacitance 0.0234 pF, with a
+  (+20.8 ps) at input_net_transition 174 ps and total_output_net_capacitance 23.4 fF, with a
   median of +5.7% over its 49 points.
 - The kit's leakage lies above ours in each of the 34 input states of the six cells, by 0.4% to
   10.3%, and its `cell_leakage_power` by 4.1% (a21oi_1) to 5.5% (nor3_1). Each cell is well within
@@ -122,9 +122,9 @@ HOME, then `signoff run` and `make report`, and prints the pending list.
   and from ours 2 to 6 ps short. The closed ring's input edges have a slow tail that no table made
   with a straight input ramp describes ("Method: the measurements as built", Rings).
 
-The findings come from run V below and stand in the committed findings report at typ_1p20V_25C.
-Run J gave the same table findings. The ring findings come from run S, and run V gave the same
-periods, which stand in the committed ring report.
+The findings come from run X below and stand in the committed findings report at typ_1p20V_25C.
+Runs J and V gave the same table findings. The ring findings come from run S, and runs V and X
+gave the same periods, which stand in the committed ring report.
 
 ## Figures
 Each figure comes from the run it names. The definitions behind them are in "Method: the
@@ -134,15 +134,21 @@ Run J is `.ci/run` on a clean clone of commit c064892db9 with an empty HOME, on 
 (8 cores), 2026-12-19T22:56Z. Its id is in `build/run.json` and at the head of each file it wrote,
 and the committed Liberty and findings report were run J's until run V. Run K is `jorocheck refine` in the same
 clone right after it, with an empty deck cache (`JOROCHECK_CACHE` in a new folder), at 23:00Z. Its
-grid file equals the committed `grids/typ_1p20V_25C.toml` apart from the run it names, and the
-committed file is run K's. Run N is `.ci/run` on a clean clone of commit 7e4abe4 at 23:12Z, and run O
+grid file equals the one committed before it apart from the run it names. Run N is `.ci/run` on a clean clone of commit 7e4abe4 at 23:12Z, and run O
 `make test` again in that clone after removing `.venv` and `build/`, at 23:19Z. Run R is `.ci/run`
 on a clean clone of commit 3479afb054 with an empty HOME, 2026-12-19T23:59Z, the first with the
 rings, and run S the same on commit b291b9e236 at 2026-12-20T00:33Z, with each net's load taken per
 edge. Run V is `.ci/run` on a clean clone of commit 47edda60cd with an empty HOME, on this
 machine (8 cores), 2026-12-20T03:16Z, the first with the findings complete and our Liberty in fF.
-The committed Liberty, findings report, ring report and regression record
-`tests/expected/findings_typ_1p20V_25C.csv` are run V's.
+The regression record `tests/expected/findings_typ_1p20V_25C.csv` is run V's. Run X is `.ci/run`
+on a clean clone of commit 9e37dbf261 with an empty HOME, on this machine (8 cores),
+2026-12-20T04:48Z, the first with the findings report ranked by median and the ring package
+rebuilt. The committed Liberty, findings report with its `tables.csv`, and ring report are run
+X's, and its built tests held the findings to run V's record. Run Y is `make run` on a fresh clone
+of commit bdc7cd0 with an empty HOME and an empty deck cache, at 04:57Z. Run Z is `make refine` on
+a clean clone of the same commit with an empty deck cache, at 05:02Z. Its grid file has every
+point of run K's and hashes only the templates and models that grid decks use, and the committed
+`grids/typ_1p20V_25C.toml` is run Z's.
 
 | figure | value | run |
 |---|---|---|
@@ -167,6 +173,13 @@ The committed Liberty, findings report, ring report and regression record
 | signoff's faults check, six entries (F1 to F4, F3 and F4 twice) | 6 of 6 caught, 83 s wall | V |
 | `.ci/run` from `make test` on, venv and install included | 469 s (1665 core-s of user and system time for the whole `.ci/run`) | V |
 | G4's second simulation of the 34 states: the worst state of our Liberty against it | +0.0004% (xnor2_1 !A&!B), 8.7 core-s | V |
+| core-seconds of `jorocheck run`, every deck fresh: characterisation, then the six rings | 753 (109 s wall on 8 cores) and 93 core-s | X |
+| tests | 923 unit tests and 52 built tests passed | X |
+| `make test` on a fresh clone, venv and install included, every deck fresh | 365 s wall on 8 cores | X |
+| signoff's faults check, six entries | 6 of 6 caught, 78 s wall | X |
+| `.ci/run` from `make test` on, venv and install included | 455 s | X |
+| `jorocheck refine`, the design step, six cells, every deck fresh | 2263 core-s (315 s wall on 8 cores); 2156 transients on grids, 7632 centre checks, 528 unseen points | Z |
+| `make run` on a fresh clone, venv and install included, every deck fresh | 215 s wall on 8 cores (984 core-s of user and system time), of which the characterisation 818 core-s (118 s wall) and the rings 98 core-s | Y |
 
 G2, the worst unseen point of each group of our Liberty (bar: 5% or 2 ps, whichever is looser; the
 ratio is |error| over the bar; the load is the capacitor on the output, without Z's own
