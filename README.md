@@ -144,7 +144,8 @@ The regression record `tests/expected/findings_typ_1p20V_25C.csv` is run V's. Ru
 on a clean clone of commit 9e37dbf261 with an empty HOME, on this machine (8 cores),
 2026-12-20T04:48Z, the first with the findings report ranked by median and the ring package
 rebuilt. The committed Liberty, findings report with its `tables.csv`, and ring report are run
-X's, and its built tests held the findings to run V's record. Run Y is `make run` on a fresh clone
+X's (`tables.csv` written again by `jorocheck findings` in run X's clone at commit 43c52a6, whose
+first line names its generator), and its built tests held the findings to run V's record. Run Y is `make run` on a fresh clone
 of commit bdc7cd0 with an empty HOME and an empty deck cache, at 04:57Z. Run Z is `make refine` on
 a clean clone of the same commit with an empty deck cache, at 05:02Z. Its grid file has every
 point of run K's and hashes only the templates and models that grid decks use, and the committed
