@@ -14,7 +14,7 @@ cload {{ output }} 0 1e-15
 .control
 set num_threads=1
 {% for p in points %}
-alter @vin[pwl] = [ 0 {{ p.v0 }} {{ p.t0 }} {{ p.v0 }} {{ p.t1 }} {{ p.v1 }} ]
+alter @vin[pwl] = [ {{ p.pwl }} ]
 alter cload {{ p.load }}
 tran {{ p.tstep }} {{ p.tstop }}
 meas tran d trig v({{ pin }}) val={{ p.vin_mid }} {{ p.in_edge }}=1 targ v({{ output }}) val={{ p.vout_mid }} {{ p.out_edge }}=1

@@ -18,7 +18,7 @@ set num_threads=1
 {% for name, level in p.sides %}
 alter @vside_{{ name }}[dc] = {{ level }}
 {% endfor %}
-alter @vin[pwl] = [ 0 {{ p.v0 }} {{ p.t0 }} {{ p.v0 }} {{ p.t1 }} {{ p.v1 }} ]
+alter @vin[pwl] = [ {{ p.pwl }} ]
 tran {{ p.tstep }} {{ p.tstop }}
 meas tran q integ i(vin) from=0 to={{ p.tend }}
 meas tran vin_end find v({{ pin }}) at={{ p.tend }}

@@ -22,7 +22,7 @@ rpull {{ output }} {{ pull_to }} {{ pull }}
 .control
 set num_threads=1
 {% for p in points %}
-alter @vin[pwl] = [ 0 {{ p.v0 }} {{ p.t0 }} {{ p.v0 }} {{ p.t1 }} {{ p.v1 }} ]
+alter @vin[pwl] = [ {{ p.pwl }} ]
 alter cload {{ p.load }}
 tran {{ p.tstep }} {{ p.tstop }}
 {% if pull_to is not none %}

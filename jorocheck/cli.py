@@ -150,6 +150,27 @@ def cmd_refine(args, progress: Progress) -> None:
     write_run_record(BUILD, run_id)
 
 
+def cmd_waveform(args, progress: Progress) -> None:
+    from jorocheck.char import driver
+    from jorocheck.waveform import WAVEFORM_FILE, read_shape
+    if args.study:
+        shape = read_shape()
+        print(f"{WAVEFORM_FILE}: run {shape.run}, against {driver.CELL}'s own edge at each slew of the kit's index_1")
+        print("| slew (ps) | edge | load (fF) | output slew (ps) | largest difference (units) | fit error (share) |")
+        print("|---:|---|---:|---:|---:|---:|")
+        for row in driver.study(BUILD, args.jobs, shape):
+            if "reason" in row:
+                print(f"| {row['slew_ps']:.1f} | {row['edge']} | {row['reason']} | | | |")
+                continue
+            print(f"| {row['slew_ps']:.1f} | {row['edge']} | {row['load_ff']:.2f} | {row['output_slew_ps']:.1f} | "
+                  f"{row['worst_units']:.3f} | {row['fit_error']:.3f} |")
+        return
+    run_id = new_run_id()
+    shape, fit = driver.generate(BUILD, args.jobs, run_id)
+    print(f"{WAVEFORM_FILE}: {len(shape.times)} points, {shape.length:.3f} units long, fit error {fit:.4f} of the "
+          f"swing; run {run_id}")
+
+
 def cmd_lib(args, progress: Progress) -> None:
     from jorocheck.char.library import our_library
     from jorocheck.char.record import read_cell_record
@@ -355,6 +376,11 @@ def _parser() -> argparse.ArgumentParser:
                    ).set_defaults(command=cmd_characterise)
     sub.add_parser("refine", parents=[common, jobs], help="grid refinement at interval and cell centres -> "
                    "grids/CORNER.toml (a design step; run and CI never refine)").set_defaults(command=cmd_refine)
+    waveform = sub.add_parser("waveform", parents=[common, jobs], help="the driver shape from sg13g2_buf_1 -> "
+                              "waveforms/driver.toml (a design step, committed)")
+    waveform.add_argument("--study", action="store_true", help="print how buf_1's own edge at each slew of the "
+                          "kit's index_1 differs from the committed shape")
+    waveform.set_defaults(command=cmd_waveform)
     sub.add_parser("lib", parents=[common], help="our Liberty -> build/lib/CORNER/").set_defaults(command=cmd_lib)
     findings = sub.add_parser("findings", parents=[common], help="shipped tables against ours -> build/report/CORNER/")
     findings.add_argument("--signoff", action="store_true",

@@ -23,6 +23,7 @@ from jorocheck.netlist import kit_spice_path, prepare_cell_netlist
 from jorocheck.spice.deck import DECKS
 from jorocheck.spice.run import Runner, kit_models_digest, simulator_digest
 from jorocheck.table import lookup
+from jorocheck.waveform import WAVEFORM_FILE, read_shape
 
 CELLS = ("sg13g2_nor3_1", "sg13g2_a21oi_1", "sg13g2_xnor2_1", "sg13g2_mux2_1", "sg13g2_ebufn_2", "sg13g2_buf_8")
 TEMPLATES = delay.TEMPLATES + (pins.TEMPLATE, leakage.TEMPLATE)
@@ -84,8 +85,10 @@ class Characterisation:
         self.kit_path = kit_liberty_path(load_kit(), corner_name)
         self.kit = read_library(self.kit_path, cells=self.cells)
         check_corner_header(corner, self.kit)
+        shape = read_shape()
+        shape.check_thresholds(self.kit.thresholds)
         self.conditions = CornerConditions(corner.name, corner.section, corner.vdd, corner.temp,
-                                           self.kit.thresholds)
+                                           self.kit.thresholds, shape)
         self.limits = g2.load_limits()
         self.plans = {cell: plan_cell(self.kit.cell(cell)) for cell in self.cells}
         self.all_plans = [plan for cell in self.cells for plan in self.plans[cell]]
@@ -295,6 +298,7 @@ def run_setup(kit_liberty: Path, limits: g2.Limits) -> dict[str, str]:
     return {
         "jorocheck code": summary.digest(PACKAGE.rglob("*.py"), PACKAGE),
         "deck templates": summary.digest([DECKS / name for name in TEMPLATES], DECKS),
+        "driver shape": summary.digest([WAVEFORM_FILE], WAVEFORM_FILE.parent),
         "ngspice and the kit's models": simulator_digest(),
         "kit Liberty": summary.digest([kit_liberty], kit_liberty.parent),
         "kit SPICE netlist": summary.digest([netlist], netlist.parent),
@@ -314,10 +318,11 @@ def _points(grid) -> list[tuple[float, float]]:
 
 
 def grid_hashes() -> dict[str, str]:
-    """The deck templates of the grid's points and the kit's ngspice models, by the names a grid
-    file gives them."""
+    """The deck templates of the grid's points, their driver shape and the kit's ngspice models, by
+    the names a grid file gives them."""
     paths = [DECKS / name for name in delay.TEMPLATES]
     hashes = {f"decks/{path.name}": digest for path, digest in zip(paths, file_hashes(paths).values())}
+    hashes[f"waveforms/{WAVEFORM_FILE.name}"] = file_hashes([WAVEFORM_FILE])[str(WAVEFORM_FILE)]
     hashes[MODELS] = kit_models_digest()
     return hashes
 

@@ -4,6 +4,7 @@ from dataclasses import dataclass
 
 from jorocheck.liberty.model import Thresholds
 from jorocheck.netlist import subckt_ports
+from jorocheck.waveform import DriverShape, WaveformError, pwl_text
 
 # ngspice's default reltol (1e-3) moves a 20 ps delay by up to 0.3% between step choices. 1e-4 keeps
 # the measurement error well under the 5% that G2 allows, at about 1.3 times the run time.
@@ -23,6 +24,17 @@ class CornerConditions:
     vdd: float              # V
     temp: float             # degrees C
     thresholds: Thresholds
+    shape: DriverShape | None = None    # the input edge of every characterisation deck
+
+    def input_edge(self, slew: float, in_edge: str, start: float) -> tuple[str, float]:
+        """ngspice PWL pairs of the driver shape from one rail to the other, with slew x derate between
+        the slew thresholds, and the time at which the edge ends."""
+        if self.shape is None:
+            raise WaveformError(f"{self.corner}: no driver shape for the input edge")
+        vdd = self.vdd
+        points = self.shape.edge(0.0 if in_edge == "rise" else vdd, vdd if in_edge == "rise" else 0.0, start,
+                                 slew * self.thresholds.slew_derate_from_library)
+        return pwl_text(points), points[-1][0]
 
 
 @dataclass(frozen=True)

@@ -56,7 +56,8 @@ class Job:
 
 
 def ramp_time(conditions: CornerConditions, slew: float, in_edge: str) -> float:
-    """The whole rail-to-rail ramp whose time between the slew thresholds is slew x derate."""
+    """The whole rail-to-rail straight ramp whose time between the slew thresholds is slew x derate
+    (the driver shape's own deck and the ring checks; characterisation decks use the shape)."""
     thresholds = conditions.thresholds
     lower = getattr(thresholds, f"slew_lower_threshold_pct_{in_edge}")
     upper = getattr(thresholds, f"slew_upper_threshold_pct_{in_edge}")
@@ -96,15 +97,13 @@ def _deck_point(conditions: CornerConditions, job: Job, point_id: str, factor: i
     if out_edge is None:
         raise DelayRunError(f"{job.plan.key} in state {job.state}: a {in_edge} input edge does not "
                             f"move the output")
-    ramp = ramp_time(conditions, job.slew, in_edge)
+    pwl, t1 = conditions.input_edge(job.slew, in_edge, RAMP_START)
     delay, transition = expected(job.plan, out_edge, job.slew, job.load)
-    t1 = RAMP_START + ramp
     tstop = t1 + factor * WINDOW_K * (delay + transition)
     lower = getattr(thresholds, f"slew_lower_threshold_pct_{out_edge}") / 100 * vdd
     upper = getattr(thresholds, f"slew_upper_threshold_pct_{out_edge}") / 100 * vdd
     return dict(
-        id=point_id, v0=num(0.0 if in_edge == "rise" else vdd), v1=num(vdd if in_edge == "rise" else 0.0),
-        t0=num(RAMP_START), t1=num(t1), load=num(job.load), tdc=num(0.5 * RAMP_START),
+        id=point_id, pwl=pwl, load=num(job.load), tdc=num(0.5 * RAMP_START),
         tstep=num(tstop / STEPS_PER_WINDOW), tstop=num(tstop), tend=num(tstop * (1 - 1e-6)),
         in_edge=in_edge, out_edge=out_edge,
         vin_mid=num(getattr(thresholds, f"input_threshold_pct_{in_edge}") / 100 * vdd),

@@ -5,7 +5,7 @@ from dataclasses import dataclass
 import numpy as np
 
 from jorocheck.char.conditions import TRAN_OPTIONS, CellNetlist, CornerConditions
-from jorocheck.char.delay import EDGES, RAMP_START, STEPS_PER_WINDOW, WINDOW_K, expected, ramp_time
+from jorocheck.char.delay import EDGES, RAMP_START, STEPS_PER_WINDOW, WINDOW_K, expected
 from jorocheck.char.plan import ArcPlan
 from jorocheck.errors import JorocheckError
 from jorocheck.liberty import function
@@ -52,7 +52,7 @@ def charge_to_capacitance(q: float, in_edge: str, vdd: float) -> float:
 
 def pincap_deck(conditions: CornerConditions, netlist: CellNetlist, cell: Cell, pin: str, slew: float, load: float,
                 window: float, sides: list[dict[str, bool]] | None = None) -> tuple[Deck, list[tuple[str, str]]]:
-    """The pin is ramped by its own source while every other input is held at each side assignment in
+    """The pin is driven by its own source, with the driver shape, while every other input is held at each side assignment in
     turn (by default all of them) and every other output carries the load."""
     others = [p.name for p in cell.inputs() if p.name != pin]
     if sides is None:
@@ -65,12 +65,11 @@ def pincap_deck(conditions: CornerConditions, netlist: CellNetlist, cell: Cell, 
     for n, side in enumerate(sides):
         state = function.state_string(side)
         for edge in EDGES:
-            ramp = ramp_time(conditions, slew, edge)
-            tstop = RAMP_START + ramp + window
+            pwl, end = conditions.input_edge(slew, edge, RAMP_START)
+            tstop = end + window
             points.append(dict(
                 id=f"p{n}{edge[0]}", sides=[(k, num(conditions.vdd if v else 0.0)) for k, v in side.items()],
-                v0=num(0.0 if edge == "rise" else conditions.vdd), v1=num(conditions.vdd if edge == "rise" else 0.0),
-                t0=num(RAMP_START), t1=num(RAMP_START + ramp), tstep=num(tstop / STEPS_PER_WINDOW),
+                pwl=pwl, tstep=num(tstop / STEPS_PER_WINDOW),
                 tstop=num(tstop), tend=num(tstop * (1 - 1e-6))))
             index.append((state, edge))
     text = render(TEMPLATE, cell=cell.name, pin=pin, section=conditions.section,
