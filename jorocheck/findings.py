@@ -204,6 +204,21 @@ def corner_median_abs(findings: list[TableFinding]) -> float:
     return float(np.median(errs))
 
 
+TABLE_KINDS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+
+
+def kind_medians(findings: list[TableFinding]) -> dict[str, tuple[int, float, float]]:
+    """For each table kind: the points, their median |error| and their signed median, over every
+    comparable table of that kind (every timing_type)."""
+    out = {}
+    for kind in TABLE_KINDS:
+        errors = [p.error for f in comparable(findings) if f.table == kind for p in f.points]
+        if not errors:
+            raise FindingsError(f"no comparable {kind} table to take a median of")
+        out[kind] = (len(errors), float(np.median(np.abs(errors))), float(np.median(errors)))
+    return out
+
+
 def write_csv(path: Path, findings: list[TableFinding], time_unit: float, cap_unit: float, run_id: str) -> None:
     """Every point, in the Liberty header's units (index_1 and delays in time_unit, index_2 in cap_unit)."""
     text = io.StringIO()

@@ -207,3 +207,20 @@ def test_the_report_rows_by_hand(tmp_path):
         rows = [line for line in out.read_text().splitlines() if line.startswith("| hand_inv A->Y | cell_rise |")]
         assert rows[-1] == f"| hand_inv A->Y | cell_rise | 4 | +7.5% | 10.0% | pessimistic | -20.0% (-125.0 ps) | " \
                            f"200 ps, {load} |"
+
+
+def test_kind_medians_by_hand_in_both_orders():
+    for errors in (ERRORS, {t: np.ravel(e)[::-1].reshape(2, 2).tolist() for t, e in ERRORS.items()}):
+        kinds = findings.kind_medians(findings.compare(kit_library(errors), {"hand_inv": our_record()},
+                                                       "typ_1p20V_25C"))
+        assert kinds["cell_rise"] == pytest.approx((4, 0.10, 0.075), abs=1e-12)
+        assert kinds["cell_fall"] == pytest.approx((4, 0.05, -0.01), abs=1e-12)
+        # fall_transition: -0.08, -0.03, 0.01, 0.07 -> signed -0.01; |error| 0.01, 0.03, 0.07, 0.08 -> 0.05
+        assert kinds["fall_transition"] == pytest.approx((4, 0.05, -0.01), abs=1e-12)
+
+
+def test_kind_medians_need_every_kind():
+    fs = [f for f in findings.compare(kit_library(), {"hand_inv": our_record()}, "typ_1p20V_25C")
+          if f.table != "fall_transition"]
+    with pytest.raises(FindingsError, match="no comparable fall_transition table"):
+        findings.kind_medians(fs)
