@@ -10,21 +10,21 @@ from jorocheck.char.record import read_cell_record
 from jorocheck.netlist import write_cell_netlist
 from jorocheck.spice.measure import MeasureError
 from jorocheck.spice.run import Deck, Runner, SpiceRunError
+from shape_edge import shape_pwl
 
 CASES = Path(__file__).parent / "cases" / "ebufn2_disable"
 DECKS = {"rise": CASES / "disable_rise.sp", "fall": CASES / "disable_fall.sp"}
-PLACEHOLDERS = {"subckt", "cell", "start", "end", "load", "step", "stop"}
+PLACEHOLDERS = {"subckt", "cell", "pwl", "load", "step", "stop"}
 
 CELL = "sg13g2_ebufn_2"
 CORNER = "typ_1p20V_25C"
 VDD = 1.2
 PULL = 10e3                 # ohm, in both decks
 CELL_CAP = 6e-15            # F, Z's own capacitance for the run length
-START = 10e-12              # s, TE_B ramp start
-SLEW_SPAN = 0.6             # 20 % to 80 % of the rail
+START = 10e-12              # s, TE_B edge start
 DERATE = 1.0                # slew_derate_from_library at typ
 SETTLED = 0.01 * VDD
-STEPS = 100                 # time steps over the shorter of ramp and tau
+STEPS = 100                 # time steps over the shorter of the edge and tau
 
 PULL_LEVEL = {"rise": VDD, "fall": 0.0}
 TABLES = {"rise": ("cell_rise", "rise_transition"), "fall": ("cell_fall", "fall_transition")}
@@ -47,12 +47,11 @@ def deck_text(edge: str, cell: str, subckt: str, slew: float, load: float) -> st
     if found != PLACEHOLDERS:
         raise ValueError(f"{path}: placeholders {sorted(found)}; expected {sorted(PLACEHOLDERS)}")
 
-    ramp = slew * DERATE / SLEW_SPAN
+    pwl, end = shape_pwl(0.0, VDD, START, slew, DERATE)
     tau = PULL * (load + CELL_CAP)
-    stop = START + ramp + 8 * tau
-    step = min(ramp, tau) / STEPS
-    return template.format(subckt=subckt.rstrip("\n"), cell=cell, start=f"{START:.6e}",
-                           end=f"{START + ramp:.6e}", load=f"{load:.6e}", step=f"{step:.6e}",
+    stop = end + 8 * tau
+    step = min(end - START, tau) / STEPS
+    return template.format(subckt=subckt.rstrip("\n"), cell=cell, pwl=pwl, load=f"{load:.6e}", step=f"{step:.6e}",
                            stop=f"{stop:.6e}")
 
 

@@ -9,6 +9,7 @@ from jorocheck.char.record import read_cell_record
 from jorocheck.liberty.read import read_library
 from jorocheck.netlist import write_cell_netlist
 from jorocheck.spice.run import Deck, Runner
+from shape_edge import shape_pwl
 
 pytestmark = pytest.mark.built
 CORNER = "typ_1p20V_25C"
@@ -67,10 +68,10 @@ def test_opensta_adds_zs_own_capacitance_to_the_load(tmp_path):
 
 def simulate(tmp_path, edge: str, load: float) -> tuple[float, float]:
     subckt = write_cell_netlist(CELL, tmp_path / "netlists").read_text().rstrip("\n")
-    ramp = SLEW / 0.6
     v0, v1 = (0.0, VDD) if edge == "rise" else (VDD, 0.0)
-    text = DECK.read_text().format(subckt=subckt, v0=v0, v1=v1, start=f"{START:.6e}", end=f"{START + ramp:.6e}",
-                                   load=f"{load:.6e}", edge=edge, step=f"{STEP:.3e}", stop=f"{START + ramp + 2e-9:.6e}")
+    pwl, end = shape_pwl(v0, v1, START, SLEW)
+    text = DECK.read_text().format(subckt=subckt, pwl=pwl, load=f"{load:.6e}", edge=edge, step=f"{STEP:.3e}",
+                                   stop=f"{end + 2e-9:.6e}")
     runner = Runner(tmp_path / "build", jobs=1, cache_dir=tmp_path / "cache")
     (result,) = runner.run([Deck(f"{DECK} {edge} {load:.4g}", text)])
     record = result.records[0]

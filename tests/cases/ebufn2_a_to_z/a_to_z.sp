@@ -8,7 +8,7 @@ sg13g2_ebufn_2 A to Z with TE_B low, one input edge into an external load on Z
 vvdd vdd 0 1.2
 vvss vss 0 0
 vte te 0 0
-va a 0 pwl(0 {v0} {start} {v0} {end} {v1})
+va a 0 pwl({pwl})
 x1 z a te vdd vss sg13g2_ebufn_2
 cload z 0 {load}
 

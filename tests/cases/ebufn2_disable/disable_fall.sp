@@ -8,7 +8,7 @@ sg13g2_ebufn_2 TE_B to Z disable, Z released from high into a pull-down (cell_fa
 vvdd vdd 0 1.2
 vvss vss 0 0
 va a 0 1.2
-vte te 0 pwl(0 0 {start} 0 {end} 1.2)
+vte te 0 pwl({pwl})
 x1 z a te vdd vss {cell}
 rpull z 0 10k
 cload z 0 {load}
