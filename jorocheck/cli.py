@@ -171,19 +171,43 @@ def cmd_waveform(args, progress: Progress) -> None:
           f"swing; run {run_id}")
 
 
+def records_shape(corner: str, build: Path = BUILD):
+    """The driver shape of the corner's records, which must be the committed waveforms/driver.toml:
+    summary.json's setup names it by its digest."""
+    from jorocheck.char.summary import digest
+    from jorocheck.waveform import WAVEFORM_FILE, read_shape
+    path = build / "char" / corner / "summary.json"
+    try:
+        setup = json.loads(path.read_text())["setup"]
+        stored = setup.get("driver shape")
+    except (OSError, json.JSONDecodeError, KeyError, TypeError, AttributeError) as error:
+        raise CommandError(f"{path}: no setup ({type(error).__name__}); run `jorocheck characterise --corner "
+                           f"{corner}` first") from None
+    if stored is None:
+        raise CommandError(f"{path}: the records name no driver shape, so they were driven by another edge than "
+                           f"{WAVEFORM_FILE}; run `jorocheck characterise --corner {corner}` again")
+    if stored != digest([WAVEFORM_FILE], WAVEFORM_FILE.parent):
+        raise CommandError(f"{path}: the records rest on another driver shape than the committed {WAVEFORM_FILE}; "
+                           f"run `jorocheck characterise --corner {corner}` again")
+    return read_shape(WAVEFORM_FILE)
+
+
 def cmd_lib(args, progress: Progress) -> None:
     from jorocheck.char.library import our_library
     from jorocheck.char.record import read_cell_record
     from jorocheck.corners import load_kit
     from jorocheck.files import replace_file
+    from jorocheck.liberty.driver import add_driver_waveform
     from jorocheck.liberty.read import kit_liberty_path, read_library
     from jorocheck.liberty.readback import opensta_read, yosys_read
     from jorocheck.liberty.write import write_library
     for corner in args.corner:
         records = {c: read_cell_record(BUILD, corner, c) for c in args.cells}
         run_id = records_run(corner, records)
+        shape = records_shape(corner)
         kit = read_library(kit_liberty_path(load_kit(), corner), cells=list(args.cells))
         lib, left_out = our_library(kit, corner, records)
+        add_driver_waveform(lib, shape)
         out = BUILD / "lib" / corner / f"jorocheck_{corner}.lib"
 
         # in place only once OpenSTA and Yosys have read it

@@ -43,6 +43,17 @@ class Template:
 
 
 @dataclass
+class DriverWaveform:
+    """A normalized_driver_waveform group: values[i, j] is the time at which the rising edge of
+    input_net_transition index_1[i] reaches the share index_2[j] of the swing."""
+    name: str
+    template: str
+    index_1: np.ndarray
+    index_2: np.ndarray
+    values: np.ndarray
+
+
+@dataclass
 class Arc:
     """One timing() group of an output pin."""
     related_pin: str
@@ -67,6 +78,8 @@ class Pin:
     max_transition: float | None = None
     max_capacitance: float | None = None
     min_capacitance: float | None = None
+    driver_waveform_rise: str | None = None     # a DriverWaveform's name
+    driver_waveform_fall: str | None = None
     arcs: list[Arc] = field(default_factory=list)
 
 
@@ -145,6 +158,7 @@ class Library:
     operating_conditions: dict[str, OperatingConditions] = field(default_factory=dict)
     default_operating_conditions: str | None = None
     templates: dict[str, Template] = field(default_factory=dict)
+    driver_waveforms: dict[str, DriverWaveform] = field(default_factory=dict)
     cells: dict[str, Cell] = field(default_factory=dict)
     attributes: dict[str, object] = field(default_factory=dict)
     comment: str = ""              # the comment that opens the file, as read

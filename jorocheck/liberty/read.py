@@ -14,8 +14,8 @@ from jorocheck import units as unit_strings
 from jorocheck.corners import CORNERS_TOML, kit_root, load_corner, load_kit
 from jorocheck.errors import JorocheckError
 from jorocheck.liberty.model import (
-    TABLE_NAMES, Arc, Cell, Leakage, Library, OperatingConditions, Pin, Table, Template,
-    Thresholds, Units,
+    TABLE_NAMES, Arc, Cell, DriverWaveform, Leakage, Library, OperatingConditions, Pin, Table,
+    Template, Thresholds, Units,
 )
 
 THRESHOLDS = (
@@ -36,6 +36,10 @@ VARIABLE_UNITS = {
     "related_out_total_output_net_capacitance": "capacitance",
     "equal_or_opposite_output_net_capacitance": "capacitance",
 }
+
+# A normalized_driver_waveform's axes, in this order; the second is a share of the swing and has
+# no unit.
+WAVEFORM_VARIABLES = ("input_net_transition", "normalized_voltage")
 
 UNIT_EXAMPLES = {"time_unit": "1ns", "voltage_unit": "1V", "leakage_power_unit": "1pW",
                  "current_unit": "1uA", "pulling_resistance_unit": "1kohm"}
@@ -259,11 +263,13 @@ class _Reader:
         return axis
 
     def variable_factor(self, variable: str, at: _At) -> float:
+        if variable == "normalized_voltage":
+            return 1.0
         try:
             return getattr(self.units, VARIABLE_UNITS[variable])
         except KeyError:
             self.fail(at, f"table variable {variable!r} is not read; expected one of "
-                          f"{', '.join(VARIABLE_UNITS)}")
+                          f"{', '.join(VARIABLE_UNITS)} or normalized_voltage")
 
     # HEADER
 
@@ -381,9 +387,40 @@ class _Reader:
                 )
         return result
 
+    # DRIVER WAVEFORMS
+
+    def read_driver_waveforms(self) -> dict[str, DriverWaveform]:
+        result = {}
+        for k, group in enumerate(self.root.get_groups("normalized_driver_waveform"), start=1):
+            at = _At().group("normalized_driver_waveform", nth=k)
+            name = self.string(group, "driver_waveform_name", at)
+            if name is None:
+                self.fail(at, "no driver_waveform_name; expected driver_waveform_name : \"NAME\"; "
+                              "(a library default waveform is not read)")
+            if name in result:
+                self.fail(at, f"driver_waveform_name {name!r} given twice; expected one group "
+                              f"per name")
+            table = self.read_table(group, at, WAVEFORM_VARIABLES)
+
+            # Shares of the swing, and a rising edge at every slew
+            shares = table.index_2
+            if shares[0] < 0 or shares[-1] > 1:
+                self.fail(at.attr("index_2"), f"index_2 runs from {shares[0]:g} to "
+                                              f"{shares[-1]:g}; expected shares of the swing "
+                                              f"within 0..1")
+            for i, row in enumerate(table.values):
+                if not np.all(np.diff(row) > 0):
+                    slew = table.index_1[i] / self.units.time
+                    self.fail(at.attr("values"), f"values at index_1 {slew:g} are not strictly "
+                                                 f"increasing; expected the times of an edge "
+                                                 f"in the order of index_2")
+            result[name] = DriverWaveform(name, table.template, table.index_1, shares,
+                                          table.values)
+        return result
+
     # CELLS
 
-    def read_table(self, group: Group, at: _At) -> Table:
+    def read_table(self, group: Group, at: _At, variables: tuple | None = None) -> Table:
         # Template
         kind = group.group_name
         if not group.args:
@@ -399,6 +436,13 @@ class _Reader:
                               "with variable_1")
             self.fail(at, f"unknown template {name!r}; expected one of "
                           f"{', '.join(self.templates) or '(none defined)'}")
+        found = (template.variable_1, template.variable_2)
+        if variables is not None and found != variables:
+            self.fail(at, f"template {name} has variables ({', '.join(map(str, found))}); "
+                          f"expected ({', '.join(variables)})")
+        if variables is None and "normalized_voltage" in found:
+            self.fail(at, f"template {name} is a driver waveform's; expected a timing "
+                          f"template")
 
         # Own index, else the template's
         index_1 = self.index(group, "index_1", template.variable_1, at)
@@ -498,12 +542,23 @@ class _Reader:
             max_transition=scaled("max_transition", time_factor),
             max_capacitance=scaled("max_capacitance", cap_factor),
             min_capacitance=scaled("min_capacitance", cap_factor),
+            driver_waveform_rise=self.waveform_name(group, "driver_waveform_rise", at),
+            driver_waveform_fall=self.waveform_name(group, "driver_waveform_fall", at),
         )
         # The timing() groups of input pins are not read.
         if direction in ("output", "inout"):
             for k, timing in enumerate(group.get_groups("timing"), start=1):
                 pin.arcs.append(self.read_arc(timing, at.group("timing", nth=k)))
         return pin
+
+    def waveform_name(self, group: Group, attr: str, at: _At) -> str | None:
+        # OpenSTA passes over a name it does not know without a word, so it is checked here.
+        name = self.string(group, attr, at)
+        if name is not None and name not in self.driver_waveforms:
+            self.fail(at.attr(attr), f"{attr} {name!r} names no normalized_driver_waveform; "
+                                     f"expected one of "
+                                     f"{', '.join(self.driver_waveforms) or '(none in the library)'}")
+        return name
 
     def read_cell(self, group: Group, name: str) -> Cell:
         # Cell attributes
@@ -563,6 +618,7 @@ class _Reader:
                       f"names {default!r}; expected one of the operating_conditions groups: "
                       f"{', '.join(operating_conditions) or '(none)'}")
         self.templates = self.read_templates()
+        self.driver_waveforms = self.read_driver_waveforms()
 
         # Cells wanted
         groups: dict[str, Group] = {}
@@ -604,6 +660,7 @@ class _Reader:
             operating_conditions=operating_conditions,
             default_operating_conditions=default,
             templates=self.templates,
+            driver_waveforms=self.driver_waveforms,
             cells={cell: self.read_cell(groups[cell], cell) for cell in wanted},
             attributes=attributes,
         )

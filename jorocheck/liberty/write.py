@@ -9,7 +9,7 @@ import numpy as np
 from jorocheck import units as unit_strings
 from jorocheck.errors import JorocheckError
 from jorocheck.files import replace_file
-from jorocheck.liberty.model import TABLE_NAMES, Arc, Cell, Library, Pin, Table, Template
+from jorocheck.liberty.model import TABLE_NAMES, Arc, Cell, DriverWaveform, Library, Pin, Table, Template
 
 
 class LibertyWriteError(JorocheckError, ValueError):
@@ -50,6 +50,10 @@ VARIABLES = {
     "constrained_pin_transition": "time",
     "total_output_net_capacitance": "capacitance",
 }
+
+# The axes OpenSTA takes for a normalized_driver_waveform, in this order
+WAVEFORM_VARIABLES = ("input_net_transition", "normalized_voltage")
+WAVEFORM_QUANTITIES = {"input_net_transition": "time", "normalized_voltage": "share"}
 
 DIRECTIONS = ("input", "output", "inout", "internal")
 SENSES = ("positive_unate", "negative_unate", "non_unate")
@@ -130,6 +134,7 @@ class _Writer:
         parsed = unit_strings.capacitance_factor(value, unit)
         scale["capacitance"] = self._agree(where, "capacitive_load_unit", text,
                                            units.capacitance, parsed)
+        scale["share"] = 1.0
         return scale
 
     @staticmethod
@@ -248,11 +253,11 @@ class _Writer:
                                     f"increasing entries")
         return ", ".join(_num(number / self.scale[quantity]) for number in numbers)
 
-    def variable(self, where: str, what: str, name: str | None) -> str:
-        if name not in VARIABLES:
+    def variable(self, where: str, what: str, name: str | None, known: dict = VARIABLES) -> str:
+        if name not in known:
             raise LibertyWriteError(f"{where}: {what} is {name!r}; expected one of "
-                                    f"{', '.join(VARIABLES)}")
-        return VARIABLES[name]
+                                    f"{', '.join(known)}")
+        return known[name]
 
     def template(self, key: str, template: Template) -> None:
         where = f"library {self.lib.name}, template {key}"
@@ -263,11 +268,17 @@ class _Writer:
             raise LibertyWriteError(f"{where}: kind {template.kind!r}; expected one of "
                                     f"{', '.join(TEMPLATE_KINDS)}")
         self.put(1, f"{template.kind} ({_name(where, 'name', template.name)}) {{")
-        quantity_1 = self.variable(where, "variable_1", template.variable_1)
+        known = VARIABLES
+        if (template.variable_1, template.variable_2) == WAVEFORM_VARIABLES:
+            if template.kind != "lu_table_template":
+                raise LibertyWriteError(f"{where}: a driver waveform template of kind "
+                                        f"{template.kind}; expected lu_table_template")
+            known = WAVEFORM_QUANTITIES
+        quantity_1 = self.variable(where, "variable_1", template.variable_1, known)
         self.attr(2, "variable_1", template.variable_1)
         quantity_2 = None
         if template.variable_2 is not None:
-            quantity_2 = self.variable(where, "variable_2", template.variable_2)
+            quantity_2 = self.variable(where, "variable_2", template.variable_2, known)
             self.attr(2, "variable_2", template.variable_2)
         elif template.index_2 is not None:
             raise LibertyWriteError(f"{where}: index_2 without variable_2; expected both or "
@@ -279,6 +290,60 @@ class _Writer:
             index_2 = self.axis(where, "index_2", template.index_2, quantity_2, False)
             self.put(2, f'index_2 ("{index_2}");')
         self.put(1, "}")
+
+    # DRIVER WAVEFORMS
+
+    def driver_waveform(self, key: str, waveform: DriverWaveform) -> None:
+        # Name and template
+        where = f"library {self.lib.name}, normalized_driver_waveform {key}"
+        if waveform.name != key:
+            raise LibertyWriteError(f"{where}: named {waveform.name!r} inside; expected the "
+                                    f"key's name")
+        template = self.lib.templates.get(waveform.template)
+        if template is None:
+            raise LibertyWriteError(f"{where}: template {waveform.template!r} is not in the "
+                                    f"library; expected one of "
+                                    f"{', '.join(self.lib.templates) or '(none)'}")
+        if (template.variable_1, template.variable_2) != WAVEFORM_VARIABLES:
+            raise LibertyWriteError(f"{where}: template {template.name} has variables "
+                                    f"({template.variable_1}, {template.variable_2}); expected "
+                                    f"({', '.join(WAVEFORM_VARIABLES)})")
+
+        # Axes and values
+        index_1 = self.axis(where, "index_1", waveform.index_1, "time", True)
+        index_2 = self.axis(where, "index_2", waveform.index_2, "share", False)
+        shares = np.asarray(waveform.index_2, dtype=float)
+        if shares[0] < 0 or shares[-1] > 1:
+            raise LibertyWriteError(f"{where}: index_2 runs from {shares[0]:g} to "
+                                    f"{shares[-1]:g}; expected shares of the swing within 0..1")
+        values = np.asarray(waveform.values, dtype=float)
+        expected = (len(waveform.index_1), len(shares))
+        if values.shape != expected:
+            raise LibertyWriteError(f"{where}: values have shape {values.shape}; expected "
+                                    f"{expected} from index_1 and index_2")
+        for i, row in enumerate(values):
+            if not all(math.isfinite(t) for t in row) or any(b <= a for a, b in zip(row, row[1:])):
+                raise LibertyWriteError(f"{where}: values row {i} is not strictly increasing; "
+                                        f"expected the times of a rising edge")
+
+        self.put(1, f"normalized_driver_waveform ({template.name}) {{")
+        self.attr(2, "driver_waveform_name",
+                  _quoted(where, "driver_waveform_name", _name(where, "name", waveform.name)))
+        self.put(2, f'index_1 ("{index_1}");')
+        self.put(2, f'index_2 ("{index_2}");')
+        self.values(2, where, values, "time")
+        self.put(1, "}")
+
+    def values(self, depth: int, where: str, rows, quantity: str) -> None:
+        """values ("row", "row", ...), one string per row."""
+        written = []
+        for i, row in enumerate(rows):
+            entries = [self.value(where, f"values[{i}][{j}]", value, quantity)
+                       for j, value in enumerate(row)]
+            written.append('"' + ", ".join(entries) + '"')
+        self.put(depth, "values (" + written[0] + (", \\" if len(written) > 1 else ");"))
+        for k, row in enumerate(written[1:], start=1):
+            self.put(depth + 1, row + (", \\" if k < len(written) - 1 else ");"))
 
     # CELLS
 
@@ -355,6 +420,20 @@ class _Writer:
             value = getattr(pin, name)
             if value is not None:
                 self.attr(3, name, self.value(where, name, value, quantity))
+
+        # Driver waveforms
+        for name in ("driver_waveform_rise", "driver_waveform_fall"):
+            waveform = getattr(pin, name)
+            if waveform is None:
+                continue
+            if pin.direction not in ("input", "inout"):
+                raise LibertyWriteError(f"{where}: {name} on a {pin.direction} pin; expected "
+                                        f"it on inputs only")
+            if waveform not in self.lib.driver_waveforms:
+                raise LibertyWriteError(f"{where}: {name} {waveform!r} names no "
+                                        f"normalized_driver_waveform; expected one of "
+                                        f"{', '.join(self.lib.driver_waveforms) or '(none)'}")
+            self.attr(3, name, _quoted(where, name, waveform))
 
         # Timing arcs
         if pin.arcs and pin.direction not in ("output", "inout"):
@@ -447,15 +526,7 @@ class _Writer:
             self.put(5, f'index_2 ("{index_2}");')
             rows = list(values)
 
-        # Values, one string per row
-        written = []
-        for i, row in enumerate(rows):
-            entries = [self.value(where, f"values[{i}][{j}]", value, "time")
-                       for j, value in enumerate(row)]
-            written.append('"' + ", ".join(entries) + '"')
-        self.put(5, "values (" + written[0] + (", \\" if len(written) > 1 else ");"))
-        for k, row in enumerate(written[1:], start=1):
-            self.put(6, row + (", \\" if k < len(written) - 1 else ");"))
+        self.values(5, where, rows, "time")
         self.put(4, "}")
 
 
@@ -467,6 +538,8 @@ def liberty_text(lib: Library, generator: str) -> str:
     writer.header(generator)
     for key, template in lib.templates.items():
         writer.template(key, template)
+    for key, waveform in lib.driver_waveforms.items():
+        writer.driver_waveform(key, waveform)
     if not lib.cells:
         raise LibertyWriteError(f"library {lib.name}: no cells; expected at least one")
     for key, cell in lib.cells.items():
