@@ -278,6 +278,8 @@ FAILURES = {
     "values row falling": ('"0, 0.7, 2.6"', '"0, 2.7, 2.6"', "values at index_1 1 are not strictly increasing"),
     "share past 1": ('    index_2 ("0, 0.5, 1");\n    values', '    index_2 ("0, 0.5, 1.01");\n    values',
                      "within 0..1"),
+    "share below 0": ('    index_2 ("0, 0.5, 1");\n    values', '    index_2 ("-0.01, 0.5, 1");\n    values',
+                      "within 0..1"),
     "garbled value": ('"0, 0.07, 0.26"', '"0, 0.07, x"', "holds 'x'"),
     "unknown template": ("normalized_driver_waveform (wave_2x3)", "normalized_driver_waveform (wave_9x9)",
                          "unknown template 'wave_9x9'"),
@@ -426,8 +428,10 @@ def shape_misses(points, slew: float, v_from: float, v_to: float) -> list[str]:
     return misses
 
 
-# set_input_transition at 0.25 ns lies between index_1 entries (0.174 and 0.3294), 0.174 ns is one.
-@pytest.mark.parametrize("slew_ns", [0.25, 0.174], ids=["between index_1 slews", "at an index_1 slew"])
+# set_input_transition at 0.25 ns lies between index_1 entries (0.174 and 0.3294), 0.174 ns is one,
+# and 0.01 ns lies below the first, where OpenSTA extrapolates.
+@pytest.mark.parametrize("slew_ns", [0.25, 0.174, 0.01],
+                         ids=["between index_1 slews", "at an index_1 slew", "below index_1"])
 @pytest.mark.parametrize("edge", ["rise", "fall"])
 def test_write_path_spice_drives_the_path_with_our_shape(written, tmp_path, slew_ns, edge):
     # write_path_spice takes the driver waveform of the first stage's input pin (u1/A here) for
@@ -435,6 +439,7 @@ def test_write_path_spice_drives_the_path_with_our_shape(written, tmp_path, slew
     lib, liberty = written
     index_1 = lib.driver_waveforms[SHAPE.name].index_1 * 1e9
     assert (np.isclose(index_1, slew_ns, rtol=1e-9, atol=0).any()) == (slew_ns == 0.174)
+    assert (slew_ns < index_1[0]) == (slew_ns == 0.01)
     vdd = lib.operating_conditions[lib.default_operating_conditions].voltage
     deck = path_deck(tmp_path / "sta", liberty, slew_ns, edge)
     points = input_source(deck, "in")
