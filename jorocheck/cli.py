@@ -164,6 +164,27 @@ def cmd_waveform(args, progress: Progress) -> None:
                 continue
             print(f"| {row['slew_ps']:.1f} | {row['edge']} | {row['load_ff']:.2f} | {row['output_slew_ps']:.1f} | "
                   f"{row['worst_units']:.3f} | {row['fit_error']:.3f} |")
+
+        # the input edge of a closed-ring stage
+        ring = driver.ring_study(BUILD, args.jobs, shape)
+        net, edges = ring["net"], ring["edges"]
+        print()
+        print(f"ring {ring['ring']}, input {net} of {ring['instance']} in the closed ring (deck {ring['deck']}, period "
+              f"{ring['period_ps']:.1f} ps): time from the 20% crossing in units of the edge's own 20-80% time; the "
+              f"shape's first and last points stand for the 1% and 99% crossings")
+        print(f"| share | shape | {net} rising | difference | {net} falling, mirrored | difference |")
+        print("|---:|---:|---:|---:|---:|---:|")
+        for point, measured in zip(shape.times, driver.MEASURED_SHARES):
+            ours = point - shape.time_at(0.2)
+            rise, fall = (edges[edge]["units"][measured] for edge in ("rise", "fall"))
+            print(f"| {measured:g} | {ours:.3f} | {rise:.3f} | {rise - ours:+.3f} | {fall:.3f} | {fall - ours:+.3f} |")
+        print()
+        print(f"| {net} | 20-80% time (ps) | input slew of its driver (ps) | load from the kit (fF) | "
+              f"largest difference (units) | fit error (share) |")
+        print("|---|---:|---:|---:|---:|---:|")
+        for edge, row in edges.items():
+            print(f"| {edge} | {row['slew_ps']:.1f} | {row['driver_input_slew_ps']:.1f} | {row['load_ff']:.2f} | "
+                  f"{row['worst_units']:.3f} | {row['fit_error']:.3f} |")
         return
     run_id = new_run_id()
     shape, fit = driver.generate(BUILD, args.jobs, run_id)
@@ -379,7 +400,8 @@ def _parser() -> argparse.ArgumentParser:
     waveform = sub.add_parser("waveform", parents=[common, jobs], help="the driver shape from sg13g2_buf_1 -> "
                               "waveforms/driver.toml (a design step, committed)")
     waveform.add_argument("--study", action="store_true", help="print how buf_1's own edge at each slew of the "
-                          "kit's index_1 differs from the committed shape")
+                          "kit's index_1, and the input edge of stage u1 of ring a21oi_5, differ from the "
+                          "committed shape")
     waveform.set_defaults(command=cmd_waveform)
     sub.add_parser("lib", parents=[common], help="our Liberty -> build/lib/CORNER/").set_defaults(command=cmd_lib)
     findings = sub.add_parser("findings", parents=[common], help="shipped tables against ours -> build/report/CORNER/")

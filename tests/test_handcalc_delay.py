@@ -7,13 +7,17 @@ from jorocheck.char import delay, tables
 from jorocheck.char.plan import ArcPlan, GroupPlan
 from jorocheck.char.conditions import CellNetlist, CornerConditions
 from jorocheck.liberty.model import Arc, Table, Thresholds
+from jorocheck.waveform import read_shape
 
 from counting_runner import CountingRunner
 
 VDD = 1.2
-CONDITIONS = CornerConditions("typ_1p20V_25C", "mos_tt", VDD, 25.0, Thresholds(50, 50, 50, 50, 20, 20, 80, 80, 1.0))
+SHAPE = read_shape()
+CONDITIONS = CornerConditions("typ_1p20V_25C", "mos_tt", VDD, 25.0, Thresholds(50, 50, 50, 50, 20, 20, 80, 80, 1.0),
+                              SHAPE)
 R_UP, R_DN = 20e3, 10e3
 R_BUF = 10e3
+HAND_REL = 1e-3              # the linear buffer meets its closed form to about 2e-5
 INDEX_1 = np.array([2e-12, 400e-12])        # s, input_net_transition
 INDEX_2 = np.array([1e-15, 20e-15])         # F, total_output_net_capacitance
 LOADS = (3e-15, 12e-15)
@@ -103,18 +107,28 @@ def test_switch_inverter_table_rows_follow_the_load(swinv_results):
     assert tab.values[0] == pytest.approx([R_UP * c * math.log(4) for c in LOADS], rel=0.02)
 
 
-def rc_ramp_crossings(ramp: float, tau: float, fractions) -> list[float]:
-    """Times (from the ramp's start) at which an RC driven by a 0 -> 1 ramp of duration `ramp` crosses
-    each fraction of the swing, by bisection on the closed-form response."""
-    def v(t):
-        if t <= ramp:
-            return (t - tau * (1.0 - math.exp(-t / tau))) / ramp
-        v_end = (ramp - tau * (1.0 - math.exp(-ramp / tau))) / ramp
-        return 1.0 - (1.0 - v_end) * math.exp(-(t - ramp) / tau)
+def rc_pwl_response(points: list[tuple[float, float]], tau: float):
+    """v(t) of an RC driven by a piecewise-linear source through (time, share) points, the source
+    held at its first share before its first point and at its last after its last. The source is a
+    sum of ramps, one per change of slope, so the response is the sum of their closed forms."""
+    slopes = [(v1 - v0) / (t1 - t0) for (t0, v0), (t1, v1) in zip(points, points[1:])] + [0.0]
+    ramps = [(t, slope - before) for (t, _), slope, before in zip(points, slopes, [0.0] + slopes)]
 
+    def v(t):
+        total = points[0][1]
+        for start, change in ramps:
+            x = t - start
+            if x > 0:
+                total += change * (x - tau * -math.expm1(-x / tau))
+        return total
+    return v
+
+
+def crossings(v, fractions, end: float) -> list[float]:
+    """Times at which a rising response crosses each fraction of the swing, by bisection."""
     out = []
     for f in fractions:
-        lo, hi = 0.0, ramp + 50 * tau
+        lo, hi = 0.0, end
         for _ in range(200):
             mid = 0.5 * (lo + hi)
             lo, hi = (mid, hi) if v(mid) < f else (lo, mid)
@@ -122,27 +136,62 @@ def rc_ramp_crossings(ramp: float, tau: float, fractions) -> list[float]:
     return out
 
 
-def test_rc_ramp_formula_limits():
-    # a ramp much slower than RC lags by RC; a step gives RC ln 2
-    t50, = rc_ramp_crossings(1e-9, 1e-12, [0.5])
+def shape_points(start: float, unit: float) -> list[tuple[float, float]]:
+    return [(start + t * unit, s) for t, s in SHAPE.points]
+
+
+def test_rc_pwl_formula_limits():
+    # one ramp much slower than RC lags by RC; a step gives RC ln 2
+    t50, = crossings(rc_pwl_response([(0.0, 0.0), (1e-9, 1.0)], 1e-12), [0.5], 2e-9)
     assert t50 - 0.5e-9 == pytest.approx(1e-12, rel=1e-3)
-    t50, = rc_ramp_crossings(1e-15, 1e-10, [0.5])
+    t50, = crossings(rc_pwl_response([(0.0, 0.0), (1e-15, 1.0)], 1e-10), [0.5], 5e-9)
     assert t50 == pytest.approx(1e-10 * math.log(2), rel=1e-3)
+
+    # the shape much slower than RC: every inner crossing lags the source's own by RC
+    unit, tau = 1e-6, 1e-12
+    response = rc_pwl_response(shape_points(0.0, unit), tau)
+    for share in (0.1, 0.2, 0.5, 0.8, 0.9):
+        t, = crossings(response, [share], 3 * unit)
+        assert t - SHAPE.time_at(share) * unit == pytest.approx(tau, rel=1e-2), share
+
+
+def test_rc_pwl_formula_against_a_numerical_integration():
+    # the shape with an RC of its own unit, against dv/dt = (u - v) / RC stepped by the trapezoidal rule
+    unit = tau = 100e-12
+    points = shape_points(10e-12, unit)
+    times = np.linspace(0.0, points[-1][0] + 8 * tau, 400001)
+    source = np.interp(times, [t for t, _ in points], [s for _, s in points])
+    step = times[1] - times[0]
+    v = np.zeros_like(times)
+    a = step / (2 * tau)
+    for n in range(1, len(times)):
+        v[n] = (v[n - 1] * (1 - a) + a * (source[n] + source[n - 1])) / (1 + a)
+    response = rc_pwl_response(points, tau)
+    assert max(abs(response(t) - x) for t, x in zip(times[::2000], v[::2000])) < 1e-6
 
 
 @pytest.mark.spice
 @pytest.mark.parametrize("load", (5e-15, 20e-15))
-def test_linear_buffer_under_a_slow_ramp_follows_the_rc_ramp_response(tmp_path, load):
+def test_linear_buffer_under_the_shaped_edge_follows_the_rc_response(tmp_path, load):
     slew = 200e-12
     plan = arc_plan("linbuf", "A", "positive_unate", R_BUF, R_BUF)
     results, runner = run(tmp_path, plan, LINBUF, [(slew, load)])
     assert all("/x1/" in label for label in runner.labels), runner.labels
-    ramp = delay.ramp_time(CONDITIONS, slew, "rise")
-    assert ramp == pytest.approx(slew / 0.6, rel=1e-12)
-    t20, t50, t80 = rc_ramp_crossings(ramp, R_BUF * load, [0.2, 0.5, 0.8])
-    hand_delay, hand_transition = t50 - ramp / 2, t80 - t20
+    points = shape_points(delay.RAMP_START, slew)
+    t20, t50, t80 = crossings(rc_pwl_response(points, R_BUF * load), [0.2, 0.5, 0.8], points[-1][0] + 50 * R_BUF * load)
+    hand_delay, hand_transition = t50 - (delay.RAMP_START + SHAPE.time_at(0.5) * slew), t80 - t20
+
+    # a straight ramp of the same slew, which the deck no longer drives, lands 4% to 9% away
+    ramp = slew / 0.6
+    r20, r50, r80 = crossings(rc_pwl_response([(0.0, 0.0), (ramp, 1.0)], R_BUF * load), [0.2, 0.5, 0.8],
+                              ramp + 50 * R_BUF * load)
+    ramp_delay, ramp_transition = r50 - ramp / 2, r80 - r20
     for edge, (d, t) in (("rise", ("cell_rise", "rise_transition")), ("fall", ("cell_fall", "fall_transition"))):
         r = results[(plan.key, "", *delay.point_key(slew, load), edge)]
         assert r.out_edge == edge
-        assert tables.group_value(results, plan, [""], d, slew, load) == pytest.approx(hand_delay, rel=0.01)
-        assert tables.group_value(results, plan, [""], t, slew, load) == pytest.approx(hand_transition, rel=0.01)
+        measured_delay = tables.group_value(results, plan, [""], d, slew, load)
+        measured_transition = tables.group_value(results, plan, [""], t, slew, load)
+        assert measured_delay == pytest.approx(hand_delay, rel=HAND_REL)
+        assert measured_transition == pytest.approx(hand_transition, rel=HAND_REL)
+        assert abs(measured_delay / ramp_delay - 1) > 20 * HAND_REL
+        assert abs(measured_transition / ramp_transition - 1) > 20 * HAND_REL

@@ -7,14 +7,23 @@ from pathlib import Path
 
 import numpy as np
 
+from jorocheck.char.characterise import CELLS
 from jorocheck.char.conditions import TRAN_OPTIONS, CellNetlist, CornerConditions
-from jorocheck.char.delay import MIN_EXPECTED, RAMP_START, STEPS_PER_WINDOW, WINDOW_K, ramp_time
+from jorocheck.char.delay import EDGES, MIN_EXPECTED, RAMP_START, STEPS_PER_WINDOW, WINDOW_K, ramp_time
 from jorocheck.corners import check_corner_header, load_corner, load_kit
 from jorocheck.errors import JorocheckError
 from jorocheck.files import replace_file
 from jorocheck.liberty.model import Arc, Cell
 from jorocheck.liberty.read import kit_liberty_path, read_library
-from jorocheck.netlist import prepare_cell_netlist
+from jorocheck.netlist import cell_subckt, prepare_cell_netlist
+from jorocheck.ring import sim
+from jorocheck.ring.flow import RING_DIR
+from jorocheck.ring.laps import START_SLEW
+from jorocheck.ring.loads import net_loads
+from jorocheck.ring.model import Ring
+from jorocheck.ring.predict import predict
+from jorocheck.ring.read import read_ring
+from jorocheck.ring.sim import ClosedRing, RingDeck
 from jorocheck.spice.deck import num, render
 from jorocheck.spice.run import Deck, Runner
 from jorocheck.table import lookup
@@ -22,6 +31,7 @@ from jorocheck.waveform import WAVEFORM_FILE, DriverShape
 
 CELL, PIN, OUTPUT = "sg13g2_buf_1", "A", "X"
 CORNER = "typ_1p20V_25C"
+RING, RING_STAGE = "a21oi_5", "u1"      # the closed-ring stage whose input edge the study shows
 TEMPLATE = "driver.sp.j2"
 GENERATOR = "jorocheck waveform (jorocheck/char/driver.py)"
 
@@ -62,6 +72,14 @@ class Edge:
     def unit_times(self) -> dict[float, float]:
         """Every crossing in units, from the 20% crossing."""
         return {share: (t - self.crossings[0.2]) / self.slew for share, t in self.crossings.items()}
+
+
+def largest_difference(shape: DriverShape, edge: Edge) -> float:
+    """The largest time difference between the edge and the shape over the shape's inner shares,
+    in units, each from its own 20% crossing."""
+    own = edge.shape()
+    return max(abs(own.time_at(x) - own.time_at(0.2) - shape.time_at(x) + shape.time_at(0.2))
+               for x in SHAPE_SHARES[1:-1])
 
 
 def fit_error(shape: DriverShape, edge: Edge) -> float:
@@ -242,9 +260,89 @@ def study(build: Path, jobs: int | None, shape: DriverShape) -> list[dict]:
         if isinstance(edge, str):
             rows.append(dict(row, reason=edge))
             continue
-        own = edge.shape()
-        worst = max(abs(own.time_at(x) - own.time_at(0.2) - shape.time_at(x) + shape.time_at(0.2))
-                    for x in SHAPE_SHARES[1:-1])
         rows.append(dict(row, load_ff=edge.load * 1e15, output_slew_ps=edge.slew * 1e12, units=edge.unit_times(),
-                         worst_units=worst, fit_error=fit_error(shape, edge)))
+                         worst_units=largest_difference(shape, edge), fit_error=fit_error(shape, edge)))
     return rows
+
+
+# THE CLOSED RING
+
+def level_pct(share: float, edge: str) -> float:
+    """The level, in % of vdd, at which an edge crosses a share of its swing; a falling edge is
+    the rising one mirrored."""
+    return round(100 * (share if edge == "rise" else 1 - share), 9)
+
+
+def ring_probes(net: str) -> tuple[tuple[str, str, float], ...]:
+    shares = sorted(set(MEASURED_SHARES + CHECK_SHARES))
+    return tuple((net, edge, level_pct(share, edge)) for edge in EDGES for share in shares)
+
+
+def ring_edges(bench: RingDeck, ring: Ring, closed: ClosedRing, loads: dict[str, dict[str, float]],
+               net: str, records: list) -> dict[str, Edge]:
+    """A ring net's own edges, by edge of the net, each the mean over the averaged cycles of its
+    crossings from the 20% one. An edge's slew_in is the 20-80% time of its driver's own input
+    and its load the net's load from the kit's pin capacitances."""
+    by_output = {stage.output_net: stage for stage in ring.stages}
+    if net not in by_output:
+        raise DriverError(f"ring {ring.name}: no stage drives {net}; expected a ring net "
+                          f"({', '.join(by_output)})")
+    driver = by_output[net]
+    feeder = by_output[driver.input_net]
+    shares = sorted(set(MEASURED_SHARES + CHECK_SHARES))
+    edges = {}
+    for edge in EDGES:
+        levels = [level_pct(share, edge) for share in shares]
+        cycles = sim.edge_crossings(bench, records, net, edge, levels, level_pct(0.2, edge))
+        crossings = {share: sum(cycle[level] for cycle in cycles) / len(cycles)
+                     for share, level in zip(shares, levels)}
+        slew_in = closed.transitions[feeder.instance][driver.output_edge(edge)]
+        edges[edge] = Edge(slew_in, loads[net][edge], edge, crossings)
+    return edges
+
+
+@dataclass
+class RingSetting:
+    ring: Ring
+    conditions: CornerConditions
+    net: str                                    # the stage's input net
+    loads: dict[str, dict[str, float]]          # net -> edge -> F, from the kit's pin capacitances
+    netlists: dict[str, CellNetlist]
+    period: float                               # s, expected from the kit's Liberty
+
+
+def ring_setting(ring_name: str = RING, instance: str = RING_STAGE) -> RingSetting:
+    """A ring as the ring flow takes it: the kit's Liberty and netlists, and the kit's period as the
+    expected one."""
+    corner = load_corner(CORNER)
+    kit = read_library(kit_liberty_path(load_kit(), CORNER), cells=list(CELLS))
+    check_corner_header(corner, kit)
+    conditions = CornerConditions(corner.name, corner.section, corner.vdd, corner.temp, kit.thresholds)
+    ring = read_ring(RING_DIR / f"{ring_name}.ring", RING_DIR / f"{ring_name}.cap", kit)
+    loads = net_loads(ring, kit)
+    netlists = {cell: CellNetlist(cell, cell_subckt(cell)) for cell in sorted(set(ring.instances.values()))}
+    return RingSetting(ring, conditions, ring.stage(instance).input_net, loads, netlists,
+                       predict(ring, kit, loads, start_slew=START_SLEW).period)
+
+
+def ring_bench(s: RingSetting) -> RingDeck:
+    """The ring flow's deck of the ring, with probes on the net at every share of both edges."""
+    bench = sim.ring_deck(s.ring, s.conditions, s.netlists, s.period, extra_probes=ring_probes(s.net))
+    bench.deck = Deck(f"driver/ring/{s.ring.name}/{s.conditions.corner}/{s.net}", bench.deck.text)
+    return bench
+
+
+def ring_study(build: Path, jobs: int | None, shape: DriverShape, ring_name: str = RING,
+               instance: str = RING_STAGE) -> dict:
+    """The input edge of one stage of a closed ring, both edges (the falling one mirrored), against
+    the committed shape."""
+    s = ring_setting(ring_name, instance)
+    bench = ring_bench(s)
+    (run,) = Runner(build, jobs).run([bench.deck])
+    closed = sim.closed_ring(bench, s.ring, s.conditions, run.records, run.cpu_seconds)
+    edges = ring_edges(bench, s.ring, closed, s.loads, s.net, run.records)
+    return dict(ring=s.ring.name, instance=instance, net=s.net, period_ps=closed.period * 1e12, deck=bench.deck.name,
+                edges={edge: dict(edge=e, slew_ps=e.slew * 1e12, driver_input_slew_ps=e.slew_in * 1e12,
+                                  load_ff=e.load * 1e15, units=e.unit_times(),
+                                  worst_units=largest_difference(shape, e), fit_error=fit_error(shape, e))
+                       for edge, e in edges.items()})

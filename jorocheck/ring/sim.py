@@ -123,10 +123,17 @@ def _instances(ring: Ring, netlists: dict[str, CellNetlist], nodes: dict[tuple[s
     return instances
 
 
-def _probes(ring: Ring, conditions: CornerConditions) -> tuple[Probe, list[Probe]]:
-    """Every ring net at each level its stages need, once a level."""
+def _probes(ring: Ring, conditions: CornerConditions,
+            extra: tuple[tuple[str, str, float], ...] = ()) -> tuple[Probe, list[Probe]]:
+    """Every ring net at each level its stages need, and the extra (net, edge, % of vdd) levels,
+    once a level."""
     enable_stage = ring.stages[0]
     reference = Probe("", enable_stage.output_net, "rise", _pct(conditions, "output_threshold", "rise"))
+    ring_nets = {stage.output_net for stage in ring.stages}
+    for net, edge, pct in extra:
+        if net not in ring_nets or edge not in EDGES or not 0 < pct < 100:
+            raise RingSimError(f"ring {ring.name}: extra probe {edge} {pct!r}% of vdd on {net}; expected a ring "
+                               f"net ({', '.join(sorted(ring_nets))}), rise or fall, and a level inside 0..100%")
     wanted: dict[tuple[str, str, float], None] = {}
     for stage in ring.stages:
         for out_edge in EDGES:
@@ -134,6 +141,10 @@ def _probes(ring: Ring, conditions: CornerConditions) -> tuple[Probe, list[Probe
             wanted[(stage.input_net, in_edge, _pct(conditions, "input_threshold", in_edge))] = None
             for kind in ("output_threshold", "slew_lower_threshold", "slew_upper_threshold"):
                 wanted[(stage.output_net, out_edge, _pct(conditions, kind, out_edge))] = None
+    # Rounded so that a share's level such as 100 * (1 - 0.8) meets the stages' own 20% probe
+    # rather than adding a second probe of the same id.
+    for net, edge, pct in extra:
+        wanted[(net, edge, round(float(pct), 9))] = None
     key = (reference.net, reference.edge, reference.pct)
     probes = [Probe(f"{edge}/{pct:g}/{net}", net, edge, pct) for (net, edge, pct) in wanted if
               (net, edge, pct) != key]
@@ -141,7 +152,8 @@ def _probes(ring: Ring, conditions: CornerConditions) -> tuple[Probe, list[Probe
 
 
 def ring_deck(ring: Ring, conditions: CornerConditions, netlists: dict[str, CellNetlist],
-              expected_period: float, skip: int = SKIP, cycles: int = CYCLES) -> RingDeck:
+              expected_period: float, skip: int = SKIP, cycles: int = CYCLES,
+              extra_probes: tuple[tuple[str, str, float], ...] = ()) -> RingDeck:
     if not ring.stages:
         raise RingSimError(f"ring {ring.name}: no stages; expected the ring order from its reader")
     if not (isinstance(expected_period, (int, float)) and math.isfinite(expected_period)
@@ -160,7 +172,7 @@ def ring_deck(ring: Ring, conditions: CornerConditions, netlists: dict[str, Cell
     max_step = expected_period / STEPS_PER_PERIOD
     tstop = (skip + cycles + MARGIN_CYCLES) * expected_period * TSTOP_FACTOR
     first, last = skip + 1, skip + cycles + 1
-    reference, probes = _probes(ring, conditions)
+    reference, probes = _probes(ring, conditions, tuple(extra_probes))
     nodes, enable_node = _nodes(ring)
     instances = _instances(ring, netlists, nodes)
 
@@ -316,6 +328,42 @@ def closed_ring(bench: RingDeck, ring: Ring, conditions: CornerConditions, recor
     swings = check_swings(bench, ring.name, records, conditions.vdd)
     return ClosedRing(ring.name, period, periods, delays, transitions,
                       bench.deck.name, cpu_seconds, bench.first - 1, bench.cycles, bench.max_step, bench.tstop, swings)
+
+
+def edge_crossings(bench: RingDeck, records: list[Record], net: str, edge: str, levels: list[float],
+                   anchor: float) -> list[dict[float, float]]:
+    """One ring net's crossings on one edge at each level (% of vdd), one dict per averaged cycle,
+    in s from that cycle's crossing at the anchor level. Each crossing is the one nearest the
+    anchor's, and the levels must be crossed in order, so a glitch or a missed level is an error."""
+    starts, times = _crossings(bench, records)
+    periods = check_periods(bench.ring, starts, bench.max_step)
+    half = sum(periods) / len(periods) / 2
+    by_level = {(p.net, p.edge, round(p.pct, 9)): p for p in times}
+    missing = [level for level in [anchor, *levels] if (net, edge, round(level, 9)) not in by_level]
+    if missing:
+        raise RingSimError(f"ring {bench.ring}: deck {bench.deck.name} has no {edge} probe of {net} at "
+                           f"{', '.join(f'{m:g}%' for m in missing)} of vdd; expected them as extra probes")
+    found = {level: times[by_level[(net, edge, round(level, 9))]] for level in levels}
+    anchors = times[by_level[(net, edge, round(anchor, 9))]]
+    order = sorted(levels, reverse=edge == "fall")
+
+    cycles = []
+    for i in range(bench.first, bench.last):
+        row = {}
+        for level in levels:
+            j = min(found[level], key=lambda k: abs(found[level][k] - anchors[i]))
+            if abs(found[level][j] - anchors[i]) >= half:
+                raise RingSimError(f"ring {bench.ring}: no {edge} crossing of v({net}) at {level:g}% of vdd "
+                                   f"within half a period of cycle {i}'s crossing at {anchor:g}%; expected "
+                                   f"one per cycle")
+            row[level] = found[level][j] - anchors[i]
+        crossed = [row[level] for level in order]
+        if any(b <= a for a, b in zip(crossed, crossed[1:])):
+            raise RingSimError(f"ring {bench.ring}: the {edge} edge of v({net}) in cycle {i} crosses "
+                               f"{', '.join(f'{level:g}%' for level in order)} of vdd out of order; "
+                               f"expected a monotonic edge")
+        cycles.append(row)
+    return cycles
 
 
 # RUN
