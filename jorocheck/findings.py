@@ -208,14 +208,13 @@ TABLE_KINDS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 
 
 def kind_medians(findings: list[TableFinding]) -> dict[str, tuple[int, float, float]]:
-    """For each table kind: the points, their median |error| and their signed median, over every
-    comparable table of that kind (every timing_type)."""
+    """For each table kind with a comparable table: the points, their median |error| and their signed
+    median, over every comparable table of that kind (every timing_type)."""
     out = {}
     for kind in TABLE_KINDS:
         errors = [p.error for f in comparable(findings) if f.table == kind for p in f.points]
-        if not errors:
-            raise FindingsError(f"no comparable {kind} table to take a median of")
-        out[kind] = (len(errors), float(np.median(np.abs(errors))), float(np.median(errors)))
+        if errors:
+            out[kind] = (len(errors), float(np.median(np.abs(errors))), float(np.median(errors)))
     return out
 
 

@@ -7,8 +7,8 @@ from pathlib import Path
 from jorocheck.errors import JorocheckError
 from jorocheck.files import read_json, replace_file
 from jorocheck.findings import (DIRECTION_FLOOR, MONOTONIC_FLOOR, MONOTONIC_FLOOR_S, NOT_COMPARABLE, CornerFindings,
-                                comparable, corner_median_abs, histogram_bins, histograms, kind_medians,
-                                ranked)
+                                TABLE_KINDS, comparable, corner_median_abs, histogram_bins, histograms,
+                                kind_medians, ranked)
 
 PS, FF, PW = 1e-12, 1e-15, 1e-12
 
@@ -165,9 +165,14 @@ def write_findings_md(path: Path, found: CornerFindings, signoff_pct: float | No
         "|---|---|---|",
         f"| our median \\|error\\| over {n} points | {100 * ours:.1f}% | {run_id} |",
     ]
-    lines += [f"| our median \\|error\\| of the {kind} tables over {count} points (signed median {_pct(signed)}) | "
-              f"{100 * median_abs:.1f}% | {run_id} |"
-              for kind, (count, median_abs, signed) in kind_medians(table_findings).items()]
+    kinds = kind_medians(table_findings)
+    for kind in TABLE_KINDS:
+        if kind in kinds:
+            count, median_abs, signed = kinds[kind]
+            lines.append(f"| our median \\|error\\| of the {kind} tables over {count} points (signed median "
+                         f"{_pct(signed)}) | {100 * median_abs:.1f}% | {run_id} |")
+        else:
+            lines.append(f"| our median \\|error\\| of the {kind} tables | no comparable {kind} table | {run_id} |")
     if signoff_pct is not None:
         lines.append(f"| signoff's G1 figure kit_median_error_{corner}_plain_pct (divides by the kit's value, "
                      f"samples our tables; need not agree, DR1) | {signoff_pct:.1f}% | signoff run after {run_id} |")

@@ -155,7 +155,7 @@ def test_a_hash_of_a_file_that_no_grid_deck_uses_is_refused(tmp_path, monkeypatc
 
 
 def test_the_grid_hashes_only_the_templates_and_models_of_its_own_decks():
-    assert set(grid_hashes()) == {"decks/delay.sp.j2", "decks/three_state.sp.j2", MODELS}
+    assert set(grid_hashes()) == {"decks/delay.sp.j2", "decks/three_state.sp.j2", "waveforms/driver.toml", MODELS}
 
 
 def test_refining_one_cell_on_the_committed_grid_is_allowed(tmp_path):

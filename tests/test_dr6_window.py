@@ -8,6 +8,7 @@ from jorocheck.char.conditions import CellNetlist, CornerConditions
 from jorocheck.corners import check_corner_header, load_corners
 from jorocheck.liberty.read import kit_liberty_path, read_library
 from jorocheck.netlist import write_cell_netlist
+from jorocheck.waveform import read_shape
 
 from counting_runner import CountingRunner
 
@@ -23,7 +24,8 @@ def kit_a(tmp_path_factory):
     corner = load_corners()[CORNER]
     kit = read_library(kit_liberty_path("ihp-sg13g2", CORNER), cells=[CELL])
     check_corner_header(corner, kit)
-    conditions = CornerConditions(corner.name, corner.section, corner.vdd, corner.temp, kit.thresholds)
+    conditions = CornerConditions(corner.name, corner.section, corner.vdd, corner.temp, kit.thresholds,
+                                  read_shape())
     path = write_cell_netlist(CELL, tmp_path_factory.mktemp("netlists"))
     netlists = {CELL: CellNetlist(CELL, path.read_bytes().decode())}
     (plan,) = [p for p in plan_cell(kit.cell(CELL)) if p.related_pin == "A"]
@@ -113,7 +115,9 @@ def test_missed_first_window_is_not_taken_as_a_result(kit_a, honest, tmp_path):
 def test_window_still_short_after_two_doublings_raises(kit_a, tmp_path):
     conditions, netlists, plan = kit_a
     sp = short_plan(plan)
-    slew, load = corners_of(plan)[1]
+    # the fastest edge into the heaviest load: the driver shape's tail is 2.6 slews long, so at the
+    # slowest slew the output would settle while the input still moves
+    slew, load = float(plan.index_1[0]), float(plan.index_2[-1])
     r = runner(tmp_path)
     jobs = [delay.Job(sp, "!B&!C", slew, load, e) for e in delay.EDGES]
     with pytest.raises(delay.DelayRunError, match=r"2 points did not settle or measure after 2 doublings") as e:

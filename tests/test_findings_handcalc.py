@@ -219,8 +219,7 @@ def test_kind_medians_by_hand_in_both_orders():
         assert kinds["fall_transition"] == pytest.approx((4, 0.05, -0.01), abs=1e-12)
 
 
-def test_kind_medians_need_every_kind():
+def test_a_kind_with_no_comparable_table_has_no_median():
     fs = [f for f in findings.compare(kit_library(), {"hand_inv": our_record()}, "typ_1p20V_25C")
           if f.table != "fall_transition"]
-    with pytest.raises(FindingsError, match="no comparable fall_transition table"):
-        findings.kind_medians(fs)
+    assert list(findings.kind_medians(fs)) == ["cell_rise", "cell_fall", "rise_transition"]

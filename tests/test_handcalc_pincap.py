@@ -4,9 +4,11 @@ from jorocheck.char.pins import PinCapError, charge_to_capacitance, pincap_deck
 from jorocheck.char.conditions import CellNetlist, CornerConditions
 from jorocheck.liberty.model import Cell, Pin, Thresholds
 from jorocheck.spice.run import Runner
+from jorocheck.waveform import read_shape
 
 VDD = 1.2
-CONDITIONS = CornerConditions("typ_1p20V_25C", "mos_tt", VDD, 25.0, Thresholds(50, 50, 50, 50, 20, 20, 80, 80, 1.0))
+CONDITIONS = CornerConditions("typ_1p20V_25C", "mos_tt", VDD, 25.0, Thresholds(50, 50, 50, 50, 20, 20, 80, 80, 1.0),
+                              read_shape())
 
 
 def cap_netlist(c_text: str) -> CellNetlist:

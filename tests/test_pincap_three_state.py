@@ -9,9 +9,11 @@ from jorocheck.char.plan import ArcPlan, GroupPlan
 from jorocheck.liberty.model import Arc, Cell, Pin, Table, Thresholds
 from jorocheck.spice.measure import MeasureError, Record
 from jorocheck.spice.run import RunResult, Runner
+from jorocheck.waveform import read_shape
 
 VDD = 1.2
-CONDITIONS = CornerConditions("typ_1p20V_25C", "mos_tt", VDD, 25.0, Thresholds(50, 50, 50, 50, 20, 20, 80, 80, 1.0))
+CONDITIONS = CornerConditions("typ_1p20V_25C", "mos_tt", VDD, 25.0, Thresholds(50, 50, 50, 50, 20, 20, 80, 80, 1.0),
+                              read_shape())
 INDEX_1 = np.array([20e-12, 100e-12])
 INDEX_2 = np.array([1e-15, 10e-15])
 

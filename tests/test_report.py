@@ -231,3 +231,11 @@ def test_histogram_pngs_are_written(tmp_path):
     written = report.write_histograms(tmp_path, corner([finding([0.11, 0.09, 0.12])]))
     assert [p.name for p in written] == ["histogram_delay.png", "histogram_transition.png"]
     assert all(p.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n" for p in written)
+
+
+def test_figures_give_each_table_kind_or_say_it_has_no_comparable_table(tmp_path):
+    text = write(tmp_path, [errors_finding([0.10, -0.20, 0.30]), errors_finding([-0.04, 0.02], "cell_fall")])
+    lines = text.splitlines()
+    assert "| our median \\|error\\| of the cell_rise tables over 3 points (signed median +10.0%) | 20.0% | RUN-1 |" in lines
+    assert "| our median \\|error\\| of the cell_fall tables over 2 points (signed median -1.0%) | 3.0% | RUN-1 |" in lines
+    assert "| our median \\|error\\| of the rise_transition tables | no comparable rise_transition table | RUN-1 |" in lines

@@ -10,6 +10,7 @@ from jorocheck.char.record import (CellRecord, GridRecord, GroupRecord, LeakageR
 from jorocheck.corners import load_kit
 from jorocheck.liberty.model import TABLE_NAMES, Arc, Cell, Pin, Table, Thresholds
 from jorocheck.liberty.read import kit_liberty_path, read_library
+from jorocheck.waveform import read_shape
 
 PS, FF = 1e-12, 1e-15
 SLEWS = [20 * PS, 200 * PS]
@@ -104,7 +105,7 @@ def test_enable_and_disable_senses_follow_the_three_state_expression():
 
 def deck_text(key: str, state: str, in_edge: str) -> str:
     plan = plans_by_key()[key]
-    conditions = CornerConditions("typ_1p20V_25C", "mos_tt", 1.2, 25.0, THRESHOLDS)
+    conditions = CornerConditions("typ_1p20V_25C", "mos_tt", 1.2, 25.0, THRESHOLDS, read_shape())
     netlist = CellNetlist("hand_ebuf", ".subckt hand_ebuf Z A TE_B VDD VSS\nrz Z VSS 1e12\n.ends\n")
     job = delay.Job(plan, state, SLEWS[0], LOADS[0], in_edge)
     decks, _ = delay._decks(conditions, {"hand_ebuf": netlist}, [job], "test", 1)
