@@ -171,6 +171,25 @@ def cmd_waveform(args, progress: Progress) -> None:
           f"swing; run {run_id}")
 
 
+def cmd_history(args, progress: Progress, run_id: str | None = None) -> None:
+    from jorocheck import report
+    from jorocheck.char import history
+    run_id = run_id or new_run_id()
+    for corner in args.corner:
+        progress.corner = corner
+        rows, core_seconds = history.measure(corner, args.cells, BUILD, args.jobs,
+                                             lambda done, total, seconds: progress("history", done, total, seconds))
+        record = history.History(corner, run_id, core_seconds, rows)
+        path = history.history_path(BUILD, corner)
+        history.write_history(path, record)
+        table = BUILD / "report" / corner / "history.md"
+        report.write_history_md(table, history.read_history(path))
+        worst = max(rows, key=lambda row: abs(row.relative("delay")))
+        print(f"{table}: {len(rows)} points and edges; largest delay difference {100 * worst.relative('delay'):+.1f}% "
+              f"({worst.arc} {worst.output_edge} at {worst.slew * 1e12:.1f} ps, {worst.load * 1e15:.2f} fF); "
+              f"{core_seconds:.1f} core-s")
+
+
 def cmd_lib(args, progress: Progress) -> None:
     from jorocheck.char.library import our_library
     from jorocheck.char.record import read_cell_record
@@ -304,6 +323,7 @@ def cmd_watch(args, progress: Progress) -> None:
 
 def cmd_rings(args, progress: Progress, kits: dict | None = None) -> None:
     from jorocheck import report
+    from jorocheck.char.history import history_path
     from jorocheck.ring.flow import liberty_run_id, our_liberty_path, read_ours, time_rings, write_rings_json
     from jorocheck.ring.predict import direction
     for corner in args.corner:
@@ -314,7 +334,8 @@ def cmd_rings(args, progress: Progress, kits: dict | None = None) -> None:
         results, core_seconds = time_rings(corner, BUILD, args.jobs, progress, kit=(kits or {}).get(corner), ours=ours)
         out = BUILD / "report" / corner
         write_rings_json(out / "rings.json", corner, run_id, liberty, results, core_seconds)
-        report.write_rings_md(out / "rings.md", report.read_rings_json(out / "rings.json"), out / "rings.json")
+        report.write_rings_md(out / "rings.md", report.read_rings_json(out / "rings.json"), out / "rings.json",
+                              history_path(BUILD, corner))
         for result in results:
             kit_error = result.error("kit")
             print(f"{corner} {result.ring.name}: closed ring {result.closed.period * 1e12:.1f} ps; ours "
@@ -332,6 +353,7 @@ def cmd_run(args, progress: Progress) -> None:
     # the kit's Liberty, with every cell a ring may hold
     kits = {corner: read_library(kit_liberty_path(load_kit(), corner), cells=list(CELLS)) for corner in args.corner}
     cmd_characterise(args, progress)
+    cmd_history(args, progress, _built_run())
     cmd_lib(args, progress)
     cmd_findings(args, progress)
     cmd_rings(args, progress, kits)
@@ -381,6 +403,9 @@ def _parser() -> argparse.ArgumentParser:
     waveform.add_argument("--study", action="store_true", help="print how buf_1's own edge at each slew of the "
                           "kit's index_1 differs from the committed shape")
     waveform.set_defaults(command=cmd_waveform)
+    sub.add_parser("history", parents=[common, jobs], help="delay and transition from DC against after the opposite "
+                   "edge -> build/char/CORNER/history.json, build/report/CORNER/history.md").set_defaults(
+                   command=cmd_history)
     sub.add_parser("lib", parents=[common], help="our Liberty -> build/lib/CORNER/").set_defaults(command=cmd_lib)
     findings = sub.add_parser("findings", parents=[common], help="shipped tables against ours -> build/report/CORNER/")
     findings.add_argument("--signoff", action="store_true",
@@ -396,7 +421,7 @@ def _parser() -> argparse.ArgumentParser:
     watch.set_defaults(command=cmd_watch)
     sub.add_parser("rings", parents=[common, jobs], help="closed rings in ngspice, OpenSTA and our predictor on our "
                    "Liberty and the kit's -> build/report/CORNER/rings.md").set_defaults(command=cmd_rings)
-    sub.add_parser("run", parents=[common, jobs], help="characterise, lib, findings, rings"
+    sub.add_parser("run", parents=[common, jobs], help="characterise, history, lib, findings, rings"
                    ).set_defaults(command=cmd_run, signoff=False, record=False)
     return parser
 

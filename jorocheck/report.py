@@ -4,6 +4,8 @@ import io
 import math
 from pathlib import Path
 
+from jorocheck.char.history import (ARCS, RESIDUAL_BOUND, History, HistoryArc, HistoryError, Row, arc_of, nearest,
+                                    read_history)
 from jorocheck.errors import JorocheckError
 from jorocheck.files import read_json, replace_file
 from jorocheck.findings import (DIRECTION_FLOOR, MONOTONIC_FLOOR, MONOTONIC_FLOOR_S, NOT_COMPARABLE, CornerFindings,
@@ -337,8 +339,9 @@ RING_FIELDS = ("name", "enable", "inversions", "g3_pct", "g3_passed", "kit_out_o
                *(f"{w}.{name}" for w in ("ours", "kit") for name in ("period", "predicted_period", "error", "leakage")),
                "ours.opensta_own_loads")
 STAGE_NUMBERS = (*(f"closed.{e}" for e in EDGES),
-                 *(f"{w}.{e}.{name}" for w in ("ours", "kit") for e in EDGES for name in ("delay", "load")))
-STAGE_FIELDS = ("instance", "cell", "input_pin", "output_pin", "output_net", "when.kit", *STAGE_NUMBERS)
+                 *(f"{w}.{e}.{name}" for w in ("ours", "kit") for e in EDGES for name in ("delay", "load")),
+                 *(f"ours.{e}.input_slew" for e in EDGES))
+STAGE_FIELDS = ("instance", "cell", "input_pin", "output_pin", "output_net", "side", "when.kit", *STAGE_NUMBERS)
 RING_NUMBERS = ("inversions", "g3_pct", "cross_check", "closed.period", "closed.cycles", "closed.skip",
                 "kit.worst_stage_error", "ours.period", "ours.predicted_period", "ours.error", "ours.leakage",
                 "kit.period", "kit.predicted_period", "kit.error", "kit.leakage")
@@ -436,9 +439,84 @@ def _tolerance(rings: list[dict]) -> str:
     return f"From our Liberty {ours_text}, and from the kit's {kit_text}."
 
 
-def write_rings_md(path: Path, record: dict, source: Path | str = "rings.json") -> None:
-    """record: rings.json as jorocheck/ring/flow.py writes it."""
+def _stage_history_arc(stage: dict) -> HistoryArc | None:
+    return arc_of(stage["cell"], stage["input_pin"], stage["output_pin"], stage["side"])
+
+
+def read_history_for_rings(record: dict, path: Path | None, source) -> History | None:
+    """The edge history where a stage of the rings runs through a measured arc, checked to hold
+    both output edges of every such arc; None where no stage needs it."""
+    needed = {arc for ring in record["rings"] for stage in ring["stages"] if (arc := _stage_history_arc(stage))}
+    if not needed:
+        return None
+    if path is None:
+        raise ReportError(f"{source}: stages run through {', '.join(sorted(map(str, needed)))}, and no edge history "
+                          f"was given; expected history.json from `jorocheck history`")
+    try:
+        history = read_history(path)
+    except HistoryError as error:
+        raise ReportError(str(error)) from None
+    if history.corner != record["corner"]:
+        raise ReportError(f"{path}: an edge history of {history.corner}; expected {record['corner']}, the corner of "
+                          f"{source}")
+    for arc in sorted(needed, key=str):
+        for edge in EDGES:
+            if not [row for row in history.rows if row.arc == arc and row.output_edge == edge]:
+                raise ReportError(f"{path}: no {edge} output edge of {arc}, which a ring stage runs through; run "
+                                  f"`jorocheck history` for {arc.cell}")
+    return history
+
+
+def stage_residual(stage: dict, edge: str, history: History | None) -> tuple[Row, float, float] | None:
+    """The measured point nearest the stage's own input slew and load on its arc and output edge, with
+    that slew and load, where the history there reaches the bound."""
+    arc = _stage_history_arc(stage)
+    if arc is None or history is None:
+        return None
+    slew, load = stage["ours"][edge]["input_slew"], stage["ours"][edge]["load"]
+    row = nearest([row for row in history.rows if row.arc == arc and row.output_edge == edge], slew, load)
+    return (row, slew, load) if row.shows_history else None
+
+
+def _residual_lines(ring: dict, history: History | None) -> list[str]:
+    bullets = []
+    for stage in ring["stages"]:
+        for edge in EDGES:
+            found = stage_residual(stage, edge, history)
+            if found is None:
+                continue
+            row, slew, load = found
+            bullets.append(f"- {stage['instance']} {stage['cell']} {_stage_arc(stage)} {edge}: after the opposite "
+                           f"edge ({row.spacing / PS:.0f} ps before) the delay differs by {row.difference() / PS:+.1f} "
+                           f"ps ({_pct(row.relative())}) from DC, at {row.slew / PS:.1f} ps and "
+                           f"{row.total_load / FF:.2f} fF, the measured point nearest the stage's {slew / PS:.1f} ps "
+                           f"and {load / FF:.2f} fF.")
+    if not bullets:
+        return []
+    return ["", "Method residual (edge history):", "", *bullets]
+
+
+def _history_paragraph(rings: list[dict], history: History | None) -> list[str]:
+    if history is None:
+        return []
+    named = sum(stage_residual(stage, edge, history) is not None
+                for ring in rings for stage in ring["stages"] for edge in EDGES)
+    arcs = ", ".join(str(arc) for arc in ARCS)
+    return [f"Our tables are made from the DC operating point, while a running ring leaves charge on a floating "
+            f"node from the previous edge. The edge history of run {history.run} measures each cell's delay after "
+            f"the opposite edge for one arc a cell ({arcs}). A stage of such an arc is named below its ring's table "
+            f"as a method residual where, at the measured point nearest its own input slew and load, the delay "
+            f"after the opposite edge differs from DC by {100 * RESIDUAL_BOUND:g}% or more. "
+            + {0: "No stage reaches it.", 1: "One stage edge is named."}.get(named, f"{named} stage edges are named."),
+            ""]
+
+
+def write_rings_md(path: Path, record: dict, source: Path | str = "rings.json", history_path: Path | None = None
+                   ) -> None:
+    """record: rings.json as jorocheck/ring/flow.py writes it; history_path: the edge history, read
+    where a stage runs through a measured arc."""
     check_rings(record, source)
+    history = read_history_for_rings(record, history_path, source)
     corner, run, rings = record["corner"], record["run"], record["rings"]
     if not rings:
         replace_file(path, "\n".join([f"# Rings at {corner}", "", "No rings.", ""]))
@@ -466,7 +544,7 @@ def write_rings_md(path: Path, record: dict, source: Path | str = "rings.json") 
         lines.append(f"| {ring['name']} | {_ps(ring['closed']['period'])} | {_ps(ring['ours']['period'])} | "
                      f"{_pct(ring['ours']['error'])} | {'pass' if ring['g3_passed'] else 'MISS'} | "
                      f"{_ps(kit['period'])} | {_pct(kit['error'])} | {kit['direction']}{flag} | {_off_most(ring)} |")
-    lines += ["", _tolerance(rings), "",
+    lines += ["", _tolerance(rings), "", *_history_paragraph(rings, history),
               f"ngspice and OpenSTA took {record['core_seconds']:.0f} core-s for these rings (0 for a deck found in "
               f"the cache).", ""]
     for ring in rings:
@@ -492,7 +570,43 @@ def write_rings_md(path: Path, record: dict, source: Path | str = "rings.json") 
                              f"{ours['load'] * 1e15:.2f} | {own * 1e15:.2f} | {_ps(closed)} | {_ps(ours['delay'])} | "
                              f"{_ps(kit['delay'])} | {(ours['delay'] - closed) * 1e12:+.1f} | "
                              f"{(kit['delay'] - closed) * 1e12:+.1f} |")
+        lines += _residual_lines(ring, history)
         if ring["kit_outside"]:
             lines += ["", "The kit's tables were extrapolated for: " + "; ".join(ring["kit_outside"]) + "."]
         lines.append("")
+    replace_file(path, "\n".join(lines))
+
+
+# EDGE HISTORY
+
+def write_history_md(path: Path, history: History) -> None:
+    window = f"{history.spacing_windows:g} window" + ("s" if history.spacing_windows != 1 else "")
+    lines = [
+        f"# Edge history at {history.corner}",
+        "",
+        f"Generated by `jorocheck history` from run {history.run}. Every characterisation transient starts from "
+        f"its DC operating point. In a running ring a floating internal node keeps charge from the previous "
+        f"edge, so each cell's ring arc is measured twice here: from DC, as the tables are, and after the "
+        f"opposite input edge. That edge ends {window} before the measured one starts (the spacing), where a "
+        f"window is {history.window_k:g} times the kit's delay plus transition of its own output edge. Both input "
+        f"edges have the driver shape. The difference is the value after the opposite edge less the value from "
+        f"DC. A floating node relaxes slowly after an edge, so the difference is larger at a shorter spacing.",
+        "",
+        "The low point is the second entry of each axis of the arc's committed grid, and the middle point the "
+        "middle entry. The load is the capacitance placed on the output.",
+        "",
+        "| cell | arc | point | slew [ps] | load [fF] | output edge | spacing [ps] | quantity | from DC [ps] | "
+        "after the opposite edge [ps] | difference [ps] | difference |",
+        "|---|---|---|---|---|---|---|---|---|---|---|---|",
+    ]
+    for row in history.rows:
+        arc = f"{row.related_pin}->{row.output}" + (f" ({row.side})" if row.side else "")
+        for quantity in ("delay", "transition"):
+            lines.append(f"| {row.cell} | {arc} | {row.point} | {row.slew / PS:.1f} | {row.load / FF:.2f} | "
+                         f"{row.output_edge} | {row.spacing / PS:.0f} | {quantity} | "
+                         f"{getattr(row.from_dc, quantity) / PS:.2f} | "
+                         f"{getattr(row.after, quantity) / PS:.2f} | {row.difference(quantity) / PS:+.2f} | "
+                         f"{100 * row.relative(quantity):+.2f}% |")
+    lines += ["", f"ngspice took {history.core_seconds:.1f} core-s for these runs (0 for a deck found in the cache).",
+              ""]
     replace_file(path, "\n".join(lines))

@@ -8,12 +8,12 @@ from jorocheck.report import ReportError, read_rings_json, write_rings_md
 PS = 1e-12
 
 
-def stage(instance="u0", kit=(80, 45), ours=(104, 49), closed=(100, 50), when=None, pin="A", net="n0"):
+def stage(instance="u0", kit=(80, 45), ours=(104, 49), closed=(100, 50), when=None, pin="A", net="n0", side=""):
     def timed(delays):
         return {e: dict(delay=d * PS, input_slew=1e-11, output_slew=1e-11, load=5e-15, predicted=d * PS)
                 for e, d in zip(("rise", "fall"), delays)}
     return dict(instance=instance, cell="sg13g2_nor3_1", input_pin=pin, output_pin="Y", output_net=net,
-                sense="negative_unate", when={"ours": when, "kit": when},
+                sense="negative_unate", side=side, when={"ours": when, "kit": when},
                 closed={"rise": closed[0] * PS, "fall": closed[1] * PS},
                 closed_transition={"rise": 90e-12, "fall": 40e-12}, ours=timed(ours), kit=timed(kit))
 
@@ -123,7 +123,8 @@ def put(given: dict, dotted: str, value) -> dict:
 
 @pytest.mark.parametrize("dotted", ["run", "core_seconds", "rings.0.g3_passed", "rings.0.kit.worst_stage",
                                     "rings.0.closed.period", "rings.0.stages.0.ours.fall.delay",
-                                    "rings.0.stages.0.when", "rings.0.ours.opensta_own_loads.n0"])
+                                    "rings.0.stages.0.when", "rings.0.stages.0.side",
+                                    "rings.0.stages.0.ours.rise.input_slew", "rings.0.ours.opensta_own_loads.n0"])
 def test_a_missing_field_fails_naming_it(tmp_path, dotted):
     with pytest.raises(ReportError, match=dotted.rsplit(".", 1)[-1]):
         write_rings_md(tmp_path / "rings.md", drop(record(), dotted), "build/rings.json")

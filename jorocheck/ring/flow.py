@@ -12,6 +12,7 @@ from jorocheck.char.conditions import CellNetlist, CornerConditions
 from jorocheck.corners import check_corner_header, load_corner, load_kit
 from jorocheck.errors import JorocheckError
 from jorocheck.files import replace_file
+from jorocheck.liberty.function import state_string
 from jorocheck.liberty.model import Library, arc_name
 from jorocheck.liberty.read import kit_liberty_path, read_library
 from jorocheck.netlist import cell_subckt
@@ -255,6 +256,7 @@ def ring_record(result: RingResult) -> dict:
     for stage in ring.stages:
         row = dict(instance=stage.instance, cell=stage.cell, input_pin=stage.input_pin,
                    output_pin=stage.output_pin, output_net=stage.output_net, sense=stage.sense,
+                   side=state_string(stage.side),
                    when={which: result.sta[which].stages[stage.instance]["rise"].when for which in LIBRARIES},
                    closed={edge: result.closed.delays[stage.instance][edge] for edge in EDGES},
                    closed_transition={edge: result.closed.transitions[stage.instance][edge] for edge in EDGES})
