@@ -164,6 +164,27 @@ def cmd_waveform(args, progress: Progress) -> None:
                 continue
             print(f"| {row['slew_ps']:.1f} | {row['edge']} | {row['load_ff']:.2f} | {row['output_slew_ps']:.1f} | "
                   f"{row['worst_units']:.3f} | {row['fit_error']:.3f} |")
+
+        # the input edge of a closed-ring stage
+        ring = driver.ring_study(BUILD, args.jobs, shape)
+        net, edges = ring["net"], ring["edges"]
+        print()
+        print(f"ring {ring['ring']}, input {net} of {ring['instance']} in the closed ring (deck {ring['deck']}, period "
+              f"{ring['period_ps']:.1f} ps): time from the 20% crossing in units of the edge's own 20-80% time; the "
+              f"shape's first and last points stand for the 1% and 99% crossings")
+        print(f"| share | shape | {net} rising | difference | {net} falling, mirrored | difference |")
+        print("|---:|---:|---:|---:|---:|---:|")
+        for point, measured in zip(shape.times, driver.MEASURED_SHARES):
+            ours = point - shape.time_at(0.2)
+            rise, fall = (edges[edge]["units"][measured] for edge in ("rise", "fall"))
+            print(f"| {measured:g} | {ours:.3f} | {rise:.3f} | {rise - ours:+.3f} | {fall:.3f} | {fall - ours:+.3f} |")
+        print()
+        print(f"| {net} | 20-80% time (ps) | input slew of its driver (ps) | load from the kit (fF) | "
+              f"largest difference (units) | fit error (share) |")
+        print("|---|---:|---:|---:|---:|---:|")
+        for edge, row in edges.items():
+            print(f"| {edge} | {row['slew_ps']:.1f} | {row['driver_input_slew_ps']:.1f} | {row['load_ff']:.2f} | "
+                  f"{row['worst_units']:.3f} | {row['fit_error']:.3f} |")
         return
     run_id = new_run_id()
     shape, fit = driver.generate(BUILD, args.jobs, run_id)
@@ -190,19 +211,43 @@ def cmd_history(args, progress: Progress, run_id: str | None = None) -> None:
               f"{core_seconds:.1f} core-s")
 
 
+def records_shape(corner: str, build: Path = BUILD):
+    """The driver shape of the corner's records, which must be the committed waveforms/driver.toml:
+    summary.json's setup names it by its digest."""
+    from jorocheck.char.summary import digest
+    from jorocheck.waveform import WAVEFORM_FILE, read_shape
+    path = build / "char" / corner / "summary.json"
+    try:
+        setup = json.loads(path.read_text())["setup"]
+        stored = setup.get("driver shape")
+    except (OSError, json.JSONDecodeError, KeyError, TypeError, AttributeError) as error:
+        raise CommandError(f"{path}: no setup ({type(error).__name__}); run `jorocheck characterise --corner "
+                           f"{corner}` first") from None
+    if stored is None:
+        raise CommandError(f"{path}: the records name no driver shape, so they were driven by another edge than "
+                           f"{WAVEFORM_FILE}; run `jorocheck characterise --corner {corner}` again")
+    if stored != digest([WAVEFORM_FILE], WAVEFORM_FILE.parent):
+        raise CommandError(f"{path}: the records rest on another driver shape than the committed {WAVEFORM_FILE}; "
+                           f"run `jorocheck characterise --corner {corner}` again")
+    return read_shape(WAVEFORM_FILE)
+
+
 def cmd_lib(args, progress: Progress) -> None:
     from jorocheck.char.library import our_library
     from jorocheck.char.record import read_cell_record
     from jorocheck.corners import load_kit
     from jorocheck.files import replace_file
+    from jorocheck.liberty.driver import add_driver_waveform
     from jorocheck.liberty.read import kit_liberty_path, read_library
     from jorocheck.liberty.readback import opensta_read, yosys_read
     from jorocheck.liberty.write import write_library
     for corner in args.corner:
         records = {c: read_cell_record(BUILD, corner, c) for c in args.cells}
         run_id = records_run(corner, records)
+        shape = records_shape(corner)
         kit = read_library(kit_liberty_path(load_kit(), corner), cells=list(args.cells))
         lib, left_out = our_library(kit, corner, records)
+        add_driver_waveform(lib, shape)
         out = BUILD / "lib" / corner / f"jorocheck_{corner}.lib"
 
         # in place only once OpenSTA and Yosys have read it
@@ -401,7 +446,8 @@ def _parser() -> argparse.ArgumentParser:
     waveform = sub.add_parser("waveform", parents=[common, jobs], help="the driver shape from sg13g2_buf_1 -> "
                               "waveforms/driver.toml (a design step, committed)")
     waveform.add_argument("--study", action="store_true", help="print how buf_1's own edge at each slew of the "
-                          "kit's index_1 differs from the committed shape")
+                          "kit's index_1, and the input edge of stage u1 of ring a21oi_5, differ from the "
+                          "committed shape")
     waveform.set_defaults(command=cmd_waveform)
     sub.add_parser("history", parents=[common, jobs], help="delay and transition from DC against after the opposite "
                    "edge -> build/char/CORNER/history.json, build/report/CORNER/history.md").set_defaults(
