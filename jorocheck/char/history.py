@@ -149,9 +149,13 @@ def cases_for(arc: HistoryArc, plan: ArcPlan, group: GroupPlan, grids: dict, pat
         out_edge = output_edge(plan, state, in_edge)
         if out_edge is None:
             raise HistoryError(f"{arc}: a {in_edge} input edge does not move the output")
-        entry = require(grids, table_key(plan, group, out_edge), path)
-        cases += [Case(arc, plan, name, slew, load, in_edge, out_edge)
-                  for name, slew, load in grid_points(entry.index_1, entry.loads)]
+        key = table_key(plan, group, out_edge)
+        entry = require(grids, key, path)
+        try:
+            points = grid_points(entry.index_1, entry.loads)
+        except HistoryError as error:
+            raise HistoryError(f"{path}: {key}: {error}") from None
+        cases += [Case(arc, plan, name, slew, load, in_edge, out_edge) for name, slew, load in points]
     return cases
 
 
