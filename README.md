@@ -4,6 +4,7 @@ Do the shipped IHP SG13G2 `sg13g2_stdcell` timing tables predict what ngspice sa
 and, where they don't, which arc is wrong, in which direction and by how much?
 
 jorocheck characterises the cells itself in ngspice on the kit's own SPICE netlists and models,
+driving every input with the output edge of the kit's buf_1, as the kit's own tables were made,
 writes its own Liberty from those runs, and compares each shipped delay and transition table with
 its runs at the kit's grid points. It then times ring oscillators built from those cells three
 ways: closed, at transistor level in ngspice, and as summed stage delays from our Liberty and from
@@ -36,11 +37,11 @@ that is not built yet stands in `signoff/pending`, which CI prints.
 
 ## The two commands
 
-    make run      # the flow for the built corners: characterise, lib, findings, rings (215 s)
-    make test     # unit tests, `jorocheck run`, then the tests that read its results (365 s)
+    make run      # the flow for the built corners: characterise, history, lib, findings, rings (RUN_AE_WALL s)
+    make test     # unit tests, `jorocheck run`, then the tests that read its results (RUN_AD_WALL s)
 
 The times are wall times on a fresh clone with an empty deck cache, on this machine's 8 cores
-(runs Y and X below). Both set up `.venv` first: the venv is made and the project installed with its
+(runs AE and AD below). Both set up `.venv` first: the venv is made and the project installed with its
 test extras whenever `.venv` is missing or `pyproject.toml` has changed.
 
 `jorocheck run` simulates the committed grid, `grids/CORNER.toml`, and the unseen points of G2, and
@@ -49,11 +50,21 @@ interval and cell centres and writes the file, which is then committed. A missin
 entry stops `run` with the table and corner named, and so does a deck template or model file
 whose hash no longer matches the one the grid file records.
 
-`jorocheck run` writes `build/char/CORNER/` (the characterisation records and the G2 points),
+Every characterisation deck drives its input with one normalised shape, `waveforms/driver.toml`,
+taken from our own ngspice run of the kit's `sg13g2_buf_1` and scaled to each table's slew; a
+falling edge is the rising one mirrored. `jorocheck waveform` is the design step that writes it
+(the grid hashes it, so a new shape needs `make refine` after it), and `jorocheck waveform --study`
+prints how buf_1's own edge at each slew, and the input edge of ring a21oi_5's stage u1, differ
+from it. Our Liberty carries the shape as `normalized_driver_waveform`, and signoff as `[models]
+waveform`.
+
+`jorocheck run` writes `build/char/CORNER/` (the characterisation records, the G2 points and the
+edge history, each ring arc's delay from DC against after the opposite edge),
 `build/lib/CORNER/jorocheck_CORNER.lib` (our Liberty, in ns, fF and pW), the findings under
 `build/report/CORNER/`, and `rings.md` and `rings.json` beside them, each ring's period closed in
 ngspice beside the periods predicted from our Liberty and the kit's, with the error, its direction
-and the stage furthest off. Each step can run alone (`jorocheck characterise|lib|findings|rings`)
+and the stage furthest off, with `history.md` beside them. Each step can run alone
+(`jorocheck characterise|history|lib|findings|rings`)
 and reads the previous step's files under `build/`. `characterise --cells` merges its cells into
 the corner's records where they were made with the same decks, models and code, and refuses
 otherwise.
@@ -100,14 +111,15 @@ HOME, then `signoff run` and `make report`, and prints the pending list.
 
 ## Sample findings
 - At typ_1p20V_25C two shipped figures are out of tolerance (past the specification's 25%), both of
-  ebufn_2. Its `three_state_enable` `cell_fall` is pessimistic by a median of +52.4% (+0.91 ns at
-  0.6 pF), while its combinational A->Z `cell_fall` has a median of +4.3%. Its Z
+  ebufn_2. Its `three_state_enable` `cell_fall` is pessimistic by a median of +51.7% (+0.90 ns at
+  0.6 pF), while its combinational A->Z `cell_fall` has a median of +3.5%. Its Z
   `fall_capacitance` is 7.40 fF, where we measure 5.04 fF with the driver off (the mean of its two
   A levels), so the kit's figure is 46.8% above ours and the kit's fall tables of Z add 2.4 fF more
   to each external load than ours do.
-- The kit's `fall_transition` of `sg13g2_nor3_1` C->Y is pessimistic, +23.7%
-  (+20.8 ps) at input_net_transition 174 ps and total_output_net_capacitance 23.4 fF, with a
-  median of +5.7% over its 49 points.
+- Within tolerance, the kit's `cell_fall` of `sg13g2_buf_8` A->X is the most pessimistic table, a
+  median of +7.3% over its 49 points and +14.1% (+7.8 ps) at input_net_transition 18.6 ps and
+  1 fF. Over all 4508 points our median |error| is 1.0%. With a straight input ramp it was 2.2%,
+  and the kit's fall tables then looked 2 to 3% pessimistic against ours.
 - The kit's leakage lies above ours in each of the 34 input states of the six cells, by 0.4% to
   10.3%, and its `cell_leakage_power` by 4.1% (a21oi_1) to 5.5% (nor3_1). Each cell is well within
   its G4 class bound (the closest is mux2_1, 12.1 pW against a bound of 54.2 pW).
@@ -118,13 +130,17 @@ HOME, then `signoff run` and `make report`, and prints the pending list.
   driver starts to conduct before TE_B reaches its midpoint.
 - Timed from the kit's Liberty, the ring `a21oi_b1` (through B1's `when` groups) runs 6.2% fast
   against the closed ring (730.1 against 778.7 ps), optimistic, and its stage u2 contributes most
-  (-11.4 ps). Each stage's fall delay from the kit's tables is 7 to 8 ps short of the closed ring's,
-  and from ours 2 to 6 ps short. The closed ring's input edges have a slow tail that no table made
-  with a straight input ramp describes ("Method: the measurements as built", Rings).
+  (-11.4 ps). Each stage's fall delay from the kit's tables is 7 to 8 ps short of the closed ring's.
+  From our Liberty the same ring runs 7.5% slow (837.5 ps), pessimistic, with each fall delay 2.5
+  to 3.3 ps long and each rise delay 7.3 to 10.4 ps long. Every ring from our Liberty is now
+  pessimistic (+2.7 to +7.5%), where with a straight input ramp every one was optimistic (-0.5 to
+  -5.1%). Part of the rise excess is the edge history of the floating node between a21oi_1's and
+  nor3_1's series PMOS, which our tables, made from DC, do not carry ("Method: the measurements as
+  built", Input edge and Edge history).
 
-The findings come from run X below and stand in the committed findings report at typ_1p20V_25C.
-Runs J and V gave the same table findings. The ring findings come from run S, and runs V and X
-gave the same periods, which stand in the committed ring report.
+The findings and ring findings come from run AC below and stand in the committed findings, ring
+and edge-history reports at typ_1p20V_25C. The kit's figures (the kit's periods and leakage) are
+those of runs S, V and X too.
 
 ## Figures
 Each figure comes from the run it names. The definitions behind them are in "Method: the
@@ -148,8 +164,18 @@ X's (`tables.csv` written again by `jorocheck findings` in run X's clone at comm
 first line names its generator), and its built tests held the findings to run V's record. Run Y is `make run` on a fresh clone
 of commit bdc7cd0 with an empty HOME and an empty deck cache, at 04:57Z. Run Z is `make refine` on
 a clean clone of the same commit with an empty deck cache, at 05:02Z. Its grid file has every
-point of run K's and hashes only the templates and models that grid decks use, and the committed
-`grids/typ_1p20V_25C.toml` is run Z's.
+point of run K's and hashes only the templates and models that grid decks use. It was the
+committed grid until run AB.
+
+Runs AA to AE are those of the driver shape. Run AA is `.ci/run` on a clean clone of commit
+81faa0b with an empty HOME (the last with a straight input ramp), at 2026-12-20T05:26Z. Run AB is
+`jorocheck refine --jobs 6` in the working clone at commit f556aa6 (the first driver shape), at
+05:31Z, on 8 cores shared with run AA; every transient deck was fresh, and the committed
+`grids/typ_1p20V_25C.toml` is run AB's. Run AC is `.ci/run` on a clean clone of commit baee8b6
+with an empty HOME, at 06:07Z, followed in its clone by `jorocheck findings --record`, `signoff
+run` and `jorocheck findings --signoff`. Its `make test` stopped only at the regression record of
+run V, which the shape had moved, and the record is now run AC's. The committed Liberty, the
+findings, ring and edge-history reports and `tables.csv` are run AC's. RUN_AD_TEXT
 
 | figure | value | run |
 |---|---|---|
@@ -181,7 +207,14 @@ point of run K's and hashes only the templates and models that grid decks use, a
 | `.ci/run` from `make test` on, venv and install included | 455 s | X |
 | `jorocheck refine`, the design step, six cells, every deck fresh | 2263 core-s (315 s wall on 8 cores); 2156 transients on grids, 7632 centre checks, 528 unseen points | Z |
 | `make run` on a fresh clone, venv and install included, every deck fresh | 215 s wall on 8 cores (984 core-s of user and system time), of which the characterisation 818 core-s (118 s wall) and the rings 98 core-s | Y |
-
+| `jorocheck refine` with the driver shape, six cells, every transient deck fresh | 2515 core-s (571 s wall on 8 cores shared with run AA); 2156 transients on grids, 7428 centre checks, 528 unseen points | AB |
+| `jorocheck waveform`, the driver shape from buf_1 (a sweep of 25 loads, then the shape's own run) | 7 s wall, one thread a deck | AB |
+| core-seconds of `jorocheck run`, every deck fresh: characterisation, edge history, then the six rings | 665 (96 s wall on 8 cores), 16 and 72 core-s | AC |
+| tests | 1130 unit tests and 55 built tests | AC |
+| our median \|error\| of the shipped tables, 4508 points (disable tables apart) | 1.0% (2.2% with the ramp, run AA) | AC |
+| signoff's G1 figure `kit_median_error_typ_1p20V_25C_plain_pct` | 1.3% (2.3% with the ramp, run AA) | AC |
+| signoff's faults check, six entries | 6 of 6 caught, 68 s wall | AC |
+RUN_AD_ROWS
 G2, the worst unseen point of each group of our Liberty (bar: 5% or 2 ps, whichever is looser; the
 ratio is |error| over the bar; the load is the capacitor on the output, without Z's own
 capacitance). Run J. The unseen points are now drawn per table edge, so the nor3_1 and a21oi_1
@@ -229,17 +262,24 @@ lies in that interval, so G2 does not see it.
 | sg13g2_a21oi_1 B1->Y | 1.06 |
 | sg13g2_nor3_1 C->Y | 1.05 |
 
-The rings at typ_1p20V_25C, run S. Error = (predicted - closed ring) / closed ring, so a negative
-error is optimistic. The period of the closed ring is the mean of 10 cycles after 5 skipped.
+The rings at typ_1p20V_25C, run AC, with our Liberty of run AA (a straight input ramp) beside it.
+Error = (predicted - closed ring) / closed ring, so a negative error is optimistic. The period of
+the closed ring is the mean of 10 cycles after 5 skipped, and it and the kit's periods are the same
+in both runs.
 
-| ring | closed ring | ours (OpenSTA) | error | kit (OpenSTA) | error |
-|---|---|---|---|---|---|
-| nor3_5 | 1193.8 ps | 1175.9 ps | -1.5% | 1170.3 ps | -2.0% |
-| a21oi_5 | 1072.3 ps | 1017.4 ps | -5.1% | 1050.1 ps | -2.1% |
-| a21oi_b1 | 778.7 ps | 748.5 ps | -3.9% | 730.1 ps | -6.2% |
-| mux2_s | 1453.4 ps | 1445.9 ps | -0.5% | 1435.5 ps | -1.2% |
-| mixed6 | 1255.4 ps | 1223.1 ps | -2.6% | 1270.9 ps | +1.2% |
-| heavy_load | 6682.6 ps | 6572.9 ps | -1.6% | 6808.1 ps | +1.9% |
+| ring | closed ring | ours (OpenSTA) | error | ours, ramp (AA) | error | kit (OpenSTA) | error |
+|---|---|---|---|---|---|---|---|
+| nor3_5 | 1193.8 ps | 1250.5 ps | +4.7% | 1175.9 ps | -1.5% | 1170.3 ps | -2.0% |
+| a21oi_5 | 1072.3 ps | 1114.6 ps | +3.9% | 1017.4 ps | -5.1% | 1050.1 ps | -2.1% |
+| a21oi_b1 | 778.7 ps | 837.5 ps | +7.5% | 748.5 ps | -3.9% | 730.1 ps | -6.2% |
+| mux2_s | 1453.4 ps | 1496.1 ps | +2.9% | 1445.9 ps | -0.5% | 1435.5 ps | -1.2% |
+| mixed6 | 1255.4 ps | 1310.1 ps | +4.4% | 1223.1 ps | -2.6% | 1270.9 ps | +1.2% |
+| heavy_load | 6682.6 ps | 6862.3 ps | +2.7% | 6572.9 ps | -1.6% | 6808.1 ps | +1.9% |
+
+The shaped edge does not predict the rings better: judged by the period alone, the ramp of run AA
+predicts five of the six better. We keep the shape because the kit's tables are defined with buf_1
+as the driver, and "Method: the measurements as built" (Input edge, Before and after) gives the
+stage figures behind this.
 
 The budget is an estimate from run J's count, not a run. A corner of six cells costs about 876
 core-s, so six corners near 88 core-minutes, or 44 minutes of characterisation on 2 cores against
@@ -247,15 +287,16 @@ the 60 minutes CI has. Corners join CI one at a time with their measured count.
 
 ## Layout
 - `jorocheck/` is the package, one step of the flow a module: `char/` characterisation (plan,
-  delay decks, tables, G2, pin capacitance, leakage, the record of a cell and our Liberty),
+  the driver shape, delay decks, tables, G2, pin capacitance, leakage, the edge history, the record
+  of a cell and our Liberty),
   `liberty/` the reader, the writer, function strings and the read-back by OpenSTA and Yosys,
   `spice/` the runner and measurements, `ring/` the ring reader, the closed ring, our predictor and
   the ring step, the OpenSTA driver (`ring/sta.py`), the net loads, leakage sums and load range
   (`ring/loads.py`) and the slew fixed point that both timings use (`ring/laps.py`).
 - `rings/` holds the ring descriptions and their wire loads, and `sta/ring.tcl` the OpenSTA script.
 - `decks/` holds the SPICE deck templates and `corners.toml` maps a corner to its kit Liberty and
-  model section.
-- `lib/` holds our Liberty at typ_1p20V_25C, `reports/` the short findings and ring report, and `grids/` the
+  model section. `waveforms/driver.toml` is the driver shape, generated by `jorocheck waveform`.
+- `lib/` holds our Liberty at typ_1p20V_25C, `reports/` the short findings, ring and edge-history reports, and `grids/` the
   committed grid of each corner, all generated and saying by what.
 - `signoff/` holds the sign-off configuration, the locked limits and the pending list.
 - `tests/` holds the tests, with the planted faults under `tests/faults/`.

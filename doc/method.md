@@ -2,8 +2,8 @@
 
 We characterise each cell in ngspice on the kit's own netlist and models, write our own Liberty
 from those runs and compare the kit's shipped tables with our runs at the kit's own grid points.
-Every table point and input edge is its own transient, driven by a straight ramp into a capacitor,
-and delay and transition are read at the thresholds of the kit's Liberty header for that corner.
+Every table point and input edge is its own transient, driven by the shape of the kit's buf_1
+output edge into a capacitor, and delay and transition are read at the thresholds of the kit's Liberty header for that corner.
 Our grid starts from the kit's and gains points only where bilinear interpolation misses G2's bar.
 G2 then judges every table at points that were never used to build it. Pin capacitance
 comes from the charge drawn over one edge, and leakage from a DC operating point per input state.
@@ -61,10 +61,183 @@ caught by signoff's own check (F3, F4) and by our findings through `jorocheck wa
   `OMP_NUM_THREADS` (Design review of the jorocheck plan, DR5).
 - Transients run with `.option reltol=1e-4`, and the time step is at most the window / 1000.
 
+## Input edge (`waveforms/driver.toml`, `jorocheck/char/driver.py`)
+The kit's release notes (sg13g2_stdcell release notes, Rev0.1.0) say its cells "were
+re-characterized with updated QRC tech file and 'buf_1' active driver setting for all input
+pins". We judge the shipped tables by that definition, so every delay, transition, pin-capacitance,
+enable and disable deck drives its input with one normalised shape taken from our own ngspice run
+of the kit's `sg13g2_buf_1` (Design review of the jorocheck plan, DR19 and DR22).
+
+- `jorocheck waveform` drives buf_1's A with a straight ramp of the middle of the kit's index_1 on
+  a log axis (the geometric mean of its first and last values, 215.96 ps at typ) and loads X with
+  the capacitance at which X's own 20-80% time is that slew. The load is interpolated on a log axis
+  through a sweep of 25 loads over the kit's index_2 (51.46 fF, giving 214.56 ps).
+- The shape is X's rising edge. Time is in units of its 20-80% time, counted from the 1% crossing,
+  and voltage is a share of the swing. The points are the crossings of the shares below, with the
+  1% and 99% crossings standing for shares 0 and 1, so the 20% and 80% points are exactly one unit
+  apart. A falling edge is the same shape mirrored. Between the points the shape follows X within
+  0.0071 of the swing (the fit error, at eleven shares between the points).
+- `waveforms/driver.toml` is generated and committed with its run, the model section and the
+  sha256 of its deck. The grid file hashes it with the deck templates, so a new shape needs a new
+  `jorocheck refine`.
+- A deck scales the shape by index_1 x `slew_derate_from_library` and starts it 10 ps after t = 0.
+  The library's slew thresholds must be points of the shape, one unit apart on both edges, or the
+  run stops before any deck.
+
+| share | 0 | 0.1 | 0.2 | 0.3 | 0.4 | 0.5 | 0.6 | 0.7 | 0.8 | 0.9 | 0.95 | 1 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| time (units) | 0 | 0.1446 | 0.2790 | 0.4165 | 0.5585 | 0.7084 | 0.8704 | 1.0535 | 1.2790 | 1.6186 | 1.9329 | 2.6325 |
+
+`jorocheck waveform --study` (on commit baee8b6, with the shape of run 2026-12-20T05:31:15Z-29295-0
+b1db12aea1) repeats the derivation at each slew of the kit's index_1 and compares buf_1's own edge
+with the committed shape, both counted from the 20% crossing. The rising edge keeps its shape over
+the whole range. The falling edge is not the rising one mirrored. It reaches 50% about 0.03 units
+later and its tail is faster (the 99% crossing 0.30 units earlier), so every falling input edge of
+our decks carries that difference. buf_1 into 300 fF cannot reach the two slowest slews.
+
+| slew (ps) | load (fF) | rising edge, largest difference (units) | falling edge, largest difference (units) |
+|---:|---:|---:|---:|
+| 18.6 | 2.19 / 2.73 | 0.025 | 0.183 |
+| 96.6 | 21.98 / 29.46 | 0.001 | 0.132 |
+| 174.0 | 41.07 / 55.60 | 0.001 | 0.128 |
+| 329.4 | 79.59 / 107.25 | 0.001 | 0.126 |
+| 640.8 | 157.06 / 211.14 | 0.001 | 0.125 |
+| 1263.0, 2507.4 | not reached | - | - |
+
+The same command probes the input of stage u1 of ring a21oi_5 (net n0, driven by u0's Y) in the
+closed ring, at the shape's shares. Counted from the 20% crossing in units of the edge's own 20-80%
+time (75.7 ps rising, 79.2 ps falling):
+
+| share | 0.01 | 0.1 | 0.3 | 0.5 | 0.7 | 0.9 | 0.95 | 0.99 |
+|---|---|---|---|---|---|---|---|---|
+| shape | -0.279 | -0.134 | 0.138 | 0.429 | 0.775 | 1.340 | 1.654 | 2.354 |
+| n0 rising | -0.391 | -0.173 | 0.154 | 0.449 | 0.778 | 1.387 | 1.870 | 3.173 |
+| n0 falling, mirrored | -0.626 | -0.246 | 0.197 | 0.530 | 0.831 | 1.241 | 1.476 | 2.535 |
+
+The ring's rising edge follows the shape within 0.05 units from 10% to 90%, and its tail is slower.
+The ring's falling edge starts more slowly and ends faster than the mirrored shape (0.10 units at
+50%), which is where the shape's error on output rise delays comes from (below).
+
+Our Liberty carries the shape. A `driver_waveform_template` (variable_1 `input_net_transition`,
+variable_2 `normalized_voltage`) holds one `normalized_driver_waveform` named `jorocheck_buf_1`.
+Its index_1 is every slew of our written tables, its index_2 the shape's shares, and its values
+the shape's times x slew x derate in ns, because OpenSTA reads them as absolute times at each slew
+and does no scaling. Every input pin names it in `driver_waveform_rise` and
+`driver_waveform_fall`. OpenSTA's `write_path_spice` takes the waveform named on the first stage's
+input pin and writes the shape x slew, which `tests/test_liberty_driver_waveform.py` reads back
+on a rising and a falling edge at three slews. `jorocheck lib` refuses records whose driver-shape
+digest is not that of the committed file. signoff gets the same points as `[models] waveform`,
+held equal by `tests/test_signoff_waveform.py`, and its arcs decks then state the slew as
+"(models.waveform)".
+
+### Before and after the driver shape
+Run AA is `.ci/run` on a clean clone of commit 81faa0b (the straight ramp, 2026-12-20T05:26Z).
+Run AC is `.ci/run` on a clean clone of commit baee8b6 (the driver shape, grid of run AB,
+2026-12-20T06:07Z), followed in its clone by `signoff run` and `jorocheck findings --signoff`. The
+closed rings and the kit's tables are the same in both runs. Error = (predicted - closed ring) /
+closed ring for the rings and (shipped - ours) / ours for the tables.
+
+| ring | closed ring [ps] | ours, ramp (AA) | ours, driver shape (AC) | kit |
+|---|---:|---:|---:|---:|
+| a21oi_5 | 1072.3 | 1017.4 ps (-5.1%) | 1114.6 ps (+3.9%) | 1050.1 ps (-2.1%) |
+| a21oi_b1 | 778.7 | 748.5 ps (-3.9%) | 837.5 ps (+7.5%) | 730.1 ps (-6.2%) |
+| heavy_load | 6682.6 | 6572.9 ps (-1.6%) | 6862.3 ps (+2.7%) | 6808.1 ps (+1.9%) |
+| mixed6 | 1255.4 | 1223.1 ps (-2.6%) | 1310.1 ps (+4.4%) | 1270.9 ps (+1.2%) |
+| mux2_s | 1453.4 | 1445.9 ps (-0.5%) | 1496.1 ps (+2.9%) | 1435.5 ps (-1.2%) |
+| nor3_5 | 1193.8 | 1175.9 ps (-1.5%) | 1250.5 ps (+4.7%) | 1170.3 ps (-2.0%) |
+
+| figure | ramp (AA) | driver shape (AC) |
+|---|---:|---:|
+| our median \|error\| of the kit's `cell_rise` tables (signed median) | 2.1% (+1.2%) | 1.2% (-0.8%) |
+| the same, `cell_fall` | 3.5% (+2.0%) | 0.8% (-0.4%) |
+| the same, `rise_transition` | 1.2% (+0.9%) | 0.9% (+0.2%) |
+| the same, `fall_transition` | 2.6% (+2.3%) | 1.4% (+0.8%) |
+| over all 4508 points | 2.2% | 1.0% |
+| signoff's G1, `kit_median_error_typ_1p20V_25C_plain_pct` | 2.3% | 1.3% |
+
+Stage delays of a21oi_5, and of buf_8 in mixed6, in ps, with each figure less the closed ring's
+in parentheses:
+
+| ring, stage | output edge | closed ring | ours, ramp (AA) | ours, driver shape (AC) | kit |
+|---|---|---:|---:|---:|---:|
+| a21oi_5 u0 | rise | 104.4 | 103.4 (-0.9) | 112.5 (+8.2) | 104.9 (+0.6) |
+| a21oi_5 u0 | fall | 108.4 | 99.8 (-8.6) | 109.4 (+0.9) | 102.0 (-6.4) |
+| a21oi_5 u1 | rise | 103.1 | 102.6 (-0.5) | 111.7 (+8.6) | 104.3 (+1.2) |
+| a21oi_5 u1 | fall | 95.9 | 85.8 (-10.0) | 97.2 (+1.3) | 91.1 (-4.7) |
+| a21oi_5 u2 | rise | 88.4 | 87.6 (-0.8) | 94.7 (+6.3) | 88.7 (+0.3) |
+| a21oi_5 u2 | fall | 87.5 | 78.9 (-8.5) | 88.1 (+0.6) | 83.2 (-4.3) |
+| a21oi_5 u3 | rise | 111.5 | 110.4 (-1.1) | 118.3 (+6.8) | 111.9 (+0.4) |
+| a21oi_5 u3 | fall | 100.8 | 90.9 (-9.9) | 101.0 (+0.2) | 95.8 (-5.0) |
+| a21oi_5 u4 | rise | 140.1 | 138.2 (-1.9) | 147.8 (+7.7) | 140.7 (+0.6) |
+| a21oi_5 u4 | fall | 132.4 | 119.6 (-12.7) | 134.0 (+1.7) | 127.5 (-4.9) |
+| mixed6 u5 (buf_8) | rise | 89.0 | 78.7 (-10.4) | 84.9 (-4.1) | 92.7 (+3.6) |
+| mixed6 u5 (buf_8) | fall | 83.6 | 75.4 (-8.2) | 81.9 (-1.7) | 88.5 (+4.9) |
+
+What we found:
+- Against the kit's tables the shape does what was expected. Our median |error| halves, and the
+  fall tables, which the ramp made look 2 to 3% pessimistic, now agree within 1.4%. Every ring
+  still passes G3.
+- The rings are not predicted better. With the ramp every ring was optimistic (-0.5 to -5.1%);
+  with the shape every ring is pessimistic (+2.7 to +7.5%), and a21oi_b1 is the worst. Judged by
+  the period alone, the ramp predicts five of the six rings better.
+- The stages show why. The shape brings every output fall delay of a21oi_5 within 1.7 ps of the
+  closed ring (it was 8.5 to 12.7 ps short) and buf_8's within 4.1 ps (8.2 to 10.4 ps short). The
+  output rise delays, which follow a falling input, go from 0.5 to 1.9 ps short to 6.3 to 8.6 ps
+  long. About half of that is the edge history below (a21oi_1 A1->Y rise, -3.4% after the opposite
+  edge). The rest is the mirrored falling edge, whose tail is slower than the ring's own falling
+  edge (0.10 units at 50%, 0.18 at 95%). Over every stage edge of the six rings, our mean |error|
+  against the closed ring is 4.6% with the ramp and 4.8% with the shape. The ramp's better periods
+  come from two errors that cancel on rising outputs (the ramp's -5% against the edge history's
+  +4%), and it leaves every fall delay short.
+- We keep the shape. The kit's tables are defined with buf_1 as the driver, and a finding must not
+  charge the kit with the difference between its driver and ours. signoff's arcs check passes with
+  the same shape (`[models] waveform`). Nothing in the shape is tuned to the rings. A falling shape
+  of its own (Liberty allows a second `driver_waveform_fall`) would not reach the ring either,
+  because buf_1's own falling edge moves a21oi_1's rise delay by only 2 ps (a development run of
+  A1->Y at 60 to 150 ps into 7.36 fF, not kept as a test), and signoff takes one shape, mirrored.
+
+## Edge history (`decks/history.sp.j2`, `jorocheck/char/history.py`)
+Every transient of the characterisation starts from its DC operating point, as signoff's do. In a
+running ring a floating internal node keeps charge from the previous edge (a21oi_1's node between
+its series PMOS). `jorocheck history`, a step of `jorocheck run`, measures each cell's ring arc
+twice at two points of its committed grid: from DC, as the tables are, and after the opposite
+input edge. That edge ends one window before the measured one starts, a window being 4 x the kit's
+delay plus transition of its own output edge. Both edges have the driver shape, and the two
+transients of a case share a deck and a time step. The low point is the second entry of each axis
+of the arc's grid and the middle point the middle entry. The effect is measured and reported as a
+method residual, not built into the tables.
+
+Delay after the opposite edge less delay from DC, run AC (`history.md` in the committed reports
+holds transitions too, which move by at most 1.1%):
+
+| cell, arc (side state) | point: slew, load | output rise | output fall |
+|---|---|---:|---:|
+| nor3_1 A->Y (!B&!C) | 57.6 ps, 12.2 fF | -8.24 ps (-4.15%) | 0.00 |
+| nor3_1 A->Y (!B&!C) | 329.4 ps, 64.8 fF | -8.14 ps (-1.10%) | 0.00 |
+| a21oi_1 A1->Y (A2&!B1) | 96.6 ps, 6.6 fF | -3.93 ps (-3.41%) | 0.00 |
+| a21oi_1 A1->Y (A2&!B1) | 329.4 ps, 39 fF | -3.22 ps (-0.82%) | 0.00 |
+| xnor2_1 A->Y (!B) | 96.6 ps, 6.6 fF | -2.60 ps (-2.09%) | -2.66 ps (-2.47%) |
+| xnor2_1 A->Y (!B) | 329.4 ps, 39 fF | -2.18 ps (-0.54%) | -2.07 ps (-0.60%) |
+| mux2_1 S->X (!A0&A1) | 96.6 ps, 12.2 fF | -1.69 ps (-1.11%) | -2.50 ps (-1.38%) |
+| mux2_1 S->X (!A0&A1) | 329.4 ps, 64.8 fF | -1.89 ps (-0.52%) | -2.53 ps (-0.69%) |
+| ebufn_2 A->Z (!TE_B) | both points | 0.00 | 0.00 |
+| buf_8 A->X | both points | 0.00 | 0.00 |
+
+A "0.00" is equal to the six digits ngspice prints. The ring report names, under each ring's
+table, every stage on one of these arcs whose delay at the measured point nearest its own input
+slew and load (on log axes) moves by 1% or more. In run AC it names 24 stage edges, among them
+every rise of a21oi_5 (-3.4%) and of nor3_5 (-4.1%). The difference depends on the spacing,
+because the node relaxes over nanoseconds: the hand-written bench of `tests/test_history.py`
+(a21oi_1 at 57.6 ps and 6.6 fF), run at other spacings in a development run not kept as a test,
+gives -4.9 ps at 0.1 ns, -3.7 ps at 0.5 ns and -2.4 ps at 5 ns. A ring stage sees about half its
+period less the edge (about 350 ps in a21oi_5), so the notes understate the effect there. The
+arcs not measured (a21oi_1 B1->Y, which a21oi_b1 runs through, mux2_1 S->X with X inverted, and
+mux2_1 A0->X) get no note.
+
 ## Delay and transition (`decks/delay.sp.j2`, `jorocheck/char/delay.py`)
-- The input is a straight ramp, rail to rail, starting 10 ps after t = 0. Its time between the
-  input edge's `slew_lower_threshold_pct` and `slew_upper_threshold_pct` is index_1 x
-  `slew_derate_from_library`, so the whole ramp is index_1 x derate / 0.6 at 20/80.
+- The input is the driver shape (Input edge, above), rail to rail, starting 10 ps after t = 0.
+  Its time between the input edge's `slew_lower_threshold_pct` and `slew_upper_threshold_pct` is
+  index_1 x `slew_derate_from_library`, so the whole edge is 2.63 x index_1 x derate long.
 - The load is a capacitor on the output. Where the output pin has no capacitance of its own, it is
   the whole `total_output_net_capacitance`. The kit's index_2 for ebufn_2's Z includes Z's own
   capacitance for the table's edge (0.0054993 pF = 0.001 + 0.0044993 pF first for rise tables,
@@ -84,7 +257,7 @@ caught by signoff's own check (F3, F4) and by our findings through `jorocheck wa
 - Transition is the output's time between `slew_lower_threshold_pct` and
   `slew_upper_threshold_pct`, divided by `slew_derate_from_library`.
 
-The window is the whole ramp plus 4 x (delay + transition), both expected from the kit's table at
+The window is the whole edge plus 4 x (delay + transition), both expected from the kit's table at
 that point and taken as at least 10 ps each. A disable window adds the pull's time constant,
 10 kOhm x the total load, to the delay and twice that to the transition. The output must end within 1% of vdd of its rail. A
 miss, or a `.measure` that fails, doubles the window, at most twice, and after that the run is an
@@ -106,7 +279,7 @@ ebufn_2's TE_B drives Z through a `three_state_enable` group (Z leaves high impe
   disable group, `cell_rise` is the 0 to Z transition (A low, pull to vdd) and `cell_fall` the
   1 to Z transition (A high, pull to ground). Z must end within 1% of vdd of the pull's rail.
 - At large input slews and small loads the 1 to Z delay is negative (down to -0.23 ns at 2.5 ns
-  and 1 fF at typ in run J). The PMOS of the driver that TE_B drives directly weakens early in TE_B's ramp,
+  and 1 fF at typ in run J). The PMOS of the driver that TE_B drives directly weakens early in TE_B's edge,
   so Z passes its midpoint before TE_B does. Liberty and OpenSTA take negative delays.
 - A first definition ended the delay where Z had moved 10% of the way. It made the 1 to Z delay
   fall to -0.88 ns and missed G2 (a refine run on the uncommitted first definition) at the unseen points after the grid had filled its 9 points, so
@@ -128,8 +301,8 @@ it takes the slowest side state. Delay and transition are each the slowest on th
 
 ## Grid (`jorocheck/char/plan.py`, `grids/CORNER.toml`)
 `jorocheck refine` grows the grid, and writes it to `grids/CORNER.toml` with the run that made it
-and the SHA-256 of each file its decks are made from: the delay and three-state deck templates
-and the kit's ngspice models. The file is generated and committed. `jorocheck run` and CI simulate
+and the SHA-256 of each file its decks are made from: the delay and three-state deck templates,
+the driver shape and the kit's ngspice models. The file is generated and committed. `jorocheck run` and CI simulate
 that grid and the unseen points only and never refine. A missing file or entry, or a garbled or
 non-increasing index, is an error naming the table and the corner. Before the first deck, each
 hash is compared with the file as it is now, and a changed, garbled, missing or extra hash stops
@@ -168,8 +341,8 @@ Input pins and three-state outputs have a capacitance. ebufn_2's Z is measured w
 (TE_B high) by driving Z itself, at both levels of A, because they differ (4.47 and 4.86 fF rise and
 fall with A low, 5.72 and 5.23 fF with A high, at typ in run J). The ranges carry both.
 
-The pin is driven by a straight ramp of the kit grid's first input_net_transition, and every other
-output carries the kit grid's first load. The window is the ramp plus 4 x the slowest expected
+The pin is driven by the driver shape at the kit grid's first input_net_transition, and every other
+output carries the kit grid's first load. The window is the edge plus 4 x the slowest expected
 delay plus transition of the pin's arcs (for a three-state output, of all the cell's arcs). Note
 that Z's charge still grows slowly at the end of that window. An internal node of the off driver
 follows Z through a transistor in subthreshold, so a window twice as long gives about 1% more. For each state of the other inputs (all
@@ -241,8 +414,9 @@ and the rest stays in the build.
 A shipped table is out of tolerance where its median |error| exceeds the specification's
 plain-netlist bound, 25% (`reference_plain_pct` of the locked limits), and a shipped pin
 capacitance where it differs from ours by more than 25%. These are findings and fail no test.
-`findings.md` lists them first. At typ_1p20V_25C in run V of the README they are ebufn_2's
-`three_state_enable` `cell_fall` (median +52.4%, pessimistic) and its Z `fall_capacitance` (+46.8%).
+`findings.md` lists them first. At typ_1p20V_25C in run AC of the README they are ebufn_2's
+`three_state_enable` `cell_fall` (median +51.7%, pessimistic; +52.4% with the ramp of run V) and
+its Z `fall_capacitance` (+46.8%).
 
 ### Histograms
 The signed errors of every comparable point are counted in bins of 2.5% from -25% to +25%, with
@@ -298,7 +472,7 @@ median, median |error| and direction, and each pin capacitance's error, in perce
 it came from. A built test fails where a median, a median |error| or a pin error moves by more than
 3 points, where a direction changes and both runs give one, or where a table or pin is added or
 gone. After a change to the method that moves the findings, the record is written again from a
-clean run and committed.
+clean run and committed. The driver shape was such a change, and the record is run AC's.
 
 `jorocheck watch` is the own check of the planted faults. It reads `findings.json` and the record
 and fails with a line for each watched item that went out of tolerance, or, for an item already
@@ -427,15 +601,17 @@ G3 and the kit's ring error:
   the closed ring's, with its cell, arc and the output edge that is off more. Each stage's rise
   and fall delay from both Liberties stands beside the closed ring's, as ours - ring and
   kit - ring.
-- In run S (README, Figures), the closed ring's fall transitions of the nor3_1 and a21oi_1 stages
-  are 13 to 31% longer than our tables give at the same slew and load (the ring's own input
-  transition and the stage's total load for that edge), and their rise transitions lie within 11%
-  of the tables. The exception is mixed6's nor3_1, driven by buf_8's 21 ps edge (+5.2% on fall).
-  In a development run, one stage driven with the ring's own saved waveform, instead of a ramp with
-  the same 20-80% time, reproduced the ring's fall delay and transition within 0.01%. That run was
-  not kept as a test. The difference comes from the shape of the input edge, whose slow tail a
-  straight ramp does not have. `tests/test_ring_sim.py` compares one nor3_1 stage of the ring with a
-  ramp-driven deck loaded by the next real nor3_1, and finds +1.3% on rise and -7.5% on fall.
+- With a straight ramp (run S, README, Figures), the closed ring's fall transitions of the nor3_1
+  and a21oi_1 stages were 13 to 31% longer than our tables give at the same slew and load (the
+  ring's own input transition and the stage's total load for that edge), and mixed6's nor3_1,
+  driven by buf_8's 21 ps edge, +5.2%. In a development run, one stage driven with the ring's own
+  saved waveform, instead of a ramp with the same 20-80% time, reproduced the ring's fall delay and
+  transition within 0.01%. With the driver shape (run AC) the same fall transitions lie within -4
+  to +10% of our tables, and mixed6's nor3_1 within -0.2%. `tests/test_ring_sim.py` still compares
+  one nor3_1 stage of the ring with a ramp-driven deck loaded by the next real nor3_1, and finds
+  +1.3% on rise and -7.5% on fall.
+- Under each ring's table the report names the stages that show the edge history as a method
+  residual (Edge history, above).
 
 ## Runner (`jorocheck/spice/run.py`)
 - Each deck runs as `ngspice -b` in a worker folder `build/runs/PID-wN/`, beside an unchanged copy
