@@ -214,7 +214,7 @@ def cmd_history(args, progress: Progress, run_id: str | None = None) -> None:
 def records_shape(corner: str, build: Path = BUILD):
     """The driver shape of the corner's records, which must be the committed waveforms/driver.toml:
     summary.json's setup names it by its digest."""
-    from jorocheck.char.summary import digest
+    from jorocheck.char.characterise import driver_shape_digest
     from jorocheck.waveform import WAVEFORM_FILE, read_shape
     path = build / "char" / corner / "summary.json"
     try:
@@ -226,7 +226,7 @@ def records_shape(corner: str, build: Path = BUILD):
     if stored is None:
         raise CommandError(f"{path}: the records name no driver shape, so they were driven by another edge than "
                            f"{WAVEFORM_FILE}; run `jorocheck characterise --corner {corner}` again")
-    if stored != digest([WAVEFORM_FILE], WAVEFORM_FILE.parent):
+    if stored != driver_shape_digest():
         raise CommandError(f"{path}: the records rest on another driver shape than the committed {WAVEFORM_FILE}; "
                            f"run `jorocheck characterise --corner {corner}` again")
     return read_shape(WAVEFORM_FILE)

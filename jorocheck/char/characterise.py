@@ -298,12 +298,17 @@ def run_setup(kit_liberty: Path, limits: g2.Limits) -> dict[str, str]:
     return {
         "jorocheck code": summary.digest(PACKAGE.rglob("*.py"), PACKAGE),
         "deck templates": summary.digest([DECKS / name for name in TEMPLATES], DECKS),
-        "driver shape": summary.digest([WAVEFORM_FILE], WAVEFORM_FILE.parent),
+        "driver shape": driver_shape_digest(),
         "ngspice and the kit's models": simulator_digest(),
         "kit Liberty": summary.digest([kit_liberty], kit_liberty.parent),
         "kit SPICE netlist": summary.digest([netlist], netlist.parent),
         "G2 limits": f"{limits.arc_error_pct:g}% or {limits.arc_error_ps:g} ps",
     }
+
+
+def driver_shape_digest() -> str:
+    """The committed driver shape as the run setup names it."""
+    return summary.digest([WAVEFORM_FILE], WAVEFORM_FILE.parent)
 
 
 # COMMITTED GRID

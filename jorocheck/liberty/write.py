@@ -299,11 +299,7 @@ class _Writer:
         if waveform.name != key:
             raise LibertyWriteError(f"{where}: named {waveform.name!r} inside; expected the "
                                     f"key's name")
-        template = self.lib.templates.get(waveform.template)
-        if template is None:
-            raise LibertyWriteError(f"{where}: template {waveform.template!r} is not in the "
-                                    f"library; expected one of "
-                                    f"{', '.join(self.lib.templates) or '(none)'}")
+        template = self.known_template(where, waveform.template)
         if (template.variable_1, template.variable_2) != WAVEFORM_VARIABLES:
             raise LibertyWriteError(f"{where}: template {template.name} has variables "
                                     f"({template.variable_1}, {template.variable_2}); expected "
@@ -485,16 +481,19 @@ class _Writer:
                 self.table(f"{where}, {name}", name, arc.tables[name])
         self.put(3, "}")
 
+    def known_template(self, where: str, name: str) -> Template:
+        template = self.lib.templates.get(name)
+        if template is None:
+            raise LibertyWriteError(f"{where}: template {name!r} is not in the library; expected one of "
+                                    f"{', '.join(self.lib.templates) or '(none)'}")
+        return template
+
     def table(self, where: str, name: str, table: Table) -> None:
         # Template
         if table.template is None:
             raise LibertyWriteError(f"{where}: no template; expected one of "
                                     f"{', '.join(self.lib.templates) or '(none)'}")
-        template = self.lib.templates.get(table.template)
-        if template is None:
-            raise LibertyWriteError(f"{where}: template {table.template!r} is not in the "
-                                    f"library; expected one of "
-                                    f"{', '.join(self.lib.templates) or '(none)'}")
+        template = self.known_template(where, table.template)
         if (table.variable_1, table.variable_2) != (template.variable_1, template.variable_2):
             raise LibertyWriteError(
                 f"{where}: variables ({table.variable_1}, {table.variable_2}) differ from "
