@@ -37,8 +37,8 @@ that is not built yet stands in `signoff/pending`, which CI prints.
 
 ## The two commands
 
-    make run      # the flow for the built corners: characterise, history, lib, findings, rings (RUN_AE_WALL s)
-    make test     # unit tests, `jorocheck run`, then the tests that read its results (RUN_AD_WALL s)
+    make run      # the flow for the built corners: characterise, history, lib, findings, rings (199 s)
+    make test     # unit tests, `jorocheck run`, then the tests that read its results (337 s)
 
 The times are wall times on a fresh clone with an empty deck cache, on this machine's 8 cores
 (runs AE and AD below). Both set up `.venv` first: the venv is made and the project installed with its
@@ -175,7 +175,10 @@ Runs AA to AE are those of the driver shape. Run AA is `.ci/run` on a clean clon
 with an empty HOME, at 06:07Z, followed in its clone by `jorocheck findings --record`, `signoff
 run` and `jorocheck findings --signoff`. Its `make test` stopped only at the regression record of
 run V, which the shape had moved, and the record is now run AC's. The committed Liberty, the
-findings, ring and edge-history reports and `tables.csv` are run AC's. RUN_AD_TEXT
+findings, ring and edge-history reports and `tables.csv` are run AC's. Run AD is `.ci/run` on a clean clone of commit
+f5940c7 with an empty HOME, at 06:18Z. Its built tests held the findings to run AC's record, and
+signoff's rebuilt check found its Liberty equal to the committed one. Run AE is `make run` on a
+fresh clone of commit 0bc3a03 with an empty HOME and an empty deck cache, at 06:27Z.
 
 | figure | value | run |
 |---|---|---|
@@ -210,11 +213,16 @@ findings, ring and edge-history reports and `tables.csv` are run AC's. RUN_AD_TE
 | `jorocheck refine` with the driver shape, six cells, every transient deck fresh | 2515 core-s (571 s wall on 8 cores shared with run AA); 2156 transients on grids, 7428 centre checks, 528 unseen points | AB |
 | `jorocheck waveform`, the driver shape from buf_1 (a sweep of 25 loads, then the shape's own run) | 7 s wall, one thread a deck | AB |
 | core-seconds of `jorocheck run`, every deck fresh: characterisation, edge history, then the six rings | 665 (96 s wall on 8 cores), 16 and 72 core-s | AC |
-| tests | 1130 unit tests and 55 built tests | AC |
+| tests | 1130 unit tests passed; 54 of 55 built tests, the one left being run V's regression record | AC |
 | our median \|error\| of the shipped tables, 4508 points (disable tables apart) | 1.0% (2.2% with the ramp, run AA) | AC |
 | signoff's G1 figure `kit_median_error_typ_1p20V_25C_plain_pct` | 1.3% (2.3% with the ramp, run AA) | AC |
 | signoff's faults check, six entries | 6 of 6 caught, 68 s wall | AC |
-RUN_AD_ROWS
+| core-seconds of `jorocheck run`, every deck fresh: characterisation, edge history, then the six rings | 686 (99 s wall on 8 cores), 14 and 88 core-s | AD |
+| tests | 1130 unit tests and 55 built tests passed | AD |
+| `make test` on a fresh clone, venv and install included, every deck fresh | 337 s wall on 8 cores | AD |
+| signoff's faults check, six entries | 6 of 6 caught, 73 s wall | AD |
+| `.ci/run` from `make test` on, venv and install included | 422 s | AD |
+| `make run` on a fresh clone, venv and install included, every deck fresh | 199 s wall on 8 cores (931 core-s of user and system time), of which the characterisation 760 core-s (111 s wall), the edge history 17 and the rings 94 core-s | AE |
 G2, the worst unseen point of each group of our Liberty (bar: 5% or 2 ps, whichever is looser; the
 ratio is |error| over the bar; the load is the capacitor on the output, without Z's own
 capacitance). Run J. The unseen points are now drawn per table edge, so the nor3_1 and a21oi_1
