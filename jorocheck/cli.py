@@ -138,6 +138,7 @@ def cmd_characterise(args, progress: Progress) -> None:
 def cmd_refine(args, progress: Progress) -> None:
     from jorocheck.char.characterise import characterise
     from jorocheck.char.grid import grid_path
+    from jorocheck.char.plan import MAX_ROUNDS
     run_id = new_run_id()
     for corner in args.corner:
         progress.corner = corner
@@ -145,8 +146,8 @@ def cmd_refine(args, progress: Progress) -> None:
         print(f"{grid_path(corner)}: grid of {len(args.cells)} cells; transients {summary['transients']}, "
               f"{summary['cpu_seconds']:.1f} core-s, {summary['wall_seconds']:.1f} s")
         for key, ratio in summary["centre_misses_left"].items():
-            print(f"{corner} {key}: 9 points on an axis with centre misses left, up to {ratio:.2f} x G2's bar; "
-                  f"G2 at the unseen points decides")
+            print(f"{corner} {key}: centres past G2's bar after {MAX_ROUNDS} rounds, up to {ratio:.2f} x the bar; "
+                  f"each is a fixed G2 point of {grid_path(corner)}")
     write_run_record(BUILD, run_id)
 
 

@@ -73,7 +73,7 @@ def test_unseen_points_are_off_our_grid_and_reach_each_last_interval(corner):
 
 
 @pytest.mark.parametrize("corner", BUILT_CORNERS)
-def test_our_grid_holds_the_kit_grid_within_nine_points(corner):
+def test_our_grid_holds_the_kit_grid(corner):
     kit = read_library(kit_liberty_path("ihp-sg13g2", corner), cells=list(CELLS))
     for cell in CELLS:
         doc = json.loads((BUILD / "char" / corner / f"{cell}.json").read_text())
@@ -86,7 +86,6 @@ def test_our_grid_holds_the_kit_grid_within_nine_points(corner):
                 grid = g["grids"][edge]
                 for ours, kit_index in ((grid["index_1"], kt.index_1),
                                         (grid["loads"], external_loads(kt.index_2, own[edge]))):
-                    assert len(ours) <= 9
                     for x in kit_index:
                         assert min(abs(o - x) for o in ours) <= 1e-9 * x
 

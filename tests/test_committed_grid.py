@@ -9,7 +9,7 @@ from jorocheck.char import characterise as characterise_module
 from jorocheck.char.characterise import CELLS, _check_partial_refine, characterise, grid_hashes, table_key
 from jorocheck.char.delay import EDGES
 from jorocheck.char.grid import GridError, TableGrid, grid_path, read_grid, write_grid
-from jorocheck.char.plan import MAX_POINTS_PER_AXIS, plan_cell
+from jorocheck.char.plan import plan_cell
 from jorocheck.cli import BUILT_CORNERS
 from jorocheck.corners import load_kit
 from jorocheck.liberty.read import kit_liberty_path, read_library
@@ -25,7 +25,7 @@ def inside(values, axis) -> bool:
 
 
 @pytest.mark.parametrize("corner", BUILT_CORNERS)
-def test_committed_grid_holds_every_kit_index_within_nine_points(corner):
+def test_committed_grid_holds_every_kit_index(corner):
     grids = read_grid(grid_path(corner), corner)
     wanted = set()
     for plan in kit_plans(corner):
@@ -38,7 +38,6 @@ def test_committed_grid_holds_every_kit_index_within_nine_points(corner):
                 assert inside(plan.kit_index_1, grid.index_1), f"{key}: a kit index_1 value is not in ours"
                 assert inside(plan.kit_index_2, grid.loads), f"{key}: a kit load (index_2 less its pin " \
                                                              f"capacitance) is not in ours"
-                assert len(grid.index_1) <= MAX_POINTS_PER_AXIS and len(grid.loads) <= MAX_POINTS_PER_AXIS
     assert set(grids) == wanted, f"entries for no table of the kit: {sorted(map(str, set(grids) - wanted))}"
 
 
@@ -85,21 +84,15 @@ def test_refining_some_cells_keeps_the_others_only_while_decks_and_models_are_un
     _check_partial_refine(path, corner, list(CELLS))      # every cell refined again: nothing is kept
 
 
-def test_centre_misses_left_count_every_round_and_only_intervals_still_whole():
-    import numpy as np
-    from jorocheck.char.characterise import centre_misses_left
-    from jorocheck.char.plan import ArcPlan
-    plan = ArcPlan("c", "Y", "A", "!A", ["A"], [], np.array([1.0, 2.0, 3.0]), np.array([1.0, 5.0]))
-    plan.index_1, plan.index_2 = np.array([1.0, 1.5, 2.0, 3.0]), np.array([1.0, 5.0])
-    plan.refinement = [
-        {"index_1_worst": {"1..2": 3.0, "2..3": 1.4}, "index_2_worst": {"1..5": 0.9}},   # 1..2 was split
-        {"index_1_worst": {"1..1.5": 1.2, "1.5..2": 0.5}, "index_2_worst": {}},
-    ]
-    assert centre_misses_left(plan) == 1.4
-    plan.refinement[1]["index_1_worst"]["1..1.5"] = 1.6          # the larger of the two, in the other order
-    assert centre_misses_left(plan) == 1.6
-    plan.refinement = [{"index_1_worst": {"2..3": 1.0}, "index_2_worst": {"1..5": 1.0}}]
-    assert centre_misses_left(plan) == 0.0                      # exactly at the bar passes
+def test_refine_misses_name_each_group_and_table_that_still_misses():
+    from jorocheck.char.characterise import refine_misses
+    p = kit_plans(BUILT_CORNERS[0], ["sg13g2_a21oi_1"])
+    b1 = next(plan for plan in p if plan.related_pin == "B1")
+    b1.misses_left = [(1.5e-9, 3e-15, "(!A1 * A2)", "cell_fall", 1.4), (1.5e-9, 3e-15, "", "fall_transition", 1.1)]
+    misses = refine_misses(b1)
+    assert [(m.key.when, m.key.edge, m.table, m.ratio, m.source) for m in misses] == [
+        ("(!A1 * A2)", "fall", "cell_fall", 1.4, "refine"), ("", "fall", "fall_transition", 1.1, "refine")]
+    assert all(m.key.cell == "sg13g2_a21oi_1" and m.key.related_pin == "B1" for m in misses)
 
 
 # HASHES OF THE DECKS AND MODELS

@@ -10,8 +10,8 @@ import numpy as np
 from jorocheck.char import delay, g2, leakage, pins, summary, tables
 from jorocheck.char.conditions import CellNetlist, CornerConditions
 from jorocheck.char.delay import EDGES
-from jorocheck.char.grid import (GRID_DIR, TableGrid, TableKey, check_hashes, file_hashes, grid_path, read_grid,
-                                 require, write_grid)
+from jorocheck.char.grid import (GRID_DIR, FixedPoint, TableGrid, TableKey, check_hashes, file_hashes, grid_path,
+                                 read_grid, read_misses, require, write_grid)
 from jorocheck.char.plan import ArcPlan, GroupPlan, plan_cell, refine_grids, set_plan_grids, unseen_points
 from jorocheck.char.record import (CellRecord, GridRecord, GroupRecord, LeakageRecord, PinCapRecord, WorstPoint,
                                    record_path, write_cell_record)
@@ -49,12 +49,13 @@ class Step:
 
 def characterise(corner_name: str, cells=CELLS, build: Path = Path("build"), jobs: int | None = None,
                  run_id: str = "", progress: Progress | None = None, refine: bool = False,
-                 grids_root: Path = GRID_DIR) -> dict:
-    """Every table on the committed grid (grids/CORNER.toml) and every unseen point; with refine,
-    the grid is grown from the kit's at interval and cell centres first and written to that file.
-    Returns the corner's run summary."""
+                 grids_root: Path = GRID_DIR, review_root: Path = g2.REVIEW_DIR) -> dict:
+    """Every table on the committed grid (grids/CORNER.toml) and every unseen point, the seeded
+    ones and the fixed ones; with refine, the grid is grown from the kit's at interval and cell
+    centres first and written to that file. Returns the corner's run summary."""
     start = time.monotonic()
-    flow = Characterisation(corner_name, cells, Path(build), jobs, run_id, progress, refine, grids_root)
+    flow = Characterisation(corner_name, cells, Path(build), jobs, run_id, progress, refine, grids_root,
+                            review_root)
     if refine:
         flow.refine_grid()
     else:
@@ -70,7 +71,7 @@ class Characterisation:
     is checked when it is made, before the first deck."""
 
     def __init__(self, corner_name: str, cells, build: Path, jobs: int | None, run_id: str,
-                 progress: Progress | None, refine: bool, grids_root: Path):
+                 progress: Progress | None, refine: bool, grids_root: Path, review_root: Path = g2.REVIEW_DIR):
         unknown = [cell for cell in cells if cell not in CELLS]
         if unknown:
             raise CharacteriseError(f"unknown cell {', '.join(unknown)}; expected one of {', '.join(CELLS)}")
@@ -93,16 +94,20 @@ class Characterisation:
         self.plans = {cell: plan_cell(self.kit.cell(cell)) for cell in self.cells}
         self.all_plans = [plan for cell in self.cells for plan in self.plans[cell]]
 
-        # the grid
+        # the grid and G2's fixed points
         self.grid_file = grid_path(corner_name, grids_root)
+        self.review_file = g2.review_path(corner_name, review_root)
+        self.fixed: list[FixedPoint] = self._own_points(g2.read_review_points(self.review_file, corner_name),
+                                                        self.review_file)
         if refine:
             _check_partial_refine(self.grid_file, corner_name, self.cells)
         else:
             self._use_committed_grid()
+            self.fixed += self._own_points(read_misses(self.grid_file, corner_name), self.grid_file)
 
         # the records this run merges with, the cache and the netlists
         self.out_dir = build / "char" / corner_name
-        self.setup = run_setup(self.kit_path, self.limits)
+        self.setup = run_setup(self.kit_path, self.limits, self.review_file)
         self.earlier = summary.earlier(self.out_dir, corner_name, self.cells, CELLS, self.setup)
         self.runner = Runner(build, jobs)
         self.runner.prepare()
@@ -120,7 +125,17 @@ class Characterisation:
         self.unseen_results: dict = {}
         self.capacitances: dict = {}
         self.leakages: dict = {}
-        self.unrefined: dict[str, float] = {}    # plans whose axes filled up with centre misses left
+        self.unrefined: dict[str, float] = {}    # plans with centres past G2's bar after the last round
+
+    def _own_points(self, points: list[FixedPoint], path: Path) -> list[FixedPoint]:
+        """The fixed points of this run's cells; one of no table of the kit is an error."""
+        tables = {table_key(plan, group, edge) for plan in self.all_plans for group in plan.groups for edge in EDGES}
+        own = [point for point in points if point.key.cell in self.cells]
+        for point in own:
+            if point.key not in tables:
+                raise CharacteriseError(f"{path}: a fixed G2 point of {point.key}, which is no table of the kit's "
+                                        f"{point.key.cell} at {self.corner_name}")
+        return own
 
     def _use_committed_grid(self) -> None:
         committed = read_grid(self.grid_file, self.corner_name)
@@ -164,32 +179,46 @@ class Characterisation:
         refine_grids(self.all_plans, self._simulate_points, self._centre_ratios)
         for plan in self.all_plans:
             set_plan_grids(plan)
-            left = centre_misses_left(plan)
-            if left:
-                self.unrefined[plan.key] = left
+            misses = refine_misses(plan)
+            if misses:
+                self.unrefined[plan.key] = max(point.ratio for point in misses)
+                self.fixed += misses
 
     def _simulate_points(self, points_by_plan, step: str) -> None:
         kind = "centre checks" if step.startswith("interval centres") else "grid"
         self.simulate([job for plan, points in points_by_plan for job in delay.jobs_for(plan, points)], step, kind)
 
     def _centre_ratios(self, plan: ArcPlan, centres):
-        ratios = []
+        """Each centre with the miss ratio of every table of every group there."""
         grids = {edge: (plan.index_1, plan.index_2) for edge in EDGES}
+        found = {centre: [] for centre in centres}
         for group in plan.groups:
             group_tables = tables.group_tables(self.results, plan, group, grids)
-            for axis, ij, slew, load in centres:
+            for centre in centres:
+                _, _, slew, load = centre
                 for name, table in group_tables.items():
                     ours = lookup(table, slew, load)
                     simulated = tables.group_value(self.results, plan, group.states, name, slew, load)
-                    ratios.append((axis, ij, g2.miss_ratio(ours, simulated, self.limits)))
-        return ratios
+                    found[centre].append((group.arc.when or "", name, g2.miss_ratio(ours, simulated, self.limits)))
+        return list(found.items())
 
     # UNSEEN POINTS
 
     def simulate_unseen(self) -> None:
-        """Points drawn on each table's grid, with a seed of the plan and edge."""
-        self.unseen = {(plan.key, group.index, edge): unseen_points(f"{plan.key}/{edge}", *group.grid(edge))
-                       for plan in self.all_plans for group in plan.groups for edge in EDGES}
+        """Points drawn on each table's grid, with a seed of the plan and edge, and the fixed points
+        of each table."""
+        self.unseen, self.sources = {}, {}
+        for plan in self.all_plans:
+            for group in plan.groups:
+                for edge in EDGES:
+                    where = (plan.key, group.index, edge)
+                    key = table_key(plan, group, edge)
+                    fixed = sorted({(point.input_net_transition, point.load): point.source
+                                    for point in self.fixed if point.key == key}.items())
+                    self.unseen[where] = unseen_points(f"{plan.key}/{edge}", *group.grid(edge)) + \
+                        [point for point, _ in fixed]
+                    self.sources[where] = ["seeded"] * (len(self.unseen[where]) - len(fixed)) + \
+                        [source for _, source in fixed]
         jobs = {job.key: job for plan in self.all_plans for group in plan.groups for edge in EDGES
                 for job in delay.jobs_for(plan, self.unseen[(plan.key, group.index, edge)], group.states, edge)}
         self.transients["unseen points"] = len(jobs)
@@ -234,8 +263,9 @@ class Characterisation:
         judged = []
         for edge in EDGES:
             edge_tables = {name: table for name, table in group_tables.items() if table_edge(name) == edge}
-            judged += g2.judge_group(edge_tables, self.unseen[(plan.key, group.index, edge)], simulated,
-                                     self.limits).points
+            where = (plan.key, group.index, edge)
+            judged += g2.judge_group(edge_tables, self.unseen[where], simulated, self.limits,
+                                     self.sources[where]).points
         return g2.GroupVerdict(judged)
 
     # OUTPUT
@@ -243,7 +273,8 @@ class Characterisation:
     def write(self, records: list[CellRecord], g2_rows: list[dict], wall_seconds: float) -> dict:
         """Written last, so a failed run leaves the earlier records whole."""
         if self.refine:
-            write_refined_grid(self.grid_file, self.corner_name, self.run_id, self.all_plans)
+            write_refined_grid(self.grid_file, self.corner_name, self.run_id, self.all_plans,
+                               [point for point in self.fixed if point.source == "refine"])
         for record in records:
             write_cell_record(record_path(self.build, self.corner_name, record.cell), record)
         stats = self.runner.stats
@@ -262,7 +293,8 @@ def _g2_values(plan: ArcPlan, group: GroupPlan, point: g2.UnseenPoint) -> dict:
     return dict(cell=plan.cell, output=plan.output, related_pin=plan.related_pin, timing_type=plan.timing_type,
                 when=group.arc.when or "", group=group.index, table=point.table,
                 input_net_transition=point.input_net_transition, load=point.load, ours=point.ours,
-                ngspice=point.ngspice, error=point.error, allowed=point.allowed, passed=point.passed)
+                ngspice=point.ngspice, error=point.error, allowed=point.allowed, passed=point.passed,
+                source=point.source)
 
 
 def _group_record(plan: ArcPlan, group: GroupPlan, group_tables: dict[str, Table],
@@ -282,16 +314,15 @@ def _group_record(plan: ArcPlan, group: GroupPlan, group_tables: dict[str, Table
         refinement=plan.refinement)
 
 
-def centre_misses_left(plan: ArcPlan) -> float:
-    """The worst centre miss ratio, over G2's bar, of any round in an interval that the final grid
-    still holds (one that refinement could not split); 0 where none is left above 1."""
-    final = {f"{a:.6g}..{b:.6g}" for index in (plan.index_1, plan.index_2) for a, b in zip(index, index[1:])}
-    left = [ratio for step in plan.refinement for worst in (step["index_1_worst"], step["index_2_worst"])
-            for interval, ratio in worst.items() if interval in final and ratio > 1 + g2.ROUNDING]
-    return max(left, default=0.0)
+def refine_misses(plan: ArcPlan) -> list[FixedPoint]:
+    """The centres still past G2's bar after the last round, a fixed point per table of each group
+    that misses there."""
+    groups = {group.arc.when or "": group for group in plan.groups}
+    return [FixedPoint(table_key(plan, groups[when], table_edge(table)), table, slew, load, ratio, "refine")
+            for slew, load, when, table, ratio in plan.misses_left]
 
 
-def run_setup(kit_liberty: Path, limits: g2.Limits) -> dict[str, str]:
+def run_setup(kit_liberty: Path, limits: g2.Limits, review_file: Path) -> dict[str, str]:
     """What every record of a corner rests on besides its own cell's grid. Records of some cells
     are merged with the others' only while each of these is the same."""
     netlist = kit_spice_path()
@@ -303,6 +334,7 @@ def run_setup(kit_liberty: Path, limits: g2.Limits) -> dict[str, str]:
         "kit Liberty": summary.digest([kit_liberty], kit_liberty.parent),
         "kit SPICE netlist": summary.digest([netlist], netlist.parent),
         "G2 limits": f"{limits.arc_error_pct:g}% or {limits.arc_error_ps:g} ps",
+        "G2 fixed points of reviews": summary.digest([review_file], review_file.parent),
     }
 
 
@@ -341,19 +373,21 @@ def _check_partial_refine(path: Path, corner: str, cells) -> None:
     check_hashes(path, corner, grid_hashes())
 
 
-def write_refined_grid(path: Path, corner: str, run_id: str, plans: list[ArcPlan]) -> None:
-    """Every table of the refined plans; the entries of other cells in an existing file stay."""
+def write_refined_grid(path: Path, corner: str, run_id: str, plans: list[ArcPlan], misses: list[FixedPoint]) -> None:
+    """Every table of the refined plans and their centres left past G2's bar; the entries of other
+    cells in an existing file stay."""
     grids = {}
     refined_cells = {plan.cell for plan in plans}
     if path.exists():
         grids = {key: grid for key, grid in read_grid(path, corner).items() if key.cell not in refined_cells}
+        misses = [point for point in read_misses(path, corner) if point.key.cell not in refined_cells] + list(misses)
     for plan in plans:
         for group in plan.groups:
             for edge in EDGES:
                 index_1, loads = group.grid(edge)
                 grids[table_key(plan, group, edge)] = TableGrid(tuple(_floats(index_1)), tuple(_floats(loads)))
     write_grid(path, corner, run_id, "jorocheck refine (jorocheck/char/plan.py refine_grids)", grid_hashes(),
-               grids)
+               grids, misses)
 
 
 def _floats(values) -> list[float]:

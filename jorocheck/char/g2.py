@@ -5,6 +5,7 @@ from dataclasses import dataclass
 from pathlib import Path
 from typing import Callable
 
+from jorocheck.char import grid
 from jorocheck.errors import JorocheckError
 from jorocheck.liberty.model import Table
 from jorocheck.table import lookup
@@ -34,6 +35,7 @@ class UnseenPoint:
     ours: float                       # s, our table interpolated
     ngspice: float                    # s, a fresh run at the point
     allowed: float                    # s
+    source: str = "seeded"            # seeded, or a fixed point's source (review, refine)
 
     @property
     def error(self) -> float:
@@ -88,14 +90,50 @@ def miss_ratio(ours: float, reference: float, limits: Limits) -> float:
 
 
 def judge_group(tables: dict[str, Table], points: list[tuple[float, float]],
-                simulated: Callable[[str, float, float], float], limits: Limits) -> GroupVerdict:
+                simulated: Callable[[str, float, float], float], limits: Limits,
+                sources: list[str] | None = None) -> GroupVerdict:
     """Every table of one timing() group at every unseen point, against a fresh run there."""
     if not points or not tables:
         raise G2Error("no unseen point or no table to judge")
+    sources = sources or ["seeded"] * len(points)
+    if len(sources) != len(points):
+        raise G2Error(f"{len(points)} unseen points with {len(sources)} sources")
     judged = []
-    for slew, load in points:
+    for (slew, load), source in zip(points, sources):
         for name, table in tables.items():
             reference = simulated(name, slew, load)
             judged.append(UnseenPoint(name, slew, load, lookup(table, slew, load), reference,
-                                      allowed(reference, limits)))
+                                      allowed(reference, limits), source))
     return GroupVerdict(judged)
+
+
+# FIXED POINTS OF A REVIEW
+
+REVIEW_DIR = Path("tests/cases/g2")
+REVIEW_FIELDS = ("corner", "point")
+
+
+def review_path(corner: str, root: Path = REVIEW_DIR) -> Path:
+    return grid.grid_path(corner, root)
+
+
+def read_review_points(path: Path, corner: str) -> list[grid.FixedPoint]:
+    """The failing points of reviews, which G2 judges on every build beside the seeded draw."""
+    path = Path(path)
+    try:
+        text = path.read_text(encoding="utf-8")
+    except FileNotFoundError:
+        raise G2Error(f"{path}: no file of G2's fixed points for corner {corner}; expected one, with no "
+                      f"[[point]] where no review has found one") from None
+    except (OSError, UnicodeDecodeError) as error:
+        raise G2Error(f"{path}: cannot read G2's fixed points ({error})") from None
+    document = grid._parse_toml(path, text)
+    lines = text.splitlines()
+    for key in document:
+        if key not in REVIEW_FIELDS:
+            line = grid._key_line(lines, 0, key) or grid._header_line(lines, key)
+            raise G2Error(f"{grid._where(path, line)}: unknown key {key!r}; expected {', '.join(REVIEW_FIELDS)}")
+    if document.get("corner") != corner:
+        raise G2Error(f"{grid._where(path, grid._key_line(lines, 0, 'corner'))}: corner "
+                      f"{document.get('corner')!r}; expected {corner!r}")
+    return grid.read_points(path, lines, document, "point", "review")

@@ -18,7 +18,10 @@ EDGES = ("rise", "fall")
 KEY_FIELDS = ("cell", "output", "related_pin", "timing_type", "when", "edge")
 AXES = (("index_1", 1e9, "ns"), ("loads", 1e12, "pF"))   # name, file units per SI unit, file unit
 ENTRY_FIELDS = KEY_FIELDS + tuple(name for name, _, _ in AXES)
-TOP_FIELDS = ("corner", "run", "generator", "hashes", "table")
+TABLES = {"cell_rise": "rise", "rise_transition": "rise", "cell_fall": "fall", "fall_transition": "fall"}
+POINT_AXES = (("input_net_transition", 1e9, "ns"), ("load", 1e12, "pF"))
+POINT_FIELDS = KEY_FIELDS + ("table",) + tuple(name for name, _, _ in POINT_AXES) + ("ratio",)
+TOP_FIELDS = ("corner", "run", "generator", "hashes", "table", "miss")
 SHA256 = re.compile(r"[0-9a-f]{64}")
 
 
@@ -44,6 +47,22 @@ class TableKey:
 class TableGrid:
     index_1: tuple[float, ...]    # s
     loads: tuple[float, ...]      # F, as placed on the output by the deck
+
+
+@dataclass(frozen=True)
+class FixedPoint:
+    """A G2 point that is judged on every build beside the seeded draw: a centre that refinement left
+    missing (source "refine"), or a failing point of a review (source "review")."""
+    key: TableKey
+    table: str                    # the table seen to miss; G2 judges every table of the edge there
+    input_net_transition: float   # s
+    load: float                   # F, as placed on the output by the deck
+    ratio: float                  # |error| over G2's bar where it was found
+    source: str
+
+    def __str__(self) -> str:
+        return (f"{self.key} {self.table} at {self.input_net_transition * 1e12:.4g} ps, {self.load * 1e15:.4g} fF "
+                f"({self.source}, {self.ratio:.2f} x G2's bar)")
 
 
 class _Problem(Exception):
@@ -112,8 +131,30 @@ def _number(value: float) -> str:
     return f"{value:.9g}"
 
 
+def point_lines(point: FixedPoint, where: str) -> list[str]:
+    """The lines of one fixed point under its array header, in file units."""
+    lines = []
+    for name in KEY_FIELDS:
+        problem = _field_problem(name, getattr(point.key, name))
+        if problem:
+            raise GridError(f"{where}: {point.key}: {problem}; not written")
+        lines.append(f"{name} = {_quote(getattr(point.key, name))}")
+    if TABLES.get(point.table) != point.key.edge:
+        raise GridError(f"{where}: {point.key}: table {point.table!r} is not a {point.key.edge} table; not written")
+    lines.append(f"table = {_quote(point.table)}")
+    for name, scale, unit in POINT_AXES:
+        value = getattr(point, name)
+        if not math.isfinite(value) or value <= 0:
+            raise GridError(f"{where}: {point.key}: {name} {value!r} is not a finite positive number; not written")
+        lines.append(f"{name} = {_number(value * scale)}  # {unit}")
+    if not math.isfinite(point.ratio) or point.ratio < 0:
+        raise GridError(f"{where}: {point.key}: ratio {point.ratio!r} is not a finite number of 0 or more; not written")
+    lines.append(f"ratio = {point.ratio:.4g}")
+    return lines
+
+
 def write_grid(path: Path, corner: str, run: str, generator: str, hashes: dict[str, str],
-               grids: dict[TableKey, TableGrid]) -> None:
+               grids: dict[TableKey, TableGrid], misses: list[FixedPoint] = ()) -> None:
     path = Path(path)
 
     # Header
@@ -164,6 +205,12 @@ def write_grid(path: Path, corner: str, run: str, generator: str, hashes: dict[s
             axis_lines.append((f"{name} = [{', '.join(texts)}]", unit))
         width = max(len(text) for text, _ in axis_lines)
         lines += [f"{text:<{width}}  # {unit}" for text, unit in axis_lines]
+
+    # Centres still past G2's bar after the last round: G2 judges each on every build.
+    for point in sorted(misses, key=lambda p: (astuple(p.key), p.table, p.input_net_transition, p.load)):
+        if point.key not in grids:
+            raise GridError(f"{path}: a miss of {point.key}, which has no [[table]] entry; not written")
+        lines += ["", "[[miss]]"] + point_lines(point, str(path))
 
     replace_file(path, "\n".join(lines) + "\n")
 
@@ -251,6 +298,56 @@ def _read_entry(path: Path, lines: list[str], entry, header: int | None) -> Tabl
             fail(key, problem)
 
     return TableKey(**{key: entry[key] for key in KEY_FIELDS})
+
+
+def read_points(path: Path, lines: list[str], document: dict, array: str, source: str) -> list[FixedPoint]:
+    """The [[array]] entries of a parsed file as fixed points; a garbled entry names its line."""
+    entries = document.get(array, [])
+    if not isinstance(entries, list):
+        raise GridError(f"{_where(path, _key_line(lines, 0, array))}: {array} must be [[{array}]] sections")
+    header = re.compile(rf"^\s*\[\[\s*{re.escape(array)}\s*\]\]\s*(#.*)?$")
+    headers = [i + 1 for i, line in enumerate(lines) if header.match(line)]
+    if len(headers) != len(entries):
+        headers = [None] * len(entries)
+
+    points = []
+    for entry, start in zip(entries, headers):
+        def fail(key: str | None, message: str):
+            line = _key_line(lines, start, key) if key and start else None
+            raise GridError(f"{_where(path, line or start)}: {message}")
+
+        if not isinstance(entry, dict):
+            fail(None, f"{array} entry must be a [[{array}]] section, not {entry!r}")
+        for key in entry:
+            if key not in POINT_FIELDS:
+                fail(key, f"unknown key {key!r} in [[{array}]]; expected {', '.join(POINT_FIELDS)}")
+        for key in POINT_FIELDS:
+            if key not in entry:
+                fail(None, f"[[{array}]] has no {key}")
+        for key in KEY_FIELDS:
+            problem = _field_problem(key, entry[key])
+            if problem:
+                fail(key, problem)
+        if TABLES.get(entry["table"]) != entry["edge"]:
+            fail("table", f"table {entry['table']!r} is not a {entry['edge']} table "
+                          f"({', '.join(t for t, e in TABLES.items() if e == entry['edge'])})")
+        values = {}
+        for name, scale, _ in POINT_AXES + (("ratio", 1.0, ""),):
+            value = entry[name]
+            if isinstance(value, bool) or not isinstance(value, numbers.Real) or not math.isfinite(value) \
+                    or value < 0 or (value == 0 and name != "ratio"):
+                fail(name, f"{name} {value!r} is not a finite positive number")
+            values[name] = float(value) / scale
+        points.append(FixedPoint(TableKey(**{key: entry[key] for key in KEY_FIELDS}), entry["table"],
+                                 values["input_net_transition"], values["load"], values["ratio"], source))
+    return points
+
+
+def read_misses(path: Path, corner: str) -> list[FixedPoint]:
+    """The centres that the grid's refinement left past G2's bar."""
+    path = Path(path)
+    document, lines = _read_document(path, corner)
+    return read_points(path, lines, document, "miss", "refine")
 
 
 def _read_document(path: Path, corner: str) -> tuple[dict, list[str]]:

@@ -1,6 +1,7 @@
 from __future__ import annotations
 
 import hashlib
+import math
 from dataclasses import dataclass, field
 from typing import Callable
 
@@ -11,7 +12,8 @@ from jorocheck.errors import JorocheckError
 from jorocheck.liberty import function
 from jorocheck.liberty.model import Arc, Cell, table_edge
 
-MAX_POINTS_PER_AXIS = 9
+MAX_ROUNDS = 4              # rounds of refinement that add points
+GEOMETRIC_SPAN = 2.0        # an interval wider than this ratio is probed at its geometric centre too
 UNSEEN_POINTS = 12            # per arc plan and output edge
 UNSEEN_IN_LAST_INTERVAL = 3   # per axis, among UNSEEN_POINTS
 UNSEEN_SEED = 20261219
@@ -57,8 +59,9 @@ class ArcPlan:
     states: list[str] = field(default_factory=list)
     index_1: np.ndarray = None
     index_2: np.ndarray = None
-    checked: set = field(default_factory=set)          # intervals whose centres were simulated
+    checked: set = field(default_factory=set)          # centre_key of each centre simulated
     refinement: list[dict] = field(default_factory=list)   # one entry per round
+    misses_left: list = field(default_factory=list)    # (slew, load, when, table, ratio) after the last round
     timing_type: str = COMBINATIONAL
     three_state: str | None = None                     # the output's three_state expression
     kit_pin_capacitance: dict = field(default_factory=lambda: {"rise": 0.0, "fall": 0.0})   # F
@@ -209,105 +212,129 @@ def set_plan_grids(plan: ArcPlan) -> None:
         group.grids = {edge: (np.array(plan.index_1), np.array(plan.index_2)) for edge in ("rise", "fall")}
 
 
-def centre_points(index_1: np.ndarray, index_2: np.ndarray, checked: set | None = None
-                  ) -> list[tuple[int, tuple, float, float]]:
-    """The centres to check: each interval's centre on each axis at every grid value of the other axis
-    (axis 1 moves the slew, axis 2 the load), and the centre of each grid cell (axis 0), where
-    bilinear interpolation's cross term shows. Returns (axis, (i, j), slew, load): for axis 1 the
-    interval i and load row j, for axis 2 the slew row i and interval j, for axis 0 the cell (i, j).
-    Intervals and cells in `checked` (see `intervals`) are left out."""
-    checked = checked or set()
-    n1, n2 = len(index_1), len(index_2)
-    m1 = [float(0.5 * (index_1[i] + index_1[i + 1])) for i in range(n1 - 1)]
-    m2 = [float(0.5 * (index_2[j] + index_2[j + 1])) for j in range(n2 - 1)]
-    new1 = [i for i in range(n1 - 1) if (1, float(index_1[i]), float(index_1[i + 1])) not in checked]
-    new2 = [j for j in range(n2 - 1) if (2, float(index_2[j]), float(index_2[j + 1])) not in checked]
-    centres = [(1, (i, j), m1[i], float(index_2[j])) for i in new1 for j in range(n2)]
-    centres += [(2, (i, j), float(index_1[i]), m2[j]) for j in new2 for i in range(n1)]
-    centres += [(0, (i, j), m1[i], m2[j]) for i in range(n1 - 1) for j in range(n2 - 1)
-                if i in new1 or j in new2]
+def interval_centres(index: np.ndarray) -> list[list[float]]:
+    """The probes of each interval: its arithmetic centre, and its geometric centre first where the
+    interval's end is more than GEOMETRIC_SPAN times its start."""
+    centres = []
+    for a, b in zip(index, index[1:]):
+        a, b = float(a), float(b)
+        probes = [0.5 * (a + b)]
+        if b > GEOMETRIC_SPAN * a:
+            probes.insert(0, math.sqrt(a * b))
+        centres.append(probes)
     return centres
 
 
-def intervals(index_1: np.ndarray, index_2: np.ndarray) -> set[tuple[int, float, float]]:
-    return ({(1, float(a), float(b)) for a, b in zip(index_1, index_1[1:])}
-            | {(2, float(a), float(b)) for a, b in zip(index_2, index_2[1:])})
+def centre_key(axis: int, slew: float, load: float) -> tuple[int, float, float]:
+    return (axis, float(f"{slew:.9e}"), float(f"{load:.9e}"))
 
 
-def attribute_misses(ratios: list[tuple[int, tuple, float]]) -> tuple[dict[int, float], dict[int, float]]:
-    """Worst miss ratio per interval of each axis. A cell centre's miss goes to the axis whose own
-    interval centres on that cell's sides miss more (the larger of the two; axis 1 on a tie)."""
-    worst_1: dict[int, float] = {}
-    worst_2: dict[int, float] = {}
+def centre_points(index_1: np.ndarray, index_2: np.ndarray, checked: set | None = None
+                  ) -> list[tuple[int, tuple, float, float]]:
+    """The centres to check: each interval's probes on each axis at every grid value of the other axis
+    (axis 1 moves the slew, axis 2 the load), and each grid cell at every combination of its two
+    intervals' probes (axis 0), where bilinear interpolation's cross term shows. Returns (axis, (i, j),
+    slew, load): for axis 1 the interval i and load row j, for axis 2 the slew row i and interval j,
+    for axis 0 the cell (i, j). Centres whose `centre_key` is in `checked` are left out."""
+    checked = checked or set()
+    probes_1, probes_2 = interval_centres(index_1), interval_centres(index_2)
+    centres = [(1, (i, j), slew, float(load)) for i, slews in enumerate(probes_1) for j, load in enumerate(index_2)
+               for slew in slews]
+    centres += [(2, (i, j), float(slew), load) for i, slew in enumerate(index_1) for j, loads in enumerate(probes_2)
+                for load in loads]
+    centres += [(0, (i, j), slew, load) for i, slews in enumerate(probes_1) for j, loads in enumerate(probes_2)
+                for slew in slews for load in loads]
+    return [centre for centre in centres if centre_key(centre[0], centre[2], centre[3]) not in checked]
+
+
+def attribute_misses(ratios: list[tuple[tuple, float]]) -> tuple[dict[int, tuple[float, float]],
+                                                                   dict[int, tuple[float, float]]]:
+    """The worst miss ratio per interval of each axis and the probe it was seen at, as
+    {interval: (ratio, position)}. A cell centre's miss goes to the axis whose own interval centres
+    on that cell's sides miss more (the larger of the two; axis 1 on a tie). Of equal ratios in one
+    interval the lower position is kept, so the result does not depend on the order given."""
+    worst_1: dict[int, tuple[float, float]] = {}
+    worst_2: dict[int, tuple[float, float]] = {}
     sides_1: dict[tuple, float] = {}     # per grid cell, the worst axis-1 centre on its sides
     sides_2: dict[tuple, float] = {}
-    for axis, (i, j), ratio in ratios:
+
+    def keep(worst: dict, k: int, ratio: float, position: float) -> None:
+        old = worst.get(k)
+        if old is None or (ratio, -position) > (old[0], -old[1]):
+            worst[k] = (ratio, position)
+
+    for (axis, (i, j), slew, load), ratio in ratios:
         if axis == 1:
-            worst_1[i] = max(worst_1.get(i, 0.0), ratio)
+            keep(worst_1, i, ratio, slew)
             for cell in ((i, j), (i, j - 1)):
                 sides_1[cell] = max(sides_1.get(cell, 0.0), ratio)
         elif axis == 2:
-            worst_2[j] = max(worst_2.get(j, 0.0), ratio)
+            keep(worst_2, j, ratio, load)
             for cell in ((i, j), (i - 1, j)):
                 sides_2[cell] = max(sides_2.get(cell, 0.0), ratio)
-    for axis, (i, j), ratio in ratios:
+    for (axis, (i, j), slew, load), ratio in ratios:
         if axis == 0:
             if sides_1.get((i, j), 0.0) >= sides_2.get((i, j), 0.0):
-                worst_1[i] = max(worst_1.get(i, 0.0), ratio)
+                keep(worst_1, i, ratio, slew)
             else:
-                worst_2[j] = max(worst_2.get(j, 0.0), ratio)
+                keep(worst_2, j, ratio, load)
     return worst_1, worst_2
 
 
-def refine(index: np.ndarray, worst_by_interval: dict[int, float]) -> np.ndarray:
-    """Add the midpoint of each interval whose centre missed G2's bar (ratio > 1), worst first, up to 9 points."""
-    room = MAX_POINTS_PER_AXIS - len(index)
-    missed = sorted((r, k) for k, r in worst_by_interval.items() if r > 1.0 + ROUNDING)
-    chosen = [k for r, k in sorted(missed, reverse=True)[:max(room, 0)]]
-    mids = [0.5 * (index[k] + index[k + 1]) for k in chosen]
-    return np.array(sorted(list(index) + mids))
+def refine(index: np.ndarray, worst_by_interval: dict[int, tuple[float, float]]) -> np.ndarray:
+    """A point at the worst probe of each interval whose probe missed G2's bar (ratio > 1)."""
+    added = [position for ratio, position in worst_by_interval.values() if ratio > 1.0 + ROUNDING]
+    return np.array(sorted([float(x) for x in index] + added))
 
 
 # GRID REFINEMENT
 
 Simulate = Callable[[list[tuple["ArcPlan", list[tuple[float, float]]]], str], None]
-CentreRatios = Callable[["ArcPlan", list[tuple[int, tuple, float, float]]], list[tuple[int, tuple, float]]]
+CentreRatios = Callable[["ArcPlan", list[tuple[int, tuple, float, float]]],
+                        list[tuple[tuple, list[tuple[str, str, float]]]]]
 
 
 def refine_grids(plans: list[ArcPlan], simulate: Simulate, centre_ratios: CentreRatios) -> None:
-    """Grow each plan's grid until bilinear interpolation meets G2's bar at every interval and cell
-    centre, or the axis holds MAX_POINTS_PER_AXIS points. simulate(points per plan, step) runs the
-    points not run yet; centre_ratios(plan, centres) gives (axis, (i, j), miss ratio) per centre and
-    table, from those runs."""
-    for round_number in range(2 * MAX_POINTS_PER_AXIS):
+    """Grow each plan's grid for MAX_ROUNDS rounds, each adding a point at the worst probe of every
+    interval whose centres miss G2's bar, then check the last round's new centres once more. What
+    still misses there stays in plan.misses_left, one entry per centre and table.
+    simulate(points per plan, step) runs the points not run yet; centre_ratios(plan, centres) gives
+    each centre with (group's when, table, miss ratio) of every table, from those runs."""
+    for plan in plans:
+        plan.misses_left = []
+    for round_number in range(MAX_ROUNDS + 1):
         simulate([(plan, plan.grid_points()) for plan in plans], f"grid, round {round_number}")
 
-        # interval and cell centres not yet checked
+        # centres not yet checked
         centres = {plan.key: centre_points(plan.index_1, plan.index_2, plan.checked) for plan in plans}
         if not any(centres.values()):
             break
         simulate([(plan, [(slew, load) for _, _, slew, load in centres[plan.key]]) for plan in plans],
                  f"interval centres, round {round_number}")
 
-        # midpoints where a centre missed
+        # a point at the worst probe where a centre missed; after the last round only the record
         grown = False
         for plan in plans:
-            worst_1, worst_2 = attribute_misses(centre_ratios(plan, centres[plan.key]))
-            plan.checked |= intervals(plan.index_1, plan.index_2)
-            new_1, new_2 = refine(plan.index_1, worst_1), refine(plan.index_2, worst_2)
+            found = centre_ratios(plan, centres[plan.key])
+            plan.checked |= {centre_key(axis, slew, load) for axis, _, slew, load in centres[plan.key]}
+            worst_1, worst_2 = attribute_misses([(centre, max(r for _, _, r in tables)) for centre, tables in found])
+            last = round_number == MAX_ROUNDS
+            new_1 = plan.index_1 if last else refine(plan.index_1, worst_1)
+            new_2 = plan.index_2 if last else refine(plan.index_2, worst_2)
             plan.refinement.append({
                 "index_1_worst": {f"{plan.index_1[k]:.6g}..{plan.index_1[k + 1]:.6g}": r
-                                  for k, r in worst_1.items()},
+                                  for k, (r, _) in sorted(worst_1.items())},
                 "index_2_worst": {f"{plan.index_2[k]:.6g}..{plan.index_2[k + 1]:.6g}": r
-                                  for k, r in worst_2.items()},
+                                  for k, (r, _) in sorted(worst_2.items())},
                 "added_1": sorted(set(map(float, new_1)) - set(map(float, plan.index_1))),
                 "added_2": sorted(set(map(float, new_2)) - set(map(float, plan.index_2)))})
+            if last:
+                plan.misses_left = [(slew, load, when, table, ratio) for (_, _, slew, load), tables in found
+                                    for when, table, ratio in tables if ratio > 1.0 + ROUNDING]
             grown |= len(new_1) > len(plan.index_1) or len(new_2) > len(plan.index_2)
             plan.index_1, plan.index_2 = new_1, new_2
         if not grown:
             break
-    else:
-        raise PlanError(f"grid refinement did not end within {2 * MAX_POINTS_PER_AXIS} rounds")
 
     simulate([(plan, plan.grid_points()) for plan in plans], "grid, last fill")
 

@@ -12,7 +12,7 @@ from jorocheck.errors import JorocheckError
 from jorocheck.files import replace_file
 
 G2_FIELDS = ("cell", "output", "related_pin", "timing_type", "when", "group", "table", "input_net_transition",
-             "load", "ours", "ngspice", "error", "allowed", "passed", "run")
+             "load", "ours", "ngspice", "error", "allowed", "passed", "source", "run")
 
 
 class SummaryError(JorocheckError, ValueError):
@@ -108,7 +108,7 @@ def write_corner(out_dir: Path, setup: dict[str, str], figures: dict, g2_rows: l
     runs = list(dict.fromkeys(records.values()))
 
     text = io.StringIO()
-    text.write(f"# G2 unseen points, run {', run '.join(runs)}; times in s, capacitance in F\n")
+    text.write(f"# G2 unseen points (source: seeded, or a fixed point of a review or of the refinement), run {', run '.join(runs)}; times in s, capacitance in F\n")
     writer = csv.DictWriter(text, fieldnames=list(G2_FIELDS))
     writer.writeheader()
     writer.writerows(rows)
