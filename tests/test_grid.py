@@ -1,11 +1,12 @@
 import hashlib
 import math
 import tomllib
+from dataclasses import astuple
 
 import pytest
 
-from jorocheck.char.grid import (GridError, TableGrid, TableKey, file_hashes, grid_path, read_grid,
-                                 require, write_grid)
+from jorocheck.char.grid import (FixedPoint, GridError, TableGrid, TableKey, file_hashes, grid_path, read_grid,
+                                 read_misses, require, write_grid)
 
 CORNER = "typ_1p20V_25C"
 RUN = "2026-12-19T23:10Z abc1234"
@@ -163,3 +164,100 @@ def test_garbled_entry_names_its_line(tmp_path, field, value, line, words):
 def test_duplicate_names_both_lines(tmp_path):
     message = fails(tmp_path, entry(), entry(index_1="[0.02, 0.03]"))
     assert message.startswith(f"{tmp_path}/{CORNER}.toml:17: ") and "lines 7 and 17" in message
+
+
+# MISSES LEFT BY REFINEMENT
+
+MISSES = [
+    FixedPoint(MUX, "cell_rise", 87.3e-12, 1.8e-15, 1.33, "refine"),
+    FixedPoint(ENABLE_FALL, "fall_transition", 41.2e-12, 9.1e-15, 2.05, "refine"),
+    FixedPoint(ENABLE_FALL, "cell_fall", 41.2e-12, 9.1e-15, 1.2, "refine"),
+    FixedPoint(ENABLE_FALL, "cell_fall", 41.2e-12, 1e-21, 0.0, "refine"),      # tiny load, ratio 0
+]
+
+
+def with_misses(tmp_path, misses):
+    path = grid_path(CORNER, tmp_path)
+    write_grid(path, CORNER, RUN, "test", {"decks/delay.sp.j2": "ab" * 32}, GRIDS, misses)
+    return path
+
+
+def test_miss_round_trip_in_a_fixed_order(tmp_path):
+    path = with_misses(tmp_path, MISSES)
+    back = read_misses(path, CORNER)
+    assert len(back) == len(MISSES)
+    in_order = sorted(MISSES, key=lambda p: (astuple(p.key), p.table, p.input_net_transition, p.load))
+    for got, want in zip(back, in_order):
+        assert got.key == want.key and got.table == want.table and got.source == "refine"
+        for name in ("input_net_transition", "load", "ratio"):
+            assert math.isclose(getattr(got, name), getattr(want, name), rel_tol=1e-12)
+    assert with_misses(tmp_path / "again", list(reversed(MISSES))).read_text() == path.read_text()
+
+
+def test_a_grid_with_misses_still_reads_and_one_without_has_none(tmp_path):
+    assert set(read_grid(with_misses(tmp_path, MISSES), CORNER)) == set(GRIDS)
+    assert read_misses(written(tmp_path / "none"), CORNER) == []
+
+
+@pytest.mark.parametrize("miss, words", [
+    (FixedPoint(TableKey("sg13g2_nor3_1", "Y", "A", "combinational", "", "rise"), "cell_rise", 87.3e-12, 1.8e-15,
+                1.2, "refine"), "which has no [[table]] entry"),
+    (FixedPoint(ENABLE_RISE, "cell_fall", 41.2e-12, 1.8e-15, 1.2, "refine"), "table 'cell_fall' is not a rise table"),
+    (FixedPoint(ENABLE_RISE, "cell_rise", 41.2e-12, math.nan, 1.2, "refine"), "load nan is not a finite positive"),
+    (FixedPoint(ENABLE_RISE, "cell_rise", 41.2e-12, math.inf, 1.2, "refine"), "load inf is not a finite positive"),
+    (FixedPoint(ENABLE_RISE, "cell_rise", 41.2e-12, 0.0, 1.2, "refine"), "load 0.0 is not a finite positive"),
+    (FixedPoint(ENABLE_RISE, "cell_rise", 41.2e-12, -1e-21, 1.2, "refine"), "load -1e-21 is not a finite positive"),
+])
+def test_write_refuses_a_garbled_miss(tmp_path, miss, words):
+    with pytest.raises(GridError) as error:
+        with_misses(tmp_path, [MISSES[0], miss])
+    assert str(error.value).startswith(str(grid_path(CORNER, tmp_path))) and words in str(error.value)
+    assert not list(tmp_path.iterdir())
+
+
+# One [[table]] entry then the [[miss]] at line 17: cell line 18, edge 23, table 24,
+# input_net_transition 25, load 26, ratio 27.
+
+def miss(**fields):
+    values = {"cell": '"sg13g2_nor3_1"', "output": '"Y"', "related_pin": '"A"',
+              "timing_type": '"combinational"', "when": '""', "edge": '"rise"', "table": '"cell_rise"',
+              "input_net_transition": "0.0381", "load": "0.002", "ratio": "1.2"}
+    values.update(fields)
+    return "\n[[miss]]\n" + "".join(f"{k} = {v}\n" for k, v in values.items() if v is not None)
+
+
+def read_back(tmp_path, *entries, head=HEAD):
+    path = tmp_path / f"{CORNER}.toml"
+    path.write_text(head + "".join(entries))
+    return read_misses(path, CORNER)
+
+
+def test_miss_limits_pass_on_read(tmp_path):
+    (point,) = read_back(tmp_path, entry(), miss(load="1e-9", ratio="0.0"))
+    assert point.load == pytest.approx(1e-21, rel=1e-12) and point.ratio == 0.0 and point.source == "refine"
+    assert point.key == TableKey("sg13g2_nor3_1", "Y", "A", "combinational", "", "rise")
+
+
+@pytest.mark.parametrize("field, value, line, words", [
+    ("slope", "0.02", 28, "unknown key 'slope' in [[miss]]"),
+    ("load", None, 17, "[[miss]] has no load"),
+    ("load", '"0.002"', 26, "load '0.002' is not a finite positive"),
+    ("load", "0.0", 26, "load 0.0 is not a finite positive"),
+    ("load", "inf", 26, "load inf is not a finite positive"),
+    ("ratio", "-0.5", 27, "ratio -0.5 is not"),
+    ("input_net_transition", "true", 25, "input_net_transition True is not"),
+    ("table", '"cell_fall"', 24, "table 'cell_fall' is not a rise table (cell_rise, rise_transition)"),
+    ("table", '"cell_delay"', 24, "table 'cell_delay' is not a rise table"),
+    ("edge", '"both"', 23, "not rise or fall"),
+    ("cell", "3", 18, "cell must be a string"),
+])
+def test_garbled_miss_names_its_line(tmp_path, field, value, line, words):
+    with pytest.raises(GridError) as error:
+        read_back(tmp_path, entry(), miss(**{field: value}))
+    message = str(error.value)
+    assert message.startswith(f"{tmp_path}/{CORNER}.toml:{line}: ") and words in message
+
+
+def test_misses_not_in_sections_fail(tmp_path):
+    with pytest.raises(GridError, match=rf"{CORNER}\.toml:5: miss must be \[\[miss\]\] sections"):
+        read_back(tmp_path, entry(), head=HEAD.replace("[hashes]", "miss = 3\n[hashes]"))
