@@ -55,7 +55,7 @@ def test_g2_every_arc_of_our_liberty_lies_within_the_bar_at_unseen_points(corner
 
 
 @pytest.mark.parametrize("corner", BUILT_CORNERS)
-def test_unseen_points_are_off_our_grid_and_reach_each_last_interval(corner):
+def test_seeded_unseen_points_are_off_our_grid_and_reach_each_last_interval(corner):
     rows = g2_rows(corner)
     for cell in CELLS:
         doc = json.loads((BUILD / "char" / corner / f"{cell}.json").read_text())
@@ -65,7 +65,7 @@ def test_unseen_points_are_off_our_grid_and_reach_each_last_interval(corner):
                 pts = {(float(r["input_net_transition"]), float(r["load"]))
                        for r in rows if r["cell"] == cell and r["related_pin"] == g["related_pin"]
                        and r["when"] == (g["when"] or "") and r["timing_type"] == g["timing_type"]
-                       and r["table"] in tables}
+                       and r["table"] in tables and r["source"] == "seeded"}
                 assert len(pts) >= 10
                 for s, c in pts:
                     assert np.min(np.abs(i1 - s)) > 1e-3 * s and np.min(np.abs(i2 - c)) > 1e-3 * c

@@ -155,8 +155,6 @@ def test_review_file_level_failures(tmp_path):
         f"{path}:2: point must be [[point]] sections")
 
 
-@pytest.mark.xfail(strict=True, reason="an unknown [[array]] header gets no line: the header lookup "
-                                       "(grid._header_line) matches [name] only, not [[name]]")
 def test_a_misspelt_point_header_names_its_line(tmp_path):
     message = refused(tmp_path, point(), point().replace("[[point]]", "[[pont]]"))
     assert message.startswith(f"{tmp_path}/{CORNER}.toml:15: unknown key 'pont'")
@@ -209,8 +207,6 @@ def test_sources_of_another_length_fail(limits, sources):
         judged(limits, sources)
 
 
-@pytest.mark.xfail(strict=True, reason="judge_group takes an empty sources list for 'not given' (sources or "
-                                       "...), so two points with no source are judged as seeded")
 def test_an_empty_sources_list_fails(limits):
     with pytest.raises(G2Error, match="2 unseen points with 0 sources"):
         judged(limits, [])

@@ -95,7 +95,7 @@ def judge_group(tables: dict[str, Table], points: list[tuple[float, float]],
     """Every table of one timing() group at every unseen point, against a fresh run there."""
     if not points or not tables:
         raise G2Error("no unseen point or no table to judge")
-    sources = sources or ["seeded"] * len(points)
+    sources = ["seeded"] * len(points) if sources is None else sources
     if len(sources) != len(points):
         raise G2Error(f"{len(points)} unseen points with {len(sources)} sources")
     judged = []

@@ -238,7 +238,7 @@ def _key_line(lines: list[str], start: int, key: str) -> int | None:
 
 
 def _header_line(lines: list[str], header: str) -> int | None:
-    pattern = re.compile(rf"^\s*\[\s*{re.escape(header)}\s*\]")
+    pattern = re.compile(rf"^\s*\[\[?\s*{re.escape(header)}\s*\]")
     return next((i + 1 for i, line in enumerate(lines) if pattern.match(line)), None)
 
 
@@ -347,7 +347,12 @@ def read_misses(path: Path, corner: str) -> list[FixedPoint]:
     """The centres that the grid's refinement left past G2's bar."""
     path = Path(path)
     document, lines = _read_document(path, corner)
-    return read_points(path, lines, document, "miss", "refine")
+    points = read_points(path, lines, document, "miss", "refine")
+    tables = read_grid(path, corner)
+    for point in points:
+        if point.key not in tables:
+            raise GridError(f"{path}: a miss of {point.key}, which has no [[table]] entry")
+    return points
 
 
 def _read_document(path: Path, corner: str) -> tuple[dict, list[str]]:
