@@ -12,8 +12,8 @@ def worst(*entries):
 
 
 def test_refine_adds_a_point_in_every_interval_that_missed():
-    new = plan.refine(IDX, worst((0, 1.5), (3, 3.0), (5, 2.0), (1, 0.9)))
-    assert list(new) == [1.0, 1.5, 2.0, 4.0, 8.0, 12.0, 16.0, 32.0, 48.0, 64.0]      # not 3.0: 0.9 passes
+    new = plan.refine(IDX, worst((0, 1.5), (3, 3.0), (5, 2.0), (1, 0.7)))
+    assert list(new) == [1.0, 1.5, 2.0, 4.0, 8.0, 12.0, 16.0, 32.0, 48.0, 64.0]      # not 3.0: 0.7 is kept
     # with every interval missing, the axis grows past nine points: no cap
     every = plan.refine(IDX, worst(*[(k, 2.0) for k in range(len(IDX) - 1)]))
     assert len(every) == 2 * len(IDX) - 1 > 9
@@ -23,9 +23,10 @@ def test_refine_puts_the_point_at_the_probe_that_missed():
     assert list(plan.refine(IDX, {0: (1.2, 1.4142)})) == [1.0, 1.4142, 2.0, 4.0, 8.0, 16.0, 32.0, 64.0]
 
 
-def test_refine_limit_is_one_exactly():
-    assert list(plan.refine(IDX, worst((2, 1.0)))) == list(IDX)          # at the bar: a pass
-    assert 6.0 in plan.refine(IDX, worst((2, 1.0001)))                  # just past it: refined
+def test_refine_limit_is_the_share_of_the_bar_exactly():
+    assert plan.REFINE_SHARE == 0.8
+    assert list(plan.refine(IDX, worst((2, 0.8)))) == list(IDX)          # at the share: kept
+    assert 6.0 in plan.refine(IDX, worst((2, 0.8001)))                  # just past it: refined
 
 
 def test_geometric_centre_only_past_twice_the_start():
@@ -140,7 +141,7 @@ def test_a_bend_near_the_start_of_a_wide_interval_is_found_at_its_geometric_cent
         return 1.0 + load - 0.6 * np.exp(-(load - 1.0) / 2.0)
     p = surface_plan([1.0, 2.0], [1.0, 24.0])
     arithmetic = bilinear_ratios(bend)(p, [(2, (0, 0), 1.0, 12.5)])[0][1][0][2]
-    assert arithmetic <= 1.0
+    assert arithmetic <= plan.REFINE_SHARE
     plan.refine_grids([p], lambda points, step: None, bilinear_ratios(bend))
     assert p.refinement[0]["added_2"] == [pytest.approx(np.sqrt(24.0))]
     assert p.misses_left == []

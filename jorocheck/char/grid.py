@@ -279,19 +279,20 @@ def _read_top(path: Path, lines: list[str], document: dict, corner: str) -> None
         fail("hashes", f"[hashes] must map file names to sha256 strings, not {hashes!r}")
 
 
-def _read_entry(path: Path, lines: list[str], entry, header: int | None) -> TableKey:
+def _read_entry(path: Path, lines: list[str], entry, header: int | None, array: str = "table",
+                fields: tuple[str, ...] = ENTRY_FIELDS) -> TableKey:
     def fail(key: str | None, message: str):
         line = _key_line(lines, header, key) if key and header else None
         raise GridError(f"{_where(path, line or header)}: {message}")
 
     if not isinstance(entry, dict):
-        fail(None, f"table entry must be a [[table]] section, not {entry!r}")
+        fail(None, f"{array} entry must be a [[{array}]] section, not {entry!r}")
     for key in entry:
-        if key not in ENTRY_FIELDS:
-            fail(key, f"unknown key {key!r} in [[table]]; expected {', '.join(ENTRY_FIELDS)}")
-    for key in ENTRY_FIELDS:
+        if key not in fields:
+            fail(key, f"unknown key {key!r} in [[{array}]]; expected {', '.join(fields)}")
+    for key in fields:
         if key not in entry:
-            fail(None, f"[[table]] has no {key}")
+            fail(None, f"[[{array}]] has no {key}")
     for key in KEY_FIELDS:
         problem = _field_problem(key, entry[key])
         if problem:
@@ -316,18 +317,7 @@ def read_points(path: Path, lines: list[str], document: dict, array: str, source
             line = _key_line(lines, start, key) if key and start else None
             raise GridError(f"{_where(path, line or start)}: {message}")
 
-        if not isinstance(entry, dict):
-            fail(None, f"{array} entry must be a [[{array}]] section, not {entry!r}")
-        for key in entry:
-            if key not in POINT_FIELDS:
-                fail(key, f"unknown key {key!r} in [[{array}]]; expected {', '.join(POINT_FIELDS)}")
-        for key in POINT_FIELDS:
-            if key not in entry:
-                fail(None, f"[[{array}]] has no {key}")
-        for key in KEY_FIELDS:
-            problem = _field_problem(key, entry[key])
-            if problem:
-                fail(key, problem)
+        key = _read_entry(path, lines, entry, start, array, POINT_FIELDS)
         if TABLES.get(entry["table"]) != entry["edge"]:
             fail("table", f"table {entry['table']!r} is not a {entry['edge']} table "
                           f"({', '.join(t for t, e in TABLES.items() if e == entry['edge'])})")
@@ -338,7 +328,7 @@ def read_points(path: Path, lines: list[str], document: dict, array: str, source
                     or value < 0 or (value == 0 and name != "ratio"):
                 fail(name, f"{name} {value!r} is not a finite positive number")
             values[name] = float(value) / scale
-        points.append(FixedPoint(TableKey(**{key: entry[key] for key in KEY_FIELDS}), entry["table"],
+        points.append(FixedPoint(key, entry["table"],
                                  values["input_net_transition"], values["load"], values["ratio"], source))
     return points
 

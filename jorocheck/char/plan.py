@@ -13,6 +13,7 @@ from jorocheck.liberty import function
 from jorocheck.liberty.model import Arc, Cell, table_edge
 
 MAX_ROUNDS = 4              # rounds of refinement that add points
+REFINE_SHARE = 0.8          # of G2's bar: a probe past it splits its interval
 GEOMETRIC_SPAN = 2.0        # an interval wider than this ratio is probed at its geometric centre too
 UNSEEN_POINTS = 12            # per arc plan and output edge
 UNSEEN_IN_LAST_INTERVAL = 3   # per axis, among UNSEEN_POINTS
@@ -282,8 +283,9 @@ def attribute_misses(ratios: list[tuple[tuple, float]]) -> tuple[dict[int, tuple
 
 
 def refine(index: np.ndarray, worst_by_interval: dict[int, tuple[float, float]]) -> np.ndarray:
-    """A point at the worst probe of each interval whose probe missed G2's bar (ratio > 1)."""
-    added = [position for ratio, position in worst_by_interval.values() if ratio > 1.0 + ROUNDING]
+    """A point at the worst probe of each interval whose probe is past REFINE_SHARE of G2's bar. The
+    error between probes can exceed the probes' own, so the split comes before the bar is reached."""
+    added = [position for ratio, position in worst_by_interval.values() if ratio > REFINE_SHARE * (1.0 + ROUNDING)]
     return np.array(sorted([float(x) for x in index] + added))
 
 
@@ -296,8 +298,9 @@ CentreRatios = Callable[["ArcPlan", list[tuple[int, tuple, float, float]]],
 
 def refine_grids(plans: list[ArcPlan], simulate: Simulate, centre_ratios: CentreRatios) -> None:
     """Grow each plan's grid for MAX_ROUNDS rounds, each adding a point at the worst probe of every
-    interval whose centres miss G2's bar, then check the last round's new centres once more. What
-    still misses there stays in plan.misses_left, one entry per centre and table.
+    interval whose centres are past REFINE_SHARE of G2's bar, then check the last round's new
+    centres once more. What still misses the bar itself there stays in plan.misses_left, one entry
+    per centre and table.
     simulate(points per plan, step) runs the points not run yet; centre_ratios(plan, centres) gives
     each centre with (group's when, table, miss ratio) of every table, from those runs."""
     for plan in plans:

@@ -27,7 +27,7 @@ nothing.
 | gate | compares | bound | missed |
 |---|---|---|---|
 | G1 | signoff's median error of the shipped delay and transition tables against its own plain-netlist runs (`kit_median_error_CORNER_plain_pct`) | 25% | signoff's `reference` check fails, and so does `.ci/run` |
-| G2 | every table of our Liberty against a fresh ngspice run at twelve unseen points per related pin, `timing_type` and edge | 5% or 2 ps, the looser | the group is left out of our Liberty and stands in `signoff/pending` with its error; a group in our Liberty that misses fails `make test` |
+| G2 | every table of our Liberty against a fresh ngspice run at twelve seeded unseen points per related pin, `timing_type` and edge, and at every fixed point | 5% or 2 ps, the looser | the group is left out of our Liberty and stands in `signoff/pending` with its error; a group in our Liberty that misses fails `make test` |
 | G3 | each ring's period timed by OpenSTA from our Liberty against the closed ring in ngspice | 10% | `make test` |
 | G4 | each cell's `cell_leakage_power` against the kit's, and every written leakage state against a second simulation | the class bound, and 5% | `make test` |
 | timed path | the open chain's period in ngspice against OpenSTA's timed path | 10% | not built yet; pending row `flow:pathsim:open_chain` |
@@ -282,8 +282,8 @@ ebufn_2's TE_B drives Z through a `three_state_enable` group (Z leaves high impe
   and 1 fF at typ in run J). The PMOS of the driver that TE_B drives directly weakens early in TE_B's edge,
   so Z passes its midpoint before TE_B does. Liberty and OpenSTA take negative delays.
 - A first definition ended the delay where Z had moved 10% of the way. It made the 1 to Z delay
-  fall to -0.88 ns and missed G2 (a refine run on the uncommitted first definition) at the unseen points after the grid had filled its 9 points, so
-  we moved to the library's own thresholds.
+  fall to -0.88 ns and missed G2 at the unseen points (a refine run on the uncommitted first
+  definition), so we moved to the library's own thresholds.
 - signoff does not simulate disable arcs. `tests/test_disable_second_sim.py` runs two separately
   written one-point decks (`tests/cases/ebufn2_disable/`) at two grid points of each disable table
   and holds our tables within G2's bar of them. A library with the rise and fall tables swapped
@@ -313,11 +313,19 @@ the run, naming the grid file and the template or model.
 - Refinement starts from the kit's index_1 and external loads for each related pin and
   `timing_type`, so that findings compare at the kit's own points. One grid serves every group of
   that pin and type while it is refined.
-- Every interval's centre on each axis (at each grid value of the other axis) and every grid
-  cell's centre are checked against bilinear interpolation of the simulated grid, with G2's bar. A
-  cell centre's miss counts against the axis whose own interval centres on that cell miss more.
-- The midpoint of each missed interval is added, worst first, up to 9 points per axis. The new
-  intervals are checked the same way, and refinement stops when nothing is added.
+- Each interval is probed at its arithmetic centre, and at its geometric centre as well where its
+  end is more than twice its start (the first interval of most axes). A curve that climbs steeply
+  just past the first index and then runs straight sags most well below the arithmetic centre of
+  such an interval (mux2_1 A0->X `fall_transition` between 1 and 23.4 fF).
+- The probes of each interval on each axis (at each grid value of the other axis) and every
+  combination of probes in each grid cell are checked against bilinear interpolation of the
+  simulated grid, with G2's bar. A cell centre's miss counts against the axis whose own interval
+  centres on that cell miss more. Each centre is checked once, so a new row or column brings the
+  probes of the intervals across it.
+- A point is added at the worst probe of each interval that missed. Refinement runs at most four
+  such rounds, with no limit on the points of an axis, and then checks the last round's new
+  centres once more. A centre that still misses is written to the grid file as a `[[miss]]`
+  with its table and ratio, and G2 judges it on every build as a fixed point.
 - Centre runs that become grid points are grid points. The unseen points of G2 are drawn only after
   the grid is final and are never used for it.
 
@@ -332,6 +340,12 @@ in the last index_2 interval, one of them in both. At each point every table of 
 interpolated from our Liberty (bilinear, `jorocheck/table.py`) and compared with a fresh run. It
 passes where |ours - ngspice| <= max(arc_error_pct x |ngspice|, arc_error_ps), which is the
 specification's 5% and 2 ps.
+
+Fixed points are judged beside the seeded draw, in the same way, on every build. They are the
+failing points of reviews (`tests/cases/g2/CORNER.toml`, which must exist for each built corner)
+and the centres that refinement left past the bar (`[[miss]]` in the grid file). Each names its
+table, and G2 judges both tables of that table's edge there. `g2.csv` gives each point's source
+(seeded, review or refine).
 
 A group with any miss is left out of our Liberty and stands in `signoff/pending` by name with its
 measured error. `tests/test_built.py` fails CI where a group in our Liberty misses.
