@@ -3,7 +3,7 @@ Design review table
 ===================
 
 This table holds every finding of the Design review of the jorocheck plan (DR1 to DR17, the
-amendment DR10a, and DR18 to DR22 of the fourth review) and the two cases of the second review, each with
+amendment DR10a, DR18 to DR22 of the fourth review and DR26 of the fifth) and the two cases of the second review, each with
 its fix and the test or run that covers it here, where a run is ``make test`` inside ``.ci/run``. A finding whose part is not
 built yet names the step of the jorocheck architecture that will carry it and its row in the
 pending list (``signoff/pending``).
@@ -133,8 +133,8 @@ Severity is judged on this scale:
        count reasoned).
      - medium
      - All points of one side state run in one ngspice process (``alter``, at most 40 points a
-       deck), refinement stops at 9 points per axis, the README gives core-seconds from a named
-       run, and corners join CI one at a time with their count. The first fix allowed 90
+       deck), refinement is a design step of at most four rounds (DR26), the README gives
+       core-seconds from a named run, and corners join CI one at a time with their count. The first fix allowed 90
        minutes and was amended by DR10a.
      - Run J of the README (876 core-s for the six cells at typ_1p20V_25C). The five other
        corners stand as ``jorocheck:liberty:CORNER/present``.
@@ -326,3 +326,9 @@ Severity is judged on this scale:
        cites no kit revision today.
      - Built. The method page and the architecture cite that sentence alone
        ("Method: the measurements as built", Input edge).
+   * - DR26
+     - Capped at 9 points an axis, refinement left centres past G2's bar, which the seeded points
+       missed (ebufn_2 enable ``cell_rise`` 13 times it).
+     - high
+     - Geometric centres too, four rounds, no cap, review points fixed in G2.
+     - ``tests/test_plan.py``, ``tests/test_fixed_points.py``

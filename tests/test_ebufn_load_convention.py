@@ -19,7 +19,7 @@ DECK = Path(__file__).parent / "cases" / "ebufn2_a_to_z" / "a_to_z.sp"
 VDD = 1.2
 START = 10e-12
 STEP = 0.5e-12
-SLEW, COLUMN = 174e-12, 1          # signoff's arcs point: index_1 0.174 ns, our second load
+SLEW, COLUMN = 174e-12, 3          # signoff's arcs point of A->Z fall: index_1 0.174 ns, our fourth load (46.8 fF)
 
 
 # OPENSTA

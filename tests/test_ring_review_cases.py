@@ -190,10 +190,10 @@ def test_a_stage_whose_output_crosses_first_is_not_timed_a_period_late(kit):
 # TRANSITION FIGURES OF THE METHOD
 
 # The fall transitions of the rings' nor3_1 and a21oi_1 stages against our tables at the ring's
-# own slew and load, in the built run: -4 to +10% with the driver shape (13 to 31% longer with a
-# straight ramp), and mixed6's nor3_1 -0.2% (+5.2% with the ramp).
-FALL_EXCESS_PCT = (-4, 10)
-MIXED6_NOR3_FALL_EXCESS_PCT = -0.2
+# own slew and load, in the built run: -4 to +8% with the driver shape (13 to 31% longer with a
+# straight ramp), and mixed6's nor3_1 -0.3% (+5.2% with the ramp).
+FALL_EXCESS_PCT = (-4, 8)
+MIXED6_NOR3_FALL_EXCESS_PCT = -0.3
 
 
 @pytest.mark.built

@@ -44,9 +44,14 @@ The times are wall times on a fresh clone with an empty deck cache, on this mach
 (runs AE and AD below). Both set up `.venv` first: the venv is made and the project installed with its
 test extras whenever `.venv` is missing or `pyproject.toml` has changed.
 
-`jorocheck run` simulates the committed grid, `grids/CORNER.toml`, and the unseen points of G2, and
-never refines the grid. `make refine` (`jorocheck refine`) is the design step that refines it at
-interval and cell centres and writes the file, which is then committed. A missing or garbled
+`jorocheck run` simulates the committed grid, `grids/CORNER.toml`, and the unseen points of G2,
+seeded and fixed, and never refines the grid. The fixed points are the failing points of reviews
+(`tests/cases/g2/CORNER.toml`) and any centre that refinement left past G2's bar (`[[miss]]` in the
+grid file). `make refine` (`jorocheck refine`) is the design step that refines the grid and writes
+the file, which is then committed. It probes each interval at its centre, and at its geometric
+centre as well where the interval's end is more than twice its start, and each grid cell at the
+combinations. Wherever a probe passes 80% of G2's bar it adds a point there, for at most four
+rounds with no limit on an axis. A missing or garbled
 entry stops `run` with the table and corner named, and so does a deck template or model file
 whose hash no longer matches the one the grid file records.
 
@@ -102,9 +107,13 @@ HOME, then `signoff run` and `make report`, and prints the pending list.
 - `signoff`, the machine's sign-off command. `signoff run signoff/jorocheck.toml` judges our
   Liberty against fresh ngspice runs, OpenSTA and Yosys. Its last line is the verdict, and only
   `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in
-  `signoff/pending`. One of those rows starts with 'tool:'. signoff's arcs deck places ebufn_2's
-  whole index_2 on Z as an external load, while the index holds Z's own capacitance, which OpenSTA
-  adds to the net. `tests/test_ebufn_load_convention.py` shows both, and G2 stands in.
+  `signoff/pending`. Five of those rows start with 'tool:', one for each item of signoff's arcs
+  check that misses on ebufn_2's Z (A->Z and the enable). signoff's arcs deck places the whole
+  index_2 on Z as an external load, while the index holds Z's own capacitance, which OpenSTA adds
+  to the net. At each item `tests/test_signoff_tool_rows.py` runs our deck with the whole index on
+  Z, which gives signoff's figure, and with the index less Z's capacitance, which gives our table,
+  both within G2's bar. `tests/test_ebufn_load_convention.py` shows OpenSTA's side, and G2 stands
+  in as well.
 - The planted faults F1 to F4 are patches under `tests/faults/`, listed in
   `signoff/jorocheck.toml`. signoff plants each in a copy of the project, and its `faults` check
   requires each to be caught.
@@ -131,14 +140,14 @@ HOME, then `signoff run` and `make report`, and prints the pending list.
 - Timed from the kit's Liberty, the ring `a21oi_b1` (through B1's `when` groups) runs 6.2% fast
   against the closed ring (730.1 against 778.7 ps), optimistic, and its stage u2 contributes most
   (-11.4 ps). Each stage's fall delay from the kit's tables is 7 to 8 ps short of the closed ring's.
-  From our Liberty the same ring runs 7.5% slow (837.5 ps), pessimistic, with each fall delay 2.5
-  to 3.3 ps long and each rise delay 7.3 to 10.4 ps long. Every ring from our Liberty is now
-  pessimistic (+2.7 to +7.5%), where with a straight input ramp every one was optimistic (-0.5 to
+  From our Liberty the same ring runs 7.4% slow (836.7 ps), pessimistic, with each fall delay 2.2
+  to 3.5 ps long and each rise delay 7.4 to 10.1 ps long. Every ring from our Liberty is
+  pessimistic (+2.7 to +7.4%), where with a straight input ramp every one was optimistic (-0.5 to
   -5.1%). Part of the rise excess is the edge history of the floating node between a21oi_1's and
   nor3_1's series PMOS, which our tables, made from DC, do not carry ("Method: the measurements as
   built", Input edge and Edge history).
 
-The findings and ring findings come from run AC below and stand in the committed findings, ring
+The findings and ring findings come from run AJ below and stand in the committed findings, ring
 and edge-history reports at typ_1p20V_25C. The kit's figures (the kit's periods and leakage) are
 those of runs S, V and X too.
 
@@ -170,15 +179,23 @@ committed grid until run AB.
 Runs AA to AE are those of the driver shape. Run AA is `.ci/run` on a clean clone of commit
 81faa0b with an empty HOME (the last with a straight input ramp), at 2026-12-20T05:26Z. Run AB is
 `jorocheck refine --jobs 6` in the working clone at commit f556aa6 (the first driver shape), at
-05:31Z, on 8 cores shared with run AA; every transient deck was fresh, and the committed
-`grids/typ_1p20V_25C.toml` is run AB's. Run AC is `.ci/run` on a clean clone of commit baee8b6
+05:31Z, on 8 cores shared with run AA; every transient deck was fresh, and its grid was the
+committed one until run AI. Run AC is `.ci/run` on a clean clone of commit baee8b6
 with an empty HOME, at 06:07Z, followed in its clone by `jorocheck findings --record`, `signoff
 run` and `jorocheck findings --signoff`. Its `make test` stopped only at the regression record of
-run V, which the shape had moved, and the record is now run AC's. The committed Liberty, the
-findings, ring and edge-history reports and `tables.csv` are run AC's. Run AD is `.ci/run` on a clean clone of commit
+run V, which the shape had moved, and the record is now run AC's. Run AD is `.ci/run` on a clean clone of commit
 f5940c7 with an empty HOME, at 06:18Z. Its built tests held the findings to run AC's record, and
 signoff's rebuilt check found its Liberty equal to the committed one. Run AE is `make run` on a
 fresh clone of commit 0bc3a03 with an empty HOME and an empty deck cache, at 06:27Z.
+
+Runs AI to AK are those of the refined grid. Run AI is `jorocheck refine --jobs 8` on a clean clone
+of commit b58b83b, at 15:50Z, with every deck fresh, and the committed `grids/typ_1p20V_25C.toml`
+is run AI's. Run AJ is `.ci/run` on a clean clone of commit 7d2d590 with an empty HOME, at 15:57Z,
+followed in its clone by `signoff run` with the five 'tool:' rows of `signoff/pending` and `jorocheck
+findings --signoff`. Its `make test` stopped only at the method page's closed-ring fall-transition
+figures, which the grid had moved. The committed Liberty, the findings, ring and edge-history
+reports and `tables.csv` are run AJ's. Its findings equal run AC's, because they compare at the
+kit's own grid points, which every grid holds.
 
 | figure | value | run |
 |---|---|---|
@@ -223,65 +240,59 @@ fresh clone of commit 0bc3a03 with an empty HOME and an empty deck cache, at 06:
 | signoff's faults check, six entries | 6 of 6 caught, 73 s wall | AD |
 | `.ci/run` from `make test` on, venv and install included | 422 s | AD |
 | `make run` on a fresh clone, venv and install included, every deck fresh | 199 s wall on 8 cores (931 core-s of user and system time), of which the characterisation 760 core-s (111 s wall), the edge history 17 and the rings 94 core-s | AE |
-G2, the worst unseen point of each group of our Liberty (bar: 5% or 2 ps, whichever is looser; the
-ratio is |error| over the bar; the load is the capacitor on the output, without Z's own
-capacitance). Run J. The unseen points are now drawn per table edge, so the nor3_1 and a21oi_1
-rows differ from those of the runs before.
+| `jorocheck refine` with the fixed points, geometric centres and a split past 80% of G2's bar, six cells, every deck fresh | 1463 core-s (197 s wall on 8 cores); 2156 transients on grids, 13602 centre checks, 545 unseen points | AI |
+| core-seconds of `jorocheck run`, every deck fresh: characterisation, edge history, then the six rings | 359 (51 s wall on 8 cores), 6.5 and 41 core-s | AJ |
+| transients of that run (point x input edge x side state) | 2982 on the committed grid, 545 at the unseen points, seeded and fixed | AJ |
+| G2 | all 1176 points passed, the worst at 0.56 of the bar | AJ |
+| our median \|error\| of the shipped tables, 4508 points (disable tables apart) | 1.0% | AJ |
+| signoff's G1 figure `kit_median_error_typ_1p20V_25C_plain_pct` | 1.5% | AJ |
+| signoff's faults check, six entries | 6 of 6 caught, 42 s wall | AJ |
+G2 in run AJ passed at all 1176 points, 24 of them at the twelve review points. The table gives
+the worst point of each group of our Liberty (bar: 5% or 2 ps, whichever is looser; the ratio is
+|error| over the bar; the load is the capacitor on the output, without Z's own capacitance).
 
-| arc | table | error | at input_net_transition, load | ratio |
-|---|---|---|---|---|
-| sg13g2_nor3_1 A->Y | cell_rise | -4.30% (-15.32 ps) | 1.705 ns, 0.007483 pF | 0.86 |
-| sg13g2_nor3_1 B->Y | cell_rise | -2.28% (-3.54 ps) | 0.2495 ns, 0.003182 pF | 0.46 |
-| sg13g2_nor3_1 C->Y | cell_fall | -2.50% (-21.51 ps) | 1.971 ns, 0.08368 pF | 0.50 |
-| sg13g2_a21oi_1 A1->Y | cell_rise | -2.19% (-9.14 ps) | 1.732 ns, 0.0145 pF | 0.44 |
-| sg13g2_a21oi_1 A2->Y | cell_rise | -2.20% (-4.21 ps) | 0.4614 ns, 0.005312 pF | 0.44 |
-| sg13g2_a21oi_1 B1->Y when (A1 * !A2) | cell_fall | -2.64% (-11.28 ps) | 1.982 ns, 0.01876 pF | 0.53 |
-| sg13g2_a21oi_1 B1->Y when (!A1 * A2) | cell_fall | -2.69% (-11.41 ps) | 1.982 ns, 0.01876 pF | 0.54 |
-| sg13g2_a21oi_1 B1->Y when (!A1 * !A2) | cell_fall | -2.60% (-11.11 ps) | 1.982 ns, 0.01876 pF | 0.52 |
-| sg13g2_a21oi_1 B1->Y | cell_fall | -2.61% (-11.13 ps) | 1.982 ns, 0.01876 pF | 0.52 |
-| sg13g2_xnor2_1 A->Y when B | fall_transition | -1.87% (-1.39 ps) | 2.153 ns, 0.00251 pF | 0.37 |
-| sg13g2_xnor2_1 A->Y | fall_transition | +2.45% (+1.03 ps) | 0.07314 ns, 0.003142 pF | 0.49 |
-| sg13g2_xnor2_1 A->Y when !B | fall_transition | +2.45% (+1.03 ps) | 0.07314 ns, 0.003142 pF | 0.49 |
-| sg13g2_xnor2_1 B->Y when A | rise_transition | -2.13% (-1.80 ps) | 2.051 ns, 0.004075 pF | 0.43 |
-| sg13g2_xnor2_1 B->Y | fall_transition | +3.34% (+4.64 ps) | 0.2483 ns, 0.02073 pF | 0.67 |
-| sg13g2_xnor2_1 B->Y when !A | cell_rise | -2.70% (-8.63 ps) | 2.051 ns, 0.004075 pF | 0.54 |
-| sg13g2_mux2_1 A0->X | cell_fall | -2.70% (-3.96 ps) | 0.03296 ns, 0.01259 pF | 0.54 |
-| sg13g2_mux2_1 A1->X | cell_rise | -4.90% (-19.66 ps) | 1.907 ns, 0.01219 pF | 0.98 |
-| sg13g2_mux2_1 S->X when (!A0 * A1) | cell_fall | -2.54% (-6.13 ps) | 0.4366 ns, 0.006863 pF | 0.51 |
-| sg13g2_mux2_1 S->X | fall_transition | -2.43% (-2.11 ps) | 2.23 ns, 0.009468 pF | 0.49 |
-| sg13g2_mux2_1 S->X when (A0 * !A1) | cell_fall | -1.82% (-4.76 ps) | 0.4366 ns, 0.006863 pF | 0.36 |
-| sg13g2_ebufn_2 A->Z | rise_transition | +3.20% (+2.68 ps) | 0.403 ns, 0.01634 pF | 0.64 |
-| sg13g2_ebufn_2 TE_B->Z three_state_disable | cell_fall | -2.71% (-2.95 ps) | 1.485 ns, 0.02919 pF | 0.54 |
-| sg13g2_ebufn_2 TE_B->Z three_state_enable | cell_rise | -1.75% (-5.79 ps) | 0.814 ns, 0.03858 pF | 0.35 |
-| sg13g2_buf_8 A->X | rise_transition | +1.66% (+0.73 ps) | 0.08353 ns, 0.0714 pF | 0.33 |
+| arc | table | error | at input_net_transition, load | point | ratio |
+|---|---|---|---|---|---:|
+| sg13g2_nor3_1 A->Y | cell_fall | -2.25% (-5.24 ps) | 522.1 ps, 15.28 fF | seeded | 0.45 |
+| sg13g2_nor3_1 B->Y | cell_fall | -2.25% (-4.63 ps) | 799.4 ps, 7.06 fF | seeded | 0.45 |
+| sg13g2_nor3_1 C->Y | cell_fall | -2.76% (-4.77 ps) | 1761.0 ps, 2.96 fF | review | 0.55 |
+| sg13g2_a21oi_1 A1->Y | cell_rise | -2.40% (-9.58 ps) | 1732.5 ps, 13.26 fF | seeded | 0.48 |
+| sg13g2_a21oi_1 A2->Y | cell_rise | -1.90% (-6.46 ps) | 1751.5 ps, 7.47 fF | seeded | 0.38 |
+| sg13g2_a21oi_1 B1->Y when (A1 * !A2) | cell_fall | -2.62% (-7.51 ps) | 1982.4 ps, 8.24 fF | seeded | 0.52 |
+| sg13g2_a21oi_1 B1->Y when (!A1 * A2) | cell_fall | -2.74% (-7.73 ps) | 1982.4 ps, 8.24 fF | seeded | 0.55 |
+| sg13g2_a21oi_1 B1->Y when (!A1 * !A2) | cell_fall | -2.60% (-7.44 ps) | 1982.4 ps, 8.24 fF | seeded | 0.52 |
+| sg13g2_a21oi_1 B1->Y | cell_fall | -2.50% (-7.17 ps) | 1982.4 ps, 8.24 fF | seeded | 0.50 |
+| sg13g2_xnor2_1 A->Y when B | cell_fall | -1.87% (-2.04 ps) | 73.1 ps, 2.47 fF | seeded | 0.37 |
+| sg13g2_xnor2_1 A->Y | cell_fall | -1.87% (-2.04 ps) | 73.1 ps, 2.47 fF | seeded | 0.37 |
+| sg13g2_xnor2_1 A->Y when !B | cell_fall | -2.06% (-1.64 ps) | 73.1 ps, 2.47 fF | seeded | 0.41 |
+| sg13g2_xnor2_1 B->Y when A | cell_fall | -1.57% (-2.34 ps) | 55.5 ps, 14.63 fF | seeded | 0.31 |
+| sg13g2_xnor2_1 B->Y | cell_rise | -1.94% (-17.16 ps) | 1859.4 ps, 46.61 fF | seeded | 0.39 |
+| sg13g2_xnor2_1 B->Y when !A | cell_rise | -2.04% (-6.03 ps) | 2051.0 ps, 3.11 fF | seeded | 0.41 |
+| sg13g2_mux2_1 A0->X | cell_rise | -2.78% (-10.37 ps) | 1761.0 ps, 8.84 fF | review | 0.56 |
+| sg13g2_mux2_1 A1->X | rise_transition | -2.48% (-2.25 ps) | 1907.2 ps, 2.92 fF | seeded | 0.50 |
+| sg13g2_mux2_1 S->X when (!A0 * A1) | cell_rise | -2.48% (-9.25 ps) | 1679.6 ps, 9.09 fF | seeded | 0.50 |
+| sg13g2_mux2_1 S->X | cell_rise | -2.48% (-9.25 ps) | 1679.6 ps, 9.09 fF | seeded | 0.50 |
+| sg13g2_mux2_1 S->X when (A0 * !A1) | cell_fall | -2.03% (-4.15 ps) | 52.3 ps, 16.80 fF | seeded | 0.41 |
+| sg13g2_ebufn_2 A->Z | cell_rise | -2.80% (-2.41 ps) | 42.9 ps, 5.06 fF | seeded | 0.56 |
+| sg13g2_ebufn_2 TE_B->Z three_state_disable | cell_fall | -4.98% (-1.09 ps) | 1996.4 ps, 15.09 fF | seeded | 0.55 |
+| sg13g2_ebufn_2 TE_B->Z three_state_enable | cell_rise | -11.19% (-0.75 ps) | 2383.0 ps, 5.01 fF | review | 0.38 |
+| sg13g2_buf_8 A->X | cell_fall | -1.52% (-1.37 ps) | 68.8 ps, 20.08 fF | seeded | 0.30 |
 
-Run K also printed where the refinement stopped with every point of an axis used (9) and interval
-or cell centres still missing G2's bar. These centres are off the grid, so bilinear interpolation
-there is off by the ratio given. G2 at the unseen points passed for each of them. The worst is
-ebufn_2's enable `cell_rise` in the first load interval (1 to 12.45 fF) at large input slews,
-where the delay turns negative at 1 fF (-0.19 ns at 2.5 ns) because the driver starts to conduct
-before TE_B reaches its midpoint. None of the twelve unseen points of the enable's rise tables
-lies in that interval, so G2 does not see it.
+The refinement of run AI left no centre past G2's bar, so the grid file holds no `[[miss]]`.
 
-| plan | worst centre, over G2's bar |
-|---|---|
-| sg13g2_ebufn_2 TE_B->Z three_state_enable | 14.64 |
-| sg13g2_ebufn_2 TE_B->Z three_state_disable | 1.80 |
-| sg13g2_a21oi_1 B1->Y | 1.06 |
-| sg13g2_nor3_1 C->Y | 1.05 |
-
-The rings at typ_1p20V_25C, run AC, with our Liberty of run AA (a straight input ramp) beside it.
+The rings at typ_1p20V_25C, run AJ, with our Liberty of run AA (a straight input ramp, on the grid
+of run Z) beside it.
 Error = (predicted - closed ring) / closed ring, so a negative error is optimistic. The period of
 the closed ring is the mean of 10 cycles after 5 skipped, and it and the kit's periods are the same
 in both runs.
 
 | ring | closed ring | ours (OpenSTA) | error | ours, ramp (AA) | error | kit (OpenSTA) | error |
 |---|---|---|---|---|---|---|---|
-| nor3_5 | 1193.8 ps | 1250.5 ps | +4.7% | 1175.9 ps | -1.5% | 1170.3 ps | -2.0% |
-| a21oi_5 | 1072.3 ps | 1114.6 ps | +3.9% | 1017.4 ps | -5.1% | 1050.1 ps | -2.1% |
-| a21oi_b1 | 778.7 ps | 837.5 ps | +7.5% | 748.5 ps | -3.9% | 730.1 ps | -6.2% |
-| mux2_s | 1453.4 ps | 1496.1 ps | +2.9% | 1445.9 ps | -0.5% | 1435.5 ps | -1.2% |
-| mixed6 | 1255.4 ps | 1310.1 ps | +4.4% | 1223.1 ps | -2.6% | 1270.9 ps | +1.2% |
+| nor3_5 | 1193.8 ps | 1262.9 ps | +5.8% | 1175.9 ps | -1.5% | 1170.3 ps | -2.0% |
+| a21oi_5 | 1072.3 ps | 1115.2 ps | +4.0% | 1017.4 ps | -5.1% | 1050.1 ps | -2.1% |
+| a21oi_b1 | 778.7 ps | 836.7 ps | +7.4% | 748.5 ps | -3.9% | 730.1 ps | -6.2% |
+| mux2_s | 1453.4 ps | 1497.6 ps | +3.0% | 1445.9 ps | -0.5% | 1435.5 ps | -1.2% |
+| mixed6 | 1255.4 ps | 1327.3 ps | +5.7% | 1223.1 ps | -2.6% | 1270.9 ps | +1.2% |
 | heavy_load | 6682.6 ps | 6862.3 ps | +2.7% | 6572.9 ps | -1.6% | 6808.1 ps | +1.9% |
 
 The shaped edge does not predict the rings better: judged by the period alone, the ramp of run AA
@@ -289,9 +300,10 @@ predicts five of the six better. We keep the shape because the kit's tables are 
 as the driver, and "Method: the measurements as built" (Input edge, Before and after) gives the
 stage figures behind this.
 
-The budget is an estimate from run J's count, not a run. A corner of six cells costs about 876
-core-s, so six corners near 88 core-minutes, or 44 minutes of characterisation on 2 cores against
-the 60 minutes CI has. Corners join CI one at a time with their measured count.
+The budget is an estimate from run AJ's count, not a run. A corner of six cells took 3527
+transients in run AJ. At run J's 0.26 core-s a transient, the dearest measured on this machine (run
+AJ's was 0.10), that is about 920 core-s, so six corners near 92 core-minutes, or 46 minutes of
+characterisation on 2 cores against the 60 minutes CI has. Corners join CI one at a time with their measured count.
 
 ## Layout
 - `jorocheck/` is the package, one step of the flow a module: `char/` characterisation (plan,
@@ -307,6 +319,7 @@ the 60 minutes CI has. Corners join CI one at a time with their measured count.
 - `lib/` holds our Liberty at typ_1p20V_25C, `reports/` the short findings, ring and edge-history reports, and `grids/` the
   committed grid of each corner, all generated and saying by what.
 - `signoff/` holds the sign-off configuration, the locked limits and the pending list.
-- `tests/` holds the tests, with the planted faults under `tests/faults/`.
+- `tests/` holds the tests, with the planted faults under `tests/faults/` and G2's review points
+  under `tests/cases/g2/`.
 - `doc/method.md` holds the measurement definitions and `doc/design_review.rst` the project's
   review table.

@@ -207,26 +207,26 @@ transients of a case share a deck and a time step. The low point is the second e
 of the arc's grid and the middle point the middle entry. The effect is measured and reported as a
 method residual, not built into the tables.
 
-Delay after the opposite edge less delay from DC, run AC (`history.md` in the committed reports
-holds transitions too, which move by at most 1.1%):
+Delay after the opposite edge less delay from DC, run AJ (`history.md` in the committed reports
+holds transitions too, which move by at most 1.6%):
 
 | cell, arc (side state) | point: slew, load | output rise | output fall |
 |---|---|---:|---:|
-| nor3_1 A->Y (!B&!C) | 57.6 ps, 12.2 fF | -8.24 ps (-4.15%) | 0.00 |
-| nor3_1 A->Y (!B&!C) | 329.4 ps, 64.8 fF | -8.14 ps (-1.10%) | 0.00 |
-| a21oi_1 A1->Y (A2&!B1) | 96.6 ps, 6.6 fF | -3.93 ps (-3.41%) | 0.00 |
+| nor3_1 A->Y (!B&!C) | 57.6 ps, 4.84 fF | -8.66 ps (-6.50%) | 0.00 |
+| nor3_1 A->Y (!B&!C) | 329.4 ps, 39 fF | -8.53 ps (-1.65%) | 0.00 |
+| a21oi_1 A1->Y (A2&!B1) | 96.6 ps, 4.84 fF | -4.09 ps (-3.95%) | 0.00 |
 | a21oi_1 A1->Y (A2&!B1) | 329.4 ps, 39 fF | -3.22 ps (-0.82%) | 0.00 |
-| xnor2_1 A->Y (!B) | 96.6 ps, 6.6 fF | -2.60 ps (-2.09%) | -2.66 ps (-2.47%) |
+| xnor2_1 A->Y (!B) | 96.6 ps, 4.84 fF | -2.70 ps (-2.38%) | -2.76 ps (-2.78%) |
 | xnor2_1 A->Y (!B) | 329.4 ps, 39 fF | -2.18 ps (-0.54%) | -2.07 ps (-0.60%) |
-| mux2_1 S->X (!A0&A1) | 96.6 ps, 12.2 fF | -1.69 ps (-1.11%) | -2.50 ps (-1.38%) |
+| mux2_1 S->X (!A0&A1) | 96.6 ps, 4.84 fF | -1.74 ps (-1.34%) | -2.60 ps (-1.64%) |
 | mux2_1 S->X (!A0&A1) | 329.4 ps, 64.8 fF | -1.89 ps (-0.52%) | -2.53 ps (-0.69%) |
 | ebufn_2 A->Z (!TE_B) | both points | 0.00 | 0.00 |
 | buf_8 A->X | both points | 0.00 | 0.00 |
 
 A "0.00" is equal to the six digits ngspice prints. The ring report names, under each ring's
 table, every stage on one of these arcs whose delay at the measured point nearest its own input
-slew and load (on log axes) moves by 1% or more. In run AC it names 24 stage edges, among them
-every rise of a21oi_5 (-3.4%) and of nor3_5 (-4.1%). The difference depends on the spacing,
+slew and load (on log axes) moves by 1% or more. In run AJ it names 24 stage edges, among them
+every rise of a21oi_5 (-3.9%) and of nor3_5 (-6.5%). The difference depends on the spacing,
 because the node relaxes over nanoseconds: the hand-written bench of `tests/test_history.py`
 (a21oi_1 at 57.6 ps and 6.6 fF), run at other spacings in a development run not kept as a test,
 gives -4.9 ps at 0.1 ns, -3.7 ps at 0.5 ns and -2.4 ps at 5 ns. A ring stage sees about half its
@@ -620,8 +620,8 @@ G3 and the kit's ring error:
   ring's own input transition and the stage's total load for that edge), and mixed6's nor3_1,
   driven by buf_8's 21 ps edge, +5.2%. In a development run, one stage driven with the ring's own
   saved waveform, instead of a ramp with the same 20-80% time, reproduced the ring's fall delay and
-  transition within 0.01%. With the driver shape (run AC) the same fall transitions lie within -4
-  to +10% of our tables, and mixed6's nor3_1 within -0.2%. `tests/test_ring_sim.py` still compares
+  transition within 0.01%. With the driver shape and the grid of run AI (run AJ) the same fall
+  transitions lie within -4 to +8% of our tables, and mixed6's nor3_1 within -0.3%. `tests/test_ring_sim.py` still compares
   one nor3_1 stage of the ring with a ramp-driven deck loaded by the next real nor3_1, and finds
   +1.3% on rise and -7.5% on fall.
 - Under each ring's table the report names the stages that show the edge history as a method
