@@ -38,10 +38,10 @@ that is not built yet stands in `signoff/pending`, which CI prints.
 ## The two commands
 
     make run      # the flow for the built corners: characterise, history, lib, findings, rings (199 s)
-    make test     # unit tests, `jorocheck run`, then the tests that read its results (337 s)
+    make test     # unit tests, `jorocheck run`, then the tests that read its results (190 s)
 
 The times are wall times on a fresh clone with an empty deck cache, on this machine's 8 cores
-(runs AE and AD below). Both set up `.venv` first: the venv is made and the project installed with its
+(runs AE and AK below). Both set up `.venv` first: the venv is made and the project installed with its
 test extras whenever `.venv` is missing or `pyproject.toml` has changed.
 
 `jorocheck run` simulates the committed grid, `grids/CORNER.toml`, and the unseen points of G2,
@@ -195,7 +195,9 @@ followed in its clone by `signoff run` with the five 'tool:' rows of `signoff/pe
 findings --signoff`. Its `make test` stopped only at the method page's closed-ring fall-transition
 figures, which the grid had moved. The committed Liberty, the findings, ring and edge-history
 reports and `tables.csv` are run AJ's. Its findings equal run AC's, because they compare at the
-kit's own grid points, which every grid holds.
+kit's own grid points, which every grid holds. Run AK is `.ci/run` on a clean clone of commit
+0b96411 with an empty HOME, at 16:05Z. signoff's rebuilt check found its Liberty equal to the
+committed one, and its verdict was SIGNOFF OPEN.
 
 | figure | value | run |
 |---|---|---|
@@ -241,15 +243,21 @@ kit's own grid points, which every grid holds.
 | `.ci/run` from `make test` on, venv and install included | 422 s | AD |
 | `make run` on a fresh clone, venv and install included, every deck fresh | 199 s wall on 8 cores (931 core-s of user and system time), of which the characterisation 760 core-s (111 s wall), the edge history 17 and the rings 94 core-s | AE |
 | `jorocheck refine` with the fixed points, geometric centres and a split past 80% of G2's bar, six cells, every deck fresh | 1463 core-s (197 s wall on 8 cores); 2156 transients on grids, 13602 centre checks, 545 unseen points | AI |
-| core-seconds of `jorocheck run`, every deck fresh: characterisation, edge history, then the six rings | 359 (51 s wall on 8 cores), 6.5 and 41 core-s | AJ |
-| transients of that run (point x input edge x side state) | 2982 on the committed grid, 545 at the unseen points, seeded and fixed | AJ |
-| G2 | all 1176 points passed, the worst at 0.56 of the bar | AJ |
+| core-seconds of `jorocheck run`, every deck fresh: characterisation, edge history, then the six rings | 380 (54 s wall on 8 cores), 7.7 and 41 core-s | AJ |
+| transients of that run (point x input edge x side state) | 3206 on the committed grid, 545 at the unseen points, seeded and fixed | AJ |
+| G2 | all 1176 table values passed, the worst at 0.56 of the bar | AJ |
 | our median \|error\| of the shipped tables, 4508 points (disable tables apart) | 1.0% | AJ |
 | signoff's G1 figure `kit_median_error_typ_1p20V_25C_plain_pct` | 1.5% | AJ |
 | signoff's faults check, six entries | 6 of 6 caught, 42 s wall | AJ |
-G2 in run AJ passed at all 1176 points, 24 of them at the twelve review points. The table gives
-the worst point of each group of our Liberty (bar: 5% or 2 ps, whichever is looser; the ratio is
-|error| over the bar; the load is the capacitor on the output, without Z's own capacitance).
+| tests | 1185 unit tests and 68 built tests passed | AK |
+| `make test` on a fresh clone, venv and install included, every deck fresh | 190 s wall on 8 cores | AK |
+| `.ci/run` from `make test` on, venv and install included | 234 s (818 core-s of user and system time for the whole `.ci/run`) | AK |
+| signoff's faults check, six entries | 6 of 6 caught, 38 s wall | AK |
+
+G2 in run AJ passed at every one of its 1176 table values, 24 of them at the twelve review
+points. The table gives the worst point of each group of our Liberty (bar: 5% or 2 ps, whichever is
+looser; the ratio is |error| over the bar; the load is the capacitor on the output, without Z's
+own capacitance).
 
 | arc | table | error | at input_net_transition, load | point | ratio |
 |---|---|---|---|---|---:|
@@ -300,9 +308,9 @@ predicts five of the six better. We keep the shape because the kit's tables are 
 as the driver, and "Method: the measurements as built" (Input edge, Before and after) gives the
 stage figures behind this.
 
-The budget is an estimate from run AJ's count, not a run. A corner of six cells took 3527
+The budget is an estimate from run AJ's count, not a run. A corner of six cells took 3751
 transients in run AJ. At run J's 0.26 core-s a transient, the dearest measured on this machine (run
-AJ's was 0.10), that is about 920 core-s, so six corners near 92 core-minutes, or 46 minutes of
+AJ's was 0.10), that is about 980 core-s, so six corners near 98 core-minutes, or 49 minutes of
 characterisation on 2 cores against the 60 minutes CI has. Corners join CI one at a time with their measured count.
 
 ## Layout
