@@ -10,6 +10,7 @@ from pathlib import Path
 
 from jorocheck.errors import JorocheckError
 from jorocheck.files import replace_file
+from jorocheck.liberty.model import TABLE_NAMES, table_edge
 
 GRID_DIR = Path("grids")
 
@@ -18,7 +19,7 @@ EDGES = ("rise", "fall")
 KEY_FIELDS = ("cell", "output", "related_pin", "timing_type", "when", "edge")
 AXES = (("index_1", 1e9, "ns"), ("loads", 1e12, "pF"))   # name, file units per SI unit, file unit
 ENTRY_FIELDS = KEY_FIELDS + tuple(name for name, _, _ in AXES)
-TABLES = {"cell_rise": "rise", "rise_transition": "rise", "cell_fall": "fall", "fall_transition": "fall"}
+TABLES = {name: table_edge(name) for name in TABLE_NAMES}
 POINT_AXES = (("input_net_transition", 1e9, "ns"), ("load", 1e12, "pF"))
 POINT_FIELDS = KEY_FIELDS + ("table",) + tuple(name for name, _, _ in POINT_AXES) + ("ratio",)
 TOP_FIELDS = ("corner", "run", "generator", "hashes", "table", "miss")
