@@ -133,10 +133,10 @@ HOME, then `signoff run` and `make report`, and prints the pending list.
   10.3%, and its `cell_leakage_power` by 4.1% (a21oi_1) to 5.5% (nor3_1). Each cell is well within
   its G4 class bound (the closest is mux2_1, 12.1 pW against a bound of 54.2 pW).
 - No `timing_sense` disagrees with its function, in the kit's Liberty or in ours. The kit's delay
-  and transition tables of the six cells have no non-monotonic row or column. Ours have four past
-  the floor, three of them in ebufn_2's `three_state_enable` `cell_rise`, whose columns rise and
-  then fall as TE_B's slew grows (at 6.09 fF from 69.7 ps down to -188.6 ps at 2.5 ns), because the
-  driver starts to conduct before TE_B reaches its midpoint.
+  and transition tables of the six cells have no non-monotonic row or column. Ours have eight past
+  the floor, all in ebufn_2's `three_state_enable` `cell_rise`, whose columns rise and then fall
+  as TE_B's slew grows (at 6.09 fF from 70.8 ps down to -141.4 ps at 2.5 ns), because the driver
+  starts to conduct before TE_B reaches its midpoint.
 - Timed from the kit's Liberty, the ring `a21oi_b1` (through B1's `when` groups) runs 6.2% fast
   against the closed ring (730.1 against 778.7 ps), optimistic, and its stage u2 contributes most
   (-11.4 ps). Each stage's fall delay from the kit's tables is 7 to 8 ps short of the closed ring's.
@@ -194,8 +194,9 @@ is run AI's. Run AJ is `.ci/run` on a clean clone of commit 7d2d590 with an empt
 followed in its clone by `signoff run` with the five 'tool:' rows of `signoff/pending` and `jorocheck
 findings --signoff`. Its `make test` stopped only at the method page's closed-ring fall-transition
 figures, which the grid had moved. The committed Liberty, the findings, ring and edge-history
-reports and `tables.csv` are run AJ's. Its findings equal run AC's, because they compare at the
-kit's own grid points, which every grid holds. Run AK is `.ci/run` on a clean clone of commit
+reports and `tables.csv` are run AJ's. Its comparisons with the kit equal run AC's, because they are
+made at the kit's own grid points, which every grid holds; its non-monotonic rows and columns of
+our tables are those of the refined grid. Run AK is `.ci/run` on a clean clone of commit
 0b96411 with an empty HOME, at 16:05Z. signoff's rebuilt check found its Liberty equal to the
 committed one, and its verdict was SIGNOFF OPEN.
 

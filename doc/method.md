@@ -246,10 +246,10 @@ mux2_1 A0->X) get no note.
   for both edges). Our index_2 is that load plus our own Z capacitance for the edge, because
   OpenSTA adds the driving pin's capacitance to the net. We never subtract our capacitance from a
   kit index, which would give -0.22 fF at typ with A high (Design review of the jorocheck plan,
-  DR13). Note that OpenSTA adds the greatest value of Z's capacitance range in a max
-  analysis (5.72 fF rise at typ in run J of the README, against our `rise_capacitance` of 5.09 fF), so its lookups sit up
-  to 0.6 fF heavier than the external load. `tests/test_ebufn_load_convention.py` reads this from
-  `report_dcalc`.
+  DR13). Note that OpenSTA adds the greatest value of Z's capacitance range in a max analysis
+  (5.72 fF rise at typ in our Liberty of run AJ, against our `rise_capacitance` of 5.09 fF), so
+  its lookups sit up to 0.6 fF heavier than our index_2 for the same external load.
+  `tests/test_ebufn_load_convention.py` reads this from `report_dcalc`.
 - Side inputs are held at the rails of one side state.
 - Each point and input edge is its own transient, started from its own DC operating point.
 - Delay runs from the input crossing `input_threshold_pct` of its edge to the output's first
@@ -278,17 +278,18 @@ ebufn_2's TE_B drives Z through a `three_state_enable` group (Z leaves high impe
   `slew_upper_threshold_pct` fractions of that way, divided by the derate. As OpenSTA reads a
   disable group, `cell_rise` is the 0 to Z transition (A low, pull to vdd) and `cell_fall` the
   1 to Z transition (A high, pull to ground). Z must end within 1% of vdd of the pull's rail.
-- At large input slews and small loads the 1 to Z delay is negative (down to -0.23 ns at 2.5 ns
-  and 1 fF at typ in run J). The PMOS of the driver that TE_B drives directly weakens early in TE_B's edge,
-  so Z passes its midpoint before TE_B does. Liberty and OpenSTA take negative delays.
+- At large input slews and small loads the 1 to Z delay is negative (down to -0.198 ns at 2.5 ns
+  and 1 fF at typ, in our Liberty of run AJ). The PMOS of the driver that TE_B drives directly
+  weakens early in TE_B's edge, so Z passes its midpoint before TE_B does. Liberty and OpenSTA
+  take negative delays.
 - A first definition ended the delay where Z had moved 10% of the way. It made the 1 to Z delay
   fall to -0.88 ns and missed G2 at the unseen points (a refine run on the uncommitted first
   definition), so we moved to the library's own thresholds.
 - signoff does not simulate disable arcs. `tests/test_disable_second_sim.py` runs two separately
   written one-point decks (`tests/cases/ebufn2_disable/`) at two grid points of each disable table
   and holds our tables within G2's bar of them. A library with the rise and fall tables swapped
-  fails that test, as its delays differ at the first point (71.6 and 58.3 ps at typ in run J, five times
-  G2's bar apart).
+  fails that test, as its delays differ at the first point (74.0 and 59.3 ps at typ in our
+  Liberty of run AJ, four to five times G2's bar apart).
 - Our disable tables grow with the load through the pull, while the kit's are flat (its
   `cell_rise` equals its `rise_transition`, 0.046 ns at every load). The kit's disable tables are
   therefore listed apart in the findings as not comparable.
@@ -352,8 +353,9 @@ measured error. `tests/test_built.py` fails CI where a group in our Liberty miss
 
 ## Pin capacitance (`decks/pincap.sp.j2`, `jorocheck/char/pins.py`)
 Input pins and three-state outputs have a capacitance. ebufn_2's Z is measured with its driver off
-(TE_B high) by driving Z itself, at both levels of A, because they differ (4.47 and 4.86 fF rise and
-fall with A low, 5.72 and 5.23 fF with A high, at typ in run J). The ranges carry both.
+(TE_B high) by driving Z itself, at both levels of A, because they differ
+(`rise_capacitance_range` 4.46 to 5.72 fF and `fall_capacitance_range` 4.86 to 5.22 fF at typ,
+in our Liberty of run AJ). The ranges carry both.
 
 The pin is driven by the driver shape at the kit grid's first input_net_transition, and every other
 output carries the kit grid's first load. The window is the edge plus 4 x the slowest expected
