@@ -525,6 +525,177 @@ def test_sigterm_ends_the_ngspice_children_first(tmp_path):
         assert not (build / "failed").exists()
 
 
+
+# SIGNALS HELD WHILE DECKS RUN
+
+def held_until_stopped(self, deck, setup, state):
+    """A deck without ngspice that ends only when its run is stopped."""
+    for _ in range(60000):
+        if state.stopping:
+            raise run_module._Stopped()
+        time.sleep(0.001)
+    raise AssertionError(f"{deck.name}: its run was never stopped")
+
+
+def signalled_deck(signum, to_thread):
+    """A held deck whose first run sends signum, to its own worker thread or to the process."""
+    sent = []
+
+    def run_one(self, deck, setup, state):
+        if not sent:
+            sent.append(deck.name)
+            if to_thread:
+                signal.pthread_kill(threading.get_ident(), signum)
+            else:
+                os.kill(os.getpid(), signum)
+        return held_until_stopped(self, deck, setup, state)
+    return run_one
+
+
+@pytest.fixture
+def handlers():
+    before = {signum: signal.getsignal(signum) for signum in run_module.HELD_SIGNALS}
+    yield before
+    for signum, handler in before.items():
+        signal.signal(signum, handler)
+
+
+HELD_DECKS = [Deck("held/a", "* a\n"), Deck("held/b", "* b\n"), Deck("held/c", "* c\n")]
+
+
+@pytest.mark.parametrize("to_thread", [True, False])
+def test_sigint_in_a_run_raises_once_its_workers_have_ended(tmp_path, monkeypatch, handlers, to_thread):
+    monkeypatch.setattr(Runner, "_run_one", signalled_deck(signal.SIGINT, to_thread))
+    threads = threading.active_count()
+    with pytest.raises(KeyboardInterrupt):
+        Runner(tmp_path / "build", jobs=2).run(HELD_DECKS)
+    assert threading.active_count() == threads
+    assert signal.getsignal(signal.SIGINT) is handlers[signal.SIGINT]
+
+
+@pytest.mark.parametrize("to_thread", [True, False])
+def test_sigterm_in_a_run_reaches_the_handler_it_had_before(tmp_path, monkeypatch, handlers, to_thread):
+    run_module.raise_on_sigterm()
+    cli_handler = signal.getsignal(signal.SIGTERM)
+    monkeypatch.setattr(Runner, "_run_one", signalled_deck(signal.SIGTERM, to_thread))
+    with pytest.raises(run_module.Terminated) as e:
+        Runner(tmp_path / "build", jobs=2).run(HELD_DECKS)
+    assert e.value.code == 128 + signal.SIGTERM
+    assert signal.getsignal(signal.SIGTERM) is cli_handler
+
+
+def test_a_handler_that_returns_leaves_the_stopped_run_an_error(tmp_path, monkeypatch, handlers):
+    calls = []
+    signal.signal(signal.SIGTERM, lambda signum, frame: calls.append(signum))
+    monkeypatch.setattr(Runner, "_run_one", signalled_deck(signal.SIGTERM, True))
+    with pytest.raises(SpiceRunError) as e:
+        Runner(tmp_path / "build", jobs=2).run(HELD_DECKS)
+    assert str(e.value) == ("the run was stopped by SIGTERM before its 3 decks ended; the decks that "
+                            "finished are in the cache")
+    assert calls == [signal.SIGTERM]
+
+
+def test_an_ignored_signal_stays_ignored_and_the_handlers_come_back(tmp_path, monkeypatch, handlers):
+    signal.signal(signal.SIGTERM, signal.SIG_IGN)
+    seen = []
+
+    def run_one(self, deck, setup, state):
+        seen.append((signal.getsignal(signal.SIGINT), signal.getsignal(signal.SIGTERM)))
+        return run_module.RunResult(deck.name, "", [], True, 0.0, 0.0, None)
+    monkeypatch.setattr(Runner, "_run_one", run_one)
+    results = Runner(tmp_path / "build", jobs=2).run(HELD_DECKS)
+    assert [result.deck for result in results] == [deck.name for deck in HELD_DECKS]
+    assert all(sigint not in (handlers[signal.SIGINT], None) and sigterm is signal.SIG_IGN
+               for sigint, sigterm in seen), seen
+    assert signal.getsignal(signal.SIGINT) is handlers[signal.SIGINT]
+    assert signal.getsignal(signal.SIGTERM) is signal.SIG_IGN
+
+
+def test_a_run_outside_the_main_thread_leaves_the_handlers_alone(tmp_path, monkeypatch, handlers):
+    seen, failures = [], []
+
+    def run_one(self, deck, setup, state):
+        seen.append(signal.getsignal(signal.SIGINT))
+        return run_module.RunResult(deck.name, "", [], True, 0.0, 0.0, None)
+
+    def run():
+        try:
+            Runner(tmp_path / "build", jobs=2).run(HELD_DECKS)
+        except BaseException as error:
+            failures.append(error)
+    monkeypatch.setattr(Runner, "_run_one", run_one)
+    thread = threading.Thread(target=run)
+    thread.start()
+    thread.join()
+    assert not failures and seen == [handlers[signal.SIGINT]] * len(HELD_DECKS)
+
+
+# A run in a child Python, sent SIGTERM at each line its main thread runs from the making of the
+# thread pool on, one line a run, until 20 signals have landed in the wait for its decks.
+SIGTERM_SWEEP = """
+import signal, sys, threading
+from pathlib import Path
+sys.path.insert(0, "tests")
+from jorocheck.spice.run import Deck, Runner, Terminated, raise_on_sigterm
+from test_spice_run import held_until_stopped
+
+raise_on_sigterm()
+Runner._run_one = held_until_stopped
+
+build, in_wait = Path(sys.argv[1]), 0
+for line in range(1, 5001):
+    count, place, counting = 0, None, False
+    def tracer(frame, event, arg):
+        global count, place, counting
+        code = frame.f_code
+        if event == "call" and code.co_name == "__init__" and code.co_filename.endswith("futures/thread.py"):
+            counting = True
+        if event == "line" and counting:
+            count += 1
+            if count == line:
+                place = Path(code.co_filename).name + ":" + code.co_name
+                signal.raise_signal(signal.SIGTERM)
+        return tracer
+    sys.settrace(tracer)
+    try:
+        Runner(build, jobs=2).run([Deck("held/a", "* a\\n"), Deck("held/b", "* b\\n")])
+        outcome = "returned"
+    except Terminated as stop:
+        outcome = stop.code
+    finally:
+        sys.settrace(None)
+    print(line, place.replace(" ", "_") if place else None, outcome, threading.active_count(), flush=True)
+    in_wait += place == "run.py:_wait"
+    if in_wait == 20:
+        break
+"""
+
+
+def test_sigterm_at_each_line_of_a_run_ends_it(tmp_path):
+    out, err = tmp_path / "sweep.out", tmp_path / "sweep.err"
+    with open(out, "w") as stdout, open(err, "w") as stderr:
+        process = subprocess.Popen([sys.executable, "-c", SIGTERM_SWEEP, str(tmp_path / "build")], cwd=ROOT,
+                                   stdout=stdout, stderr=stderr)
+        try:
+            for _ in range(12000):
+                if process.poll() is not None:
+                    break
+                time.sleep(0.01)
+        finally:
+            if process.poll() is None:
+                process.kill()
+            process.wait()
+    stdout = out.read_text()
+    assert process.returncode == 0, f"the sweep did not end (exit {process.returncode}); last lines " \
+                                    f"{stdout.splitlines()[-3:]}, stderr {err.read_text()[-500:]!r}"
+    rows = [row.split() for row in stdout.splitlines()]
+    assert [int(row[0]) for row in rows] == list(range(1, len(rows) + 1))
+    wrong = [row for row in rows if row[2:] != [str(128 + signal.SIGTERM), "1"]]
+    assert not wrong, wrong[:5]
+    places = {row[1] for row in rows}
+    assert {"thread.py:submit", "_base.py:add_done_callback", "run.py:_wait"} <= places, places
+
+
 # ENTRIES BOUND TO THEIR DECK
 
 @pytest.mark.spice

@@ -1,11 +1,13 @@
 from __future__ import annotations
 
+import contextlib
 import functools
 import hashlib
 import itertools
 import json
 import math
 import os
+import queue
 import re
 import shutil
 import signal
@@ -14,7 +16,7 @@ import tempfile
 import threading
 import time
 from collections.abc import Callable
-from concurrent.futures import FIRST_COMPLETED, Future, ThreadPoolExecutor, wait
+from concurrent.futures import Future, ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -51,6 +53,12 @@ _ERROR_LINE = re.compile(r"^\s*error\b", re.I)
 # Worker folders claimed by the runs of this process, so two runs in one process never share one
 _CLAIM_LOCK = threading.Lock()
 _CLAIMED: set[Path] = set()
+
+# Signals that a run() in the main thread holds back while its decks run (see _signals_held)
+HELD_SIGNALS = (signal.SIGINT, signal.SIGTERM)
+# How often the waiting main thread looks for a held signal. The kernel may hand a signal to a
+# worker thread, and the main thread then runs its handler only when it next wakes.
+SIGNAL_POLL_SECONDS = 0.05
 
 
 # ERRORS
@@ -114,6 +122,36 @@ def raise_on_sigterm() -> None:
     def handler(signum, frame):
         raise Terminated(128 + signum)
     signal.signal(signal.SIGTERM, handler)
+
+
+@contextlib.contextmanager
+def _signals_held():
+    """SIGINT and SIGTERM are only noted while the worker threads of a run are alive. The run
+    stops its decks, joins its threads and then delivers each noted signal again under the handler
+    it had before. Raised where it lands, the exception can leave a pool lock held that a worker
+    needs to finish (concurrent.futures.wait takes the futures' conditions one at a time), and the
+    join never returns. Handlers can be set only in the main thread, and an ignored signal stays
+    ignored."""
+    noted: list[int] = []
+    if threading.current_thread() is not threading.main_thread():
+        yield noted
+        return
+
+    def note(signum, frame):
+        noted.append(signum)
+
+    before = {}
+    for signum in HELD_SIGNALS:
+        handler = signal.getsignal(signum)
+        if handler is not None and handler is not signal.SIG_IGN:
+            before[signum] = signal.signal(signum, note)
+    try:
+        yield noted
+    finally:
+        for signum, handler in before.items():
+            signal.signal(signum, handler)
+        for signum in dict.fromkeys(noted):
+            signal.raise_signal(signum)   # runs the handler it had before, here
 
 
 def safe_name(name: str) -> str:
@@ -351,20 +389,27 @@ class Runner:
                                     "expected a self-contained deck without project paths", deck=deck.name)
 
         state = _RunState()
-        pool = ThreadPoolExecutor(max_workers=min(self.jobs, len(decks)))
-        try:
+        finished = False
+        with _signals_held() as noted:
+            pool = ThreadPoolExecutor(max_workers=min(self.jobs, len(decks)))
             try:
-                futures = [pool.submit(self._run_one, deck, setup, state) for deck in decks]
-                self._wait(futures)
-            except BaseException:
-                # Kill the children before the pool is joined. Python joins the pool's threads
-                # at exit too, and would wait for every running ngspice to finish.
-                self._stop(state)
-                pool.shutdown(wait=True, cancel_futures=True)
-                raise
-            pool.shutdown(wait=True)
-        finally:
-            self._release(state)
+                try:
+                    futures = [pool.submit(self._run_one, deck, setup, state) for deck in decks]
+                    finished = self._wait(futures, noted)
+                finally:
+                    if not finished:
+                        # Kill the children before the pool is joined. Python joins the pool's
+                        # threads at exit too, and would wait for every running ngspice to finish.
+                        self._stop(state)
+                    pool.shutdown(wait=True, cancel_futures=not finished)
+            finally:
+                self._release(state)
+        if not finished:
+            # A signal stopped the decks, was delivered again on the way out of _signals_held,
+            # and its handler returned.
+            raise SpiceRunError(f"the run was stopped by {', '.join(signal.Signals(n).name for n in noted)} "
+                                f"before its {len(decks)} decks ended; the decks that finished are in the "
+                                "cache")
 
         errors = [f.exception() for f in futures if f.exception() is not None]
         unexpected = [error for error in errors if not isinstance(error, SpiceRunError)]
@@ -380,17 +425,25 @@ class Runner:
             raise combined from first
         return [f.result() for f in futures]
 
-    def _wait(self, futures: list[Future]) -> None:
-        pending = set(futures)
-        done = 0
-        while pending:
-            finished, pending = wait(pending, return_when=FIRST_COMPLETED)
-            for _ in finished:
-                done += 1
-                if self.progress is not None:
-                    with self._lock:
-                        cpu = self.stats.cpu_seconds
-                    self.progress(done, len(futures), cpu)
+    def _wait(self, futures: list[Future], noted: list[int]) -> bool:
+        """Wait for every future, or until a signal is noted; True if every future finished."""
+        ended: queue.SimpleQueue[Future] = queue.SimpleQueue()
+        for future in futures:
+            future.add_done_callback(ended.put)
+        for done in range(1, len(futures) + 1):
+            while True:
+                if noted:
+                    return False
+                try:
+                    ended.get(timeout=SIGNAL_POLL_SECONDS)
+                    break
+                except queue.Empty:
+                    pass
+            if self.progress is not None:
+                with self._lock:
+                    cpu = self.stats.cpu_seconds
+                self.progress(done, len(futures), cpu)
+        return True
 
     def _stop(self, state: _RunState) -> None:
         # A pid in state.live is not reaped yet (its worker waits with WNOWAIT first), so the pid

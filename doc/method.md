@@ -648,6 +648,11 @@ G3 and the kit's ring error:
 - A run that is ended (SIGTERM, SIGINT) ends its ngspice children first, and SIGTERM prints one
   line saying so. A run killed outright leaves its worker folders, which the next run removes
   (with any ngspice still running in them) once their process is gone.
+- While the worker threads are alive, SIGTERM and SIGINT are only noted. The main thread looks for
+  them every 50 ms, kills the ngspice children, joins the threads and then raises the signal again
+  under its usual handler. An exception raised wherever the signal lands can leave a lock of the
+  thread pool held that a worker needs, and the run then never ends. `tests/test_spice_run.py`
+  sends SIGTERM at each line the main thread runs, from the making of the pool to its wait.
 - A non-zero exit, a fatal ngspice message (time step too small, singular matrix, gmin and source
   stepping failed, a line ignored, a missing vector) or any other error line fails the deck. A
   `.measure` that fails is not a failure of the deck, and its field is left empty for the step to
