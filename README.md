@@ -38,7 +38,7 @@ that is not built yet stands in `signoff/pending`, which CI prints.
 ## The two commands
 
     make run      # the flow for the built corners: characterise, history, lib, findings, rings (199 s)
-    make test     # unit tests, `jorocheck run`, then the tests that read its results (190 s)
+    make test     # unit tests, `jorocheck run`, then the tests that read its results (182 s)
 
 The times are wall times on a fresh clone with an empty deck cache, on this machine's 8 cores
 (runs AE and AK below). Both set up `.venv` first: the venv is made and the project installed with its
@@ -196,8 +196,8 @@ findings --signoff`. Its `make test` stopped only at the method page's closed-ri
 figures, which the grid had moved. The committed Liberty, the findings, ring and edge-history
 reports and `tables.csv` are run AJ's. Its comparisons with the kit equal run AC's, because they are
 made at the kit's own grid points, which every grid holds; its non-monotonic rows and columns of
-our tables are those of the refined grid. Run AK is `.ci/run` on a clean clone of commit
-0b96411 with an empty HOME, at 16:05Z. signoff's rebuilt check found its Liberty equal to the
+our tables are those of the refined grid. Run AM is `.ci/run` on a clean clone of commit
+88a7e72 with an empty HOME, on 2026-12-20 at 16:52Z. signoff's rebuilt check found its Liberty equal to the
 committed one, and its verdict was SIGNOFF OPEN.
 
 | figure | value | run |
@@ -250,10 +250,10 @@ committed one, and its verdict was SIGNOFF OPEN.
 | our median \|error\| of the shipped tables, 4508 points (disable tables apart) | 1.0% | AJ |
 | signoff's G1 figure `kit_median_error_typ_1p20V_25C_plain_pct` | 1.5% | AJ |
 | signoff's faults check, six entries | 6 of 6 caught, 42 s wall | AJ |
-| tests | 1185 unit tests and 68 built tests passed | AK |
-| `make test` on a fresh clone, venv and install included, every deck fresh | 190 s wall on 8 cores | AK |
-| `.ci/run` from `make test` on, venv and install included | 234 s (818 core-s of user and system time for the whole `.ci/run`) | AK |
-| signoff's faults check, six entries | 6 of 6 caught, 38 s wall | AK |
+| tests | 1193 unit tests and 68 built tests passed | AM |
+| `make test` on a fresh clone, venv and install included, every deck fresh | 182 s wall on 8 cores | AM |
+| `.ci/run` from `make test` on, venv and install included | 215 s (744 core-s of user and system time for the whole `.ci/run`) | AM |
+| signoff's faults check, six entries | 6 of 6 caught, 28 s wall | AM |
 
 G2 in run AJ passed at every one of its 1176 table values, 24 of them at the twelve review
 points. The table gives the worst point of each group of our Liberty (bar: 5% or 2 ps, whichever is
