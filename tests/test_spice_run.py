@@ -525,7 +525,6 @@ def test_sigterm_ends_the_ngspice_children_first(tmp_path):
         assert not (build / "failed").exists()
 
 
-
 # SIGNALS HELD WHILE DECKS RUN
 
 def held_until_stopped(self, deck, setup, state):

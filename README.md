@@ -38,7 +38,7 @@ that is not built yet stands in `signoff/pending`, which CI prints.
 ## The two commands
 
     make run      # the flow for the built corners: characterise, history, lib, findings, rings (199 s)
-    make test     # unit tests, `jorocheck run`, then the tests that read its results (182 s)
+    make test     # unit tests, `jorocheck run`, then the tests that read its results (182 s, run AM)
 
 The times are wall times on a fresh clone with an empty deck cache, on this machine's 8 cores
 (runs AE and AK below). Both set up `.venv` first: the venv is made and the project installed with its
@@ -197,8 +197,8 @@ figures, which the grid had moved. The committed Liberty, the findings, ring and
 reports and `tables.csv` are run AJ's. Its comparisons with the kit equal run AC's, because they are
 made at the kit's own grid points, which every grid holds; its non-monotonic rows and columns of
 our tables are those of the refined grid. Run AM is `.ci/run` on a clean clone of commit
-88a7e72 with an empty HOME, on 2026-12-20 at 16:52Z. signoff's rebuilt check found its Liberty equal to the
-committed one, and its verdict was SIGNOFF OPEN.
+88a7e72 with an empty HOME, on 2026-12-20 at 16:52Z. signoff's rebuilt check found its Liberty
+equal to the committed one, and its verdict was SIGNOFF OPEN.
 
 | figure | value | run |
 |---|---|---|
