@@ -6,12 +6,12 @@ import signal
 import subprocess
 import sys
 import time
-from pathlib import Path
 
 import pytest
 
 from jorocheck.cli import BUILT_CORNERS, Progress, new_run_id
 
+from ngspice_procs import deck_children, is_ngspice
 from project_copy import ROOT, copy_tracked
 
 CORNER = BUILT_CORNERS[0]
@@ -134,32 +134,6 @@ def test_lib_names_the_run_of_its_records_and_refuses_records_of_two_runs(projec
 
 # SAFE RUNS
 
-def process(pid) -> tuple[str, str, int] | None:
-    """(name, state, parent pid) from /proc, or None once the process is gone."""
-    try:
-        text = Path(f"/proc/{pid}/stat").read_text()
-    except OSError:
-        return None
-    name = text[text.index("(") + 1:text.rindex(")")]
-    state, parent = text[text.rindex(")") + 2:].split()[:2]
-    return name, state, int(parent)
-
-
-def ngspice_children(pid: int) -> list[int]:
-    found = []
-    for folder in Path("/proc").iterdir():
-        if folder.name.isdigit():
-            info = process(folder.name)
-            if info and info[0] == "ngspice" and info[2] == pid:
-                found.append(int(folder.name))
-    return found
-
-
-def alive(pid: int) -> bool:
-    info = process(pid)
-    return info is not None and info[1] != "Z"
-
-
 def test_a_second_run_in_one_clone_refuses_naming_the_first_and_sigterm_ends_ngspice(project):
     env = {**os.environ, "PYTHONPATH": str(project)}
     env.pop("JOROCHECK_CACHE", None)
@@ -169,7 +143,7 @@ def test_a_second_run_in_one_clone_refuses_naming_the_first_and_sigterm_ends_ngs
     try:
         children = []
         for _ in range(600):                   # polls of 0.05 s: the first deck starts within seconds
-            children = ngspice_children(first.pid)
+            children = deck_children(first.pid)
             if children or first.poll() is not None:
                 break
             time.sleep(0.05)
@@ -185,10 +159,10 @@ def test_a_second_run_in_one_clone_refuses_naming_the_first_and_sigterm_ends_ngs
         assert first.returncode == 128 + signal.SIGTERM
         assert "ended by SIGTERM; its ngspice runs were stopped" in one_line(first.stderr.read())
         for _ in range(100):
-            if not any(alive(c) for c in children):
+            if not any(is_ngspice(c) for c in children):
                 break
             time.sleep(0.05)
-        assert not any(alive(c) for c in children), "an ngspice child outlived the ended run"
+        assert not any(is_ngspice(c) for c in children), "an ngspice child outlived the ended run"
     finally:
         if first.poll() is None:
             first.kill()

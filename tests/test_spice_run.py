@@ -16,6 +16,7 @@ from jorocheck.errors import JorocheckError
 from jorocheck.netlist import cell_subckt
 from jorocheck.spice import run as run_module
 from jorocheck.spice.run import CacheError, Deck, Runner, SpiceRunError, safe_name
+from ngspice_procs import deck_children, is_ngspice
 from project_copy import ROOT
 
 
@@ -460,31 +461,10 @@ Runner(build, jobs=1, cache_dir=build / "cache").run([Deck("long", Path(sys.argv
 """
 
 
-def ngspice_children(pid):
-    found = []
-    for stat in Path("/proc").glob("[0-9]*/stat"):
-        try:
-            text = stat.read_text()
-        except OSError:
-            continue
-        name, fields = text[text.index("(") + 1:text.rindex(")")], text[text.rindex(")") + 2:].split()
-        if name == "ngspice" and int(fields[1]) == pid:   # fields: state, parent pid, ...
-            found.append(int(stat.parent.name))
-    return found
-
-
-def is_ngspice(pid):
-    try:
-        text = (Path("/proc") / str(pid) / "stat").read_text()
-    except OSError:
-        return False
-    return "(ngspice)" in text and text[text.rindex(")") + 2] != "Z"
-
-
 @contextlib.contextmanager
 def long_run(script, build, tmp_path):
-    """A run of one long deck in a child Python, yielded once its ngspice has started; whatever
-    is left of both is killed afterwards."""
+    """A run of one long deck in a child Python, yielded once the ngspice of its deck has
+    started; whatever is left of both is killed afterwards."""
     deck = tmp_path / "long.sp"
     deck.write_text(nor3_deck([1e-15], window=2e-7, max_step=1e-12))   # about half a minute of ngspice
     process = subprocess.Popen([sys.executable, "-c", script, str(build), str(deck)], cwd=ROOT,
@@ -492,11 +472,13 @@ def long_run(script, build, tmp_path):
     children = []
     try:
         for _ in range(3000):
-            children = ngspice_children(process.pid)
+            children = deck_children(process.pid)
             if children or process.poll() is not None:
                 break
             time.sleep(0.01)
-        assert children, f"no ngspice child started (exit status {process.poll()})"
+        assert children, f"no ngspice deck run started (exit status {process.poll()})"
+        runs = (build / "runs").resolve()
+        assert all(Path(os.readlink(f"/proc/{pid}/cwd")).parent == runs for pid in children), children
         yield process, children
     finally:
         if process.poll() is None:
