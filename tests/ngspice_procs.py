@@ -1,4 +1,3 @@
-"""The ngspice children of a run, read from /proc, for the tests that stop or kill runs."""
 from pathlib import Path
 
 
