@@ -108,7 +108,8 @@ def write_corner(out_dir: Path, setup: dict[str, str], figures: dict, g2_rows: l
     runs = list(dict.fromkeys(records.values()))
 
     text = io.StringIO()
-    text.write(f"# G2 unseen points (source: seeded, or a fixed point of a review or of the refinement), run {', run '.join(runs)}; times in s, capacitance in F\n")
+    text.write("# G2 unseen points (source: seeded, or a fixed point of a review or of the refinement), "
+               f"run {', run '.join(runs)}; times in s, capacitance in F\n")
     writer = csv.DictWriter(text, fieldnames=list(G2_FIELDS))
     writer.writeheader()
     writer.writerows(rows)
